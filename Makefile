@@ -7,7 +7,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 STEP     = $(PYTHON) -m postcorner
 
-.PHONY: all install sweep extract cards devices characterise liberty signoff test clean
+.PHONY: all install sweep extract cards devices characterise liberty publish signoff test clean
 
 all: signoff
 
@@ -41,6 +41,11 @@ characterise: cards
 
 liberty: characterise
 	$(STEP) liberty --corner $(CORNER)
+
+# Only this target writes the committed views (cards/, lib/, reports/). It is
+# run by hand after an extraction or characterisation run, never by CI.
+publish: devices liberty
+	$(STEP) publish --corner $(CORNER)
 
 # ---- Sign-off and tests -------------------------------------------------------
 

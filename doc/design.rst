@@ -32,11 +32,11 @@ The table lists the steps of this release with what each reads and writes.
    * - cards
      - ``cards.py``
      - fits, publication list
-     - ``build/cards/CORNER/FLAVOUR.spice``, copied to ``cards/``
+     - ``build/cards/CORNER/FLAVOUR.spice``
    * - devices
      - ``devices.py``
      - kit and card sweeps
-     - ``build/devices/CORNER.json``, ``reports/devices.md``
+     - ``build/devices/CORNER.json``, ``build/reports/devices.md``
    * - characterise
      - ``characterise.py``
      - ``build/cards``, kit cell netlists, ``config/cells.toml``,
@@ -45,7 +45,15 @@ The table lists the steps of this release with what each reads and writes.
    * - liberty
      - ``liberty.py``
      - characterisation
-     - ``build/lib/CORNER/postcorner_CORNER.lib``, samples in ``lib/``
+     - ``build/lib/CORNER/postcorner_CORNER.lib``
+   * - publish
+     - ``publish.py``
+     - ``build/cards``, ``build/lib``, ``build/reports``
+     - ``cards/``, ``lib/``, ``reports/`` (committed)
+
+Every step but ``publish`` writes under ``build/`` only. ``make publish`` is
+run by hand after an extraction or characterisation run, so that sign-off
+compares the committed views with a build that could not overwrite them.
 
 The V-T surfaces, the crossover and the shipped corner sides are not built in
 this release and stand in ``signoff/pending``.
@@ -124,7 +132,7 @@ stages, their losses and their evaluation counts.
      - Data
      - Evaluations
    * - 1
-     - iv, gds
+     - iv, gds, gidl
      - MSPE of Id above threshold (Id-Vg and Id-Vd), MSPE of gm, mean
        squared log10 error of Id below threshold
      - 27 C
@@ -192,6 +200,18 @@ and bins of each corner. That list is a committed decision, and
 ``build/cards`` is the one card set every later step reads. This release
 publishes the L 0.15 um bins of nfet_01v8 and pfet_01v8_hvt at tt.
 
+The committed views are written only by ``python3 -m postcorner publish``
+(``make publish``), which copies the cards, the libraries of the built sample
+corners and the regenerated reports from ``build/``, and refuses to copy
+anything while one of them is missing. Sign-off's ``rebuilt`` check compares
+``cards/`` and ``lib/`` with the build. A regenerated report names its own
+run, so it is compared by its figures instead: ``python3 -m postcorner
+compare`` prints the count of figures of ``build/reports/devices.md`` that
+differ from ``reports/devices.md`` by more than one step of their last printed
+digit, or whose surrounding words differ, and a ``[[spec]]`` row holds that
+count to 0. One step is allowed because a value on a rounding boundary can
+print either way in two runs.
+
 5 Device gate
 -------------
 
@@ -211,6 +231,43 @@ cards included in place of the kit's library. Before any timing run the cell's
 function is checked against a DC truth table. A cell that fails is written to
 no library, and its error is kept in ``build/char/CORNER/CELL.error``.
 
+Before that, each device of the cell's kit netlist must be served by a
+published card. Its flavour must be published at the process corner, its
+width must lie within 1 % of the width that flavour was fitted at, and its
+length must lie inside a published bin (from LMIN to LMAX). A cell with any
+other device is written to no library in the same way, with a line for each
+such device that names the instance, flavour, W, L and the fitted width or
+bins. The check reads the kit netlist before any card is assembled into it,
+so a fault in the assembly still reaches the function check.
+
+A characterisation corner must lie inside the conditions that the cards
+published at its process were fitted over. Its supply must lie above 0 V and
+at most at the least bias range of those flavours (1.95 V for the 1.8 V
+flavours), and its temperature from -40 C to 125 C. Any other corner stops the
+step with a message that names it.
+
+The table gives the modules of characterisation, from the bottom up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Module
+     - Holds
+   * - ``configuration.py``
+     - sample corners and their thresholds, the active cells, the paths and
+       columns of the characterisation files
+   * - ``logic.py``
+     - Liberty functions, cells, arcs and their sensitising states
+   * - ``grid.py``
+     - table axes, bilinear interpolation, refinement and the slowest state
+   * - ``waveform.py``
+     - crossings, delay and slew of an edge, charge from a source
+   * - ``benches.py``
+     - truth, transient, pin capacitance and load search benches
+   * - ``characterise.py``
+     - job planning, the run loop and the output files
+
 Delay (50 % to 50 %) and slew (20 % to 80 %) follow the thresholds read from
 the kit's Liberty header of the same corner. The input is a straight ramp
 whose 20 % to 80 % time equals the table slew. Tables start from a geometric
@@ -226,10 +283,11 @@ copies.
 ----------
 
 ``signoff/postcorner.toml`` includes the locked limits, lists the sample
-corners and the cells, the device gate bench and its rows, the committed views
-that must equal the build (``cards/``, ``lib/``) and the planted faults. The
-table gives each fault, the patch in ``tests/faults/`` that plants it in a copy
-and the item it must fail.
+corners and the cells, the device gate bench and its rows, the report bench and
+its row of stale figures, the committed views that must equal the build
+(``cards/``, ``lib/``) and the planted faults. The table gives each fault, the
+patch in ``tests/faults/`` that plants it in a copy and the item or test it
+must fail.
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +303,32 @@ and the item it must fail.
      - ``cards.py``
      - arcs at tt_025C_1v80
    * - nfet and pfet exchanged in inv_2
-     - ``characterise.py``
+     - ``logic.py`` netlist assembly
      - liberty, the present item of inv_2
+   * - VTH0 of nfet_01v8 written 1 mV high
+     - ``cards.py``
+     - rebuilt, the item of ``cards/tt/nfet_01v8.spice``
+   * - held-out RMSPE of the device report taken on fitting points
+     - ``devices.py``
+     - the spec row of stale figures in the device report
+   * - gmin of the device bench raised to 1e-12 S
+     - ``decks/iv.sp``
+     - the test comparing the kit sweep with operating points of a deck of
+       its own
+   * - stage values merged in reverse order
+     - ``extract.py``
+     - the test of the card's values from their latest stage
+   * - recombination weights divided by their count
+     - ``cmaes.py``
+     - the test of the weights and mu_eff at lambda 10 against a hand
+       calculation
+   * - ngspice version left out of the cache key
+     - ``spice.py``
+     - the test of the digest under two ngspice versions
+
+The last four are the survivors of a draw of 8 from 32 single-point bugs, each
+caught by a test written for it. A fault with a test runs that test in the
+patched copy, where it must fail and print the failing test's name.
 
 8 Job control
 -------------

@@ -9,12 +9,12 @@ import time
 from . import kit, runner
 from .spice import SpiceError
 
-STEPS = ("sweep", "extract", "cards", "devices", "characterise", "liberty")
+STEPS = ("sweep", "extract", "cards", "devices", "characterise", "liberty", "publish")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="postcorner")
-    parser.add_argument("step", choices=STEPS + ("figures",))
+    parser.add_argument("step", choices=STEPS + ("figures", "compare"))
     parser.add_argument("--corner", default="tt", help="process corner (tt, ss, ff)")
     parser.add_argument("--flavour", action="append", help="extract only these flavours")
     parser.add_argument("--cell", action="append", help="characterise only these cells")
@@ -37,15 +37,24 @@ def _step(args):
         from . import devices
         devices.print_figures(args.corner)
         return 0
+    if args.step == "compare":
+        from . import publish
+        publish.compare()
+        return 0
+    if args.step == "publish":
+        from . import configuration, publish
+        for path in publish.run(args.corner, configuration.corner_names(args.corner)):
+            print(path)
+        return 0
     if args.step == "cards":
         from . import cards
         for path in cards.run(args.corner):
             print(path)
         return 0
     if args.step == "liberty":
-        from . import characterise, liberty
-        for name in characterise.corner_names(args.corner, args.at):
-            print(liberty.run(name, characterise.cells(args.cell)))
+        from . import configuration, liberty
+        for name in configuration.corner_names(args.corner, args.at):
+            print(liberty.run(name, configuration.cells(args.cell)))
         return 0
     with runner.Pool(args.jobs, name=args.step) as pool:
         if args.step == "sweep":
@@ -68,15 +77,19 @@ def _step(args):
                 print(f"{r['flavour']} L {r['length']:.2f}: above threshold {r['above_pct']:.2f} %, "
                       f"below threshold {r['below_dec']:.4f} decade, {verdict}")
         elif args.step == "characterise":
-            from . import cards, characterise
-            names = characterise.corner_names(args.corner, args.at)
+            from . import cards, characterise, configuration
+            names = configuration.corner_names(args.corner, args.at)
+            for name in names:
+                where = configuration.corner(name)
+                cards.check_conditions(args.corner, name, where.vdd, where.temp)
             ready = []
-            for cell in characterise.cells(args.cell):
-                missing = cards.missing_devices(args.corner, cell)
-                if not missing:
+            for cell in configuration.cells(args.cell):
+                refused = cards.refusals(args.corner, cell)
+                if not refused:
                     ready.append(cell)
                     continue
-                text = f"{cell} needs devices with no published card: {', '.join(missing)}\n"
+                text = (f"{cell} has devices that no published card serves:\n"
+                        + "".join(f"  {line}\n" for line in refused))
                 for name in names:
                     characterise.leave_out(name, cell, text)
             if ready:

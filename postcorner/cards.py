@@ -11,7 +11,6 @@ from . import bsim4, extract, kit, sweep
 from .spice import ROOT, SpiceError
 
 BUILT     = ROOT / "build" / "cards"
-COMMITTED = ROOT / "cards"
 
 INSTANCE  = ("l", "w", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult")
 WMIN      = 1e-7
@@ -111,28 +110,88 @@ _SUFFIX = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "": 1.0}
 
 def _microns(text):
     """A netlist length (150000u with the kit's scale of 1 um) in um."""
-    number, suffix = re.fullmatch(r"([0-9.eE+-]+)([unpm]?)", text).groups()
-    return float(number) * _SUFFIX[suffix]
+    match = re.fullmatch(r"([0-9.eE+-]+)([unpm]?)", text)
+    try:
+        return float(match.group(1)) * _SUFFIX[match.group(2)]
+    except (AttributeError, ValueError):
+        raise SpiceError(f"netlist length {text!r} is not a number") from None
 
 
-def missing_devices(corner, cell, config=None):
-    """Devices of a kit cell whose flavour and length have no published bin."""
+WIDTH_TOLERANCE = 0.01          # relative width within which a fitted card serves
+
+
+def _parameter(words, name):
+    """A size of one netlist line in um, or None where it is missing or unreadable."""
+    value = next((w.split("=", 1)[1] for w in words if w.lower().startswith(f"{name}=")), None)
+    try:
+        return None if value is None else _microns(value)
+    except SpiceError:
+        return None
+
+
+def refusals(corner, cell, netlist=None, config=None):
+    """Devices of a kit cell that no published card serves, one line each.
+
+    The kit netlist is read here, before any card is assembled into it. A
+    device is served where its flavour is published at the corner, its width
+    lies within 1 % of the width that flavour was fitted at, and its length
+    lies inside a published bin.
+    """
     config = config or sweep.load_config()
     flavours = {table["subckt"]: name for name, table in config["flavour"].items()}
     available = published(corner, config)
-    ports, text = kit.subcircuit(cell)
-    missing = set()
+    _, text = kit.subcircuit(cell, netlist)
+    found = []
     for line in text.splitlines()[1:]:
         words = line.split()
         subckt = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
         if subckt is None:
             continue
-        length = next((_microns(w[2:]) for w in words if w.lower().startswith("l=")), None)
+        instance = words[0]
         flavour = flavours.get(subckt)
-        if flavour is None or length is None or not any(
-                math.isclose(length, l) for l in available.get(flavour, [])):
-            missing.add(f"{flavour or subckt} L {length} um")
-    return sorted(missing)
+        width, length = _parameter(words, "w"), _parameter(words, "l")
+        if flavour is None:
+            found.append(f"{instance}: {subckt} is no flavour of config/devices.toml")
+            continue
+        if width is None or length is None:
+            found.append(f"{instance}: {flavour} gives no readable W or L")
+            continue
+        device = f"{instance}: {flavour} at W {width:g} um, L {length:g} um"
+        table = config["flavour"][flavour]
+        if flavour not in available:
+            found.append(f"{device}: no card of {flavour} is published at {corner}")
+            continue
+        if abs(width / table["w"] - 1) > WIDTH_TOLERANCE:
+            found.append(f"{device}: the cards were fitted at W {table['w']:g} um "
+                         f"(within {100 * WIDTH_TOLERANCE:g} %)")
+        ranges = [bin_limits(table["lengths"], l) for l in available[flavour]]
+        if not any(lower <= length * 1e-6 <= upper for lower, upper in ranges):
+            spans = ", ".join(f"{lower * 1e6:.4g} to {upper * 1e6:.4g} um" for lower, upper in ranges)
+            found.append(f"{device}: the published bins cover L {spans}")
+    return found
+
+
+def fitted_conditions(corner, config=None):
+    """Supply range (V) and temperature range (C) that the published cards
+    of a process corner were fitted over."""
+    config = config or sweep.load_config()
+    flavours = published(corner, config)
+    if not flavours:
+        raise SpiceError(f"no card is published at process corner {corner}")
+    vmax = min(config["flavour"][flavour]["vmax"] for flavour in flavours)
+    return (0.0, vmax), (min(sweep.FIT_TEMPS), max(sweep.FIT_TEMPS))
+
+
+def check_conditions(corner, name, vdd, temp, config=None):
+    """Refuses a characterisation corner outside the fitted supply or
+    temperature range; the supply must lie above 0 V."""
+    (low, high), (cold, hot) = fitted_conditions(corner, config)
+    if not low < vdd <= high:
+        raise SpiceError(f"corner {name}: supply {vdd:g} V lies outside the fitted range "
+                         f"above {low:g} V up to {high:g} V of the cards published at {corner}")
+    if not cold <= temp <= hot:
+        raise SpiceError(f"corner {name}: temperature {temp:g} C lies outside the fitted range "
+                         f"{cold:g} C to {hot:g} C of the cards published at {corner}")
 
 
 def models(corner):
@@ -144,16 +203,10 @@ def models(corner):
 
 
 def run(corner):
+    """Writes the published cards of a corner to build/cards/CORNER only."""
     config = sweep.load_config()
     folder = BUILT / corner
     if folder.exists():
         shutil.rmtree(folder)
-    paths = [write_card(corner, flavour, lengths, config)
-             for flavour, lengths in published(corner, config).items()]
-    target = COMMITTED / corner
-    if target.exists():
-        shutil.rmtree(target)
-    target.mkdir(parents=True)
-    for path in paths:
-        shutil.copy2(path, target / path.name)
-    return paths
+    return [write_card(corner, flavour, lengths, config)
+            for flavour, lengths in published(corner, config).items()]

@@ -11,7 +11,7 @@ import pandas as pd
 from . import cards, extract, sweep
 from .spice import ROOT, SpiceError
 
-REPORT      = ROOT / "reports" / "devices.md"
+REPORT      = ROOT / "build" / "reports" / "devices.md"
 FIGURES     = ROOT / "build" / "devices"
 
 ABOVE_PCT   = 5.0               # worst relative error of Id above threshold
@@ -242,17 +242,17 @@ def write_report(corner, results, run_name, fit_runs):
               "parameters that ended on a bound.", "",
               "| Flavour | L (um) | Stage | Loss | Evaluations | Core-minutes | Restarts | Failed | On a bound |",
               "|---|---|---|---|---|---|---|---|---|"]
+    starts = []
     for r in results:
-        fit = extract.read_fit(corner, r["flavour"])
-        bin_fit = fit["bins"][f"{r['length']:.2f}"]
+        bin_fit = extract.read_fit(corner, r["flavour"])["bins"][f"{r['length']:.2f}"]
         for stage in extract.ORDER:
             s = bin_fit["stages"][stage]
             lines.append(f"| {r['flavour']} | {r['length']:.2f} | {stage} | {s['loss']:.4g} | "
                          f"{s['evaluations']} | {s['core_minutes']} | {s['restarts']} | "
                          f"{s['failed']} | {' '.join(s['on_bound']) or 'none'} |")
-        lines.append("")
-        lines.append(f"{r['flavour']} bin {r['length']:.2f} started from {bin_fit['start']}.")
-        lines.append("")
+        starts.append(f"| {r['flavour']} | {r['length']:.2f} | {bin_fit['start']} |")
+    lines += ["", "The table gives the point each bin's first stage started from.", "",
+              "| Flavour | L (um) | Start |", "|---|---|---|", *starts]
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
     return REPORT

@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, kit
-from .characterise import COLUMNS, EDGES, FIGURES, POINTS
+from . import configuration, grid, kit, logic
+from .configuration import COLUMNS, FIGURES, POINTS
+from .logic import EDGES
 from .spice import ROOT, SpiceError
 
 LIB      = ROOT / "build" / "lib"
@@ -23,7 +24,7 @@ LIB      = ROOT / "build" / "lib"
 
 TIME          = 1e-9        # s, time_unit
 CAPACITANCE   = 1e-12       # F, capacitive_load_unit
-MAX_SLEW      = characterise.SLEW_MAX / TIME
+MAX_SLEW      = grid.SLEW_MAX / TIME
 FORMAT        = "{:.7g}"
 PREFIX        = "sky130_fd_sc_hd__"
 
@@ -150,7 +151,7 @@ class Arc:
             for edge in EDGES:
                 delays = [self.tables[(state.when, edge, "delay")] for state in states]
                 slopes = [self.tables[(state.when, edge, "transition")] for state in states]
-                tables[edge] = characterise.envelope(delays, slopes)
+                tables[edge] = grid.envelope(delays, slopes)
             found.append((sense, when, tables))
         return found
 
@@ -304,15 +305,15 @@ def library_path(corner_name):
 def run(corner_name, cells):
     """Writes build/lib/CORNER/postcorner_CORNER.lib from every cell that
     passed its function check; a cell with an error file is left out."""
-    corner = characterise.corner(corner_name)
+    corner = configuration.corner(corner_name)
     groups, models, levels = [], [], None
     for name in cells:
-        error = characterise.error_path(corner_name, name)
+        error = configuration.error_path(corner_name, name)
         if error.is_file():
             print(f"{name} left out of {library_name(corner_name)}: {error.read_text().strip()}",
                   file=sys.stderr)
             continue
-        record_file = characterise.record_path(corner_name, name)
+        record_file = configuration.record_path(corner_name, name)
         record = read_record(record_file)
         if (record.get("cell"), record.get("corner")) != (name, corner_name):
             raise LibertyError(f"{record_file} describes {record.get('cell')} at {record.get('corner')}")
@@ -324,9 +325,9 @@ def run(corner_name, cells):
             raise LibertyError(f"{record_file}: thresholds differ from those of the other cells")
         if record["models"] not in models:
             models.append(record["models"])
-        path = characterise.table_path(corner_name, name)
-        groups.append(cell_group(characterise.cell(name), path, read_table(path), lef_area(name)))
-    text = library_text(corner, levels or characterise.thresholds(corner), models, groups)
+        path = configuration.table_path(corner_name, name)
+        groups.append(cell_group(logic.cell(name), path, read_table(path), lef_area(name)))
+    text = library_text(corner, levels or configuration.thresholds(corner), models, groups)
     target = library_path(corner_name)
     target.parent.mkdir(parents=True, exist_ok=True)
     partial = target.with_name(target.name + ".partial")

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -221,3 +222,34 @@ def test_published_card_capbd_agrees_with_the_kit(tmp_path):
                                 tmp_path / "kit")
     assert kit_value > 0
     assert abs(card / kit_value - 1) * 100 <= CAPBD_PCT
+
+
+# ---- Stage order -------------------------------------------------------------
+
+# Values near those of the nfet_01v8 fit. AGIDL falls in its later stage and
+# PDIBLC2 rises, so neither the larger nor the smaller value wins by accident.
+#   parameter  stage 1   later stage  later value
+STAGE_CASES = [
+    ("agidl",    0.0135,   "1b",        1e-13),
+    ("pdiblc2",  1.04e-5,  "2",         4.2e-4),
+]
+
+
+def staged_fit():
+    """A fit of the 0.15 um bin whose later stages set again what stage 1 set."""
+    fit = fit_of({0.15: SHORT_VTH})
+    stages = fit["bins"]["0.15"]["stages"]
+    for name, first, stage, later in STAGE_CASES:
+        stages["1"]["values"][name] = first
+        stages[stage]["values"][name] = later
+    return fit
+
+
+def test_written_card_takes_each_value_from_its_latest_stage(fits):
+    extract.write_fit(staged_fit(), "tt", FLAVOUR)
+    text = cards.write_card("tt", FLAVOUR, [0.15]).read_text()
+    for name, first, stage, later in STAGE_CASES:
+        written = re.findall(rf"\b{name}=(\S+)", text)
+        assert len(written) == 1, name
+        assert float(written[0]) == pytest.approx(later, rel=1e-9, abs=0), \
+            f"{name} of stage {stage}"

@@ -8,10 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from postcorner import characterise, kit, spice
-from postcorner.characterise import (CharacteriseError, Cell, Function, State, arcs, bilinear,
-                                     edge_figures, envelope, function_errors, insert, missed,
-                                     misses, search_load, slowest)
+from postcorner import benches, configuration, kit, logic, spice
+from postcorner.benches import search_load
+from postcorner.configuration import CharacteriseError
+from postcorner.grid import (AXIS_POINTS, LOAD_MIN, SLEW_MAX, SLEW_MIN, axis, bilinear, envelope,
+                             insert, midpoints, missed, misses, slowest)
+from postcorner.logic import Cell, Function, State, arcs, function_errors
+from postcorner.waveform import edge_figures
 
 CASES      = Path(__file__).parent / "cases"
 INVERTER   = "sky130_fd_sc_hd__inv_2"
@@ -30,14 +33,14 @@ def synthetic(name, inputs, functions):
 # ---- Configuration ---------------------------------------------------------
 
 def test_built_corners_and_cells():
-    assert characterise.corner_names("tt") == ["tt_025C_1v80", "tt_100C_1v80"]
-    assert characterise.corner_names("tt", ["tt_n40C_1v28"]) == ["tt_n40C_1v28"]
+    assert configuration.corner_names("tt") == ["tt_025C_1v80", "tt_100C_1v80"]
+    assert configuration.corner_names("tt", ["tt_n40C_1v28"]) == ["tt_n40C_1v28"]
     with pytest.raises(CharacteriseError, match="unknown corner"):
-        characterise.corner_names("tt", ["tt_025C_1v60"])
-    assert characterise.cells() == [INVERTER]
+        configuration.corner_names("tt", ["tt_025C_1v60"])
+    assert configuration.cells() == [INVERTER]
     with pytest.raises(CharacteriseError, match="unknown cell"):
-        characterise.cells(["sky130_fd_sc_hd__inv_3"])
-    unshipped = characterise.corner("tt_100C_1v40")
+        configuration.cells(["sky130_fd_sc_hd__inv_3"])
+    unshipped = configuration.corner("tt_100C_1v40")
     assert (unshipped.shipped, unshipped.built, unshipped.threshold_source) == (False, False, CORNER)
 
 
@@ -112,8 +115,7 @@ def test_refinement_rule_around_one_percent():
 def _centred(grid, offset):
     """Centre table whose values lie offset (a fraction) off the interpolation."""
     slews, loads = [100e-12, 300e-12], [1e-15, 5e-15]
-    guess = bilinear(slews, loads, grid, characterise.midpoints(slews)[0],
-                     characterise.midpoints(loads)[0])
+    guess = bilinear(slews, loads, grid, midpoints(slews)[0], midpoints(loads)[0])
     return slews, loads, np.array([[guess / (1 + offset)]])
 
 
@@ -127,14 +129,14 @@ def test_missed_cell_just_past_and_short():
 
 
 def test_insert_keeps_the_axis_limit():
-    slews = characterise.axis(characterise.SLEW_MIN, characterise.SLEW_MAX)
-    loads = characterise.axis(characterise.LOAD_MIN, 8e-15)
+    slews = axis(SLEW_MIN, SLEW_MAX)
+    loads = axis(LOAD_MIN, 8e-15)
     cells = [(2.0, i, j, (2.0, 2.0), 0.0, 1.0) for i in range(7) for j in range(7)]
     shared, _ = insert(slews, loads, cells, rounds_left=4)
     assert len(shared) == 8 + 2
     whole, _ = insert(slews, loads, cells, rounds_left=1)
     assert len(whole) == 15
-    assert len(insert(whole + [2e-9], loads, cells)[0]) == characterise.AXIS_POINTS
+    assert len(insert(whole + [2e-9], loads, cells)[0]) == AXIS_POINTS
 
 
 # ---- Slowest state ---------------------------------------------------------
@@ -189,10 +191,10 @@ def test_function_check_mid_rail_fails():
 
 
 def test_header_without_thresholds_fails():
-    corner = characterise.corner(CORNER)
+    corner = configuration.corner(CORNER)
     with pytest.raises(kit.KitError, match="input_threshold_pct_rise"):
-        characterise.thresholds(corner, CASES / "no_thresholds.lib")
-    levels = characterise.thresholds(corner, CASES / "thresholds.lib")
+        configuration.thresholds(corner, CASES / "no_thresholds.lib")
+    levels = configuration.thresholds(corner, CASES / "thresholds.lib")
     assert levels["slew_lower_threshold_pct_rise"] == pytest.approx(0.1)
     assert levels["slew_upper_threshold_pct_fall"] == pytest.approx(0.7)
 
@@ -204,15 +206,15 @@ def test_load_search_finds_the_target():
         return [20e-12 + 5e3 * load for load in loads]
 
     load, seen = search_load(measure)
-    assert 20e-12 + 5e3 * load == pytest.approx(characterise.SLEW_MAX, rel=characterise.SEARCH_TOLERANCE)
-    rungs = math.floor(math.log(characterise.SEARCH_LIMIT / characterise.LOAD_MIN)
-                       / math.log(characterise.SEARCH_RATIO) + 1e-9) + 1
-    assert rungs < len(seen) <= rungs + characterise.SEARCH_STEPS
+    assert 20e-12 + 5e3 * load == pytest.approx(SLEW_MAX, rel=benches.SEARCH_TOLERANCE)
+    rungs = math.floor(math.log(benches.SEARCH_LIMIT / LOAD_MIN)
+                       / math.log(benches.SEARCH_RATIO) + 1e-9) + 1
+    assert rungs < len(seen) <= rungs + benches.SEARCH_STEPS
 
 
 def test_load_search_below_the_axis():
     load, _ = search_load(lambda loads, span: [3e-9 + 1e6 * load for load in loads])
-    assert load == characterise.LOAD_MIN
+    assert load == LOAD_MIN
 
 
 def test_load_search_never_reaching_fails():
@@ -231,8 +233,8 @@ def test_load_search_waits_for_unfinished_outputs():
         return [slew if 20 * slew < span else math.nan for slew in (5e3 * load for load in loads)]
 
     load, _ = search_load(measure)
-    assert spans[1] == spans[0] * characterise.STOP_GROWTH
-    assert 5e3 * load == pytest.approx(characterise.SLEW_MAX, rel=characterise.SEARCH_TOLERANCE)
+    assert spans[1] == spans[0] * benches.STOP_GROWTH
+    assert 5e3 * load == pytest.approx(SLEW_MAX, rel=benches.SEARCH_TOLERANCE)
 
 
 # ---- Pin capacitance against AC --------------------------------------------
@@ -259,17 +261,17 @@ def test_pin_capacitance_matches_ac(tmp_path):
     # The mean AC capacitance over the swing is the charge between the two
     # DC states, which the slow ramp also draws.
     from postcorner import sweep
-    corner = characterise.corner(CORNER)
-    bench = characterise.Bench(characterise.cell(INVERTER), corner, sweep.kit_models("tt"),
-                               characterise.thresholds(corner))
-    found = characterise.pin_capacitance(bench, tmp_path / "ramp")
+    corner = configuration.corner(CORNER)
+    bench = benches.Bench(logic.cell(INVERTER), corner, sweep.kit_models("tt"),
+                          configuration.thresholds(corner))
+    found = benches.pin_capacitance(bench, tmp_path / "ramp")
     ramp = {edge: farads for _, _, _, edge, farads in found}
 
     bias = np.round(np.arange(0, corner.vdd + BIAS_STEP / 2, BIAS_STEP), 6)
     circuit = []
     for k, volts in enumerate(bias):
         circuit += [f"vi{k} i{k} 0 dc {volts:g} ac 1", bench.instance(k, {}, moving="A"),
-                    *bench.loads(k, "Y", characterise.PINCAP_LOAD)]
+                    *bench.loads(k, "Y", benches.PINCAP_LOAD)]
     deck = AC_DECK.format(temp=corner.temp, models=bench.models, netlist=bench.cell.netlist,
                           vdd=corner.vdd, circuit="\n".join(circuit), frequency=FREQUENCY,
                           vectors=" ".join(f"i(vi{k})" for k in range(len(bias))))
@@ -277,5 +279,5 @@ def test_pin_capacitance_matches_ac(tmp_path):
     _, data = results["ac.dat"]
     farads = -data[0, 2::2] / (2 * math.pi * FREQUENCY)
     mean = np.sum((farads[1:] + farads[:-1]) / 2 * np.diff(bias)) / corner.vdd
-    for edge in characterise.EDGES:
+    for edge in logic.EDGES:
         assert ramp[edge] == pytest.approx(mean, rel=0.03)

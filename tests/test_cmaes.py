@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from postcorner.cmaes import (Bounds, Result, StageFailed, minimise, population_size,
-                              ranking, seed_for)
+from postcorner.cmaes import (Bounds, Result, StageFailed, _Strategy, minimise,
+                              population_size, ranking, seed_for)
 
 # ---- Benchmarks ----------------------------------------------------------------
 # Dimension, target loss and evaluation count of each benchmark, from a start of
@@ -71,6 +71,24 @@ def test_benchmarks_reach_target(f, n, target, budget):
     assert np.allclose(r.x, optimum, atol=1e-3)
     assert [h[0] for h in r.history] == sorted(h[0] for h in r.history)
     assert all(b1 <= b0 for (_, b0), (_, b1) in zip(r.history, r.history[1:]))
+
+
+# --- recombination weights ----------------------------------------------------
+
+# At lambda 10, mu is 5 and the log weights ln(5.5) - ln(i) are 1.704748, 1.011601,
+# 0.606136, 0.318454 and 0.095310, which sum to 3.736249. Normalised they are
+# the values below, whose squares sum to 0.315726, so mu_eff is 3.167299.
+WEIGHTS_10  = [0.456273, 0.270753, 0.162231, 0.085234, 0.025510]
+MUEFF_10    = 3.167299
+WEIGHT_TOL  = 1e-3
+
+
+def test_recombination_weights_at_lambda_10():
+    es = _Strategy(np.zeros(4), 0.3, 10)
+    assert es.mu == 5
+    assert np.sum(es.w) == pytest.approx(1.0, abs=WEIGHT_TOL)
+    assert es.w == pytest.approx(WEIGHTS_10, abs=WEIGHT_TOL)
+    assert es.mueff == pytest.approx(MUEFF_10, abs=WEIGHT_TOL)
 
 
 # --- repeatability ---------------------------------------------------------------------

@@ -9,9 +9,11 @@ import re
 import numpy as np
 import pytest
 
-from postcorner import characterise, liberty
-from postcorner.characterise import COLUMNS, Cell, Function, write_table
+from postcorner import configuration, liberty
+from postcorner.characterise import write_table
+from postcorner.configuration import COLUMNS
 from postcorner.liberty import LibertyError
+from postcorner.logic import EDGES, Cell, Function
 
 INVERTER   = "sky130_fd_sc_hd__inv_2"
 CORNER     = "tt_025C_1v80"
@@ -30,21 +32,21 @@ def rows_of(cell, scale=None):
     """Table rows with made-up but smooth figures; scale maps a state to a delay factor."""
     rows = []
     for arc in cell.arcs:
-        for state, edge in itertools.product(arc.states, characterise.EDGES):
+        for state, edge in itertools.product(arc.states, EDGES):
             factor = (scale or {}).get(state.when, 1.0)
             for slew, load in itertools.product(SLEWS, LOADS):
                 delay = factor * (10e-12 + 0.3 * slew + 4e3 * load)
                 rows.append(("delay", arc.pin, arc.related, state.when, edge, slew, load, delay, "grid"))
                 rows.append(("transition", arc.pin, arc.related, state.when, edge, slew, load,
                              5e-12 + 0.1 * slew + 5e3 * load, "grid"))
-    for pin, edge in itertools.product(cell.inputs, characterise.EDGES):
+    for pin, edge in itertools.product(cell.inputs, EDGES):
         rows.append(("capacitance", pin, cell.outputs[0], "1", edge, 1.5e-9, 0.5e-15, 2e-15, "grid"))
     return rows
 
 
 def library(cell, rows, path):
     write_table(path, rows)
-    corner = characterise.corner(CORNER)
+    corner = configuration.corner(CORNER)
     levels = {key: 0.5 if "input" in key or "output" in key else 0.2 if "lower" in key else 0.8
               for key in liberty.kit.THRESHOLDS}
     group = liberty.cell_group(cell, path, liberty.read_table(path), AREA)
@@ -66,18 +68,18 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_run_without_characterisation_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "CHAR", tmp_path / "char")
+    monkeypatch.setattr(configuration, "CHAR", tmp_path / "char")
     monkeypatch.setattr(liberty, "LIB", tmp_path / "lib")
     with pytest.raises(LibertyError, match=f"{INVERTER}.json does not exist"):
         liberty.run(CORNER, [INVERTER])
 
 
 def test_cell_with_error_is_left_out(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(characterise, "CHAR", tmp_path / "char")
+    monkeypatch.setattr(configuration, "CHAR", tmp_path / "char")
     monkeypatch.setattr(liberty, "LIB", tmp_path / "lib")
-    monkeypatch.setattr(characterise, "thresholds", lambda corner: {key: 0.5 for key in liberty.kit.THRESHOLDS})
+    monkeypatch.setattr(configuration, "thresholds", lambda corner: {key: 0.5 for key in liberty.kit.THRESHOLDS})
     (tmp_path / "char" / CORNER).mkdir(parents=True)
-    characterise.error_path(CORNER, INVERTER).write_text("Y is 0.9 V (mid-rail) at A=1\n")
+    configuration.error_path(CORNER, INVERTER).write_text("Y is 0.9 V (mid-rail) at A=1\n")
     path = liberty.run(CORNER, [INVERTER])
     assert "cell (" not in path.read_text()
     assert "mid-rail" in capsys.readouterr().err

@@ -315,6 +315,17 @@ def test_changed_include_changes_the_digest(tmp_path):
     assert spice.digest(deck) == first
 
 
+def test_digest_changes_with_the_ngspice_version(monkeypatch):
+    digests = []
+    for version in ("ngspice-44 : Circuit level simulation program",
+                    "ngspice-45 : Circuit level simulation program",
+                    "ngspice-45 : Circuit level simulation program"):
+        monkeypatch.setattr(spice, "ngspice_version", lambda version=version: version)
+        digests.append(spice.digest(divider()))
+    assert digests[0] != digests[1]
+    assert digests[1] == digests[2]
+
+
 def test_missing_include_fails(tmp_path):
     deck = divider().replace("r2 b 0 1k", f".include {tmp_path / 'absent.sp'}")
     with pytest.raises(SpiceError, match="absent.sp does not exist"):

@@ -187,3 +187,59 @@ def test_iv_bench_of_a_5v_flavour_meets_its_grid(tmp_path):
     values = sweep.measure_values(dev, default_card(dev), tmp_path, temps=(27,),
                                   curves=("idvg",), held=False, cache=False)
     assert values.shape == (79 * 6, 1)
+
+
+# ---- Kit sweep against a deck of its own -------------------------------------
+
+PICOAMP     = 1e-12
+ON_POINT    = (1.8, 1.8, 0.0)       # Vgs, Vds, Vbs at 27 C
+# The two agree in all nine printed digits, and gmin 1e-12 S moves the off point 188 %.
+OP_MATCH    = 1e-4                  # relative
+
+
+def off_point(table):
+    """Id-Vg point at the highest Vds with the least kit current of at least 1 pA."""
+    idvg = table[table.curve == "idvg"]
+    floor = idvg[np.isclose(idvg.vds, idvg.vds.max()) & (idvg.kit.abs() >= PICOAMP)]
+    nominal = floor[floor.temp == sweep.NOMINAL]
+    if len(nominal):
+        floor = nominal
+    return floor.loc[floor.kit.abs().idxmin()]
+
+
+def operating_currents(points, folder):
+    """Drain current of the kit's nfet_01v8 at each (Vgs, Vds, Vbs, temperature).
+
+    The deck is written here apart from the iv.sp template, with its own gmin,
+    so that a fault of that template shows against it.
+    """
+    lines = ["* postcorner operating points of the kit nfet_01v8",
+             ".option scale=1.0u",
+             ".option gmin=1e-15",
+             sweep.kit_models("tt")]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for k, (vgs, vds, vbs, temp) in enumerate(points):
+        lines += [f"vg{k} g{k} 0 {vgs}", f"vd{k} d{k} 0 {vds}", f"vb{k} b{k} 0 {vbs}",
+                  f"x{k} d{k} g{k} 0 b{k} sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"]
+        control += [f"option temp={temp}", "op", f"wrdata op{k}.dat i(vd{k})"]
+    deck = "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
+    outputs = {f"op{k}.dat": None for k in range(len(points))}
+    results = spice.run(deck, folder, outputs, title="op", cache=False)
+    return [-results[f"op{k}.dat"][1][0, 1] for k in range(len(points))]
+
+
+def test_kit_sweep_matches_operating_points_of_its_own_deck(tmp_path):
+    table = sweep.read_sweep("tt", sweep.device(FLAVOUR, LENGTH))
+    off = off_point(table)
+    vgs, vds, vbs = ON_POINT
+    on = table[(table.curve == "idvg") & (table.temp == sweep.NOMINAL)
+               & np.isclose(table.vgs, vgs) & np.isclose(table.vds, vds)
+               & np.isclose(table.vbs, vbs)]
+    assert len(on) == 1
+    on = on.iloc[0]
+
+    points = [(row.vgs, row.vds, row.vbs, row.temp) for row in (off, on)]
+    currents = operating_currents(points, tmp_path)
+    for name, row, current in zip(("off", "on"), (off, on), currents):
+        assert row.kit == pytest.approx(current, rel=OP_MATCH, abs=0), \
+            f"{name} point at Vgs {row.vgs} Vds {row.vds} Vbs {row.vbs} {row.temp} C"

@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# configuration.py  Corners, cells, thresholds and characterisation file names
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, spice
+from .spice import ROOT, SpiceError
+
+CELLS    = ROOT / "config" / "cells.toml"
+CORNERS  = ROOT / "config" / "corners.toml"
+CHAR     = ROOT / "build" / "char"
+
+COLUMNS   = ("figure", "pin", "related_pin", "state", "edge", "slew", "load", "value", "point")
+FIGURES   = ("delay", "transition", "capacitance")
+POINTS    = ("grid", "centre")     # a table point, or a midpoint checked against it
+
+
+class CharacteriseError(SpiceError):
+    pass
+
+
+# ---- Corners and cells -----------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    shipped: bool
+    built: bool
+    reference: str
+    nom_process: float
+
+    @property
+    def threshold_source(self):
+        return self.name if self.shipped else self.reference
+
+
+def _toml(path):
+    return spice.read_config(path, CharacteriseError)
+
+
+def corners(path=CORNERS):
+    config = _toml(path)
+    found = {}
+    for entry in config.get("corner", []):
+        process = config.get("process", {}).get(entry.get("process"))
+        if process is None:
+            raise CharacteriseError(f"{path}: corner {entry.get('name')} names no known process")
+        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                      float(entry["temp"]), bool(entry["shipped"]),
+                                      bool(entry["built"]), process["reference"],
+                                      float(process["nom_process"]))
+    return found
+
+
+def corner(name, path=CORNERS):
+    found = corners(path)
+    if name not in found:
+        raise CharacteriseError(f"{path}: unknown corner {name!r}")
+    return found[name]
+
+
+def corner_names(process, names=None, path=CORNERS):
+    """The given corners, else every corner of a process that is built now."""
+    found = corners(path)
+    if names:
+        for name in names:
+            if name not in found:
+                raise CharacteriseError(f"{path}: unknown corner {name!r}")
+            if found[name].process != process:
+                raise CharacteriseError(f"{path}: corner {name} is of process "
+                                        f"{found[name].process}, not {process}")
+        return list(names)
+    return [name for name, entry in found.items() if entry.process == process and entry.built]
+
+
+def cells(names=None, path=CELLS):
+    """The given cells, else the active list, each checked against the file."""
+    config = _toml(path)
+    chosen = list(names) if names else list(config["active"])
+    if unknown := [name for name in chosen if name not in config.get("cell", {})]:
+        raise CharacteriseError(f"{path}: unknown cell {', '.join(unknown)}")
+    return chosen
+
+
+def thresholds(corner, path=None):
+    """The kit's eight thresholds, from the same corner where the kit ships
+    it; path replaces the kit's Liberty file."""
+    path = Path(path) if path else kit.liberty_file(corner.threshold_source)
+    if corner.shipped:
+        stated = kit.conditions(path)
+        if (abs(stated["nom_voltage"] - corner.vdd) > 1e-6
+                or abs(stated["nom_temperature"] - corner.temp) > 1e-6):
+            raise CharacteriseError(f"{path} states {stated['nom_voltage']:g} V, "
+                                    f"{stated['nom_temperature']:g} C, and {CORNERS} gives "
+                                    f"{corner.vdd:g} V, {corner.temp:g} C for {corner.name}")
+    return kit.thresholds(path)
+
+
+# ---- Characterisation files ------------------------------------------------
+
+def table_path(corner_name, cell_name):
+    return CHAR / corner_name / f"{cell_name}.csv.gz"
+
+
+def record_path(corner_name, cell_name):
+    return CHAR / corner_name / f"{cell_name}.json"
+
+
+def error_path(corner_name, cell_name):
+    return CHAR / corner_name / f"{cell_name}.error"

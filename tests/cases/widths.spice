@@ -1,0 +1,43 @@
+* postcorner width and length refusal cases
+* ----------------------------------------------------------------------------
+* widths.spice  Inverters at fitted and unfitted device sizes
+* ----------------------------------------------------------------------------
+* nfet_01v8 is fitted at W 0.65 um and pfet_01v8_hvt at W 1.00 um. The L 0.15
+* um bin spans 0.1485 um to 0.16432 um.
+
+.subckt case_w042 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt case_w_inside A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=656400u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=643600u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt case_w_outside A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=656600u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=643400u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt case_l_inside A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=164000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=149000u
+.ends
+
+.subckt case_l_outside A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=165000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=148000u
+.ends
+
+.subckt case_unpublished A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__special_nfet_nokit w=1e+06u l=150000u
+.ends
+
+.subckt case_no_size A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=1.5e+05x
+.ends

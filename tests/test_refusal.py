@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------------
+# test_refusal.py  Cells and corners that the published cards cannot serve
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from postcorner import cards, configuration
+from postcorner.spice import SpiceError
+
+CASES  = Path(__file__).parent / "cases" / "widths.spice"
+SIX    = ("inv_2", "nand3_1", "a21oi_2", "o211ai_1", "xor2_1", "buf_8")
+
+
+def refused(cell):
+    return cards.refusals("tt", cell, netlist=CASES)
+
+
+# ---- Device sizes ---------------------------------------------------------------
+
+def test_width_of_042_is_refused_with_its_fitted_width():
+    lines = refused("case_w042")
+    assert lines == ["X0: nfet_01v8 at W 0.42 um, L 0.15 um: the cards were fitted at "
+                     "W 0.65 um (within 1 %)"]
+
+
+def test_widths_just_inside_one_percent_either_side_are_served():
+    assert refused("case_w_inside") == []
+
+
+def test_widths_just_past_one_percent_either_side_are_refused():
+    lines = refused("case_w_outside")
+    assert [line.split(":")[0] for line in lines] == ["X0", "X1"]
+    assert "W 0.6566 um" in lines[0] and "W 0.6434 um" in lines[1]
+
+
+def test_lengths_just_inside_the_published_bin_are_served():
+    assert refused("case_l_inside") == []
+
+
+def test_lengths_just_past_either_end_of_the_published_bin_are_refused():
+    lines = refused("case_l_outside")
+    assert [line.split(":")[0] for line in lines] == ["X0", "X1"]
+    assert all("the published bins cover L 0.1485 to 0.1643 um" in line for line in lines)
+
+
+def test_unpublished_and_unknown_flavours_are_refused():
+    lines = refused("case_unpublished")
+    assert lines[0] == "X0: nfet_01v8_lvt at W 0.65 um, L 0.15 um: no card of nfet_01v8_lvt is published at tt"
+    assert lines[1] == "X1: sky130_fd_pr__special_nfet_nokit is no flavour of config/devices.toml"
+
+
+def test_missing_or_garbled_sizes_are_refused():
+    assert refused("case_no_size") == ["X0: nfet_01v8 gives no readable W or L",
+                                       "X1: pfet_01v8_hvt gives no readable W or L"]
+
+
+def test_no_published_card_at_a_process_refuses_every_device():
+    lines = cards.refusals("ss", "case_w_inside", netlist=CASES)
+    assert len(lines) == 3 and all("is published at ss" in line for line in lines)
+
+
+def test_the_six_cells_of_the_kit_are_served():
+    assert {cell: cards.refusals("tt", f"sky130_fd_sc_hd__{cell}") for cell in SIX} == \
+        {cell: [] for cell in SIX}
+
+
+# ---- Corner conditions ------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd, temp", [(1.95, 25), (0.001, 25), (1.8, -40), (1.8, 125)])
+def test_corners_just_inside_the_fitted_range_pass(vdd, temp):
+    cards.check_conditions("tt", "case", vdd, temp)
+
+
+@pytest.mark.parametrize("vdd, temp, word", [(1.951, 25, "supply 1.951 V"), (0.0, 25, "supply 0 V"),
+                                             (1.8, -40.1, "temperature -40.1 C"),
+                                             (1.8, 125.1, "temperature 125.1 C")])
+def test_corners_just_past_the_fitted_range_are_refused(vdd, temp, word):
+    with pytest.raises(SpiceError, match=f"corner case: {word} lies outside"):
+        cards.check_conditions("tt", "case", vdd, temp)
+
+
+def test_corner_of_a_process_without_cards_is_refused():
+    with pytest.raises(SpiceError, match="no card is published at process corner ss"):
+        cards.check_conditions("ss", "case", 1.8, 25)
+
+
+def test_sample_corners_lie_inside_the_fitted_range():
+    for corner in configuration.corners().values():
+        cards.check_conditions(corner.process, corner.name, corner.vdd, corner.temp)

@@ -13,6 +13,8 @@ make test
 
 `make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. Each step also runs alone as `python3 -m postcorner STEP` with `--corner` and `-j`.
 
+Every step writes under `build/` only. The committed views (`cards/`, `lib/` and `reports/`) are written by `make publish`, which is run by hand after an extraction or characterisation run and copies them from the build. Sign-off then compares the committed views with a build that could not overwrite them.
+
 ## 2 Tools
 
 The table lists what the project needs on the machine. Every number comes from the project's own ngspice runs, so nothing here is optional.
