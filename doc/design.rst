@@ -202,13 +202,17 @@ publishes the L 0.15 um bins of nfet_01v8 and pfet_01v8_hvt at tt.
 
 The committed views are written only by ``python3 -m postcorner publish``
 (``make publish``), which copies the cards, the libraries of the built sample
-corners and the regenerated reports from ``build/``, and refuses to copy
-anything while one of them is missing. Sign-off's ``rebuilt`` check compares
-``cards/`` and ``lib/`` with the build. A regenerated report names its own
-run, so it is compared by its figures instead: ``python3 -m postcorner
-compare`` prints the count of figures of ``build/reports/devices.md`` that
-differ from ``reports/devices.md`` by more than one step of their last printed
-digit, or whose surrounding words differ, and a ``[[spec]]`` row holds that
+corners and the regenerated reports from ``build/``. It copies nothing while
+one of them is missing or while a library or report is older than the cards,
+which would mean that it was made from other cards. Sign-off's ``rebuilt``
+check compares ``cards/`` and ``lib/`` with the build.
+
+A regenerated report names its own run, so it is compared by its figures
+instead. ``python3 -m postcorner compare`` leaves out the report's own run
+name, judges each histogram bar by its count, and counts every line of
+``build/reports/devices.md`` whose words differ from ``reports/devices.md``,
+every figure that differs by more than one step of the finer of the two last
+printed digits, and a difference in line count. A ``[[spec]]`` row holds that
 count to 0. One step is allowed because a value on a rounding boundary can
 print either way in two runs.
 
@@ -233,18 +237,23 @@ no library, and its error is kept in ``build/char/CORNER/CELL.error``.
 
 Before that, each device of the cell's kit netlist must be served by a
 published card. Its flavour must be published at the process corner, its
-width must lie within 1 % of the width that flavour was fitted at, and its
-length must lie inside a published bin (from LMIN to LMAX). A cell with any
+width must lie within 1 % of the width that flavour was fitted at, its length
+must lie inside a published bin (from LMIN to LMAX), and ``nf``, ``m`` and
+``mult`` must be 1 where they are given. A cell with any
 other device is written to no library in the same way, with a line for each
 such device that names the instance, flavour, W, L and the fitted width or
 bins. The check reads the kit netlist before any card is assembled into it,
 so a fault in the assembly still reaches the function check.
 
-A characterisation corner must lie inside the conditions that the cards
-published at its process were fitted over. Its supply must lie above 0 V and
-at most at the least bias range of those flavours (1.95 V for the 1.8 V
-flavours), and its temperature from -40 C to 125 C. Any other corner stops the
-step with a message that names it.
+A characterisation corner must lie inside the supply and temperature that
+the cards published at its process were fitted over. The supply runs from the
+least gate step of the fitted Id-Vd curves (0.6 V for the 1.8 V flavours),
+below which no on-state curve was fitted, to the end of the bias range
+(1.95 V), and the temperature from -40 C to 125 C, both ends included. Any
+other corner stops the step with a message that names it. The check does not
+cover body bias. Inside a stack the body bias of a device reaches -1.3 V to
+-1.5 V (nand3_1 at 1.8 V), past the least fitted step of -0.9 V, and that
+curve stands in ``signoff/pending``.
 
 The table gives the modules of characterisation, from the bottom up.
 
@@ -258,7 +267,8 @@ The table gives the modules of characterisation, from the bottom up.
      - sample corners and their thresholds, the active cells, the paths and
        columns of the characterisation files
    * - ``logic.py``
-     - Liberty functions, cells, arcs and their sensitising states
+     - Liberty functions, the cells' kit netlists, arcs and their
+       sensitising states
    * - ``grid.py``
      - table axes, bilinear interpolation, refinement and the slowest state
    * - ``waveform.py``
@@ -316,7 +326,7 @@ must fail.
      - the test comparing the kit sweep with operating points of a deck of
        its own
    * - stage values merged in reverse order
-     - ``extract.py``
+     - ``extract.py``, the merge that the card writer calls
      - the test of the card's values from their latest stage
    * - recombination weights divided by their count
      - ``cmaes.py``

@@ -118,6 +118,7 @@ def _microns(text):
 
 
 WIDTH_TOLERANCE = 0.01          # relative width within which a fitted card serves
+SINGLE          = ("nf", "m", "mult")   # instance parameters the cards were fitted at 1
 
 
 def _parameter(words, name):
@@ -134,8 +135,8 @@ def refusals(corner, cell, netlist=None, config=None):
 
     The kit netlist is read here, before any card is assembled into it. A
     device is served where its flavour is published at the corner, its width
-    lies within 1 % of the width that flavour was fitted at, and its length
-    lies inside a published bin.
+    lies within 1 % of the width that flavour was fitted at, its length lies
+    inside a published bin, and it has one finger and no multiplier.
     """
     config = config or sweep.load_config()
     flavours = {table["subckt"]: name for name, table in config["flavour"].items()}
@@ -161,34 +162,45 @@ def refusals(corner, cell, netlist=None, config=None):
         if flavour not in available:
             found.append(f"{device}: no card of {flavour} is published at {corner}")
             continue
-        if abs(width / table["w"] - 1) > WIDTH_TOLERANCE:
+        if abs(width / table["w"] - 1) > WIDTH_TOLERANCE * (1 + 1e-9):
             found.append(f"{device}: the cards were fitted at W {table['w']:g} um "
                          f"(within {100 * WIDTH_TOLERANCE:g} %)")
         ranges = [bin_limits(table["lengths"], l) for l in available[flavour]]
         if not any(lower <= length * 1e-6 <= upper for lower, upper in ranges):
             spans = ", ".join(f"{lower * 1e6:.4g} to {upper * 1e6:.4g} um" for lower, upper in ranges)
             found.append(f"{device}: the published bins cover L {spans}")
+        for name in SINGLE:
+            value = _parameter(words, name)
+            if value is not None and value != 1:
+                found.append(f"{device}: {name}={value:g}, and the cards were fitted with "
+                             "one finger and no multiplier")
     return found
 
 
 def fitted_conditions(corner, config=None):
     """Supply range (V) and temperature range (C) that the published cards
-    of a process corner were fitted over."""
+    of a process corner were fitted over.
+
+    The supply runs from the least gate step of the fitted Id-Vd curves,
+    below which no on-state curve was fitted, to the end of the bias range.
+    """
     config = config or sweep.load_config()
     flavours = published(corner, config)
     if not flavours:
         raise SpiceError(f"no card is published at process corner {corner}")
-    vmax = min(config["flavour"][flavour]["vmax"] for flavour in flavours)
-    return (0.0, vmax), (min(sweep.FIT_TEMPS), max(sweep.FIT_TEMPS))
+    scales = [config["flavour"][flavour]["vmax"] / sweep.SPAN for flavour in flavours]
+    low = max(round(min(sweep.IDVD_VGS) * scale, 9) for scale in scales)
+    high = min(round(sweep.SPAN * scale, 9) for scale in scales)
+    return (low, high), (min(sweep.FIT_TEMPS), max(sweep.FIT_TEMPS))
 
 
 def check_conditions(corner, name, vdd, temp, config=None):
     """Refuses a characterisation corner outside the fitted supply or
-    temperature range; the supply must lie above 0 V."""
+    temperature range, both ends included."""
     (low, high), (cold, hot) = fitted_conditions(corner, config)
-    if not low < vdd <= high:
+    if not low <= vdd <= high:
         raise SpiceError(f"corner {name}: supply {vdd:g} V lies outside the fitted range "
-                         f"above {low:g} V up to {high:g} V of the cards published at {corner}")
+                         f"{low:g} V to {high:g} V of the cards published at {corner}")
     if not cold <= temp <= hot:
         raise SpiceError(f"corner {name}: temperature {temp:g} C lies outside the fitted range "
                          f"{cold:g} C to {hot:g} C of the cards published at {corner}")

@@ -86,7 +86,8 @@ WEIGHT_TOL  = 1e-3
 def test_recombination_weights_at_lambda_10():
     es = _Strategy(np.zeros(4), 0.3, 10)
     assert es.mu == 5
-    assert np.sum(es.w) == pytest.approx(1.0, abs=WEIGHT_TOL)
+    assert np.sum(es.w) == pytest.approx(1.0, abs=WEIGHT_TOL), \
+        f"recombination weights sum to {np.sum(es.w):.3f}"
     assert es.w == pytest.approx(WEIGHTS_10, abs=WEIGHT_TOL)
     assert es.mueff == pytest.approx(MUEFF_10, abs=WEIGHT_TOL)
 

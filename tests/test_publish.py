@@ -2,6 +2,8 @@
 # test_publish.py  Publication of committed views and stale report figures
 # ----------------------------------------------------------------------------
 
+import os
+
 import pytest
 
 from postcorner import publish
@@ -42,6 +44,29 @@ def test_figure_just_past_one_step_is_stale_in_both_orders(old, new):
                                       f"committed {old}, built {new}"]
     assert stale(changed, REPORT) == [f"line {5 if old in ('2.13', '0.0085') else 6}: "
                                       f"committed {new}, built {old}"]
+
+
+def test_a_flip_that_floating_point_makes_larger_than_one_step_is_allowed():
+    assert abs(3.85 - 3.84) > 0.01
+    assert stale(edited("2.13", "3.84"), edited("2.13", "3.85")) == []
+    assert stale(edited("0.0085", "0.06"), edited("0.0085", "0.07")) == []
+
+
+def test_a_figure_printed_with_fewer_digits_takes_the_finer_step():
+    assert stale(edited("77.89", "10"), edited("77.89", "10.9")) == ["line 6: committed 10, built 10.9"]
+    assert stale(edited("77.89", "10"), edited("77.89", "10.01")) == []
+
+
+def test_an_exponent_is_part_of_its_figure():
+    assert len(stale(REPORT, edited("5.267e-06", "5.267e-05"))) == 1
+
+
+def test_histogram_bars_are_judged_by_their_counts():
+    bars = "    0 to 0.5 % | ######################################## 3520\n" \
+           "    0.5 to 1 % | ####                                     350\n"
+    moved = bars.replace("####  ", "##### ").replace(" 350", " 351")
+    assert stale(bars, moved) == []
+    assert stale(bars, moved.replace(" 351", " 352")) == ["line 2: committed 350, built 352"]
 
 
 def test_changed_words_are_stale():
@@ -125,6 +150,17 @@ def test_publish_of_an_unbuilt_corner_fails_and_writes_nothing(tree):
         publish.run("tt", ["tt_025C_1v80", "tt_100C_1v80"])
     assert not (tree / "lib").exists() and not (tree / "reports").exists()
     assert (tree / "cards" / "tt" / "pfet_01v8_hvt.spice").is_file()
+
+
+@pytest.mark.parametrize("stale_view", ["build/lib/tt_025C_1v80/postcorner_tt_025C_1v80.lib",
+                                        "build/reports/devices.md"])
+def test_publish_of_a_view_older_than_the_cards_fails(tree, stale_view):
+    card = tree / "build" / "cards" / "tt" / "nfet_01v8.spice"
+    built = card.stat().st_mtime
+    os.utime(tree / stale_view, (built - 1, built - 1))
+    with pytest.raises(PublishError, match=f"older than the cards .*{stale_view.split('/')[-1]}"):
+        publish.run("tt", ["tt_025C_1v80"])
+    assert not (tree / "lib").exists()
 
 
 def test_publish_without_cards_fails(tree):

@@ -35,6 +35,17 @@ def test_widths_just_past_one_percent_either_side_are_refused():
     assert "W 0.6566 um" in lines[0] and "W 0.6434 um" in lines[1]
 
 
+def test_widths_exactly_one_percent_either_side_are_served():
+    assert refused("case_w_exact") == []
+
+
+def test_fingers_and_multipliers_are_refused():
+    lines = refused("case_fingers")
+    assert [line.split(":")[0] for line in lines] == ["X0", "X0", "X1", "X2"]
+    assert lines[1].endswith("nf=2, and the cards were fitted with one finger and no multiplier")
+    assert "mult=2" in lines[2] and "m=2" in lines[3]
+
+
 def test_lengths_just_inside_the_published_bin_are_served():
     assert refused("case_l_inside") == []
 
@@ -68,12 +79,12 @@ def test_the_six_cells_of_the_kit_are_served():
 
 # ---- Corner conditions ------------------------------------------------------------
 
-@pytest.mark.parametrize("vdd, temp", [(1.95, 25), (0.001, 25), (1.8, -40), (1.8, 125)])
+@pytest.mark.parametrize("vdd, temp", [(1.95, 25), (0.6, 25), (1.8, -40), (1.8, 125)])
 def test_corners_just_inside_the_fitted_range_pass(vdd, temp):
     cards.check_conditions("tt", "case", vdd, temp)
 
 
-@pytest.mark.parametrize("vdd, temp, word", [(1.951, 25, "supply 1.951 V"), (0.0, 25, "supply 0 V"),
+@pytest.mark.parametrize("vdd, temp, word", [(1.951, 25, "supply 1.951 V"), (0.599, 25, "supply 0.599 V"),
                                              (1.8, -40.1, "temperature -40.1 C"),
                                              (1.8, 125.1, "temperature 125.1 C")])
 def test_corners_just_past_the_fitted_range_are_refused(vdd, temp, word):

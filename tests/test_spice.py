@@ -322,7 +322,7 @@ def test_digest_changes_with_the_ngspice_version(monkeypatch):
                     "ngspice-45 : Circuit level simulation program"):
         monkeypatch.setattr(spice, "ngspice_version", lambda version=version: version)
         digests.append(spice.digest(divider()))
-    assert digests[0] != digests[1]
+    assert digests[0] != digests[1], "the digest does not change with the ngspice version"
     assert digests[1] == digests[2]
 
 

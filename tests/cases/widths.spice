@@ -41,3 +41,16 @@ X1 Y A VPWR VPB sky130_fd_pr__special_nfet_nokit w=1e+06u l=150000u
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=150000u
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=1.5e+05x
 .ends
+
+.subckt case_w_exact A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=656500u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=643500u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt case_fingers A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3e+06u l=150000u nf=2
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u mult=2
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1e+06u L=150000u M=2
+X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u nf=1 m=1 mult=1
+.ends
