@@ -35,14 +35,24 @@ scipy, scikit-learn and matplotlib join the dependencies with the steps that imp
 
 ## 4 Results
 
-This release extracts the L 0.15 um bin of nfet_01v8 (W 0.65 um) and pfet_01v8_hvt (W 1.00 um) at process corner tt and characterises sky130_fd_sc_hd__inv_2 at tt_025C_1v80 and tt_100C_1v80. The table gives the device gate figures on held-out points from `reports/devices.md` (fits of the run 'postcorner extract tt 2026-12-19T23:11Z at commit 7b983fd', judged in the run 'postcorner devices tt 2026-12-20T00:12Z at commit 67573f5'). The limits are 5 % above threshold and 0.05 decade below.
+This release extracts the L 0.15 um bin of nfet_01v8 (W 0.65 um) and pfet_01v8_hvt (W 1.00 um) at process corner tt and characterises sky130_fd_sc_hd__inv_2 at tt_025C_1v80 and tt_100C_1v80. The table gives the device gate figures on held-out points from `reports/devices.md` (fits of the run 'postcorner extract tt 2026-12-19T23:11Z at commit 7b983fd', judged in the run 'postcorner devices tt 2026-12-20T04:40Z at commit d3c7471'). The limits are 5 % above threshold and 0.05 decade below.
 
 | Flavour | Worst error above threshold | Worst error below threshold |
 |---|---|---|
 | nfet_01v8 | 2.13 % | 0.0085 decade |
 | pfet_01v8_hvt | 3.98 % | 0.0210 decade |
 
-With these cards, `signoff run signoff/postcorner.toml` at commit 67573f5 ended SIGNOFF PASS. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps, the closest being the fall delay at 1.08 ns of input slew and 2.2 fF at tt_100C_1v80 (7.14 ps in the table against 5.43 ps simulated with the kit's models), and the three planted faults were caught. The median error against the kit's shipped tables was 5.3 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. Everything of the design not built yet stands in `signoff/pending`.
+With these cards, `signoff run signoff/postcorner.toml` at commit 07ba51a ended SIGNOFF PASS. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps, the closest being the fall delay at 1.08 ns of input slew and 2.2 fF at tt_100C_1v80 (7.14 ps in the table against 5.43 ps simulated with the kit's models). The median error against the kit's shipped tables was 5.3 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All ten planted faults of `doc/design.rst` section 7 were caught, and the rebuilt device report differed from the committed one in no figure. Everything of the design not built yet stands in `signoff/pending`.
+
+The table gives the time of each step of `.ci/run` on a clean clone of commit 07ba51a with an empty HOME, on two cores (`taskset -c 0,1`) and on all eight of this machine. The budget is 60 minutes on two cores.
+
+| Step | Two cores (s) | Eight cores (s) |
+|---|---|---|
+| tools | 3 | 3 |
+| tests (sweeps, cards and 240 tests) | 88 | 79 |
+| build (device gate, characterisation, Liberty) | 37 | 24 |
+| signoff | 57 | 37 |
+| total | 185 | 143 |
 
 ## 5 Layout
 
