@@ -54,6 +54,18 @@ _COUNT_LOCK = threading.Lock()
 _COUNTS = {}
 
 
+def reset_counts(cell_names):
+    with _COUNT_LOCK:
+        for name in cell_names:
+            _COUNTS[name] = 0
+
+
+def deck_count(cell_name):
+    """ngspice decks run for a cell since its count was reset."""
+    with _COUNT_LOCK:
+        return _COUNTS.get(cell_name, 0)
+
+
 def _simulate(cell_name, deck, folder, outputs, title):
     with _COUNT_LOCK:
         _COUNTS[cell_name] = _COUNTS.get(cell_name, 0) + 1

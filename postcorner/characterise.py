@@ -11,10 +11,11 @@ import os
 import sys
 from pathlib import Path
 
-from .benches import (_COUNT_LOCK, _COUNTS, BATCH_COPIES, PINCAP_LOAD, PINCAP_SLEW,
+from .benches import (BATCH_COPIES, PINCAP_LOAD, PINCAP_SLEW,
                       SEARCH_SLEW, SETTLE, SPAN_FLOOR, Bench, Point, expected_slew,
-                      finished, pin_capacitance, search_load, transient, truth)
-from .configuration import (CHAR, COLUMNS, CharacteriseError, corner, error_path,
+                      deck_count, finished, pin_capacitance, reset_counts, search_load,
+                      transient, truth)
+from .configuration import (COLUMNS, CharacteriseError, corner, error_path,
                             record_path, table_path, thresholds)
 from .grid import (LOAD_MIN, LOAD_SPAN, ROUNDS, SLEW_MAX, SLEW_MIN, axis, envelope,
                    insert, midpoints, missed)
@@ -201,11 +202,10 @@ def run(corner_name, models, cells, pool):
     CELL.error for a cell whose transistors miss its function."""
     where = corner(corner_name)
     levels = thresholds(where)
-    (CHAR / corner_name).mkdir(parents=True, exist_ok=True)
     benches = [Bench(cell(name), where, models, levels) for name in cells]
-    with _COUNT_LOCK:
-        for bench in benches:
-            _COUNTS[bench.cell.name] = 0
+    for bench in benches:
+        table_path(corner_name, bench.cell.name).parent.mkdir(parents=True, exist_ok=True)
+    reset_counts(cells)
 
     # function check
     checks = pool.map(_truth_job, benches, progress=f"truth {corner_name}")
@@ -215,7 +215,7 @@ def run(corner_name, models, cells, pool):
         if errors:
             text = f"{name} at {corner_name} fails its function check:\n" + "\n".join(errors) + "\n"
             if deck:
-                kept = CHAR / corner_name / f"{name}.truth.sp"
+                kept = error_path(corner_name, name).with_suffix(".truth.sp")
                 kept.write_text(deck)
                 text += f"deck {kept}\n"
             leave_out(corner_name, name, text)
@@ -278,7 +278,7 @@ def run(corner_name, models, cells, pool):
                 "missed": [{"slew": midpoints(plan.slews)[i], "load": midpoints(plan.loads)[j],
                             "difference": difference, "value": value}
                            for _, i, j, _, difference, value in plan.missed]} for plan in own},
-            "decks": _COUNTS[name],
+            "decks": deck_count(name),
         }
         path = record_path(corner_name, name)
         path.with_name(path.name + ".partial").write_text(json.dumps(record, indent=1) + "\n")
@@ -289,7 +289,7 @@ def run(corner_name, models, cells, pool):
                               if (other, edge) == (pin, side)) for side in EDGES)
             pins.append(f"{pin} rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF")
         print(f"{name} {corner_name}: " + "; ".join(plan.summary() for plan in own)
-              + "; " + "; ".join(pins) + f"; {_COUNTS[name]} ngspice runs")
+              + "; " + "; ".join(pins) + f"; {deck_count(name)} ngspice runs")
     return [bench.cell.name for bench in working]
 
 
