@@ -19,7 +19,8 @@ install: build/.installed
 # from the project's root, so a copy of the tree (as in sign-off's faults)
 # runs its own sources.
 build/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.26" "pandas>=2.0" "pytest>=8"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.26" "pandas>=2.0" \
+	    "scipy>=1.11" "matplotlib>=3.7" "pytest>=8"
 	mkdir -p build && touch $@
 
 # ---- Steps ------------------------------------------------------------------

@@ -347,3 +347,83 @@ patched copy, where it must fail and print the failing test's name.
 ``build/runs/PID/`` and running one single-threaded ngspice at a time. The
 worker count defaults to the core count and is set by ``-j``. Every limit is a
 count, never a time.
+
+9 Validation playback
+---------------------
+
+``python3 -m postcorner validate`` plays every arc of the active cells back
+at (V,T) points that no fit has seen, once with the published cards
+(``build/cards``) and once with the kit's library at the process corner, on
+the same kit netlist. It uses the characterisation benches, so the ramp,
+the thresholds and the delay and slew definitions are those of section 6.
+Each condition takes the kit's thresholds of the same corner where the kit
+ships it, and those of the reference corner (tt_025C_1v80) otherwise. The
+table gives the conditions at process tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Condition
+     - Source
+     - Names
+   * - 1.28, 1.44 and 1.76 V at 0 C and 100 C
+     - validation points of the V-T surfaces
+     - tt_000C_1v28 .. tt_100C_1v76
+   * - every built corner at the held-out 100 C
+     - ``config/corners.toml``
+     - tt_100C_1v80
+
+Every arc, sensitising state and output edge is played at the three
+reference points of the surfaces (input slew 20, 100 and 500 ps at four times
+the input capacitance) and at the eight starting slew indices from 5 ps to
+1.5 ns at the least load index of 0.5 fF. Every table of a library holds
+these indices, because refinement only adds points. The input capacitance is
+the kit's pin capacitance of the arc's input at the reference corner, the
+mean of the largest rise and fall over its states as Liberty's
+``capacitance`` attribute is written (4.112 fF for A of inv_2, so a load of
+16.45 fF). It is one number at every condition and for both model sets, so
+the reference points do not move with the cards or with V and T.
+
+The error of a delay or slew is the card's value minus the kit's. It is
+allowed 5 % of the kit's value or 2 ps, whichever is larger. The step prints
+the figures below for the ``[[bench]]`` named ``validation``, and the
+``[[spec]]`` row ``validation_worst_ratio`` holds ``worst_ratio`` to at most 1.
+It also writes the worst point of each condition and figure to
+``build/reports/validation.md``, which is not published.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - ``worst_ratio``
+     - largest ratio of the error to its allowance over every point
+   * - ``worst_error_pct``
+     - largest error relative to the kit's value, in percent
+   * - ``worst_error_ps``
+     - error at the point of ``worst_ratio``
+   * - ``worst_point``
+     - cell, arc, edge, figure, condition, slew and load of ``worst_ratio``
+   * - ``worst_error_pct_point``
+     - the same for ``worst_error_pct``
+   * - ``worst_ratio_CONDITION``
+     - ``worst_ratio`` of one condition
+
+Note that ``worst_error_pct`` is set by delays near zero at slow input and
+light load, where the 2 ps term governs, so it is printed for reading and
+is held by no row. A failed or missing ngspice run, an output that cannot be
+read, a missing card set and a cell that no published card serves stop the
+step with a message that names the file or cell, and no figure is printed.
+
+For inv_2 the step runs one transient deck a condition and model set (14
+decks of 22 copies) and one pin capacitance deck, and every deck is cached.
+A kit deck takes about 10 s, of which 9 s is reading the kit's library, and a
+card deck 0.6 s. With an empty cache the playback took 46 s on two workers.
+The step took 32 s on three workers with only the pin capacitance deck
+cached. Both were measured on a shared machine whose load stood at 8 to 10.
+From the cache the step takes 4 s. Signoff
+starts a command without corners once for each sample corner at the same
+time, so runs of the step take turns on a lock file in ``build/runs`` and the
+later one reads the cache.

@@ -522,3 +522,69 @@ The reviewer also found sound the six cells' sizes (only W 0.65 um and
 the closed bin interval against ngspice's own bin selection, all 18 shipped hd
 corners inside the supply and temperature range, the exchanged-device fault
 reaching the function check, and the hand calculation of the CMA-ES weights.
+
+8 Change review of the converging extraction
+--------------------------------------------
+
+The changed extraction (symmetric overlaps, batched decks, the least-squares
+polish and counts set from loss histories) was reviewed with the plan before
+it was built, and its five findings carry the names DR-14 to DR-18 there. The
+table gives each finding with the test or run that now stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - DR-14
+     - high
+     - The best CMA-ES sample of a parameter that wants its bound lies just
+       outside the box, the solver refuses an infeasible start, and a
+       forward step from the upper bound leaves the box.
+     - Fixed. The polish starts from the CMA-ES best clipped into the box and
+       scored again without the penalty, and a column at the upper bound
+       takes a backward step. Tests
+       ``test_polish_from_just_outside_the_box_reaches_the_bounded_optimum``
+       and ``test_jacobian_steps_stay_inside_the_box``.
+   * - DR-15
+     - high
+     - One failed candidate in a Jacobian deck gives a nan column, the
+       solver stops, the stage is never recorded and a resumed run replays
+       the same failure.
+     - Fixed. A failed column is retried at a quarter of its step and then
+       backward. If it still fails, the polish ends and the stage keeps its
+       CMA-ES result, which the fit file records as kept. The count of
+       evaluations counts each Jacobian by its columns and a wrapper keeps
+       the best point seen. Tests
+       ``test_jacobian_with_a_failed_candidate_ends_the_polish_and_keeps_the_start``,
+       ``test_jacobian_candidate_retried_at_a_quarter_step_goes_on``,
+       ``test_failed_start_point_keeps_the_cmaes_result`` and
+       ``test_polish_counts_jacobian_columns_and_keeps_the_best_point``.
+   * - DR-16
+     - medium
+     - TCJSWG and TPBSWG only scale the sidewall junction with temperature,
+       so DC current ratios leave their Jacobian columns zero.
+     - Already handled. Stage 4 fits them on Cdd(T)/Cdd(27 C). Run: the
+       device report now gives the Cdd error at -40 C and at 125 C for every
+       bin (section 2 of the report).
+   * - DR-17
+     - medium
+     - A width refusal on the assembled netlist would stop the step before
+       the function check, so the exchanged-device fault would crash.
+     - Already handled. The refusal reads the kit netlist, and the sign-off
+       fault ``devices_exchanged`` still fails its named item ``liberty`` on
+       every CI run.
+   * - DR-18
+     - medium
+     - 29 ms at three candidates a deck and 16 ms at fifteen imply about
+       49 ms a deck that does not depend on its candidates, so a lone bin
+       split two a deck on eight workers costs more than three a deck.
+     - Fixed. A generation runs in as few decks as the deck size of
+       ``config/extract.toml`` allows (64 candidates), whatever the worker
+       count, and bins run side by side. Tests
+       ``test_one_generation_as_one_deck_and_as_single_decks_gives_equal_losses``,
+       ``test_deck_split_depends_on_the_candidates_only`` and
+       ``test_rerun_with_the_same_seed_gives_the_same_card_on_one_and_eight_workers``.

@@ -14,10 +14,10 @@ STEPS = ("sweep", "extract", "cards", "devices", "characterise", "liberty", "pub
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="postcorner")
-    parser.add_argument("step", choices=STEPS + ("figures", "compare"))
+    parser.add_argument("step", choices=STEPS + ("figures", "compare", "validate"))
     parser.add_argument("--corner", default="tt", help="process corner (tt, ss, ff)")
     parser.add_argument("--flavour", action="append", help="extract only these flavours")
-    parser.add_argument("--cell", action="append", help="characterise only these cells")
+    parser.add_argument("--cell", action="append", help="characterise or validate only these cells")
     parser.add_argument("--at", action="append", help="Liberty corner names, e.g. tt_025C_1v80")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="worker count")
     args = parser.parse_args(argv)
@@ -67,9 +67,14 @@ def _step(args):
         elif args.step == "devices":
             from . import devices, extract
             results = devices.run(args.corner, pool)
-            fit_runs = {stage["run"] for r in results
-                        for stage in extract.read_fit(args.corner, r["flavour"])["bins"]
-                        [f"{r['length']:.2f}"]["stages"].values()}
+            fit_runs = set()
+            for r in results:
+                key = f"{r['length']:.2f}"
+                bin_fit = extract.read_fit(args.corner, r["flavour"])["bins"].get(key)
+                if bin_fit is None or any("run" not in s for s in bin_fit["stages"].values()):
+                    raise SpiceError(f"{extract.fit_path(args.corner, r['flavour'])}: bin {key} "
+                                     "has no fit or a stage without its run name")
+                fit_runs |= {stage["run"] for stage in bin_fit["stages"].values()}
             devices.write_report(args.corner, results, extract.run_name(args.corner, "devices"),
                                  sorted(fit_runs))
             for r in results:
@@ -95,6 +100,11 @@ def _step(args):
             if ready:
                 for name in names:
                     characterise.run(name, cards.models(args.corner), ready, pool)
+        elif args.step == "validate":
+            from . import configuration, validation
+            figures, capacitances = validation.run(args.corner, configuration.cells(args.cell), pool)
+            print(validation.write_report(args.corner, figures, capacitances), file=sys.stderr)
+            validation.print_figures(figures)
     return 0
 
 

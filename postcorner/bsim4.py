@@ -114,13 +114,10 @@ PARAMETERS = [
     _same("bgidl",     "gidl", 2.3e9,         1e8,   1e10),
     _same("cgidl",     "gidl", 0.5,           1e-2,  1e4),
     _same("egidl",     "gidl", 0.8,           0.0,   2.0),
-    # gate capacitance
-    _same("cgso",      "cv",  1.04e-9,        1e-11, 2e-9),
+    # gate capacitance, drain side; the source side is written from it
     _same("cgdo",      "cv",  1.04e-9,        1e-11, 2e-9),
     _same("cgbo",      "cv",  0.0,            0.0,   1e-10),
-    _same("cgsl",      "cv",  0.0,            0.0,   1e-9),
     _same("cgdl",      "cv",  0.0,            0.0,   1e-9),
-    _same("ckappas",   "cv",  0.6,            0.02,  2.0),
     _same("ckappad",   "cv",  0.6,            0.02,  2.0),
     _same("cf",        "cv",  1.08e-10,       0.0,   5e-10),
     _same("clc",       "cv",  1e-7,           1e-9,  1e-6),
@@ -148,6 +145,15 @@ PARAMETERS = [
     _same("tcjswg",    "temperature", 0.0,    0.0,   5e-3),
     _same("tpbswg",    "temperature", 0.0,    0.0,   5e-3),
 ]
+
+# The kit's devices are symmetric, and the C-V bench drives only the drain, so
+# each source-side parameter is written equal to its drain-side twin and never
+# fitted on its own.
+TWINS = {
+    "cgso":     "cgdo",
+    "cgsl":     "cgdl",
+    "ckappas":  "ckappad",
+}
 
 BY_NAME = {p.name: p for p in PARAMETERS}
 GROUPS  = ("iv", "gds", "gidl", "cv", "junction", "temperature")
@@ -178,9 +184,23 @@ def on_bound(values, polarity, share=1e-3):
 
 # ---- Cards -------------------------------------------------------------------
 
+def symmetric(values):
+    """Values with every source-side twin set to its drain-side value.
+
+    A source-side value of an older fit is replaced, so no card is ever
+    written asymmetric.
+    """
+    out = {key: value for key, value in values.items() if key not in TWINS}
+    for source, drain in TWINS.items():
+        if drain in out:
+            out[source] = out[drain]
+    return out
+
+
 def model_card(name, polarity, values, extra=None):
     """A .model line for ngspice, selectors first, fitted values after."""
     kind = "nmos" if polarity == "n" else "pmos"
+    values = symmetric(values)
     fields = [f"{key}={value:g}" for key, value in {**SELECTORS, **FIXED}.items()]
     fields += [f"{key}={value:.10g}" for key, value in (extra or {}).items()]
     fields += [f"{key}={values[key]:.10g}" for key in sorted(values)]

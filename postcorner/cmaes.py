@@ -162,7 +162,7 @@ class _Strategy:
 # ---- Search ------------------------------------------------------------------
 
 def minimise(evaluate, x0, bounds: Bounds, budget: int, seed: int, sigma0: float = 0.3,
-             log=None, tolerance: float = 1e-4, patience: int = 100) -> Result:
+             log=None, tolerance: float = 1e-4, patience: int = 100, watch=None) -> Result:
     """Minimise evaluate over the box with IPOP-CMA-ES.
 
     evaluate(X) gets a (lambda, n) array of physical points inside the box and
@@ -172,7 +172,9 @@ def minimise(evaluate, x0, bounds: Bounds, budget: int, seed: int, sigma0: float
     generation does not fit the budget, when its best loss improved by less than
     `tolerance` relative over `patience` generations, or on a numerical stop;
     a restart begins only if a full first generation fits in what remains.
-    Raises StageFailed when more than half of a generation fails.
+    Raises StageFailed when more than half of a generation fails. watch, when
+    given, is called after each generation with the evaluations so far and the
+    best point and loss.
     """
     n = bounds.n
     m0 = bounds.to_unit(np.asarray(x0, dtype=float).reshape(n))
@@ -206,6 +208,8 @@ def minimise(evaluate, x0, bounds: Bounds, budget: int, seed: int, sigma0: float
             if f[order[0]] < best:
                 best, best_u = float(f[order[0]]), inside[order[0]]
             history.append((evals, best))
+            if watch:
+                watch(evals, bounds.from_unit(best_u), best)
             run_best.append(min(float(f[order[0]]), run_best[-1] if run_best else math.inf))
             es.tell(U, order)
             if log:

@@ -2,8 +2,12 @@
 # devices.py  Device gate and device report, kit against card
 # ----------------------------------------------------------------------------
 
+import atexit
 import json
 import math
+import os
+import shutil
+import tempfile
 
 import numpy as np
 import pandas as pd
@@ -13,12 +17,19 @@ from .spice import ROOT, SpiceError
 
 REPORT      = ROOT / "build" / "reports" / "devices.md"
 FIGURES     = ROOT / "build" / "devices"
+PLOTS       = ROOT / "build" / "plots"
 
 ABOVE_PCT   = 5.0               # worst relative error of Id above threshold
 BELOW_DEC   = 0.05              # worst absolute log10 error of Id below threshold
 PICOAMP     = 1e-12
 PAPER       = {"Id-Vg": 3.84, "gm-Vg": 3.64, "log(gds)": 1.56, "C-V": 2.95}
 BINS        = (0.5, 1, 2, 3, 4, 5, 7.5, 10, 20, 50)
+
+# Moderate inversion, in volts of the 1.8 V bias plan
+WINDOW_VGS  = 0.3               # span of Vgs above threshold
+WINDOW_VDS  = 0.9               # least Vds
+PLAN_TOL    = 1e-9              # plan voltages read back from a sweep
+CDD_TEMPS   = (min(sweep.FIT_TEMPS), max(sweep.FIT_TEMPS))
 
 
 # ---- Comparison --------------------------------------------------------------
@@ -128,6 +139,253 @@ def histogram(values, width=40):
     return lines
 
 
+# ---- Moderate inversion ------------------------------------------------------
+
+def row_thresholds(table, dev, vth=None):
+    """Threshold of each Id-Vg and Id-Vd row, nan on other rows.
+
+    An Id-Vg row takes the threshold of its own curve. An Id-Vd row takes the
+    threshold interpolated in Vds, as extract.above_threshold does.
+    """
+    vth = vth or extract.thresholds(table, dev)
+    low, high = min(sweep.IDVG_VDS), max(sweep.IDVG_VDS)
+    result = np.full(len(table), np.nan)
+    for index, (curve, temp, vbs, vds) in enumerate(
+            table[["curve", "temp", "vbs", "vds"]].itertuples(index=False)):
+        if curve == "idvg":
+            own = vth.get((temp, vds, vbs))
+            if own is None:
+                raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vds {vds}, "
+                                 f"Vbs {vbs}")
+            result[index] = own
+        elif curve == "idvd":
+            a, b = vth.get((temp, low, vbs)), vth.get((temp, high, vbs))
+            if a is None or b is None:
+                raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vbs {vbs}")
+            share = min(max((vds - low) / (high - low), 0.0), 1.0)
+            result[index] = a + share * (b - a)
+    return result
+
+
+def moderate_window(table, dev, vth=None):
+    """True on Id rows from threshold to WINDOW_VGS above it at Vds of WINDOW_VDS and more.
+
+    The table holds voltages of the 1.8 V plan, which the benches scale by
+    dev.scale, so the window scales with them.
+    """
+    threshold = row_thresholds(table, dev, vth)
+    vgs, vds = table["vgs"].to_numpy(), table["vds"].to_numpy()
+    with np.errstate(invalid="ignore"):
+        return ((vgs > threshold) & (vgs <= threshold + WINDOW_VGS)
+                & (vds >= WINDOW_VDS - PLAN_TOL))
+
+
+def point(row):
+    return {k: (v.item() if hasattr(v, "item") else v) for k, v in row[extract.KEYS].items()}
+
+
+def moderate_errors(table, dev, held, vth=None):
+    """Worst and RMS relative error of Id in moderate inversion, in percent."""
+    kit, card = table["kit"].to_numpy(), table["card"].to_numpy()
+    data = "held-out" if held else "fitting"
+    window = moderate_window(table, dev, vth) & (table["held"].to_numpy() == held)
+    if not (np.all(np.isfinite(kit[window])) and np.all(np.isfinite(card[window]))):
+        raise SpiceError(f"{dev.key}: a {data} current in moderate inversion is not finite")
+    use = window & (np.abs(kit) >= PICOAMP)
+    if not use.any():
+        raise SpiceError(f"{dev.key}: no {data} point in moderate inversion")
+    error = card[use] / kit[use] - 1.0
+    at = np.flatnonzero(use)[int(np.argmax(np.abs(error)))]
+    return {
+        "worst_pct":   float(100.0 * np.max(np.abs(error))),
+        "rms_pct":     float(100.0 * math.sqrt(np.mean(error ** 2))),
+        "points":      int(error.size),
+        "worst_point": point(table.iloc[at]),
+    }
+
+
+def cdd_by_temperature(table, temps=CDD_TEMPS):
+    """RMSPE of Cdd at each temperature, keyed by the temperature as text."""
+    out = {}
+    for temp in temps:
+        rows = table[(table.curve == "cdd") & (table.temp == temp)]
+        if rows.empty:
+            raise SpiceError(f"no Cdd row at {temp} C")
+        out[str(temp)] = rmspe(rows.card, rows.kit)
+    return out
+
+
+# ---- Extraction records ------------------------------------------------------
+
+KEPT        = {"polish": "polish", "cmaes": "CMA-ES"}
+NOT_RUN     = "not run"
+
+
+def stage_records(fit, corner, flavour, length):
+    """The bin's name for messages, its record, and its stage records in stage order."""
+    key = f"{length:.2f}"
+    where = f"{extract.fit_path(corner, flavour)} bin {key}"
+    bin_fit = fit.get("bins", {}).get(key)
+    if not isinstance(bin_fit, dict):
+        raise SpiceError(f"{where}: no record of this bin")
+    stages = bin_fit.get("stages", {})
+    if missing := [stage for stage in extract.ORDER if not isinstance(stages.get(stage), dict)]:
+        raise SpiceError(f"{where}: no record of stage {', '.join(missing)}")
+    return where, bin_fit, [(stage, stages[stage]) for stage in extract.ORDER]
+
+
+def _number(record, key, where):
+    if key not in record:
+        raise SpiceError(f"{where}: no {key!r}")
+    value = record[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpiceError(f"{where}: {key!r} is {value!r}, not a finite number")
+    return float(value)
+
+
+def _run_figures(record, where, may_fail=False):
+    """Loss, evaluations, worker-minutes and cost of a CMA-ES run or a polish.
+
+    With may_fail, a loss of nan (a polish whose start point failed) is None.
+    """
+    loss = record.get("loss")
+    if may_fail and isinstance(loss, float) and math.isnan(loss):
+        loss = None
+    else:
+        loss = _number(record, "loss", where)
+    return {"loss":        loss,
+            "evaluations": int(_number(record, "evaluations", where)),
+            "minutes":     _number(record, "core_minutes", where),
+            "ms":          _number(record, "ms_per_evaluation", where)}
+
+
+def stage_split(record, where):
+    """Figures of one stage, of its CMA-ES run and of its polish (None where
+    none ran).
+
+    A record written before the polish existed gives its own loss, evaluations
+    and worker-minutes as the CMA-ES figures, and a cost of its worker-minutes
+    over its evaluations.
+    """
+    bound = record.get("on_bound")
+    if not isinstance(bound, list) or not all(isinstance(name, str) for name in bound):
+        raise SpiceError(f"{where}: 'on_bound' is {bound!r}, not a list of names")
+    stage = {"loss":        _number(record, "loss", where),
+             "evaluations": int(_number(record, "evaluations", where)),
+             "minutes":     _number(record, "core_minutes", where),
+             "restarts":    int(_number(record, "restarts", where)),
+             "failed":      int(_number(record, "failed", where)),
+             "on_bound":    bound}
+    if "polish" in record and "cmaes" not in record:
+        raise SpiceError(f"{where}: a polish record without its CMA-ES record")
+    if "cmaes" not in record:
+        if stage["evaluations"] <= 0:
+            raise SpiceError(f"{where}: {stage['evaluations']} evaluations")
+        cmaes = {"loss": stage["loss"], "evaluations": stage["evaluations"],
+                 "minutes": stage["minutes"],
+                 "ms": stage["minutes"] * 60e3 / stage["evaluations"]}
+        return {"stage": stage, "cmaes": cmaes, "polish": None}
+    for name in ("cmaes", "polish"):
+        if name in record and not isinstance(record[name], dict):
+            raise SpiceError(f"{where}: {name!r} is {record[name]!r}, not a record")
+    cmaes = _run_figures(record["cmaes"], f"{where} cmaes")
+    if "polish" not in record:
+        return {"stage": stage, "cmaes": cmaes, "polish": None}
+    ended, kept = record["polish"].get("ended"), record["polish"].get("kept")
+    if kept not in KEPT:
+        raise SpiceError(f"{where} polish: 'kept' is {kept!r}, not one of {', '.join(KEPT)}")
+    if not isinstance(ended, str) or not ended.strip():
+        raise SpiceError(f"{where} polish: 'ended' is {ended!r}, not a line of text")
+    polish = _run_figures(record["polish"], f"{where} polish", may_fail=kept == "cmaes")
+    # solver messages go into a table cell
+    ended = " ".join(ended.split()).replace("|", "\\|")
+    return {"stage": stage, "cmaes": cmaes, "polish": {**polish, "ended": ended, "kept": kept}}
+
+
+def _history(rows, where):
+    """Rows of evaluations and best loss that a log axis can draw.
+
+    Leading rows of infinite loss (nothing finite seen yet) are dropped, so a
+    polish whose start point failed leaves no row.
+    """
+    try:
+        history = np.array(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise SpiceError(f"{where} is not a list of [evaluations, loss] rows") from None
+    if history.ndim != 2 or history.shape[1] != 2 or len(history) == 0:
+        raise SpiceError(f"{where} is not a list of [evaluations, loss] rows")
+    evaluations, loss = history[:, 0], history[:, 1]
+    unseen = np.cumprod(loss == math.inf).astype(bool)
+    if not (np.all(np.isfinite(evaluations)) and np.all(np.isfinite(loss) | unseen)):
+        raise SpiceError(f"{where} holds a value that is not finite")
+    if np.any(np.diff(evaluations) < 0):
+        raise SpiceError(f"{where} has evaluations that go backwards")
+    if np.any(loss[~unseen] <= 0):
+        raise SpiceError(f"{where} has a loss of zero or less, which a log axis cannot draw")
+    return history[~unseen]
+
+
+def loss_history(record, where):
+    """CMA-ES history, and the polish history offset by the CMA-ES evaluations
+    (None where no polish ran), as rows of evaluations and best loss."""
+    split = stage_split(record, where)
+    cmaes = _history(record.get("history"), f"{where} history")
+    if len(cmaes) == 0:
+        raise SpiceError(f"{where} history has no finite loss")
+    if split["polish"] is None:
+        return cmaes, None
+    polish = _history(record["polish"].get("history"), f"{where} polish history")
+    polish[:, 0] += split["cmaes"]["evaluations"]
+    return cmaes, polish
+
+
+# ---- Loss history plots ------------------------------------------------------
+
+def agg_pyplot():
+    """pyplot on the Agg backend with a configuration folder it can write."""
+    folder = os.environ.get("MPLCONFIGDIR")
+    if not folder or not os.access(folder, os.W_OK):
+        # matplotlib writes its font cache there and warns on every run when it cannot
+        folder = tempfile.mkdtemp(prefix="postcorner-matplotlib-")
+        atexit.register(shutil.rmtree, folder, ignore_errors=True)
+        os.environ["MPLCONFIGDIR"] = folder
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot
+
+
+def plot_history(histories, title, path):
+    """One panel a stage; histories maps a stage to its CMA-ES and polish rows."""
+    pyplot = agg_pyplot()
+    columns = 3
+    rows = -(-len(histories) // columns)
+    figure, axes = pyplot.subplots(rows, columns, figsize=(4.0 * columns, 3.2 * rows),
+                                   squeeze=False)
+    try:
+        for axis, (stage, (cmaes, polish)) in zip(axes.flat, histories.items()):
+            axis.plot(cmaes[:, 0], cmaes[:, 1], drawstyle="steps-post", color="tab:blue",
+                      label="CMA-ES")
+            if polish is not None and len(polish):
+                axis.plot(polish[:, 0], polish[:, 1], drawstyle="steps-post", color="tab:red",
+                          label="polish")
+            axis.set_yscale("log")
+            axis.set_title(f"stage {stage}")
+            axis.set_xlabel("evaluations")
+            axis.set_ylabel("best loss")
+            axis.grid(True, which="both", alpha=0.3)
+            axis.legend(loc="upper right", fontsize="small")
+        for axis in list(axes.flat)[len(histories):]:
+            axis.set_visible(False)
+        figure.suptitle(title)
+        figure.tight_layout()
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path, format="png", dpi=100)
+    finally:
+        pyplot.close(figure)
+    return path
+
+
 # ---- Step --------------------------------------------------------------------
 
 def figure_name(dev, kind):
@@ -143,16 +401,19 @@ def judge(corner, flavour, length, folder):
     above = worst(relative[held]) * 100.0
     below = worst(decades[held])
     at = int(np.nanargmax(np.where(held, np.abs(relative), np.nan)))
+    vth = extract.thresholds(table, dev)
     return {
         "flavour": flavour, "length": length, "corner": corner,
         "above_pct": above, "below_dec": below,
-        "worst_point": {k: (v.item() if hasattr(v, "item") else v)
-                        for k, v in table.iloc[at][extract.KEYS].items()},
+        "worst_point": point(table.iloc[at]),
         "passed": above <= ABOVE_PCT and below <= BELOW_DEC,
         "fitting": curve_rmspe(table, dev, held=False),
         "held_out": curve_rmspe(table, dev, held=True),
         "histogram": histogram(relative[held]),
         "histogram_below": histogram(decades[held] * math.log(10)),
+        "moderate": {"fitting": moderate_errors(table, dev, held=False, vth=vth),
+                     "held_out": moderate_errors(table, dev, held=True, vth=vth)},
+        "cdd_by_temperature": cdd_by_temperature(table),
     }
 
 
@@ -181,7 +442,45 @@ def print_figures(corner):
         print(f"{figure_name(dev, 'below_dec')} = {result['below_dec']:.5f}")
 
 
+def _where(p):
+    return f"{p['curve']} {p['temp']} C, Vgs {p['vgs']:g}, Vds {p['vds']:g}, Vbs {p['vbs']:g}"
+
+
+def _run_cells(figures):
+    if figures is None:
+        return [NOT_RUN] * 4
+    loss = "failed" if figures["loss"] is None else f"{figures['loss']:.4g}"
+    return [loss, str(figures["evaluations"]), f"{figures['minutes']:.2f}",
+            f"{figures['ms']:.1f}"]
+
+
+def extraction(corner, results):
+    """Stage figures and loss histories of every bin, all read before any is used."""
+    bins = []
+    for r in results:
+        fit = extract.read_fit(corner, r["flavour"])
+        where, bin_fit, stages = stage_records(fit, corner, r["flavour"], r["length"])
+        splits = {stage: stage_split(record, f"{where} stage {stage}")
+                  for stage, record in stages}
+        histories = {stage: loss_history(record, f"{where} stage {stage}")
+                     for stage, record in stages}
+        if not isinstance(bin_fit.get("start"), str):
+            raise SpiceError(f"{where}: 'start' is {bin_fit.get('start')!r}, not a line of text")
+        bins.append({"result": r, "start": bin_fit["start"], "splits": splits,
+                     "histories": histories})
+    return bins
+
+
 def write_report(corner, results, run_name, fit_runs):
+    bins = extraction(corner, results)
+    plots = []
+    for b in bins:
+        r = b["result"]
+        dev = sweep.device(r["flavour"], r["length"])
+        path = PLOTS / corner / f"{figure_name(dev, 'loss')}.png"
+        plot_history(b["histories"], f"{r['flavour']}, L {r['length']:.2f} um, {corner}", path)
+        plots.append(f"| {r['flavour']} | {r['length']:.2f} | {path.relative_to(ROOT)} |")
+
     lines = [
         "# Device report",
         "",
@@ -205,11 +504,11 @@ def write_report(corner, results, run_name, fit_runs):
         "|---|---|---|---|---|---|---|---|",
     ]
     for r in results:
-        p = r["worst_point"]
-        where = f"{p['curve']} {p['temp']} C, Vgs {p['vgs']:g}, Vds {p['vds']:g}, Vbs {p['vbs']:g}"
         lines.append(f"| {r['corner']} | {r['flavour']} | {r['length']:.2f} | {r['above_pct']:.2f} | "
-                     f"{r['below_dec']:.4f} | {where} | {'pass' if r['passed'] else 'miss'} | "
-                     f"{'yes' if r['published'] else 'no'} |")
+                     f"{r['below_dec']:.4f} | {_where(r['worst_point'])} | "
+                     f"{'pass' if r['passed'] else 'miss'} | {'yes' if r['published'] else 'no'} |")
+
+    # curve errors
     lines += [
         "",
         "## 2 Curve errors",
@@ -231,28 +530,88 @@ def write_report(corner, results, run_name, fit_runs):
                          f"{f['C-V']:.2f} | {f['Cdd']:.2f} |")
     lines.append(f"| reference paper | | | {PAPER['Id-Vg']} | {PAPER['gm-Vg']} | "
                  f"{PAPER['log(gds)']} | {PAPER['C-V']} | |")
+    lines += ["",
+              f"Stage 4 fits the ratio Cdd(T)/Cdd({sweep.NOMINAL} C), so the next table gives "
+              "RMSPE of Cdd in percent at the coldest and hottest fitting temperatures, over "
+              "every Cdd point at each.", "",
+              "| Flavour | L (um) | " + " | ".join(f"Cdd at {t} C" for t in CDD_TEMPS) + " |",
+              "|---|---|" + "---|" * len(CDD_TEMPS)]
+    for r in results:
+        cdd = r["cdd_by_temperature"]
+        lines.append(f"| {r['flavour']} | {r['length']:.2f} | "
+                     + " | ".join(f"{cdd[str(t)]:.3f}" for t in CDD_TEMPS) + " |")
+
+    # histograms
     lines += ["", "## 3 Held-out error histograms", ""]
     for r in results:
         lines += [f"{r['flavour']}, L {r['length']:.2f} um, relative error of Id above threshold:",
                   "", "```", *r["histogram"], "```", "",
                   f"{r['flavour']}, L {r['length']:.2f} um, error of Id below threshold "
                   "(natural-log difference in percent):", "", "```", *r["histogram_below"], "```", ""]
+
+    # extraction
     lines += ["## 4 Extraction", "",
-              "The table gives each stage's final loss, evaluations, core-minutes and the "
-              "parameters that ended on a bound.", "",
-              "| Flavour | L (um) | Stage | Loss | Evaluations | Core-minutes | Restarts | Failed | On a bound |",
+              "The table gives each stage's final loss, evaluations, worker-minutes and the "
+              "parameters that ended on a bound. A stage's figures cover its CMA-ES run and its "
+              "polish together.", "",
+              "| Flavour | L (um) | Stage | Loss | Evaluations | Worker-minutes | Restarts | Failed | On a bound |",
               "|---|---|---|---|---|---|---|---|---|"]
-    starts = []
-    for r in results:
-        bin_fit = extract.read_fit(corner, r["flavour"])["bins"][f"{r['length']:.2f}"]
-        for stage in extract.ORDER:
-            s = bin_fit["stages"][stage]
+    for b in bins:
+        r = b["result"]
+        for stage, split in b["splits"].items():
+            s = split["stage"]
             lines.append(f"| {r['flavour']} | {r['length']:.2f} | {stage} | {s['loss']:.4g} | "
-                         f"{s['evaluations']} | {s['core_minutes']} | {s['restarts']} | "
+                         f"{s['evaluations']} | {s['minutes']:g} | {s['restarts']} | "
                          f"{s['failed']} | {' '.join(s['on_bound']) or 'none'} |")
-        starts.append(f"| {r['flavour']} | {r['length']:.2f} | {bin_fit['start']} |")
+    lines += ["",
+              "The next table splits each stage into its CMA-ES run and the least-squares polish "
+              "that follows it. Cost is the worker time of one evaluation in ms. A stage recorded "
+              "before the polish was added shows the polish as not run, and its CMA-ES cost is its "
+              "worker-minutes over its evaluations.", "",
+              "| Flavour | L (um) | Stage | CMA-ES loss | CMA-ES evaluations | CMA-ES worker-minutes "
+              "| CMA-ES cost (ms) | Polish loss | Polish evaluations | Polish worker-minutes "
+              "| Polish cost (ms) | Polish ended by | Kept |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    totals = []
+    for b in bins:
+        r = b["result"]
+        for stage, split in b["splits"].items():
+            polish = split["polish"]
+            ended = polish["ended"] if polish else NOT_RUN
+            kept = KEPT[polish["kept"] if polish else "cmaes"]
+            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {stage} | "
+                         + " | ".join(_run_cells(split["cmaes"]) + _run_cells(polish)
+                                      + [ended, kept]) + " |")
+        total = sum(split["stage"]["minutes"] for split in b["splits"].values())
+        totals.append(f"| {r['flavour']} | {r['length']:.2f} | {total:.2f} |")
+    lines += ["", "The table gives each bin's worker-minutes over all stages.", "",
+              "| Flavour | L (um) | Worker-minutes |", "|---|---|---|", *totals]
+    lines += ["",
+              "The loss history of every stage is plotted in the files below, one file a bin and "
+              "one panel a stage, with the polish drawn after the CMA-ES evaluations of its stage. "
+              "The plots are written by the build and are not committed.", "",
+              "| Flavour | L (um) | Plot |", "|---|---|---|", *plots]
     lines += ["", "The table gives the point each bin's first stage started from.", "",
-              "| Flavour | L (um) | Start |", "|---|---|---|", *starts]
+              "| Flavour | L (um) | Start |", "|---|---|---|",
+              *[f"| {b['result']['flavour']} | {b['result']['length']:.2f} | {b['start']} |"
+                for b in bins]]
+
+    # moderate inversion
+    lines += ["", "## 5 Moderate inversion", "",
+              f"The table gives the relative error of Id from threshold to {WINDOW_VGS:g} V above "
+              f"it, at Vds of {WINDOW_VDS:g} V and more, on fitting and held-out points. Threshold "
+              "is the gate voltage at which the kit's Id equals 100 nA x W/L, found on each Id-Vg "
+              "curve and interpolated in Vds for Id-Vd points. Voltages are given as for an nfet "
+              "of the 1.8 V flavours, with every sign reversed for a pfet and scaled by 5.5/1.95 "
+              "for the 5 V pair. Points where the kit's current is under 1 pA are not judged.", "",
+              "| Flavour | L (um) | Data | Worst (%) | RMS (%) | Points | Worst point |",
+              "|---|---|---|---|---|---|---|"]
+    for r in results:
+        for data in ("fitting", "held_out"):
+            m = r["moderate"][data]
+            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {data.replace('_', '-')} | "
+                         f"{m['worst_pct']:.2f} | {m['rms_pct']:.2f} | {m['points']} | "
+                         f"{_where(m['worst_point'])} |")
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
     return REPORT

@@ -4,6 +4,7 @@
 
 import datetime
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bsim4, cmaes, spice, sweep
+from . import bsim4, cmaes, polish, spice, sweep
 from .spice import ROOT, SpiceError
 
 CONFIG = ROOT / "config" / "extract.toml"
@@ -38,7 +39,6 @@ ORDER       = ("1", "1b", "2", "3", "3b", "4")
 PICOAMP     = 1e-12
 THRESHOLD   = 100e-9            # amperes per square at threshold
 GDS_FLOOR   = 1e-15
-BLOCK       = 3             # least candidates a deck, since each run has a fixed start-up cost
 
 
 def load_config(path=CONFIG):
@@ -67,8 +67,9 @@ def thresholds(table, dev):
 def above_threshold(table, dev, vth=None):
     """True where Vgs lies above the threshold of its curve.
 
-    Id-Vd points take the threshold interpolated linearly in Vds between the
-    Id-Vg curves at the lowest and highest fitting drain voltage.
+    An Id-Vg point takes its own curve's threshold. Id-Vd points take the
+    threshold interpolated linearly in Vds between the Id-Vg curves at the
+    lowest and highest drain voltage.
     """
     vth = vth or thresholds(table, dev)
     low, high = min(sweep.IDVG_VDS), max(sweep.IDVG_VDS)
@@ -76,6 +77,12 @@ def above_threshold(table, dev, vth=None):
     for index, (curve, temp, vbs, vgs, vds) in enumerate(
             table[["curve", "temp", "vbs", "vgs", "vds"]].itertuples(index=False)):
         if curve not in ("idvg", "idvd"):
+            continue
+        if curve == "idvg":
+            own = vth.get((temp, vds, vbs))
+            if own is None:
+                raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vds {vds}, Vbs {vbs}")
+            result[index] = vgs > own
             continue
         a, b = vth.get((temp, low, vbs)), vth.get((temp, high, vbs))
         if a is None or b is None:
@@ -124,9 +131,18 @@ class Target:
         self.above = above_threshold(rows, dev, vth)
         self.points = len(sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV))
         self.step = sweep.STEP_IV * dev.scale
+        self.size = self.residuals(self.kit[:, None]).shape[0]
 
     def loss(self, values):
         """Loss of each candidate column of values (rows x candidates)."""
+        return np.sum(self.residuals(values) ** 2, axis=0)
+
+    def residuals(self, values):
+        """Residual rows of each candidate column, whose squares sum to its loss.
+
+        Each term of a stage's loss is a mean of squared errors, so its errors
+        are divided by the square root of their count.
+        """
         if values.shape[0] != len(self.kit):
             raise SpiceError(f"{self.dev.key}: {values.shape[0]} candidate points, "
                              f"the kit has {len(self.kit)}")
@@ -135,27 +151,27 @@ class Target:
         judged = np.abs(self.kit) > PICOAMP
         below = judged & ~self.above & np.isin(curve, ["idvg", "idvd"])
         if self.stage == "1":
-            return (self._mspe(values, kit, judged & self.above) + self._gm(values)
-                    + self._log(values, kit, below))
-        if self.stage == "1b":
-            return self._log(values, kit, below)
-        if self.stage == "2":
-            return (self._mspe(values, kit, judged & self.above) + self._gm(values)
-                    + self._log(values, kit, below) + self._gds(values))
-        if self.stage in ("3", "3b"):
-            return self._mspe(values, kit, np.ones(len(kit), dtype=bool))
-        return self._ratio(values)
+            terms = [self._relative(values, kit, judged & self.above), self._gm(values),
+                     self._log(values, kit, below)]
+        elif self.stage == "1b":
+            terms = [self._log(values, kit, below)]
+        elif self.stage == "2":
+            terms = [self._relative(values, kit, judged & self.above), self._gm(values),
+                     self._log(values, kit, below), self._gds(values)]
+        elif self.stage in ("3", "3b"):
+            terms = [self._relative(values, kit, np.ones(len(kit), dtype=bool))]
+        else:
+            terms = self._ratio(values)
+        return np.concatenate([_mean_rows(t) for t in terms])
 
     @staticmethod
-    def _mspe(values, kit, mask):
-        error = values[mask] / kit[mask] - 1.0
-        return np.mean(error ** 2, axis=0)
+    def _relative(values, kit, mask):
+        return values[mask] / kit[mask] - 1.0
 
     @staticmethod
     def _log(values, kit, mask):
         card = np.maximum(np.abs(values[mask]), 1e-18)
-        error = np.log10(card) - np.log10(np.abs(kit[mask]))
-        return np.mean(error ** 2, axis=0)
+        return np.log10(card) - np.log10(np.abs(kit[mask]))
 
     def _slopes(self, values, name):
         """Kit and candidate derivatives of one curve kind above threshold."""
@@ -168,21 +184,19 @@ class Target:
     def _gm(self, values):
         kit, card, inner = self._slopes(values, "idvg")
         use = inner & (np.abs(kit) > 0)
-        error = card[use] / kit[use, None] - 1.0
-        return np.mean(error ** 2, axis=0)
+        return card[use] / kit[use, None] - 1.0
 
     def _gds(self, values):
         kit, card, inner = self._slopes(values, "idvd")
         use = inner & (kit > 0)
         # percentage error of log(gds), as the reference paper judges it
         kit_log = np.log(kit[use])[:, None]
-        error = (np.log(np.maximum(card[use], GDS_FLOOR)) - kit_log) / kit_log
-        return np.mean(error ** 2, axis=0)
+        return (np.log(np.maximum(card[use], GDS_FLOOR)) - kit_log) / kit_log
 
     def _ratio(self, values):
-        """MSPE of Id(T)/Id(27 C) and Cdd(T)/Cdd(27 C) at every fitting temperature."""
+        """Errors of Id(T)/Id(27 C) and of Cdd(T)/Cdd(27 C) at every fitting temperature."""
         rows = self.rows
-        total = 0.0
+        terms = []
         for curves in (("idvg", "idvd"), ("cdd",)):
             mask = rows.curve.isin(curves).to_numpy()
             temps = rows.temp.to_numpy()[mask]
@@ -204,8 +218,15 @@ class Target:
                 kit_ratio = kit[at][use] / kit_ref[use]
                 card_ratio = card[at][use] / card_ref[use]
                 errors.append(card_ratio / kit_ratio[:, None] - 1.0)
-            total = total + np.mean(np.concatenate(errors) ** 2, axis=0)
-        return total
+            terms.append(np.concatenate(errors))
+        return terms
+
+
+def _mean_rows(errors):
+    """Error rows scaled so that their squares sum to the mean squared error."""
+    if errors.shape[0] == 0:
+        raise SpiceError("a loss term has no points")
+    return errors / np.sqrt(errors.shape[0])
 
 
 # ---- Candidate evaluation ----------------------------------------------------
@@ -224,12 +245,19 @@ def candidate_instance(dev):
 
 
 class Evaluator:
-    """Splits a generation over the pool, one deck of cards c0 .. cK a worker."""
+    """Runs candidates in as few decks as the deck size allows, cards c0 .. cK.
 
-    def __init__(self, dev, stage, target, fixed, names, pool, log):
+    The split depends on the count of candidates only, never on the workers,
+    and each card has its own instance and ammeter, so a candidate's result
+    does not depend on what else shares its deck.
+    """
+
+    def __init__(self, dev, stage, target, fixed, names, pool, log, deck_size):
         self.dev, self.stage, self.target = dev, stage, target
         self.fixed, self.names, self.pool, self.log = fixed, names, pool, log
+        self.deck_size = int(deck_size)
         self.busy = 0.0
+        self.evaluations = 0
         self.failed = 0
 
     def _models(self, block):
@@ -248,7 +276,7 @@ class Evaluator:
                                           count=len(block), instance=candidate_instance(self.dev),
                                           temps=spec["temps"], curves=spec["curves"],
                                           held=False, cache=False)
-            return self.target.loss(values)
+            return self.target.residuals(values)
         finally:
             self.busy += time.monotonic() - start
             for child in Path(folder).iterdir():
@@ -262,19 +290,33 @@ class Evaluator:
             return self._run(block, folder)
         except SpiceError:
             if len(block) == 1:
-                return np.array([np.nan])
+                return np.full((self.target.size, 1), np.nan)
             # one bad card stops the whole deck, so its candidates run one at a time
-            return np.concatenate([self._block(block[k:k + 1], folder) for k in range(len(block))])
+            return np.concatenate([self._block(block[k:k + 1], folder)
+                                   for k in range(len(block))], axis=1)
 
-    def __call__(self, X):
-        count = min(self.pool.size, max(1, len(X) // BLOCK))
-        blocks = [b for b in np.array_split(X, count) if len(b)]
-        losses = np.concatenate(self.pool.map(self._block, blocks))
-        failed = int(np.sum(~np.isfinite(losses)))
+    def decks(self, X):
+        count = -(-len(X) // self.deck_size)
+        return [b for b in np.array_split(np.asarray(X, dtype=float), count) if len(b)]
+
+    def residuals(self, X):
+        """Residual rows x candidates; a failed candidate's column is nan."""
+        R = np.concatenate(self.pool.map(self._block, self.decks(X)), axis=1)
+        failed = int(np.sum(~np.all(np.isfinite(R), axis=0)))
+        self.evaluations += len(X)
         if failed:
             self.failed += failed
             self.log(f"{failed} of {len(X)} candidates failed")
-        return losses
+        return R
+
+    def __call__(self, X):
+        R = self.residuals(X)
+        finite = np.all(np.isfinite(R), axis=0)
+        return np.where(finite, np.sum(np.where(finite, R, 0.0) ** 2, axis=0), np.nan)
+
+    def cost(self):
+        """Worker-minutes and ms an evaluation so far."""
+        return self.busy / 60.0, 1000.0 * self.busy / max(self.evaluations, 1)
 
 
 # ---- Fit files -----------------------------------------------------------------
@@ -329,6 +371,37 @@ def _progress(log, stage, line):
         log(f"stage {stage}: {line}")
 
 
+def _scale(value):
+    """The solver's x_scale from the configuration: a number, or "jac"."""
+    return value if value == "jac" else float(value)
+
+
+def _number(value):
+    """A float for the fit file, or None where the polish has no finite loss."""
+    return float(value) if math.isfinite(value) else None
+
+
+def stage_setup(dev, table, stage, bin_fit, pool, log, config):
+    """Names, start point, bounds and evaluator of one stage of one bin.
+
+    A stage starts from ngspice's defaults for the parameters it frees, or
+    from an earlier stage's value where one has fitted them.
+    """
+    spec = STAGES[stage]
+    frees = [p for g in spec["groups"] for p in bsim4.group(g)
+             if p.name not in spec.get("keep", ())]
+    names = [p.name for p in frees]
+    fixed = fitted_values(bin_fit)
+    start = {**bsim4.defaults(dev.type, spec["groups"]),
+             **{n: fixed[n] for n in names if n in fixed}}
+    for name in names:
+        fixed.pop(name, None)
+    lower, upper = zip(*(p.bounds(dev.type) for p in frees))
+    evaluate = Evaluator(dev, stage, Target(table, dev, stage), fixed, names, pool, log,
+                         config["deck_size"])
+    return names, np.array([start[n] for n in names]), cmaes.Bounds(lower, upper), evaluate
+
+
 def extract_bin(corner, flavour, length, pool, config, run, lock):
     dev = sweep.device(flavour, length)
     table = sweep.read_sweep(corner, dev)
@@ -347,44 +420,67 @@ def extract_bin(corner, flavour, length, pool, config, run, lock):
             log(f"stage {stage} already finished, resuming after it")
             continue
         spec = STAGES[stage]
-        frees = [p for g in spec["groups"] for p in bsim4.group(g)
-                 if p.name not in spec.get("keep", ())]
-        names = [p.name for p in frees]
-        fixed = fitted_values(bin_fit)
-        start = {**bsim4.defaults(dev.type, spec["groups"]),
-                 **{n: fixed[n] for n in names if n in fixed}}
-        for name in names:
-            fixed.pop(name, None)
-        lower, upper = zip(*(p.bounds(dev.type) for p in frees))
-        bounds = cmaes.Bounds(lower, upper)
-        target = Target(table, dev, stage)
-        evaluate = Evaluator(dev, stage, target, fixed, names, pool, log)
+        names, start, bounds, evaluate = stage_setup(dev, table, stage, bin_fit, pool, log,
+                                                     config)
         seed = cmaes.seed_for(base_seed, flavour, corner, key, stage)
+        decks = ", ".join(sorted({"iv.sp" if c in ("idvg", "idvd") else f"{c}.sp"
+                                  for c in spec["curves"]}))
         try:
-            result = cmaes.minimise(evaluate, np.array([start[n] for n in names]), bounds,
+            result = cmaes.minimise(evaluate, start, bounds,
                                     int(budgets[stage]), seed,
                                     sigma0=float(config.get("sigma0", 0.3)),
                                     log=lambda line: _progress(log, stage, line))
         except cmaes.StageFailed as err:
-            decks = ", ".join(sorted({"iv.sp" if c in ("idvg", "idvd") else f"{c}.sp"
-                                      for c in spec["curves"]}))
             raise SpiceError(f"{dev.key} {corner} stage {stage} ({decks}): {err}") from None
-        values = dict(zip(names, (float(v) for v in result.x)))
+        search_minutes, search_ms = evaluate.cost()
+        searched = {"loss": float(result.loss), "evaluations": int(result.evaluations),
+                    "core_minutes": round(search_minutes, 2), "ms_per_evaluation": round(search_ms, 1)}
+        log(f"stage {stage}: CMA-ES loss {result.loss:.4g} after {result.evaluations} "
+            f"evaluations, {search_minutes:.2f} worker-minutes, {search_ms:.1f} ms an evaluation")
+
+        # polish from the CMA-ES best, in the unit box
+        busy, counted = evaluate.busy, evaluate.evaluations
+        finish = polish.polish(lambda U: evaluate.residuals(bounds.from_unit(U)),
+                               bounds.to_unit(result.x), int(config["polish"][stage]),
+                               step=float(config["polish_step"]), log=log,
+                               scale=_scale(config["polish_scale"]))
+        polish_minutes = (evaluate.busy - busy) / 60.0
+        polish_ms = 1000.0 * (evaluate.busy - busy) / max(evaluate.evaluations - counted, 1)
+        if finish.kept == "polish":
+            x, loss = bounds.from_unit(finish.u), finish.loss
+        else:
+            x, loss = result.x, result.loss
+            log(f"stage {stage}: the polish ended on a failed candidate, the CMA-ES result is kept")
+        polished = {"loss": _number(finish.loss), "start_loss": _number(finish.start_loss),
+                    "evaluations": int(finish.evaluations), "jacobians": int(finish.jacobians),
+                    "core_minutes": round(polish_minutes, 2),
+                    "ms_per_evaluation": round(polish_ms, 1), "ended": finish.ended,
+                    "kept": finish.kept,
+                    "history": [[int(e), float(l)] for e, l in
+                                finish.history[:: max(1, len(finish.history) // 200)]
+                                if math.isfinite(l)]}
+        log(f"stage {stage}: polish loss {finish.loss:.4g} from {finish.start_loss:.4g} after "
+            f"{finish.evaluations} evaluations, {polish_minutes:.2f} worker-minutes, "
+            f"{polish_ms:.1f} ms an evaluation")
+
+        values = dict(zip(names, (float(v) for v in x)))
         bound = bsim4.on_bound(values, dev.type)
         record = {
             "values": values,
-            "loss": float(result.loss),
-            "evaluations": int(result.evaluations),
+            "loss": float(loss),
+            "evaluations": int(evaluate.evaluations),
             "generations": int(result.generations),
             "restarts": int(result.restarts),
             "failed": int(evaluate.failed),
             "core_minutes": round(evaluate.busy / 60.0, 2),
             "on_bound": bound,
             "history": [[int(e), float(l)] for e, l in result.history[:: max(1, len(result.history) // 200)]],
+            "cmaes": searched,
+            "polish": polished,
             "run": run,
         }
-        log(f"stage {stage}: loss {result.loss:.4g} after {result.evaluations} evaluations, "
-            f"{record['core_minutes']} core-minutes, {evaluate.failed} failed"
+        log(f"stage {stage}: loss {loss:.4g} after {evaluate.evaluations} evaluations, "
+            f"{record['core_minutes']} worker-minutes, {evaluate.failed} failed"
             + (f", on a bound: {' '.join(bound)}" if bound else ""))
         with lock:
             fit = read_fit(corner, flavour)

@@ -9,6 +9,7 @@ import tomllib
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 from string import Template
 
@@ -214,13 +215,20 @@ def _cache_read(key, outputs):
 
 def _cache_write(key, folder, outputs):
     entry = CACHE / key[:2] / key
-    partial = entry.with_name(key + ".partial")
+    # Two processes may run the same deck at once, so each writes a folder of
+    # its own and the later one leaves the entry it finds in place.
+    partial = entry.with_name(f"{key}.{os.getpid()}.{threading.get_ident()}.partial")
     if partial.exists():
         shutil.rmtree(partial)
     partial.mkdir(parents=True)
     for name in outputs:
         shutil.copy2(folder / name, partial / name)
     (partial / "digest").write_text(key + "\n")
-    if entry.exists():
-        shutil.rmtree(entry)
-    partial.rename(entry)
+    try:
+        partial.rename(entry)
+    except OSError:
+        if (entry / "digest").is_file():
+            shutil.rmtree(partial)
+            return
+        shutil.rmtree(entry, ignore_errors=True)
+        partial.rename(entry)

@@ -2,13 +2,18 @@
 # test_devices.py  Device gate figures, kit against card
 # ----------------------------------------------------------------------------
 
+import copy
+import json
 import math
+import os
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from postcorner import bsim4, devices, extract, spice, sweep
+from postcorner import bsim4, devices, extract, publish, spice, sweep
 from postcorner.spice import SpiceError
 
 from benches import default_card, nfet
@@ -29,7 +34,15 @@ SWING       = 0.1
 CARD_HIGH   = 1.02                  # card current over kit current
 NEAR        = 1e-6                  # relative step either side of 1 pA
 
+# Moderate inversion: Id-Vg crossings that fall with Vds, window limits of the
+# 1.8 V plan, and the step either side of an edge
+CROSSINGS   = {0.05: 0.55, 1.8: 0.45}
+WINDOW_VGS  = 0.3
+WINDOW_VDS  = 0.9
+EDGE        = 1e-6
+ON          = 1e-5                  # kit current of a row in the window
 
+CASE_FIT    = Path(__file__).parent / "cases" / "fit_polish.json"
 
 
 # ---- Worst, RMSPE and histogram ----------------------------------------------
@@ -165,3 +178,366 @@ def test_rmspe_of_a_nan_point_fails():
 def test_rmspe_of_a_zero_kit_value_fails():
     with pytest.raises(SpiceError):
         devices.rmspe([1.1, 1.0], [1.0, 0.0])
+
+
+# ---- Moderate inversion ------------------------------------------------------
+
+def dibl_table(dev, crossings=CROSSINGS):
+    """Id-Vg curves at 27 C whose threshold is the crossing of each Vds."""
+    level = extract.THRESHOLD * dev.w / dev.l
+    vgs = sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV)
+    frames = []
+    for vds, crossing in crossings.items():
+        kit = level * 10 ** ((vgs - crossing) / SWING)
+        frames.append(pd.DataFrame({"curve": "idvg", "temp": 27, "vbs": 0.0, "held": False,
+                                    "vgs": vgs, "vds": vds, "kit": kit, "card": kit}))
+    return pd.concat(frames, ignore_index=True)
+
+
+def interpolated(vds):
+    """Threshold of an Id-Vd point of dibl_table, by hand."""
+    low, high = CROSSINGS[0.05], CROSSINGS[1.8]
+    return low + (vds - 0.05) / (1.8 - 0.05) * (high - low)
+
+
+def idvd_rows(points, held=False):
+    """Id-Vd rows at 27 C from (vgs, vds, kit, card) tuples."""
+    return pd.DataFrame([{"curve": "idvd", "temp": 27, "vbs": 0.0, "held": held, "vgs": vgs,
+                          "vds": vds, "kit": kit, "card": card}
+                         for vgs, vds, kit, card in points])
+
+
+def with_rows(dev, *frames):
+    return pd.concat([dibl_table(dev), *frames], ignore_index=True)
+
+
+#   above threshold (V)        Vds (V)              inside
+EDGE_CASES = [
+    (-EDGE,                    1.8,                 False),     # just below threshold
+    (EDGE,                     1.8,                 True),
+    (WINDOW_VGS - EDGE,        1.8,                 True),
+    (WINDOW_VGS + EDGE,        1.8,                 False),     # just past threshold + 0.3 V
+    (0.1,                      WINDOW_VDS,          True),
+    (0.1,                      WINDOW_VDS - EDGE,   False),     # just below Vds 0.9 V
+]
+
+
+@pytest.mark.parametrize("above, vds, inside", EDGE_CASES)
+def test_moderate_window_edges(above, vds, inside):
+    dev = nfet()
+    table = with_rows(dev, idvd_rows([(interpolated(vds) + above, vds, ON, ON)]))
+    assert devices.moderate_window(table, dev)[-1] == inside
+
+
+def test_idvg_rows_take_the_threshold_of_their_own_curve():
+    dev = nfet()
+    table = dibl_table(dev, {**CROSSINGS, 0.9: 0.47})
+    window = devices.moderate_window(table, dev)
+    own = table[window & (table.vds == 0.9).to_numpy()]
+    # the interpolated threshold at 0.9 V would be 0.5014, so 0.475 and 0.5 would be left out
+    assert own.vgs.tolist() == pytest.approx([0.475 + 0.025 * k for k in range(12)])
+    assert not window[(table.vds == 0.05).to_numpy()].any()
+
+
+def test_idvd_thresholds_agree_with_the_gate():
+    dev = nfet()
+    points = [(vgs, vds, ON, ON) for vgs in (0.44, 0.47, 0.5, 0.53)
+              for vds in sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV)]
+    table = with_rows(dev, idvd_rows(points))
+    threshold = devices.row_thresholds(table, dev)
+    assert ((table.vgs.to_numpy() > threshold) == extract.above_threshold(table, dev)).all()
+
+
+@pytest.mark.parametrize("errors", [(0.01, -0.03), (-0.03, 0.01)])
+def test_moderate_worst_is_the_largest_magnitude_in_either_order(errors):
+    dev = nfet()
+    rows = idvd_rows([(0.6, vds, ON, ON * (1 + e)) for vds, e in zip((1.0, 1.5), errors)],
+                     held=True)
+    figures = devices.moderate_errors(with_rows(dev, rows), dev, held=True)
+    assert figures["worst_pct"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["worst_point"]["vds"] == (1.0, 1.5)[errors.index(-0.03)]
+    assert figures["points"] == 2
+
+
+def test_moderate_errors_match_a_hand_calculation():
+    dev = nfet()
+    judged = [(0.6, 1.0, 20e-6, 22e-6), (0.6, 1.2, 50e-6, 40e-6),
+              (0.6, 1.4, 40e-6, 40e-6), (0.6, 1.6, 100e-6, 110e-6)]
+    left_out = [(0.6, 1.8, 0.5 * PICOAMP, PICOAMP),       # under 1 pA
+                (0.4, 1.8, 20e-6, 30e-6),                 # below threshold
+                (0.6, 0.875, 20e-6, 30e-6)]               # below Vds 0.9 V
+    fitting = idvd_rows([(0.6, 1.0, 20e-6, 30e-6)])
+    table = with_rows(dev, idvd_rows(judged + left_out, held=True), fitting)
+
+    # errors 0.1, -0.2, 0, 0.1; squares sum to 0.06; mean 0.015; root 0.122474487
+    figures = devices.moderate_errors(table, dev, held=True)
+    assert figures["rms_pct"] == pytest.approx(12.2474487, rel=1e-8)
+    assert figures["worst_pct"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["points"] == 4
+    assert figures["worst_point"] == {"curve": "idvd", "temp": 27, "vbs": 0.0, "vgs": 0.6,
+                                      "vds": 1.2}
+
+
+def test_moderate_errors_without_a_point_fail():
+    dev = nfet()
+    with pytest.raises(SpiceError, match="no held-out point in moderate inversion"):
+        devices.moderate_errors(dibl_table(dev), dev, held=True)
+
+
+def test_moderate_errors_of_a_current_that_is_not_finite_fail():
+    dev = nfet()
+    table = with_rows(dev, idvd_rows([(0.6, 1.0, ON, np.nan), (0.6, 1.2, ON, ON)], held=True))
+    with pytest.raises(SpiceError, match="not finite"):
+        devices.moderate_errors(table, dev, held=True)
+
+
+# ---- Cdd over temperature ----------------------------------------------------
+
+def cdd_rows(temp, kit, card):
+    return pd.DataFrame({"curve": "cdd", "temp": temp, "vbs": 0.0, "held": False, "vgs": 0.0,
+                         "vds": [0.1 * (k + 1) for k in range(len(kit))], "kit": kit,
+                         "card": card})
+
+
+def test_cdd_by_temperature_matches_a_hand_calculation():
+    table = pd.concat([cdd_rows(-40, [1e-16, 2e-16], [1.1e-16, 1.8e-16]),
+                       cdd_rows(27, [1e-16, 1e-16], [2e-16, 2e-16]),
+                       cdd_rows(125, [1e-16, 4e-16], [1e-16, 5e-16])], ignore_index=True)
+    # -40 C: errors 0.1, -0.1, root mean square 0.1; 125 C: 0, 0.25, root of 0.03125
+    assert devices.cdd_by_temperature(table) == {"-40": pytest.approx(10.0, rel=1e-9),
+                                                 "125": pytest.approx(17.67766953, rel=1e-8)}
+
+
+def test_cdd_by_temperature_without_a_temperature_fails():
+    table = cdd_rows(-40, [1e-16], [1e-16])
+    with pytest.raises(SpiceError, match="no Cdd row at 125 C"):
+        devices.cdd_by_temperature(table)
+
+
+# ---- Extraction records ------------------------------------------------------
+
+def case_fit():
+    return json.loads(CASE_FIT.read_text())
+
+
+def case_stages(fit=None):
+    where, _, stages = devices.stage_records(fit or case_fit(), "tt", FLAVOUR, LENGTH)
+    return where, dict(stages)
+
+
+def test_stage_split_of_both_record_forms():
+    where, stages = case_stages()
+    polished = devices.stage_split(stages["1"], where)
+    assert polished["cmaes"] == {"loss": 2.0e-05, "evaluations": 40000, "minutes": 10.7,
+                                 "ms": 16.1}
+    assert polished["polish"] == {"loss": 1.2e-05, "evaluations": 1000, "minutes": 0.5,
+                                  "ms": 13.0, "ended": "count of 1000 evaluations",
+                                  "kept": "polish"}
+    assert polished["stage"]["minutes"] == 11.2
+
+    old = devices.stage_split(stages["1b"], where)
+    assert old["polish"] is None
+    # 0.47 worker-minutes over 2000 evaluations
+    assert old["cmaes"] == {"loss": 8.67e-07, "evaluations": 2000, "minutes": 0.47,
+                            "ms": pytest.approx(14.1, rel=1e-12)}
+
+    assert devices.stage_split(stages["2"], where)["polish"] is None
+    assert devices.stage_split(stages["3"], where)["polish"]["kept"] == "cmaes"
+
+
+def test_polish_history_follows_the_cmaes_evaluations():
+    where, stages = case_stages()
+    cmaes, polish = devices.loss_history(stages["1"], where)
+    assert cmaes[:, 0].tolist() == [15, 20000, 40000]
+    assert polish[:, 0].tolist() == [40001, 40500, 41000]
+    assert polish[:, 1].tolist() == [2.0e-05, 1.5e-05, 1.2e-05]
+    assert devices.loss_history(stages["1b"], where)[1] is None
+
+
+def test_a_missing_stage_record_fails():
+    fit = case_fit()
+    del fit["bins"]["0.15"]["stages"]["3"]
+    with pytest.raises(SpiceError, match="bin 0.15: no record of stage 3$"):
+        case_stages(fit)
+
+
+def test_a_missing_bin_fails():
+    with pytest.raises(SpiceError, match="bin 0.18: no record of this bin"):
+        devices.stage_records(case_fit(), "tt", FLAVOUR, 0.18)
+
+
+#   history                          message
+GARBLED_HISTORIES = [
+    ([[10, 1.0], [20]],              "not a list of"),
+    ("best",                         "not a list of"),
+    ([],                             "not a list of"),
+    (None,                           "not a list of"),
+    ([[10, 1.0, 2.0]],               "not a list of"),
+    ([[10, float("nan")]],           "not finite"),
+    ([[10, 1.0], [20, math.inf]],    "not finite"),
+    ([[10, -math.inf]],              "not finite"),
+    ([[20, 1.0], [10, 0.5]],         "go backwards"),
+    ([[10, 1.0], [20, 0.0]],         "zero or less"),
+]
+
+
+@pytest.mark.parametrize("history, message", GARBLED_HISTORIES)
+@pytest.mark.parametrize("part", ["cmaes", "polish"])
+def test_a_garbled_history_fails(history, message, part):
+    where, stages = case_stages()
+    record = copy.deepcopy(stages["1"])
+    (record if part == "cmaes" else record["polish"])["history"] = history
+    with pytest.raises(SpiceError, match=f"stage 1 {'polish ' if part == 'polish' else ''}"
+                                         f"history .*{message}"):
+        devices.loss_history(record, f"{where} stage 1")
+
+
+def drop(record, part, key):
+    del record[part][key]
+
+
+#   change to the stage 1 record                                    message
+GARBLED_RECORDS = [
+    (lambda r: r["polish"].update(kept="both"),                     "'kept' is 'both'"),
+    (lambda r: drop(r, "polish", "ended"),                          "'ended' is None"),
+    (lambda r: r["polish"].update(ended=" "),                       "not a line of text"),
+    (lambda r: r["polish"].update(loss=math.nan),                   "'loss' is nan"),
+    (lambda r: r["polish"].update(ms_per_evaluation="fast"),        "not a finite number"),
+    (lambda r: drop(r, "cmaes", "evaluations"),                     "cmaes: no 'evaluations'"),
+    (lambda r: r.pop("cmaes"),                                      "without its CMA-ES record"),
+    (lambda r: r.update(polish=[1.2e-05]),                          "not a record"),
+    (lambda r: r.pop("core_minutes"),                               "no 'core_minutes'"),
+    (lambda r: r.update(on_bound="vth0"),                           "not a list of names"),
+]
+
+
+@pytest.mark.parametrize("change, message", GARBLED_RECORDS)
+def test_a_garbled_stage_record_fails(change, message):
+    where, stages = case_stages()
+    record = copy.deepcopy(stages["1"])
+    change(record)
+    with pytest.raises(SpiceError, match=message):
+        devices.stage_split(record, where)
+
+
+def test_a_polish_whose_start_failed_has_no_loss_and_no_history():
+    where, stages = case_stages()
+    record = copy.deepcopy(stages["3"])
+    record["polish"].update(loss=math.nan, evaluations=1, history=[[1, math.inf]],
+                            ended="failed candidate: the start point failed")
+    assert devices.stage_split(record, where)["polish"]["loss"] is None
+    cmaes, polish = devices.loss_history(record, where)
+    assert len(cmaes) == 2 and polish.shape == (0, 2)
+
+
+def test_a_history_drops_only_its_leading_infinite_rows():
+    where, stages = case_stages()
+    record = copy.deepcopy(stages["1"])
+    record["polish"]["history"] = [[1, math.inf], [2, math.inf], [30, 1.5e-05]]
+    assert devices.loss_history(record, where)[1].tolist() == [[40030, 1.5e-05]]
+
+
+def test_a_solver_message_is_kept_to_one_table_cell():
+    where, stages = case_stages()
+    record = copy.deepcopy(stages["1"])
+    record["polish"]["ended"] = "converged (a | b\n c)"
+    assert devices.stage_split(record, where)["polish"]["ended"] == "converged (a \\| b c)"
+
+
+def test_an_old_record_without_evaluations_fails():
+    where, stages = case_stages()
+    record = dict(stages["1b"], evaluations=0)
+    with pytest.raises(SpiceError, match="0 evaluations"):
+        devices.stage_split(record, where)
+
+
+# ---- Loss history plots ------------------------------------------------------
+
+def test_loss_histories_are_plotted(tmp_path):
+    where, stages = case_stages()
+    histories = {stage: devices.loss_history(record, where) for stage, record in stages.items()}
+    path = devices.plot_history(histories, "case", tmp_path / "plots" / "case.png")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_an_unwritable_or_unset_configuration_folder_is_replaced(monkeypatch, tmp_path):
+    monkeypatch.setenv("MPLCONFIGDIR", str(tmp_path))
+    devices.agg_pyplot()
+    assert os.environ["MPLCONFIGDIR"] == str(tmp_path)
+    for missing in (str(tmp_path / "missing"), None):
+        monkeypatch.setenv("MPLCONFIGDIR", missing or "")
+        if missing is None:
+            monkeypatch.delenv("MPLCONFIGDIR")
+        devices.agg_pyplot()
+        folder = os.environ["MPLCONFIGDIR"]
+        assert folder != missing and os.path.isdir(folder) and os.access(folder, os.W_OK)
+
+
+# ---- Report ------------------------------------------------------------------
+
+def case_result():
+    where = {"curve": "idvg", "temp": -40, "vbs": -0.9, "vgs": 0.875, "vds": 0.9}
+    curves = {"Id-Vg": 0.4, "gm-Vg": 1.0, "log(gds)": 0.1, "C-V": 2.3, "Cdd": 0.01}
+    moderate = {"worst_pct": 1.52, "rms_pct": 0.36, "points": 499, "worst_point": where}
+    return {"flavour": FLAVOUR, "length": LENGTH, "corner": "tt", "above_pct": 2.1,
+            "below_dec": 0.0085, "worst_point": where, "passed": True, "published": True,
+            "fitting": curves, "held_out": curves, "histogram": devices.histogram(np.array([0.01])),
+            "histogram_below": devices.histogram(np.array([0.01])),
+            "moderate": {"fitting": moderate, "held_out": moderate},
+            "cdd_by_temperature": {"-40": 0.001, "125": 0.004}}
+
+
+@pytest.fixture
+def report_tree(tmp_path, monkeypatch):
+    """The case fit as the committed fit of nfet_01v8, with the report and plots under tmp_path."""
+    (tmp_path / "fits" / "tt").mkdir(parents=True)
+    shutil.copyfile(CASE_FIT, tmp_path / "fits" / "tt" / f"{FLAVOUR}.json")
+    monkeypatch.setattr(extract, "FITS", tmp_path / "fits")
+    monkeypatch.setattr(devices, "ROOT", tmp_path)
+    monkeypatch.setattr(devices, "REPORT", tmp_path / "build" / "reports" / "devices.md")
+    monkeypatch.setattr(devices, "PLOTS", tmp_path / "build" / "plots")
+    return tmp_path
+
+
+def test_report_gives_cmaes_and_polish_of_every_stage(report_tree):
+    path = devices.write_report("tt", [case_result()], "case run", ["case of the fits"])
+    lines = path.read_text().splitlines()
+    assert ("| nfet_01v8 | 0.15 | 1 | 2e-05 | 40000 | 10.70 | 16.1 | 1.2e-05 | 1000 | 0.50 | "
+            "13.0 | count of 1000 evaluations | polish |") in lines
+    assert ("| nfet_01v8 | 0.15 | 1b | 8.67e-07 | 2000 | 0.47 | 14.1 | not run | not run | "
+            "not run | not run | not run | CMA-ES |") in lines
+    assert ("| nfet_01v8 | 0.15 | 3 | 0.0005 | 6000 | 4.79 | 47.9 | 0.0007 | 120 | 0.11 | 55.0 | "
+            "failed candidate in a Jacobian deck | CMA-ES |") in lines
+    # 11.2 + 0.47 + 1.26 + 4.9 + 0.29 + 18.84 worker-minutes
+    assert "| nfet_01v8 | 0.15 | 36.96 |" in lines
+    assert "| nfet_01v8 | 0.15 | build/plots/tt/nfet_01v8_l015_loss.png |" in lines
+    assert (report_tree / "build" / "plots" / "tt" / "nfet_01v8_l015_loss.png").is_file()
+    assert "| nfet_01v8 | 0.15 | 0.001 | 0.004 |" in lines
+    assert [line for line in lines if line.startswith("## ")] == [
+        "## 1 Device gate", "## 2 Curve errors", "## 3 Held-out error histograms",
+        "## 4 Extraction", "## 5 Moderate inversion"]
+    text = path.read_text()
+    assert publish.stale(text, text) == []
+
+
+def test_report_of_a_polish_whose_start_failed(report_tree):
+    fit_file = report_tree / "fits" / "tt" / f"{FLAVOUR}.json"
+    fit = json.loads(fit_file.read_text())
+    fit["bins"]["0.15"]["stages"]["3"]["polish"].update(
+        loss=math.nan, evaluations=1, history=[[1, math.inf]],
+        ended="failed candidate: the start point failed")
+    fit_file.write_text(json.dumps(fit))
+    lines = devices.write_report("tt", [case_result()], "case run", ["case"]).read_text()
+    assert ("| nfet_01v8 | 0.15 | 3 | 0.0005 | 6000 | 4.79 | 47.9 | failed | 1 | 0.11 | 55.0 | "
+            "failed candidate: the start point failed | CMA-ES |") in lines.splitlines()
+
+
+def test_report_of_a_fit_without_a_stage_fails_and_writes_nothing(report_tree):
+    fit_file = report_tree / "fits" / "tt" / f"{FLAVOUR}.json"
+    fit = json.loads(fit_file.read_text())
+    del fit["bins"]["0.15"]["stages"]["4"]
+    fit_file.write_text(json.dumps(fit))
+    with pytest.raises(SpiceError, match="no record of stage 4"):
+        devices.write_report("tt", [case_result()], "case run", ["case of the fits"])
+    assert not devices.REPORT.exists()
+

@@ -111,6 +111,26 @@ def test_above_threshold_either_side_of_the_threshold():
     assert list(above) == [case[-1] for case in ABOVE_CASES]
 
 
+# The held-out Id-Vg curve at 0.9 V crosses at 0.38 V, above the 0.35 V that
+# interpolation between 0.05 V and 1.8 V would give.
+OWN_VTH     = 0.38
+
+
+@pytest.mark.parametrize("vgs, above", [(OWN_VTH + NEAR, True), (OWN_VTH - NEAR, False),
+                                        (0.36, False)])
+def test_above_threshold_of_an_idvg_point_is_its_own_curve_threshold(vgs, above):
+    table = pd.DataFrame([{"curve": "idvg", "temp": 27, "vbs": 0.0, "vgs": vgs, "vds": 0.9}])
+    vth = {(27, 0.05, 0.0): VTH_LOW, (27, 0.9, 0.0): OWN_VTH, (27, 1.8, 0.0): VTH_HIGH}
+    assert list(extract.above_threshold(table, nfet(), vth)) == [above]
+
+
+def test_above_threshold_of_an_idvg_curve_without_its_threshold_fails():
+    table = pd.DataFrame([{"curve": "idvg", "temp": 27, "vbs": 0.0, "vgs": 1.0, "vds": 0.9}])
+    vth = {(27, 0.05, 0.0): VTH_LOW, (27, 1.8, 0.0): VTH_HIGH}
+    with pytest.raises(SpiceError, match="no Id-Vg threshold at 27 C, Vds 0.9, Vbs 0.0"):
+        extract.above_threshold(table, nfet(), vth)
+
+
 def test_above_threshold_without_a_threshold_fails():
     table = pd.DataFrame([{"curve": "idvd", "temp": 27, "vbs": -0.45, "vgs": 1.0, "vds": 0.9}])
     vth = {(27, 0.05, 0.0): VTH_LOW, (27, 1.8, 0.0): VTH_HIGH}
@@ -150,7 +170,8 @@ def test_stage_1_mspe_of_a_10_percent_candidate(kit_table):
     target = extract.Target(kit_table, nfet(), "1")
     values = SCALE * target.kit[:, None]
     mask = (np.abs(target.kit) > extract.PICOAMP) & target.above
-    assert target._mspe(values, target.kit[:, None], mask)[0] == pytest.approx(0.01, rel=1e-9)
+    errors = target._relative(values, target.kit[:, None], mask)
+    assert np.mean(errors[:, 0] ** 2) == pytest.approx(0.01, rel=1e-9)
     # MSPE 0.1^2, gm 0.1^2 and the log term log10(1.1)^2 below threshold
     assert target.loss(values)[0] == pytest.approx(0.01 + 0.01 + math.log10(SCALE) ** 2, rel=1e-9)
 
@@ -271,7 +292,8 @@ def test_evaluator_leaves_no_run_files_and_no_cache_entry(kit_table, tmp_path, m
     messages = []
 
     with runner.Pool(WORKERS) as pool:
-        evaluate = extract.Evaluator(dev, "3b", target, fixed, names, pool, messages.append)
+        evaluate = extract.Evaluator(dev, "3b", target, fixed, names, pool, messages.append,
+                                     deck_size=2)
         losses = evaluate(candidates)
 
     assert losses.shape == (EVALUATED,)

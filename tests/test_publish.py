@@ -88,6 +88,42 @@ def test_another_run_named_in_the_text_is_compared():
     assert len(stale(text, text.replace("7b983fd", "8c094ge"))) == 1
 
 
+# rows of the extraction and moderate-inversion tables
+STAGE = ("| nfet_01v8 | 0.15 | 1b | 8.67e-07 | 2000 | 0.47 | 14.1 | not run | not run | not run "
+         "| not run | not run | CMA-ES |\n")
+POLISHED = ("| nfet_01v8 | 0.15 | 1 | 2e-05 | 40000 | 10.70 | 16.1 | 1.2e-05 | 1000 | 0.50 | 13.0 "
+            "| count of 1000 evaluations | polish |\n")
+MODERATE = ("| nfet_01v8 | 0.15 | held-out | 1.52 | 0.36 | 499 "
+            "| idvg -40 C, Vgs 0.875, Vds 0.9, Vbs -0.9 |\n")
+
+
+@pytest.mark.parametrize("line, old, new", [(POLISHED, "16.1", "16.2"),
+                                            (POLISHED, "10.70", "10.71"),
+                                            (POLISHED, "1.2e-05", "1.1e-05"),
+                                            (MODERATE, "0.36", "0.37")])
+def test_new_report_figures_flip_by_one_step(line, old, new):
+    assert stale(line, edited(old, new, line)) == []
+
+
+@pytest.mark.parametrize("line, old, new", [(POLISHED, "16.1", "16.3"),
+                                            (POLISHED, "10.70", "10.72"),
+                                            (POLISHED, "count of 1000", "count of 2000"),
+                                            (MODERATE, "Vgs 0.875", "Vgs 0.9"),
+                                            (MODERATE, "1.52", "1.54")])
+def test_new_report_figures_past_one_step_are_stale_in_both_orders(line, old, new):
+    changed = edited(old, new, line)
+    assert stale(line, changed) == [f"line 1: committed {old.split()[-1]}, "
+                                    f"built {new.split()[-1]}"]
+    assert stale(changed, line) == [f"line 1: committed {new.split()[-1]}, "
+                                    f"built {old.split()[-1]}"]
+
+
+def test_a_polish_that_ran_where_none_had_is_stale():
+    ran = edited("not run | not run | not run | not run | not run | CMA-ES",
+                 "8.1e-07 | 60 | 0.02 | 20.0 | count of 60 evaluations | polish", STAGE)
+    assert len(stale(STAGE, ran)) == 1 and len(stale(ran, STAGE)) == 1
+
+
 def test_compare_prints_the_count(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(publish, "REPORTS", tmp_path / "committed")
     monkeypatch.setattr(publish, "BUILT", tmp_path / "built")

@@ -1,0 +1,341 @@
+# ----------------------------------------------------------------------------
+# test_validation.py  Validation playback, allowance, worst point and failures
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from postcorner import cards, configuration, logic, runner, spice, validation
+from postcorner.__main__ import main
+from postcorner.benches import Bench, Point
+from postcorner.grid import LOAD_MIN, SLEW_MAX, SLEW_MIN, axis
+from postcorner.validation import Figure, ValidationError, allowance, compare, worst
+
+CASES       = Path(__file__).parent / "cases"
+INVERTER    = "sky130_fd_sc_hd__inv_2"
+PS          = 1e-12
+FF          = 1e-15
+
+# Point of the second simulation
+CHECK_NAME  = "tt_100C_1v44"
+CHECK_SLEW  = 100 * PS
+CHECK_LOAD  = 16 * FF
+CHECK_STEP  = 0.1 * PS
+CHECK_STOP  = 1.2e-9
+CHECK_START = 100 * PS
+CHECK_MATCH = 0.01              # relative, bench against the plain deck
+
+
+@pytest.fixture
+def cache(tmp_path, monkeypatch):
+    folder = tmp_path / "cache"
+    monkeypatch.setattr(spice, "CACHE", folder)
+    return folder
+
+
+def figure(kit, card, condition="tt_000C_1v28", slew=100 * PS, kind="delay"):
+    return Figure(INVERTER, condition, "A->Y", "1", "fall", kind, slew, LOAD_MIN, kit, card)
+
+
+def condition(name):
+    found = {entry.name: entry for entry in validation.conditions("tt")}
+    return found[name]
+
+
+def inverter_points(slew, load):
+    cell = logic.cell(INVERTER)
+    arc = cell.arcs[0]
+    return cell, [Point(arc, arc.states[0], edge, slew, load) for edge in logic.EDGES]
+
+
+# ---- Allowance -------------------------------------------------------------
+
+#   kit (ps)   error (ps)   passes
+ALLOWANCE_CASES = [
+    (100.0,     4.99,       True),      # 5 % of the kit's value governs
+    (100.0,     5.01,       False),
+    (100.0,    -4.99,       True),
+    (100.0,    -5.01,       False),
+    (-100.0,    5.01,       False),
+    (20.0,      1.99,       True),      # 2 ps governs
+    (20.0,      2.01,       False),
+    (20.0,     -1.99,       True),
+    (20.0,     -2.01,       False),
+    (-1.0,      2.01,       False),
+    (41.0,      2.04,       True),      # either side of 40 ps, where the two meet
+    (41.0,      2.06,       False),
+    (39.0,      1.99,       True),
+    (39.0,      2.01,       False),
+]
+
+
+@pytest.mark.parametrize("kit, error, passes", ALLOWANCE_CASES)
+def test_allowance_each_side_of_its_limits(kit, error, passes):
+    found = figure(kit * PS, (kit + error) * PS)
+    assert (found.ratio <= 1) == passes
+    assert found.error == pytest.approx(error * PS)
+
+
+def test_allowance_values():
+    assert allowance(100 * PS) == pytest.approx(5 * PS)
+    assert allowance(-100 * PS) == pytest.approx(5 * PS)
+    assert allowance(20 * PS) == pytest.approx(2 * PS)
+    assert allowance(0.0) == pytest.approx(2 * PS)
+
+
+# ---- Worst point -----------------------------------------------------------
+
+def test_worst_ratio_unequal_both_orders():
+    small = figure(100 * PS, 103 * PS)           # ratio 0.6
+    large = figure(100 * PS, 96 * PS)            # ratio 0.8
+    assert worst([small, large], lambda f: f.ratio) is large
+    assert worst([large, small], lambda f: f.ratio) is large
+
+
+def test_worst_relative_unequal_both_orders():
+    # The near-zero delay has the larger relative error and the smaller ratio.
+    near_zero = figure(-1 * PS, 0.5 * PS)        # 150 %, ratio 0.75
+    slow = figure(200 * PS, 209 * PS)            # 4.5 %, ratio 0.9
+    for order in ([near_zero, slow], [slow, near_zero]):
+        assert worst(order, lambda f: f.relative) is near_zero
+        assert worst(order, lambda f: f.ratio) is slow
+
+
+def test_worst_tie_takes_the_first():
+    first, second = figure(100 * PS, 104 * PS, "tt_000C_1v28"), figure(100 * PS, 96 * PS, "tt_100C_1v28")
+    assert worst([first, second], lambda f: f.ratio) is first
+    assert worst([second, first], lambda f: f.ratio) is second
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValidationError, match="no figure to judge"):
+        worst([], lambda f: f.ratio)
+
+
+def test_relative_error_of_a_zero_kit_value_fails():
+    with pytest.raises(ValidationError, match="relative error is undefined"):
+        figure(0.0, 1 * PS).relative
+
+
+def test_printed_figures_name_the_worst_point(capsys):
+    figures = [figure(100 * PS, 103 * PS, "tt_000C_1v28"),
+               figure(20 * PS, 22.5 * PS, "tt_100C_1v44", slew=SLEW_MAX)]
+    validation.print_figures(figures)
+    printed = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+    assert float(printed["worst_ratio"]) == pytest.approx(1.25)
+    assert float(printed["worst_error_pct"]) == pytest.approx(12.5)
+    assert float(printed["worst_error_ps"]) == pytest.approx(2.5)
+    assert printed["worst_point"] == (f"{INVERTER} A->Y fall delay at tt_100C_1v44, "
+                                      "slew 1500 ps, load 0.5 fF")
+    assert float(printed["worst_ratio_tt_000C_1v28"]) == pytest.approx(0.6)
+
+
+def test_report_holds_the_worst_point_of_each_condition_and_figure(tmp_path):
+    figures = [figure(100 * PS, 103 * PS, "tt_000C_1v28"),
+               figure(100 * PS, 96 * PS, "tt_000C_1v28", slew=SLEW_MAX),
+               figure(50 * PS, 51 * PS, "tt_000C_1v28", kind="transition"),
+               figure(20 * PS, 22.5 * PS, "tt_100C_1v80"),
+               figure(30 * PS, 30 * PS, "tt_100C_1v80", kind="transition")]
+    path = validation.write_report("tt", figures, {INVERTER: {"A": 4 * FF}}, tmp_path / "validation.md")
+    rows = [line for line in path.read_text().splitlines() if line.startswith("| tt_")]
+    assert len(rows) == 4
+    assert rows[0].startswith("| tt_000C_1v28 | 1.28 | 0 | delay | 0.800 | 100.00 | -4.00 | 4.00 |")
+    assert rows[0].endswith("A->Y fall, 1500 ps, 0.5 fF |")
+    assert rows[1].startswith("| tt_000C_1v28 | 1.28 | 0 | transition | 0.400 | 50.00 | +1.00 |")
+    assert rows[2].startswith("| tt_100C_1v80 | 1.80 | 100 | delay | 1.250 | 20.00 | +2.50 | 12.50 |")
+
+
+# ---- Results of a condition ------------------------------------------------
+
+def test_compare_takes_card_minus_kit():
+    _, found = inverter_points(CHECK_SLEW, CHECK_LOAD)
+    measured = {"card": [(50 * PS, 30 * PS), (40 * PS, 20 * PS)],
+                "kit": [(48 * PS, 31 * PS), (40 * PS, 25 * PS)]}
+    figures = compare(INVERTER, CHECK_NAME, found, measured)
+    assert [(f.edge, f.kind) for f in figures] == [("rise", "delay"), ("rise", "transition"),
+                                                   ("fall", "delay"), ("fall", "transition")]
+    assert [round(f.error / PS, 6) for f in figures] == [2.0, -1.0, 0.0, -5.0]
+
+
+@pytest.mark.parametrize("measured, message", [
+    ({"kit": [(1 * PS, 1 * PS)] * 2}, "no card results"),
+    ({"card": [(1 * PS, 1 * PS)] * 2, "kit": [(1 * PS, 1 * PS)]}, "1 kit results for 2 points"),
+    ({"card": [(1 * PS, math.nan), (1 * PS, 1 * PS)], "kit": [(1 * PS, 1 * PS)] * 2},
+     "no finite transition"),
+    ({"card": [(1 * PS, 1 * PS)] * 2, "kit": [None, (1 * PS, 1 * PS)]}, "no finite delay"),
+])
+def test_compare_missing_or_garbled_results_fail(measured, message):
+    _, found = inverter_points(CHECK_SLEW, CHECK_LOAD)
+    with pytest.raises(ValidationError, match=message):
+        compare(INVERTER, CHECK_NAME, found, measured)
+
+
+# ---- Conditions and points -------------------------------------------------
+
+def test_conditions_of_tt():
+    found = validation.conditions("tt")
+    assert [entry.name for entry in found] == [
+        "tt_000C_1v28", "tt_000C_1v44", "tt_000C_1v76",
+        "tt_100C_1v28", "tt_100C_1v44", "tt_100C_1v76", "tt_100C_1v80"]
+    assert [entry.threshold_source for entry in found] == ["tt_025C_1v80"] * 6 + ["tt_100C_1v80"]
+    assert validation.condition_name("tt", 1.28, -40) == "tt_n40C_1v28"
+
+
+def test_conditions_of_a_process_without_corners_fail():
+    with pytest.raises(ValidationError, match="corners.toml: no corner of process ss"):
+        validation.conditions("ss")
+
+
+def test_points_of_the_inverter():
+    cell = logic.cell(INVERTER)
+    found = validation.points(cell, {"A": 4 * FF})
+    index = axis(SLEW_MIN, SLEW_MAX)
+    per_edge = len(validation.REFERENCE_SLEWS) + len(index)
+    assert len(found) == 2 * per_edge
+    for edge, start in zip(logic.EDGES, (0, per_edge)):
+        own = found[start:start + per_edge]
+        assert {point.edge for point in own} == {edge}
+        assert [(p.slew, p.load) for p in own[:3]] == [(s, 16 * FF) for s in (20 * PS, 100 * PS, 500 * PS)]
+        assert [(p.slew, p.load) for p in own[3:]] == [(s, LOAD_MIN) for s in index]
+    with pytest.raises(ValidationError, match="no input capacitance of A"):
+        validation.points(cell, {"B": 4 * FF})
+
+
+def test_points_take_the_given_slew_index():
+    cell = logic.cell(INVERTER)
+    index = [5 * PS, 7 * PS, 1500 * PS]
+    found = validation.points(cell, {"A": 4 * FF}, {"A->Y": index})
+    assert [p.slew for p in found if p.load == LOAD_MIN] == index * 2
+
+
+def test_slew_index_of_a_corner_without_its_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(configuration, "CHAR", tmp_path)
+    with pytest.raises(ValidationError, match="slew index of .*inv_2 at tt_100C_1v80.*does not exist"):
+        validation.library_slews("tt_100C_1v80", logic.cell(INVERTER))
+
+
+def test_validation_points_come_from_the_corner_file(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text("[validation]\nvdd = [1.5]\n")
+    with pytest.raises(ValidationError, match="no \\[validation\\] table"):
+        validation.validation_points(path)
+    path.write_text("[validation]\nvdd = [1.5]\ntemp = []\n")
+    with pytest.raises(ValidationError, match="lists no supply or temperature"):
+        validation.validation_points(path)
+    assert validation.validation_points() == ([1.28, 1.44, 1.76], [0.0, 100.0])
+
+
+def test_input_capacitance_is_the_mean_of_the_largest_rise_and_fall():
+    rows = [("A", "Y", None, "rise", 4 * FF), ("A", "Y", None, "rise", 5 * FF),
+            ("A", "Y", None, "fall", 3 * FF)]
+    for order in (rows, rows[::-1]):
+        assert validation.input_capacitances(order)["A"] == pytest.approx(4 * FF)
+    with pytest.raises(ValidationError, match="input A: no positive rise and fall"):
+        validation.input_capacitances(rows[:2])
+
+
+# ---- Failed simulations ----------------------------------------------------
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch, cache):
+    spice.ngspice_version()
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").symlink_to(CASES / "fake_ngspice")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return monkeypatch
+
+
+def _fake_measure(tmp_path):
+    entry = condition(CHECK_NAME)
+    cell, found = inverter_points(CHECK_SLEW, CHECK_LOAD)
+    bench = Bench(cell, entry, "* no models", configuration.thresholds(entry))
+    return validation.measure(bench, found, tmp_path / "runs", "check")
+
+
+@pytest.mark.parametrize("output, status, message", [
+    (None, "0", r"inv_2_tt_100C_1v44_check\.dat was not written"),
+    (CASES / "validation_garbled.dat", "0", r"inv_2_tt_100C_1v44_check\.dat:3: unparsed line"),
+    (CASES / "validation_garbled.dat", "1", r"inv_2_tt_100C_1v44_check\.sp: ngspice exited 1"),
+])
+def test_failed_simulation_fails_naming_the_file(tmp_path, fake_ngspice, output, status, message):
+    if output:
+        fake_ngspice.setenv("FAKE_OUTPUT", str(output))
+    fake_ngspice.setenv("FAKE_EXIT", status)
+    with pytest.raises(spice.SpiceError, match=message):
+        _fake_measure(tmp_path)
+
+
+def test_step_without_cards_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cards, "BUILT", tmp_path / "cards")
+    monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
+    assert main(["validate", "--corner", "tt", "-j", "1"]) == 1
+    printed = capsys.readouterr()
+    assert f"no cards in {tmp_path / 'cards' / 'tt'}" in printed.err
+    assert "worst_ratio" not in printed.out
+
+
+# ---- Second simulation -----------------------------------------------------
+
+PLAIN_DECK = """* postcorner plain inverter edges
+.option scale=1.0u
+.temp {temp}
+{models}
+{netlist}
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+vrise ir 0 pwl(0 0 {start} 0 {end} {vdd})
+vfall if 0 pwl(0 {vdd} {start} {vdd} {end} 0)
+xr ir vgnd vgnd vpwr vpwr yf {cell}
+xf if vgnd vgnd vpwr vpwr yr {cell}
+cr yf 0 {load}
+cf yr 0 {load}
+.control
+tran {step} {stop} 0 {step}
+meas tran fall_delay trig v(ir) val={in_rise} rise=1 targ v(yf) val={out_fall} fall=1
+meas tran fall_slew trig v(yf) val={upper_fall} fall=1 targ v(yf) val={lower_fall} fall=1
+meas tran rise_delay trig v(if) val={in_fall} fall=1 targ v(yr) val={out_rise} rise=1
+meas tran rise_slew trig v(yr) val={lower_rise} rise=1 targ v(yr) val={upper_rise} rise=1
+.endc
+.end
+"""
+
+
+def test_playback_matches_a_plain_deck(tmp_path, cache):
+    # One inverter copy an edge with ngspice's default integration and its own
+    # measure statements, against the bench's batched deck and waveform code.
+    entry = condition(CHECK_NAME)
+    levels = configuration.thresholds(entry)
+    cell, found = inverter_points(CHECK_SLEW, CHECK_LOAD)
+    models = cards.models("tt")
+    bench = Bench(cell, entry, models, levels)
+    played = dict(zip((point.edge for point in found),
+                      validation.measure(bench, found, tmp_path / "runs", "check")))
+
+    vdd = entry.vdd
+    full = CHECK_SLEW / (levels["slew_upper_threshold_pct_rise"] - levels["slew_lower_threshold_pct_rise"])
+    deck = PLAIN_DECK.format(
+        temp=entry.temp, models=models, netlist=cell.netlist, vdd=vdd, cell=INVERTER,
+        start=CHECK_START, end=CHECK_START + full, load=CHECK_LOAD, step=CHECK_STEP, stop=CHECK_STOP,
+        in_rise=levels["input_threshold_pct_rise"] * vdd, in_fall=levels["input_threshold_pct_fall"] * vdd,
+        out_rise=levels["output_threshold_pct_rise"] * vdd, out_fall=levels["output_threshold_pct_fall"] * vdd,
+        lower_rise=levels["slew_lower_threshold_pct_rise"] * vdd,
+        upper_rise=levels["slew_upper_threshold_pct_rise"] * vdd,
+        lower_fall=levels["slew_lower_threshold_pct_fall"] * vdd,
+        upper_fall=levels["slew_upper_threshold_pct_fall"] * vdd)
+    spice.run(deck, tmp_path / "plain", {}, "plain", cache=False)
+    log = (tmp_path / "plain" / "plain.log").read_text()
+    plain = {name: float(value) for name, value in
+             re.findall(r"^(\w+_(?:delay|slew))\s*=\s*(\S+)", log, re.M)}
+    assert set(plain) == {"rise_delay", "rise_slew", "fall_delay", "fall_slew"}, log
+
+    for edge in logic.EDGES:
+        delay, slew = played[edge]
+        assert delay == pytest.approx(plain[f"{edge}_delay"], rel=CHECK_MATCH), f"{edge} delay"
+        assert slew == pytest.approx(plain[f"{edge}_slew"], rel=CHECK_MATCH), f"{edge} slew"
+    # the edges differ by more than the match, so a swapped edge would fail above
+    assert abs(plain["rise_delay"] / plain["fall_delay"] - 1) > 3 * CHECK_MATCH
