@@ -119,73 +119,184 @@ emptied after each deck.
 
 Each bin runs six stages in order, each freeing one or two parameter groups
 (``doc/parameter_groups.rst`` gives each parameter and bound) from ngspice's
-BSIM4 defaults or from the previous stage's result. The table gives the
-stages, their losses and their evaluation counts.
+BSIM4 defaults or from the previous stage's result. Each stage is a CMA-ES
+search followed by a bounded least-squares polish on the same residuals. The
+table gives the stages, their losses and their counts of evaluations from
+``config/extract.toml``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 16 52 12 12
+   :widths: 8 16 46 10 10 10
 
    * - Stage
      - Frees
      - Loss
      - Data
-     - Evaluations
+     - CMA-ES
+     - Polish
    * - 1
      - iv, gds, gidl
      - MSPE of Id above threshold (Id-Vg and Id-Vd), MSPE of gm, mean
        squared log10 error of Id below threshold
      - 27 C
      - 160 000
+     - 20 000
    * - 1b
      - gidl
      - mean squared log10 error of Id below threshold
      - 27 C
      - 2 000
+     - 400
    * - 2
      - gds (PDIBLCB kept)
      - the stage 1 terms plus the MSPE of log(gds) above threshold
      - 27 C
-     - 4 000
+     - 2 000
+     - 800
    * - 3
      - cv
      - MSPE of Cgg and Cgd
      - 27 C
      - 6 000
+     - 1 000
    * - 3b
      - junction
      - MSPE of Cdd
      - 27 C
-     - 2 000
+     - 1 000
+     - 300
    * - 4
      - temperature
      - MSPE of Id(T)/Id(27 C) and of Cdd(T)/Cdd(27 C)
      - six
-     - 8 000
+     - 4 000
+     - 1 000
 
 Threshold on each Id-Vg curve is the gate voltage at which the kit's current
-equals 100 nA x W/L. An Id-Vd point takes the threshold interpolated in Vds
-between the Id-Vg curves at 0.05 V and 1.8 V. Points where the kit's current
-is under 1 pA are not used. Stage 2 holds the stage 1 terms because DELTA and
-the DIBL terms move Id-Vg as well as the output conductance. Stage 1b exists
-because the few points of the off-state floor carry little weight in the
-stage 1 loss. The log(gds) term is the percentage error of the logarithm, as
-the reference paper ("A Covariance Matrix Adaptation Evolutionary Strategy
-Parameter Extractor for BSIM-CMG", section III) judges it. Stage 1 frees 44
-parameters and gets the largest count, set from runs whose best loss was still
-falling at 40 000 and at 100 000 evaluations.
+equals 100 nA x W/L, and every Id-Vg point is judged against its own curve's
+threshold. An Id-Vd point takes the threshold interpolated in Vds between the
+Id-Vg curves at 0.05 V and 1.8 V. Points where the kit's current is under
+1 pA are not used. Stage 2 holds the stage 1 terms because DELTA and the DIBL
+terms move Id-Vg as well as the output conductance. Stage 1b exists because
+the few points of the off-state floor carry little weight in the stage 1
+loss. The log(gds) term is the percentage error of the logarithm, as the
+reference paper ("A Covariance Matrix Adaptation Evolutionary Strategy
+Parameter Extractor for BSIM-CMG", section III) judges it.
+
+The C-V bench drives only the drain, so the C-V stage fits the drain-side
+overlap parameters (CGDO, CGDL, CKAPPAD) and every card is written with
+CGSO, CGSL and CKAPPAS equal to them, as the kit's symmetric devices are. A
+source-side value in an older fit file is replaced when the card is written.
+The junction group is fitted under the source-side names, from which BSIM4
+takes the drain side. A test measures the gate-to-node capacitance by AC with
+the drain and then the source on the node (within 1 % of each other) and
+against the kit where the channel at the node is off (within 5 %).
 
 The search is CMA-ES in numpy (``cmaes.py``) over parameters normalised to
 [0, 1], logarithmic where a bound spans more than a decade, with IPOP restarts
 that double lambda from 4 + floor(3 ln n) while a full first generation fits
 in the count. Every draw comes from one generator seeded from the base seed of
-``config/extract.toml`` and the flavour, corner, bin and stage. A generation's
-candidates are split across the workers in decks of at least three cards
-(``c0`` .. ``cK``), each with the card's own instance values. A deck that
-fails is run again one candidate at a time, and a candidate that still fails
-ranks after every finite loss. The fit file records every finished stage with
-its values, loss, evaluations, core-minutes and the parameters that ended on
-a bound, and a stopped run resumes at the next unfinished stage.
+``config/extract.toml`` and the flavour, corner, bin and stage. A sample
+outside the box is run at its projection with a quadratic penalty on the
+distance.
+
+A generation runs in as few decks as the deck size of 64 candidates allows
+(``c0`` .. ``cK``, each card with its own instance and ammeter), so the split
+depends on the count of candidates and never on the worker count, and a
+candidate's result does not depend on its deck. Bins run side by side, each
+generation on one worker. A deck that fails is run again one candidate at a
+time, and a candidate that still fails ranks after every finite loss. The
+package sets one BLAS and OpenMP thread before numpy is first imported,
+because a threaded eigendecomposition of the 44 x 44 covariance costs more
+than a generation's Python work.
+
+The polish is ``scipy.optimize.least_squares`` (trust region reflective) in
+the unit box, on the residual vector whose squares sum to the stage's loss.
+It starts from the CMA-ES best clipped into the box and scored again without
+the penalty. The Jacobian is taken by forward differences of 1e-4 of the box,
+backward where a forward step would leave it, and its columns run as one
+batched deck. A failed column is retried at a quarter of its step and then
+backward, and if it still fails the polish ends and the stage keeps its
+CMA-ES result. A failed trial point ends it the same way. The count of
+evaluations counts each Jacobian by its columns, and the best point seen is
+kept when the count ends the polish. The polish is an addition to the
+reference paper's method, which stops at CMA-ES.
+
+The counts were set from loss histories on fitting points only. In a pilot of
+stage 1 (``scripts/pilot_counts.py``, run on the tree of commit 69146cf before
+it was committed), the polish of pfet_01v8_hvt converged to a loss of 1.0e-5
+to 1.3e-5 from CMA-ES counts of 10 000, 20 000, 40 000 and 60 000, against
+8.8e-5 after the first extraction's 160 000 evaluations of CMA-ES alone. The
+polish of nfet_01v8 converged to 5.3e-4 from every one of those counts, with
+UA, PRWG, A1, PCLM and DROUT on a bound, while the first extraction's CMA-ES
+reached 4.9e-5 at 100 000 and 5.3e-6 at 160 000. Stage 1 therefore keeps
+160 000, and each later stage takes the count at which the first
+extraction's best loss came within 1 % of its final value in the worse bin,
+rounded up to the next thousand. The table gives the pilot's stage 1 figures
+with the solver's ``x_scale`` of 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 14 14 12 12
+
+   * - Bin
+     - CMA-ES count
+     - CMA-ES loss
+     - Polished loss
+     - Polish evaluations
+     - CMA-ES (ms)
+     - Polish (ms)
+   * - nfet_01v8 L 0.15
+     - 9 990
+     - 1.11e-2
+     - 5.48e-4
+     - 5 777
+     - 15.0
+     - 15.2
+   * - nfet_01v8 L 0.15
+     - 19 995
+     - 5.36e-3
+     - 5.30e-4
+     - 17 979
+     - not recorded
+     - 16.2
+   * - nfet_01v8 L 0.15
+     - 60 000
+     - 1.33e-3
+     - 5.31e-4
+     - 12 720
+     - 16.9
+     - 13.5
+   * - pfet_01v8_hvt L 0.15
+     - 9 990
+     - 1.35e-2
+     - 1.02e-5
+     - 17 997
+     - 14.9
+     - 15.0
+   * - pfet_01v8_hvt L 0.15
+     - 19 995
+     - 7.64e-3
+     - 1.28e-5
+     - 15 700
+     - not recorded
+     - 16.1
+   * - pfet_01v8_hvt L 0.15
+     - 60 000
+     - 6.40e-4
+     - 9.86e-6
+     - 13 128
+     - 16.9
+     - 13.6
+
+The cost of an evaluation is the worker time of its decks over its count.
+Three candidates a deck cost 29 ms in the first extraction, and a whole
+generation of 15 in one deck cost 15 to 17 ms in the pilot, with the machine
+shared by other runs. The fit file records every finished stage with its
+values, loss, evaluations and worker-minutes, the same figures of its CMA-ES
+run and of its polish apart, what ended the polish and which result was kept,
+and the parameters that ended on a bound. A stopped run resumes at the next
+unfinished stage.
 
 4 Cards and publication
 -----------------------
@@ -368,7 +479,7 @@ table gives the conditions at process tt.
      - Source
      - Names
    * - 1.28, 1.44 and 1.76 V at 0 C and 100 C
-     - validation points of the V-T surfaces
+     - ``[validation]`` of ``config/corners.toml``
      - tt_000C_1v28 .. tt_100C_1v76
    * - every built corner at the held-out 100 C
      - ``config/corners.toml``
@@ -376,9 +487,11 @@ table gives the conditions at process tt.
 
 Every arc, sensitising state and output edge is played at the three
 reference points of the surfaces (input slew 20, 100 and 500 ps at four times
-the input capacitance) and at the eight starting slew indices from 5 ps to
-1.5 ns at the least load index of 0.5 fF. Every table of a library holds
-these indices, because refinement only adds points. The input capacitance is
+the input capacitance) and over a slew index at the least load index of
+0.5 fF. At a built corner that is the library's own slew index, read from the
+characterisation table the library is written from (16 points for inv_2 at
+tt_100C_1v80 after refinement), and at a validation point it is the eight
+starting indices from 5 ps to 1.5 ns that every table holds. The input capacitance is
 the kit's pin capacitance of the arc's input at the reference corner, the
 mean of the largest rise and fall over its states as Liberty's
 ``capacitance`` attribute is written (4.112 fF for A of inv_2, so a load of
@@ -416,9 +529,15 @@ light load, where the 2 ps term governs, so it is printed for reading and
 is held by no row. A failed or missing ngspice run, an output that cannot be
 read, a missing card set and a cell that no published card serves stop the
 step with a message that names the file or cell, and no figure is printed.
+The step also stops where the card and kit model sets are the same text or
+where every card figure equals the kit's exactly, because the row would then
+pass on a comparison of one model set with itself. The planted fault
+``pfet_threshold_shifted`` (VTH0 of pfet_01v8_hvt 20 mV more negative in the
+card writer) must fail the row.
 
-For inv_2 the step runs one transient deck a condition and model set (14
-decks of 22 copies) and one pin capacitance deck, and every deck is cached.
+For inv_2 the step runs one transient deck a condition and model set (12
+decks of 22 copies at the validation points and 2 of 38 at tt_100C_1v80) and
+one pin capacitance deck, and every deck is cached.
 A kit deck takes about 10 s, of which 9 s is reading the kit's library, and a
 card deck 0.6 s. With an empty cache the playback took 46 s on two workers.
 The step took 32 s on three workers with only the pin capacitance deck

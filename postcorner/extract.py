@@ -162,7 +162,8 @@ class Target:
             terms = [self._relative(values, kit, np.ones(len(kit), dtype=bool))]
         else:
             terms = self._ratio(values)
-        return np.concatenate([_mean_rows(t) for t in terms])
+        return np.concatenate([_mean_rows(t, f"{self.dev.key} stage {self.stage} term {k + 1}")
+                               for k, t in enumerate(terms)])
 
     @staticmethod
     def _relative(values, kit, mask):
@@ -222,10 +223,10 @@ class Target:
         return terms
 
 
-def _mean_rows(errors):
+def _mean_rows(errors, name):
     """Error rows scaled so that their squares sum to the mean squared error."""
     if errors.shape[0] == 0:
-        raise SpiceError("a loss term has no points")
+        raise SpiceError(f"{name}: the loss term has no points")
     return errors / np.sqrt(errors.shape[0])
 
 
@@ -371,6 +372,23 @@ def _progress(log, stage, line):
         log(f"stage {stage}: {line}")
 
 
+def counts(config, kind, flavour):
+    """Counts of every stage of a flavour: the [kind] table, with the values
+    of a [kind.FLAVOUR] table where it gives them."""
+    table = config.get(kind)
+    if not isinstance(table, dict):
+        raise SpiceError(f"{CONFIG}: no [{kind}] table")
+    own = table.get(flavour, {})
+    found = {}
+    for stage in ORDER:
+        value = own.get(stage, table.get(stage))
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+            raise SpiceError(f"{CONFIG}: [{kind}] gives stage {stage} of {flavour} "
+                             f"no positive count")
+        found[stage] = value
+    return found
+
+
 def _scale(value):
     """The solver's x_scale from the configuration: a number, or "jac"."""
     return value if value == "jac" else float(value)
@@ -406,7 +424,7 @@ def extract_bin(corner, flavour, length, pool, config, run, lock):
     dev = sweep.device(flavour, length)
     table = sweep.read_sweep(corner, dev)
     base_seed = int(config["seed"])
-    budgets = config["budget"]
+    budgets = counts(config, "budget", flavour)
     key = f"{length:.2f}"
 
     def log(message):
@@ -427,7 +445,7 @@ def extract_bin(corner, flavour, length, pool, config, run, lock):
                                   for c in spec["curves"]}))
         try:
             result = cmaes.minimise(evaluate, start, bounds,
-                                    int(budgets[stage]), seed,
+                                    budgets[stage], seed,
                                     sigma0=float(config.get("sigma0", 0.3)),
                                     log=lambda line: _progress(log, stage, line))
         except cmaes.StageFailed as err:
@@ -441,7 +459,7 @@ def extract_bin(corner, flavour, length, pool, config, run, lock):
         # polish from the CMA-ES best, in the unit box
         busy, counted = evaluate.busy, evaluate.evaluations
         finish = polish.polish(lambda U: evaluate.residuals(bounds.from_unit(U)),
-                               bounds.to_unit(result.x), int(config["polish"][stage]),
+                               bounds.to_unit(result.x), counts(config, "polish", flavour)[stage],
                                step=float(config["polish_step"]), log=log,
                                scale=_scale(config["polish_scale"]))
         polish_minutes = (evaluate.busy - busy) / 60.0
@@ -449,7 +467,10 @@ def extract_bin(corner, flavour, length, pool, config, run, lock):
         if finish.kept == "polish":
             x, loss = bounds.from_unit(finish.u), finish.loss
         else:
-            x, loss = result.x, result.loss
+            # result.x is the clipped point, whose loss without the penalty is
+            # the polish's start loss when its run did not fail
+            x = result.x
+            loss = finish.start_loss if math.isfinite(finish.start_loss) else result.loss
             log(f"stage {stage}: the polish ended on a failed candidate, the CMA-ES result is kept")
         polished = {"loss": _number(finish.loss), "start_loss": _number(finish.start_loss),
                     "evaluations": int(finish.evaluations), "jacobians": int(finish.jacobians),

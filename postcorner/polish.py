@@ -58,15 +58,18 @@ class _Wrapper:
         return R, finite
 
     def fun(self, u):
+        """Residuals at u; nan where the run failed, which the solver answers
+        by shrinking its trust region."""
         R, finite = self._run(u[None, :])
-        if not finite[0]:
-            raise _Failed("a trial point failed")
-        self.last_u, self.last_r = u.copy(), R[:, 0]
+        if finite[0]:
+            self.last_u, self.last_r = u.copy(), R[:, 0]
         return R[:, 0]
 
     def jac(self, u):
         if self.last_u is None or not np.array_equal(u, self.last_u):
             self.fun(u)
+            if not np.array_equal(u, self.last_u):
+                raise _Failed("the Jacobian's base point failed")
         base = self.last_r
         n = u.size
         # forward steps, backward where a forward step would leave the box
@@ -98,17 +101,16 @@ def polish(residuals, u0, count, step=1e-4, log=None, scale=1.0):
     column of nan for a candidate whose run failed. u0 is clipped into the box
     and scored again first. The polish ends when the solver converges, when the
     next call would pass count evaluations (each Jacobian counted by its
-    columns), or on a failed candidate, in which case the start is kept and
-    kept is "cmaes". scale is the solver's x_scale: 1 for the unit box as it
-    is, or "jac" to scale each parameter by its Jacobian column.
+    columns), or on a Jacobian column that still fails after its retries, in
+    which case the start is kept and kept is "cmaes". A failed trial point
+    only shrinks the solver's trust region. scale is the solver's x_scale, 1
+    for the unit box as it is or "jac" to scale each parameter by its column.
     """
     u0 = np.clip(np.asarray(u0, dtype=float), 0.0, 1.0)
     if count < u0.size + 2:
         raise ValueError(f"a polish count of {count} is below one Jacobian ({u0.size + 2})")
     wrapper = _Wrapper(residuals, count, step)
-    try:
-        wrapper.fun(u0)
-    except _Failed:
+    if not np.all(np.isfinite(wrapper.fun(u0))):
         if log:
             log("polish ended at its start point, which failed")
         return Result(u0, math.nan, math.nan, wrapper.evaluations, 0, "cmaes",
@@ -124,6 +126,11 @@ def polish(residuals, u0, count, step=1e-4, log=None, scale=1.0):
         ended = str(err)
     except _Failed as err:
         ended, kept = f"failed candidate: {err}", "cmaes"
+    except ValueError as err:
+        # the solver moves a start on a bound 1e-10 inside, where a run can fail
+        if "initial point" not in str(err):
+            raise
+        ended, kept = "failed candidate: the start point moved inside the box failed", "cmaes"
     if log:
         log(f"polish ended after {wrapper.evaluations} evaluations, {ended}")
     if kept == "cmaes":

@@ -254,6 +254,9 @@ def run(process, cell_names, pool):
 def _run(process, cell_names, pool):
     card_models = cards.models(process)
     kit_models = sweep.kit_models(process)
+    if card_models == kit_models:
+        raise ValidationError("the card and kit model sets are the same text, so the bench "
+                              "would compare a model set with itself")
     where = conditions(process)
     for entry in where:
         cards.check_conditions(process, entry.name, entry.vdd, entry.temp)
@@ -303,8 +306,15 @@ def _run(process, cell_names, pool):
 # ---- Figures and report ----------------------------------------------------
 
 def print_figures(figures):
-    """Figures of the validation bench, one name = value line each."""
+    """Figures of the validation bench, one name = value line each.
+
+    Every figure exactly equal to the kit's means that the two model sets
+    were one, so that fails rather than passing.
+    """
     ratio = worst(figures, lambda figure: figure.ratio)
+    if ratio.ratio == 0:
+        raise ValidationError("every card figure equals the kit's exactly, so the two model "
+                              "sets were not both played")
     relative = worst(figures, lambda figure: figure.relative)
     print(f"worst_ratio = {ratio.ratio:.4f}")
     print(f"worst_error_pct = {100 * relative.relative:.3f}")

@@ -94,7 +94,19 @@ def test_jacobian_candidate_retried_at_a_quarter_step_goes_on():
     result = polish.polish(failing_column(1, spare_quarter=True), np.array([0.5, 0.5, 0.5]),
                            COUNT, step=STEP)
     assert result.jacobians >= 1
-    assert result.ended.startswith("failed candidate: a trial point failed")
+    assert result.kept == "polish" and result.loss < result.start_loss
+
+
+def test_failed_trial_point_shrinks_the_step_and_the_polish_goes_on():
+    # runs fail past 0.6 in the first parameter, whose optimum lies beyond it
+    def run(U):
+        R = quadratic(U).astype(float)
+        R[:, np.asarray(U)[:, 0] > 0.6] = np.nan
+        return R
+    result = polish.polish(run, np.array([0.1, 0.9, 0.9]), COUNT, step=STEP)
+    assert result.kept == "polish"
+    assert 0.5 < result.u[0] <= 0.6
+    assert result.loss < 0.5 * result.start_loss
 
 
 def test_failed_start_point_keeps_the_cmaes_result():
@@ -152,8 +164,9 @@ def test_deck_split_depends_on_the_candidates_only():
 
 # ---- Repeatable stage on any worker count ------------------------------------------
 
-SHORT       = {"3b": 14}            # CMA-ES count of the repeated stage (two generations)
-SHORT_POLISH = {"3b": 8}
+# CMA-ES count of the repeated stage (two generations) and its polish
+SHORT       = {stage: 14 for stage in extract.ORDER}
+SHORT_POLISH = {stage: 8 for stage in extract.ORDER}
 
 
 def repeat_stage(tmp_path, workers, monkeypatch):
@@ -196,3 +209,21 @@ def test_package_sets_one_thread_before_numpy_is_imported():
                           cwd=extract.ROOT, env=environment, check=False)
     assert done.returncode == 0, done.stderr
     assert done.stdout.split() == ["1"] * len(postcorner.THREAD_VARIABLES)
+
+
+# ---- Counts --------------------------------------------------------------------
+
+def test_counts_of_a_flavour_take_its_own_table_first():
+    config = {"budget": {**SHORT, "1": 160000, "nfet_01v8": {"1": 240000}}}
+    assert extract.counts(config, "budget", "nfet_01v8")["1"] == 240000
+    assert extract.counts(config, "budget", "pfet_01v8_hvt")["1"] == 160000
+    assert extract.counts(config, "budget", "nfet_01v8")["4"] == 14
+
+
+@pytest.mark.parametrize("value", [0, -5, 1.5, "many", True, None])
+def test_a_missing_or_garbled_count_fails(value):
+    table = {**SHORT, "2": value}
+    if value is None:
+        del table["2"]
+    with pytest.raises(extract.SpiceError, match="stage 2 of nfet_01v8 no positive count"):
+        extract.counts({"budget": table}, "budget", "nfet_01v8")

@@ -16,6 +16,7 @@ TWIN_PCT    = 1.0               # source side against drain side
 KIT_PCT     = 5.0               # card against kit, either side
 OFF_SIDE    = 0.3               # most gate-to-node voltage judged against the kit
 FLAVOURS    = ("nfet_01v8", "pfet_01v8_hvt")
+NODES       = ("drain", "source")
 POINTS      = [(g, n) for g in GATE_VOLTS for n in NODE_VOLTS]
 
 # At Vds 0 the AC terminal's role in BSIM4's channel charge partition depends
@@ -27,20 +28,24 @@ POINTS      = [(g, n) for g in GATE_VOLTS for n in NODE_VOLTS]
 JUDGED      = np.array([g - n <= OFF_SIDE for g, n in POINTS])
 
 
-def gate_to_node(models, dev, node, folder):
-    """Gate-to-node capacitance (F) with the drain or the source on the AC node.
+def gate_to_node(models, dev, folder):
+    """Gate-to-node capacitance (F) with the drain and with the source on the
+    AC node, one array each.
 
-    The other diffusion terminal and the bulk sit at 0 V. Each bias point is
-    a copy of the device with its own sources, so one AC run gives them all.
+    The other diffusion terminal and the bulk sit at 0 V. Each bias point of
+    each side is a copy of the device with its own sources, so one AC run
+    gives them all.
     """
     sign = dev.sign
     lines, meters = [], []
-    for k, (vg, vn) in enumerate(POINTS):
-        lines.append(f"vg{k} g{k} 0 dc {sign * vg:.6g}")
-        lines.append(f"vn{k} n{k} 0 dc {sign * vn:.6g} ac 1")
-        d, s = (f"n{k}", "0") if node == "drain" else ("0", f"n{k}")
-        lines.append(f"x{k} {d} g{k} {s} 0 {dev.subckt} w={dev.w} l={dev.l}")
-        meters.append(f"i(vg{k})")
+    for node in NODES:
+        for k, (vg, vn) in enumerate(POINTS):
+            tag = f"{node[0]}{k}"
+            lines.append(f"vg{tag} g{tag} 0 dc {sign * vg:.6g}")
+            lines.append(f"vn{tag} n{tag} 0 dc {sign * vn:.6g} ac 1")
+            d, s = (f"n{tag}", "0") if node == "drain" else ("0", f"n{tag}")
+            lines.append(f"x{tag} {d} g{tag} {s} 0 {dev.subckt} w={dev.w} l={dev.l}")
+            meters.append(f"i(vg{tag})")
     deck = "\n".join([
         "* postcorner gate-to-node capacitance",
         ".option scale=1.0u",
@@ -58,7 +63,8 @@ def gate_to_node(models, dev, node, folder):
     imaginary = data[0, 2::2]
     if imaginary.size != len(meters):
         raise AssertionError(f"{imaginary.size} capacitances for {len(meters)} bias points")
-    return np.abs(imaginary) / (2 * math.pi * FREQUENCY)
+    farads = np.abs(imaginary) / (2 * math.pi * FREQUENCY)
+    return dict(zip(NODES, farads.reshape(len(NODES), len(POINTS))))
 
 
 @pytest.fixture(scope="module")
@@ -69,9 +75,9 @@ def capacitances(tmp_path_factory):
         dev = sweep.device(flavour, 0.15)
         card = cards.write_card("tt", flavour, [0.15], folder=folder / flavour)
         for source, models in (("card", f".include {card}"), ("kit", sweep.kit_models("tt"))):
-            for node in ("drain", "source"):
-                found[flavour, source, node] = gate_to_node(models, dev, node,
-                                                            folder / f"{flavour}_{source}_{node}")
+            sides = gate_to_node(models, dev, folder / f"{flavour}_{source}")
+            for node in NODES:
+                found[flavour, source, node] = sides[node]
     return found
 
 
@@ -104,3 +110,53 @@ def test_card_gate_to_node_capacitance_matches_the_kit(capacitances, flavour, no
     card, kit = card[JUDGED], kit[JUDGED]
     worst = float(np.max(np.abs(card / kit - 1))) * 100
     assert worst <= KIT_PCT, f"{node} side differs from the kit by {worst:.2f} %"
+
+
+# ---- Drain current with drain and source exchanged -----------------------------
+
+DC_TEMPS    = (-40, 27, 125)
+DC_GATE     = (0.0, 0.6, 1.8)
+DC_NODE     = (0.05, 0.9, 1.8)
+DC_SAME     = 1e-9              # relative
+
+
+def node_currents(models, dev, folder):
+    """Current into the node with the drain and with the source on it, at
+    each temperature, one array a side."""
+    sign = dev.sign
+    points = [(g, n) for g in DC_GATE for n in DC_NODE]
+    lines, meters = [], []
+    for node in NODES:
+        for k, (vg, vn) in enumerate(points):
+            tag = f"{node[0]}{k}"
+            lines.append(f"vg{tag} g{tag} 0 {sign * vg:.6g}")
+            lines.append(f"vn{tag} n{tag} 0 {sign * vn:.6g}")
+            d, s = (f"n{tag}", "0") if node == "drain" else ("0", f"n{tag}")
+            lines.append(f"x{tag} {d} g{tag} {s} 0 {dev.subckt} w={dev.w} l={dev.l}")
+            meters.append(f"i(vn{tag})")
+    control, outputs = [], {}
+    for temp in DC_TEMPS:
+        name = f"dc_{temp + 40}.dat"
+        control += [f"option temp={temp}", "op", f"wrdata {name} " + " ".join(meters)]
+        outputs[name] = None
+    deck = "\n".join(["* postcorner drain and source exchanged", ".option scale=1.0u",
+                      models, *lines, ".control", "set wr_singlescale", "set wr_vecnames",
+                      *control, ".endc", ".end"]) + "\n"
+    results = spice.run(deck, folder, outputs, title="dc")
+    found = {}
+    for temp in DC_TEMPS:
+        values = results[f"dc_{temp + 40}.dat"][1][0, -len(meters):]
+        found[temp] = dict(zip(NODES, values.reshape(len(NODES), len(points))))
+    return found
+
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_card_current_is_the_same_with_drain_and_source_exchanged(tmp_path, flavour):
+    dev = sweep.device(flavour, 0.15)
+    card = cards.write_card("tt", flavour, [0.15], folder=tmp_path / "card")
+    found = node_currents(f".include {card}", dev, tmp_path / "dc")
+    for temp, sides in found.items():
+        drain, source = sides["drain"], sides["source"]
+        assert np.all(np.abs(drain) > 0)
+        worst = float(np.max(np.abs(source / drain - 1)))
+        assert worst <= DC_SAME, f"at {temp} C the source side differs by {100 * worst:.3g} %"

@@ -134,6 +134,18 @@ def test_printed_figures_name_the_worst_point(capsys):
     assert float(printed["worst_ratio_tt_000C_1v28"]) == pytest.approx(0.6)
 
 
+def test_figures_all_equal_to_the_kit_fail():
+    with pytest.raises(ValidationError, match="equals the kit's exactly"):
+        validation.print_figures([figure(100 * PS, 100 * PS), figure(20 * PS, 20 * PS)])
+
+
+def test_same_model_text_for_cards_and_kit_fails(monkeypatch):
+    monkeypatch.setattr(cards, "models", lambda process: "* one model set")
+    monkeypatch.setattr(validation.sweep, "kit_models", lambda process: "* one model set")
+    with pytest.raises(ValidationError, match="same text"):
+        validation._run("tt", [INVERTER], None)
+
+
 def test_report_holds_the_worst_point_of_each_condition_and_figure(tmp_path):
     figures = [figure(100 * PS, 103 * PS, "tt_000C_1v28"),
                figure(100 * PS, 96 * PS, "tt_000C_1v28", slew=SLEW_MAX),

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. Each step also runs alone as `python3 -m postcorner STEP` with `--corner` and `-j`.
+`make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. `python3 -m postcorner validate` plays the cells back with the cards and with the kit's models at the validation points and the unseen corners. Each step also runs alone as `python3 -m postcorner STEP` with `--corner` and `-j`.
 
 Every step writes under `build/` only. The committed views (`cards/`, `lib/` and `reports/`) are written by `make publish`, which is run by hand after an extraction or characterisation run and copies them from the build. Sign-off then compares the committed views with a build that could not overwrite them.
 
@@ -25,9 +25,9 @@ The table lists what the project needs on the machine. Every number comes from t
 | sky130A process kit in `$PDK_ROOT` | device models (`libs.tech/combined`), cell netlists and Liberty headers |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty, inside sign-off |
 | `signoff` | the project's sign-off command |
-| Python 3.11 with numpy and pandas, pytest for the tests | the package |
+| Python 3.11 with numpy, pandas, scipy and matplotlib, pytest for the tests | the package (scipy for the least-squares polish, matplotlib for the loss plots) |
 
-scipy, scikit-learn and matplotlib join the dependencies with the steps that import them (the V-T surfaces and the plots), which this release does not build yet.
+scikit-learn joins the dependencies with the V-T surfaces, which this release does not build yet.
 
 ## 3 Sign-off
 
