@@ -583,8 +583,9 @@ table gives each finding with the test or run that now stands for it.
        49 ms a deck that does not depend on its candidates, so a lone bin
        split two a deck on eight workers costs more than three a deck.
      - Fixed. A generation runs in as few decks as the deck size of
-       ``config/extract.toml`` allows (64 candidates), whatever the worker
-       count, and bins run side by side. Tests
+       ``config/extract.toml`` allows (64 candidates, one for the C-V decks
+       of stage 3, whose cost grows faster than their candidates), whatever
+       the worker count, and bins run side by side. Tests
        ``test_one_generation_as_one_deck_and_as_single_decks_gives_equal_losses``,
        ``test_deck_split_depends_on_the_candidates_only`` and
        ``test_rerun_with_the_same_seed_gives_the_same_card_on_one_and_eight_workers``.

@@ -372,6 +372,17 @@ def _progress(log, stage, line):
         log(f"stage {stage}: {line}")
 
 
+def deck_size(config, stage):
+    """Most candidates in one deck of a stage: a number, or a table of
+    stages with a default."""
+    value = config.get("deck_size")
+    if isinstance(value, dict):
+        value = value.get(stage, value.get("default"))
+    if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+        raise SpiceError(f"{CONFIG}: no positive deck size for stage {stage}")
+    return value
+
+
 def counts(config, kind, flavour):
     """Counts of every stage of a flavour: the [kind] table, with the values
     of a [kind.FLAVOUR] table where it gives them."""
@@ -416,7 +427,7 @@ def stage_setup(dev, table, stage, bin_fit, pool, log, config):
         fixed.pop(name, None)
     lower, upper = zip(*(p.bounds(dev.type) for p in frees))
     evaluate = Evaluator(dev, stage, Target(table, dev, stage), fixed, names, pool, log,
-                         config["deck_size"])
+                         deck_size(config, stage))
     return names, np.array([start[n] for n in names]), cmaes.Bounds(lower, upper), evaluate
 
 

@@ -227,3 +227,18 @@ def test_a_missing_or_garbled_count_fails(value):
         del table["2"]
     with pytest.raises(extract.SpiceError, match="stage 2 of nfet_01v8 no positive count"):
         extract.counts({"budget": table}, "budget", "nfet_01v8")
+
+
+@pytest.mark.parametrize("config, stage, size", [
+    ({"deck_size": 64}, "3", 64),
+    ({"deck_size": {"default": 64, "3": 1}}, "3", 1),
+    ({"deck_size": {"default": 64, "3": 1}}, "4", 64),
+])
+def test_deck_size_of_a_stage(config, stage, size):
+    assert extract.deck_size(config, stage) == size
+
+
+@pytest.mark.parametrize("value", [0, {"3": 1}, "64", None])
+def test_a_missing_or_garbled_deck_size_fails(value):
+    with pytest.raises(extract.SpiceError, match="no positive deck size for stage 4"):
+        extract.deck_size({"deck_size": value}, "4")
