@@ -471,6 +471,20 @@ def extraction(corner, results):
     return bins
 
 
+def chosen_after_held_out(config=None):
+    """Report lines for every fit chosen after its held-out figures were seen,
+    from the [chosen_after_held_out] table of config/extract.toml."""
+    config = extract.load_config() if config is None else config
+    table = config.get("chosen_after_held_out", {})
+    lines = []
+    for name, reason in table.items():
+        if not isinstance(reason, str) or not reason.strip():
+            raise SpiceError(f"{extract.CONFIG}: [chosen_after_held_out] gives {name} no reason")
+        lines += ["", f"The fit of {name} was chosen after its held-out figures had been seen: "
+                      f"{reason.strip()}"]
+    return lines
+
+
 def write_report(corner, results, run_name, fit_runs):
     bins = extraction(corner, results)
     plots = []
@@ -491,6 +505,7 @@ def write_report(corner, results, run_name, fit_runs):
         "",
         "The held-out points were read while the extraction was being designed (the design "
         "review gives the cases), so they are not untouched by the method's choices.",
+        *chosen_after_held_out(),
         "",
         "## 1 Device gate",
         "",

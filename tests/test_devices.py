@@ -541,3 +541,18 @@ def test_report_of_a_fit_without_a_stage_fails_and_writes_nothing(report_tree):
         devices.write_report("tt", [case_result()], "case run", ["case of the fits"])
     assert not devices.REPORT.exists()
 
+
+
+# ---- Fits chosen after held-out figures ------------------------------------------
+
+def test_fit_chosen_after_held_out_figures_is_named_in_the_report():
+    lines = devices.chosen_after_held_out({"chosen_after_held_out": {"nfet_01v8": " a reason. "}})
+    assert lines == ["", "The fit of nfet_01v8 was chosen after its held-out figures had been "
+                         "seen: a reason."]
+    assert devices.chosen_after_held_out({}) == []
+
+
+@pytest.mark.parametrize("reason", ["", "  ", 3])
+def test_fit_chosen_after_held_out_figures_without_a_reason_fails(reason):
+    with pytest.raises(SpiceError, match="gives nfet_01v8 no reason"):
+        devices.chosen_after_held_out({"chosen_after_held_out": {"nfet_01v8": reason}})
