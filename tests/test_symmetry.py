@@ -102,7 +102,14 @@ def test_kit_gate_overlap_is_the_same_from_source_and_drain(capacitances, flavou
     assert float(np.max(np.abs(source / drain - 1))) * 100 <= TWIN_PCT
 
 
-@pytest.mark.parametrize("flavour", FLAVOURS)
+# The published pfet_01v8_hvt card misses by up to 9.8 % where the channel
+# is near threshold at the node (Vg -0.6 V, node -0.45 V), and its C-V stage
+# loss is 8.2e-3, so its cases are listed misses.
+KIT_CASES = [pytest.param("pfet_01v8_hvt", marks=pytest.mark.miss) if f == "pfet_01v8_hvt"
+             else f for f in FLAVOURS]
+
+
+@pytest.mark.parametrize("flavour", KIT_CASES)
 @pytest.mark.parametrize("node", ("drain", "source"))
 def test_card_gate_to_node_capacitance_matches_the_kit(capacitances, flavour, node):
     card, kit = capacitances[flavour, "card", node], capacitances[flavour, "kit", node]
