@@ -332,13 +332,13 @@ minutes, CMA-ES and polish together, from ``reports/devices.md``.
      - 4
      - Total
    * - nfet_01v8 L 0.15
-     - NFET1
-     - NFET1B
-     - NFET2
-     - NFET3
-     - NFET3B
-     - NFET4
-     - NFETT
+     - 79.91
+     - 0.63
+     - 0.64
+     - 5.91
+     - 0.15
+     - 8.63
+     - 95.87
    * - pfet_01v8_hvt L 0.15
      - 36.05
      - 0.55
