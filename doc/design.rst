@@ -461,7 +461,8 @@ copies.
 ----------
 
 ``signoff/postcorner.toml`` includes the locked limits, lists the sample
-corners and the cells, the device gate bench and its rows, the report bench and
+corners and the cells, the device gate bench and its rows, the validation
+bench and its row (section 9), the report bench and
 its row of stale figures, the committed views that must equal the build
 (``cards/``, ``lib/``) and the planted faults. The table gives each fault, the
 patch in ``tests/faults/`` that plants it in a copy and the item or test it
@@ -477,7 +478,8 @@ must fail.
    * - nfet_01v8 card length doubled (through XL, which keeps the bin)
      - ``cards.py``
      - arcs at tt_100C_1v80, and the nfet_01v8 device gate row
-   * - capacitance of the C-V group scaled by 1000
+   * - capacitance of the C-V group scaled by 1000 (the source side
+       follows the drain side)
      - ``cards.py``
      - arcs at tt_025C_1v80
    * - nfet and pfet exchanged in inv_2
@@ -503,9 +505,15 @@ must fail.
    * - ngspice version left out of the cache key
      - ``spice.py``
      - the test of the digest under two ngspice versions
+   * - CGSO, CGSL and CKAPPAS left out of the card
+     - ``bsim4.py``
+     - the test of the gate-to-node capacitance from drain and source by AC
+   * - VTH0 of pfet_01v8_hvt written 20 mV more negative
+     - ``cards.py``
+     - the validation playback row
 
-The last four are the survivors of a draw of 8 from 32 single-point bugs, each
-caught by a test written for it. A fault with a test runs that test in the
+The four before the last two are the survivors of a draw of 8 from 32
+single-point bugs, each caught by a test written for it. A fault with a test runs that test in the
 patched copy, where it must fail and print the failing test's name.
 
 8 Job control

@@ -589,3 +589,96 @@ table gives each finding with the test or run that now stands for it.
        ``test_one_generation_as_one_deck_and_as_single_decks_gives_equal_losses``,
        ``test_deck_split_depends_on_the_candidates_only`` and
        ``test_rerun_with_the_same_seed_gives_the_same_card_on_one_and_eight_workers``.
+
+9 Review of the converging-extraction change
+--------------------------------------------
+
+The built change (``doc/design.rst`` sections 3 and 9, ``config/extract.toml``
+and the ``[validation]`` table of ``config/corners.toml``) went to a reviewer
+with no part in it, given the specification, the issue and the changed
+design. The reviewer simulated in a copy of the tree with ngspice 45 and the
+kit's tt models where the table says simulated, computed in Python elsewhere,
+and reasoned where neither was cheap. The table gives each finding and what
+was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - XR-1
+     - high
+     - With the cards of the first extraction, the pfet_01v8_hvt card's
+       gate-to-node capacitance is 5.3 % below the kit's at Vg = Vnode =
+       -1.8 V, so the new test fails (simulated).
+     - With the published cards it misses by 9.8 % at Vg -0.6 V and node
+       -0.45 V, where the C-V stage (loss 8.2e-3 with CGSO held equal to
+       CGDO) fits worst. The pfet_01v8_hvt cases are listed misses and stand
+       in ``signoff/pending``. The nfet_01v8 cases pass.
+   * - XR-2
+     - medium
+     - A failed trial point ended the polish and threw away its progress,
+       although the solver shrinks its trust region on a non-finite trial
+       point by itself (computed). The stage's recorded loss, when the
+       CMA-ES result was kept, carried the out-of-box penalty.
+     - Fixed. A failed trial point now only shrinks the trust region (test
+       ``test_failed_trial_point_shrinks_the_step_and_the_polish_goes_on``),
+       and a kept CMA-ES result records the unpenalised loss of the clipped
+       point. A Jacobian column that still fails after its retries keeps
+       the CMA-ES result, as the specification asks.
+   * - XR-3
+     - medium
+     - Stage 1 at 160 000 evaluations costs 40 to 45 worker-minutes alone,
+       so the counts give up the target of 30 worker-minutes a bin without
+       saying so (computed).
+     - Stated. ``doc/design.rst`` section 3 gives each stage's cost in the
+       published run and about 52 worker-minutes a bin at the present deck
+       sizes, and ``plan:extract:cost_target`` stands in the pending list.
+       Stage 1 counts by flavour (``[budget.FLAVOUR]``) are now possible.
+   * - XR-4
+     - low
+     - The statement of the counts gave 5.3e-4 for every nfet_01v8 pilot
+       start (5.48e-4 from 10 000), left out the x_scale "jac" run (3.7e-4),
+       and did not say that stage 3 had not levelled off.
+     - Fixed in ``config/extract.toml`` and ``doc/design.rst`` section 3.
+   * - XR-5
+     - low
+     - Both model sets run with the kit's models would give a worst ratio of
+       0 and pass the validation row (reasoned).
+     - Fixed. The step stops where the two model sets are the same text or
+       every figure equals the kit's, and the fault
+       ``pfet_threshold_shifted`` must fail the row on every CI run.
+   * - XR-6
+     - low
+     - The design gave 14 decks of 22 copies, but tt_100C_1v80 plays its
+       16-point slew index in decks of 38.
+     - Fixed in ``doc/design.rst`` section 9.
+   * - XR-7
+     - low
+     - The specification's evaluation section still says "as few decks as
+       the workers allow", and the error of an empty loss term named no
+       device or stage.
+     - The error now names the device, stage and term. The specification is
+       not the project's to edit, and ``doc/design.rst`` carries the deck
+       size rule.
+   * - XR-8
+     - low
+     - In ngspice's BSIM4 4.5, TCJSWGD, TPBSWGD and AGISL are not
+       recognised, so the symmetry of the temperature and GIDL terms rests on
+       the version, and only the AC gate capacitance at 27 C was tested
+       (simulated).
+     - Fixed by a test that exchanges drain and source at DC at -40 C, 27 C
+       and 125 C for both published cards
+       (``test_card_current_is_the_same_with_drain_and_source_exchanged``).
+
+The reviewer also found sound the polish's start, steps, retries and count,
+the forward step of 1e-4 against the nine digits that ngspice prints (forward
+and central Jacobians agree within 0.2 % for every column of norm above
+0.05), the residuals (every stage's sum of squares equals the mean-based loss
+within 3e-15), one generation as one deck and as single decks (bit-equal over
+40 candidates for three stages), the drain and source exchange at DC at three
+temperatures, the counts' arithmetic, the validation bench's conditions and
+points, and the threads rule at every entry point.
