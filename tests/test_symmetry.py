@@ -28,6 +28,21 @@ POINTS      = [(g, n) for g in GATE_VOLTS for n in NODE_VOLTS]
 JUDGED      = np.array([g - n <= OFF_SIDE for g, n in POINTS])
 
 
+def both_sides(dev, points, node_ac, meter):
+    """Device copies with the drain, then the source, on a node of their own,
+    and a current meter of each (source vg or vn)."""
+    lines, meters = [], []
+    for node in NODES:
+        for k, (vg, vn) in enumerate(points):
+            tag = f"{node[0]}{k}"
+            lines.append(f"vg{tag} g{tag} 0 dc {dev.sign * vg:.6g}")
+            lines.append(f"vn{tag} n{tag} 0 dc {dev.sign * vn:.6g}{node_ac}")
+            d, s = (f"n{tag}", "0") if node == "drain" else ("0", f"n{tag}")
+            lines.append(f"x{tag} {d} g{tag} {s} 0 {dev.subckt} w={dev.w} l={dev.l}")
+            meters.append(f"i({meter}{tag})")
+    return lines, meters
+
+
 def gate_to_node(models, dev, folder):
     """Gate-to-node capacitance (F) with the drain and with the source on the
     AC node, one array each.
@@ -36,16 +51,7 @@ def gate_to_node(models, dev, folder):
     each side is a copy of the device with its own sources, so one AC run
     gives them all.
     """
-    sign = dev.sign
-    lines, meters = [], []
-    for node in NODES:
-        for k, (vg, vn) in enumerate(POINTS):
-            tag = f"{node[0]}{k}"
-            lines.append(f"vg{tag} g{tag} 0 dc {sign * vg:.6g}")
-            lines.append(f"vn{tag} n{tag} 0 dc {sign * vn:.6g} ac 1")
-            d, s = (f"n{tag}", "0") if node == "drain" else ("0", f"n{tag}")
-            lines.append(f"x{tag} {d} g{tag} {s} 0 {dev.subckt} w={dev.w} l={dev.l}")
-            meters.append(f"i(vg{tag})")
+    lines, meters = both_sides(dev, POINTS, " ac 1", "vg")
     deck = "\n".join([
         "* postcorner gate-to-node capacitance",
         ".option scale=1.0u",
@@ -130,17 +136,8 @@ DC_SAME     = 1e-9              # relative
 def node_currents(models, dev, folder):
     """Current into the node with the drain and with the source on it, at
     each temperature, one array a side."""
-    sign = dev.sign
     points = [(g, n) for g in DC_GATE for n in DC_NODE]
-    lines, meters = [], []
-    for node in NODES:
-        for k, (vg, vn) in enumerate(points):
-            tag = f"{node[0]}{k}"
-            lines.append(f"vg{tag} g{tag} 0 {sign * vg:.6g}")
-            lines.append(f"vn{tag} n{tag} 0 {sign * vn:.6g}")
-            d, s = (f"n{tag}", "0") if node == "drain" else ("0", f"n{tag}")
-            lines.append(f"x{tag} {d} g{tag} {s} 0 {dev.subckt} w={dev.w} l={dev.l}")
-            meters.append(f"i(vn{tag})")
+    lines, meters = both_sides(dev, points, "", "vn")
     control, outputs = [], {}
     for temp in DC_TEMPS:
         name = f"dc_{temp + 40}.dat"
