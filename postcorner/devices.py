@@ -141,39 +141,13 @@ def histogram(values, width=40):
 
 # ---- Moderate inversion ------------------------------------------------------
 
-def row_thresholds(table, dev, vth=None):
-    """Threshold of each Id-Vg and Id-Vd row, nan on other rows.
-
-    An Id-Vg row takes the threshold of its own curve. An Id-Vd row takes the
-    threshold interpolated in Vds, as extract.above_threshold does.
-    """
-    vth = vth or extract.thresholds(table, dev)
-    low, high = min(sweep.IDVG_VDS), max(sweep.IDVG_VDS)
-    result = np.full(len(table), np.nan)
-    for index, (curve, temp, vbs, vds) in enumerate(
-            table[["curve", "temp", "vbs", "vds"]].itertuples(index=False)):
-        if curve == "idvg":
-            own = vth.get((temp, vds, vbs))
-            if own is None:
-                raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vds {vds}, "
-                                 f"Vbs {vbs}")
-            result[index] = own
-        elif curve == "idvd":
-            a, b = vth.get((temp, low, vbs)), vth.get((temp, high, vbs))
-            if a is None or b is None:
-                raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vbs {vbs}")
-            share = min(max((vds - low) / (high - low), 0.0), 1.0)
-            result[index] = a + share * (b - a)
-    return result
-
-
 def moderate_window(table, dev, vth=None):
     """True on Id rows from threshold to WINDOW_VGS above it at Vds of WINDOW_VDS and more.
 
     The table holds voltages of the 1.8 V plan, which the benches scale by
     dev.scale, so the window scales with them.
     """
-    threshold = row_thresholds(table, dev, vth)
+    threshold = extract.row_thresholds(table, dev, vth)
     vgs, vds = table["vgs"].to_numpy(), table["vds"].to_numpy()
     with np.errstate(invalid="ignore"):
         return ((vgs > threshold) & (vgs <= threshold + WINDOW_VGS)

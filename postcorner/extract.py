@@ -64,32 +64,37 @@ def thresholds(table, dev):
     return out
 
 
-def above_threshold(table, dev, vth=None):
-    """True where Vgs lies above the threshold of its curve.
+def row_thresholds(table, dev, vth=None):
+    """Threshold of each Id-Vg and Id-Vd row, nan on other rows.
 
-    An Id-Vg point takes its own curve's threshold. Id-Vd points take the
+    An Id-Vg row takes its own curve's threshold. An Id-Vd row takes the
     threshold interpolated linearly in Vds between the Id-Vg curves at the
     lowest and highest drain voltage.
     """
     vth = vth or thresholds(table, dev)
     low, high = min(sweep.IDVG_VDS), max(sweep.IDVG_VDS)
-    result = np.zeros(len(table), dtype=bool)
-    for index, (curve, temp, vbs, vgs, vds) in enumerate(
-            table[["curve", "temp", "vbs", "vgs", "vds"]].itertuples(index=False)):
-        if curve not in ("idvg", "idvd"):
-            continue
+    result = np.full(len(table), np.nan)
+    for index, (curve, temp, vbs, vds) in enumerate(
+            table[["curve", "temp", "vbs", "vds"]].itertuples(index=False)):
         if curve == "idvg":
             own = vth.get((temp, vds, vbs))
             if own is None:
                 raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vds {vds}, Vbs {vbs}")
-            result[index] = vgs > own
-            continue
-        a, b = vth.get((temp, low, vbs)), vth.get((temp, high, vbs))
-        if a is None or b is None:
-            raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vbs {vbs}")
-        share = min(max((vds - low) / (high - low), 0.0), 1.0)
-        result[index] = vgs > a + share * (b - a)
+            result[index] = own
+        elif curve == "idvd":
+            a, b = vth.get((temp, low, vbs)), vth.get((temp, high, vbs))
+            if a is None or b is None:
+                raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vbs {vbs}")
+            share = min(max((vds - low) / (high - low), 0.0), 1.0)
+            result[index] = a + share * (b - a)
     return result
+
+
+def above_threshold(table, dev, vth=None):
+    """True where Vgs lies above the threshold of its curve (row_thresholds)."""
+    threshold = row_thresholds(table, dev, vth)
+    with np.errstate(invalid="ignore"):
+        return table["vgs"].to_numpy() > threshold
 
 
 def derivative(values, group_size, step):
@@ -410,6 +415,17 @@ def _number(value):
     return float(value) if math.isfinite(value) else None
 
 
+def polish_record(finish, minutes, ms):
+    """The fit file's record of one polish."""
+    return {"loss": _number(finish.loss), "start_loss": _number(finish.start_loss),
+            "evaluations": int(finish.evaluations), "jacobians": int(finish.jacobians),
+            "core_minutes": round(minutes, 2), "ms_per_evaluation": round(ms, 1),
+            "ended": finish.ended, "kept": finish.kept,
+            "history": [[int(e), float(l)] for e, l in
+                        finish.history[:: max(1, len(finish.history) // 200)]
+                        if math.isfinite(l)]}
+
+
 def stage_setup(dev, table, stage, bin_fit, pool, log, config):
     """Names, start point, bounds and evaluator of one stage of one bin.
 
@@ -483,14 +499,7 @@ def extract_bin(corner, flavour, length, pool, config, run, lock):
             x = result.x
             loss = finish.start_loss if math.isfinite(finish.start_loss) else result.loss
             log(f"stage {stage}: the polish ended on a failed candidate, the CMA-ES result is kept")
-        polished = {"loss": _number(finish.loss), "start_loss": _number(finish.start_loss),
-                    "evaluations": int(finish.evaluations), "jacobians": int(finish.jacobians),
-                    "core_minutes": round(polish_minutes, 2),
-                    "ms_per_evaluation": round(polish_ms, 1), "ended": finish.ended,
-                    "kept": finish.kept,
-                    "history": [[int(e), float(l)] for e, l in
-                                finish.history[:: max(1, len(finish.history) // 200)]
-                                if math.isfinite(l)]}
+        polished = polish_record(finish, polish_minutes, polish_ms)
         log(f"stage {stage}: polish loss {finish.loss:.4g} from {finish.start_loss:.4g} after "
             f"{finish.evaluations} evaluations, {polish_minutes:.2f} worker-minutes, "
             f"{polish_ms:.1f} ms an evaluation")

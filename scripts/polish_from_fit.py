@@ -63,12 +63,7 @@ def main():
         "cmaes": {"loss": searched["loss"], "evaluations": searched["evaluations"],
                   "core_minutes": searched["core_minutes"],
                   "ms_per_evaluation": round(searched_ms, 1)},
-        "polish": {"loss": float(finish.loss), "start_loss": float(finish.start_loss),
-                   "evaluations": int(finish.evaluations), "jacobians": int(finish.jacobians),
-                   "core_minutes": round(minutes, 2), "ms_per_evaluation": round(ms, 1),
-                   "ended": finish.ended, "kept": finish.kept,
-                   "history": [[int(e), float(l)] for e, l in
-                               finish.history[:: max(1, len(finish.history) // 200)]]},
+        "polish": extract.polish_record(finish, minutes, ms),
         "run": run,
     }
     start_text = (f"stage 1 CMA-ES result of the run '{searched['run']}' (from ngspice BSIM4 "

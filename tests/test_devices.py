@@ -239,13 +239,21 @@ def test_idvg_rows_take_the_threshold_of_their_own_curve():
     assert not window[(table.vds == 0.05).to_numpy()].any()
 
 
-def test_idvd_thresholds_agree_with_the_gate():
+def test_idvd_thresholds_interpolate_in_vds_and_hold_at_the_ends():
     dev = nfet()
     points = [(vgs, vds, ON, ON) for vgs in (0.44, 0.47, 0.5, 0.53)
               for vds in sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV)]
     table = with_rows(dev, idvd_rows(points))
-    threshold = devices.row_thresholds(table, dev)
-    assert ((table.vgs.to_numpy() > threshold) == extract.above_threshold(table, dev)).all()
+    vth = extract.thresholds(table, dev)
+    low, high = vth[(27, 0.05, 0.0)], vth[(27, 1.8, 0.0)]
+    assert low != high
+    threshold = extract.row_thresholds(table, dev, vth)
+    vds = table.vds.to_numpy()
+    idvd = (table.curve == "idvd").to_numpy()
+    # by hand: halfway in Vds is halfway between, and outside 0.05 to 1.8 V the end holds
+    assert threshold[idvd & np.isclose(vds, 0.925)] == pytest.approx((low + high) / 2)
+    assert threshold[idvd & (vds == 0.0)] == pytest.approx(low)
+    assert threshold[idvd & np.isclose(vds, 1.95)] == pytest.approx(high)
 
 
 @pytest.mark.parametrize("errors", [(0.01, -0.03), (-0.03, 0.01)])
