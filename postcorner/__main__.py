@@ -17,6 +17,8 @@ def main(argv=None):
     parser.add_argument("step", choices=STEPS + ("figures", "compare", "validate"))
     parser.add_argument("--corner", default="tt", help="process corner (tt, ss, ff)")
     parser.add_argument("--flavour", action="append", help="extract only these flavours")
+    parser.add_argument("--length", action="append", type=float,
+                        help="extract only the bins of these drawn lengths (um)")
     parser.add_argument("--cell", action="append", help="characterise or validate only these cells")
     parser.add_argument("--at", action="append", help="Liberty corner names, e.g. tt_025C_1v80")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="worker count")
@@ -63,7 +65,7 @@ def _step(args):
                 print(path)
         elif args.step == "extract":
             from . import extract
-            extract.run(args.corner, pool, args.flavour)
+            extract.run(args.corner, pool, args.flavour, args.length)
         elif args.step == "devices":
             from . import devices, extract
             results = devices.run(args.corner, pool)

@@ -3,11 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import datetime
+import fcntl
 import json
 import math
+import os
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -342,9 +345,30 @@ def read_fit(corner, flavour):
 def write_fit(fit, corner, flavour):
     path = fit_path(corner, flavour)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial")
+    partial = path.with_suffix(f".partial{os.getpid()}")
     partial.write_text(json.dumps(fit, indent=1, sort_keys=True) + "\n")
     partial.replace(path)
+
+
+class FitLock:
+    """Holds a flavour's fit file against other threads and other processes,
+    because bins of one flavour may be extracted by two runs at once."""
+
+    def __init__(self, corner, flavour, threads):
+        self.path = fit_path(corner, flavour).with_suffix(".lock")
+        self.threads = threads
+
+    def __enter__(self):
+        self.threads.acquire()
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.handle = open(self.path, "w")
+        fcntl.flock(self.handle, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+        self.threads.release()
 
 
 def run_name(corner, step="extract"):
@@ -447,19 +471,86 @@ def stage_setup(dev, table, stage, bin_fit, pool, log, config):
     return names, np.array([start[n] for n in names]), cmaes.Bounds(lower, upper), evaluate
 
 
-def extract_bin(corner, flavour, length, pool, config, run, lock):
+# ---- Starts -------------------------------------------------------------------
+# The minimum-length bin starts from ngspice's defaults. Where [neighbour] of
+# config/extract.toml says so, every longer bin starts stage 1 from the stage 1
+# result of the next shorter bin, with its own step size and counts; every later
+# stage starts as in the minimum-length bin.
+
+DEFAULTS_START = "ngspice BSIM4 defaults"
+
+
+def neighbour(config, flavour, length):
+    """The next shorter swept length whose stage 1 result starts this bin's, or None."""
+    table = config.get("neighbour", {})
+    use = table.get("use")
+    if not isinstance(use, bool):
+        raise SpiceError(f"{CONFIG}: [neighbour] gives 'use' no true or false")
+    lengths = sorted(sweep.load_config()["flavour"][flavour]["lengths"])
+    index = next(i for i, l in enumerate(lengths) if math.isclose(l, length))
+    return lengths[index - 1] if use and index > 0 else None
+
+
+def start_line(shorter):
+    if shorter is None:
+        return DEFAULTS_START
+    return f"stage 1 from the stage 1 result of the L {shorter:.2f} um bin, later stages from ngspice BSIM4 defaults"
+
+
+def neighbour_settings(config):
+    """Step size and stage 1 counts of a bin started from its neighbour."""
+    table = config.get("neighbour", {})
+    found = {}
+    for name in ("sigma0", "budget_1", "polish_1"):
+        value = table.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise SpiceError(f"{CONFIG}: [neighbour] gives {name} no positive value")
+        found[name] = value
+    return found
+
+
+def wait_for_stage(corner, flavour, key, stage, lock, stop, log, pause=20.0):
+    """The fitted values of a stage of another bin, once some run has recorded it.
+
+    stop is an event that another bin of this run sets when it fails, so a bin
+    never waits for a neighbour that will not come.
+    """
+    said = False
+    while True:
+        with lock:
+            found = read_fit(corner, flavour)["bins"].get(key, {}).get("stages", {}).get(stage)
+        if found is not None:
+            return found["values"]
+        if stop.is_set():
+            raise SpiceError(f"{flavour} {corner}: another bin failed while this one waited "
+                             f"for stage {stage} of the {key} um bin")
+        if not said:
+            log(f"waiting for stage {stage} of the {key} um bin")
+            said = True
+        stop.wait(pause)
+
+
+def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
     dev = sweep.device(flavour, length)
     table = sweep.read_sweep(corner, dev)
     base_seed = int(config["seed"])
     budgets = counts(config, "budget", flavour)
+    polishes = counts(config, "polish", flavour)
+    sigma0 = float(config.get("sigma0", 0.3))
     key = f"{length:.2f}"
+    shorter = neighbour(config, flavour, length)
+    stop = stop or threading.Event()
 
     def log(message):
         print(f"[{dev.key} {corner}] {message}", file=sys.stderr, flush=True)
 
     with lock:
         fit = read_fit(corner, flavour)
-        bin_fit = fit["bins"].setdefault(key, {"start": "ngspice BSIM4 defaults", "stages": {}})
+        bin_fit = fit["bins"].setdefault(key, {"start": start_line(shorter), "stages": {}})
+    if bin_fit["start"] != start_line(shorter):
+        raise SpiceError(f"{fit_path(corner, flavour)}: bin {key} was started from "
+                         f"'{bin_fit['start']}', and the configuration now says "
+                         f"'{start_line(shorter)}'")
     for stage in ORDER:
         if stage in bin_fit["stages"]:
             log(f"stage {stage} already finished, resuming after it")
@@ -467,13 +558,19 @@ def extract_bin(corner, flavour, length, pool, config, run, lock):
         spec = STAGES[stage]
         names, start, bounds, evaluate = stage_setup(dev, table, stage, bin_fit, pool, log,
                                                      config)
+        budget, polish_count, step_size = budgets[stage], polishes[stage], sigma0
+        if stage == "1" and shorter is not None:
+            settings = neighbour_settings(config)
+            values = wait_for_stage(corner, flavour, f"{shorter:.2f}", "1", lock, stop, log)
+            start = np.array([values[n] for n in names])
+            budget, polish_count = int(settings["budget_1"]), int(settings["polish_1"])
+            step_size = float(settings["sigma0"])
+            log(f"stage 1 starts from the L {shorter:.2f} um bin's result")
         seed = cmaes.seed_for(base_seed, flavour, corner, key, stage)
         decks = ", ".join(sorted({"iv.sp" if c in ("idvg", "idvd") else f"{c}.sp"
                                   for c in spec["curves"]}))
         try:
-            result = cmaes.minimise(evaluate, start, bounds,
-                                    budgets[stage], seed,
-                                    sigma0=float(config.get("sigma0", 0.3)),
+            result = cmaes.minimise(evaluate, start, bounds, budget, seed, sigma0=step_size,
                                     log=lambda line: _progress(log, stage, line))
         except cmaes.StageFailed as err:
             raise SpiceError(f"{dev.key} {corner} stage {stage} ({decks}): {err}") from None
@@ -486,7 +583,7 @@ def extract_bin(corner, flavour, length, pool, config, run, lock):
         # polish from the CMA-ES best, in the unit box
         busy, counted = evaluate.busy, evaluate.evaluations
         finish = polish.polish(lambda U: evaluate.residuals(bounds.from_unit(U)),
-                               bounds.to_unit(result.x), counts(config, "polish", flavour)[stage],
+                               bounds.to_unit(result.x), polish_count,
                                step=float(config["polish_step"]), log=log,
                                scale=_scale(config["polish_scale"]))
         polish_minutes = (evaluate.busy - busy) / 60.0
@@ -533,19 +630,25 @@ def extract_bin(corner, flavour, length, pool, config, run, lock):
     return fit_path(corner, flavour)
 
 
-def run(corner, pool, flavours=None):
-    import threading
+def run(corner, pool, flavours=None, lengths=None):
     config = load_config()
-    jobs = [(f, l) for f, l in sweep.extracted(corner) if not flavours or f in flavours]
+    jobs = [(f, l) for f, l in sweep.extracted(corner)
+            if (not flavours or f in flavours)
+            and (not lengths or any(math.isclose(l, k) for k in lengths))]
+    if not jobs:
+        raise SpiceError(f"no extracted bin of {corner} matches the flavours and lengths asked for")
     name = run_name(corner)
-    lock = threading.Lock()
     threads, errors = [], []
+    guards = {f: threading.Lock() for f, _ in jobs}
+    stop = threading.Event()
 
     def work(job):
         try:
-            extract_bin(corner, job[0], job[1], pool, config, name, lock)
+            extract_bin(corner, job[0], job[1], pool, config, name,
+                        FitLock(corner, job[0], guards[job[0]]), stop)
         except Exception as err:
             errors.append(err)
+            stop.set()
             raise
 
     for job in jobs:
