@@ -36,7 +36,8 @@ The table lists the steps of this release with what each reads and writes.
    * - devices
      - ``devices.py``
      - kit and card sweeps
-     - ``build/devices/CORNER.json``, ``build/reports/devices.md``
+     - ``build/devices/CORNER.json``, ``build/devices/CORNER/FLAVOUR_lL.csv.gz``,
+       ``build/reports/devices.md``, ``build/plots/CORNER/*.png``
    * - characterise
      - ``characterise.py``
      - ``build/cards``, kit cell netlists, ``config/cells.toml``,
@@ -393,7 +394,9 @@ log10(Id) below threshold at most 0.05 decade, where points with less than
 1 pA of kit current are not judged. ``python3 -m postcorner figures`` prints
 the figures for signoff's ``[[bench]]`` named ``devices``, and one ``[[spec]]``
 row holds each. ``reports/devices.md`` gives the gate figures, RMSPE on fitting
-and held-out data, a histogram of held-out errors and the extraction figures.
+and held-out data, a histogram of held-out errors and the extraction figures,
+and lists the plots of each bin (loss history, Id-Vg and Id-Vd of kit against
+card, held-out error histograms).
 
 6 Characterisation and Liberty
 ------------------------------

@@ -8,6 +8,7 @@ import math
 import os
 import shutil
 import tempfile
+import zlib
 
 import numpy as np
 import pandas as pd
@@ -30,6 +31,13 @@ WINDOW_VGS  = 0.3               # span of Vgs above threshold
 WINDOW_VDS  = 0.9               # least Vds
 PLAN_TOL    = 1e-9              # plan voltages read back from a sweep
 CDD_TEMPS   = (min(sweep.FIT_TEMPS), max(sweep.FIT_TEMPS))
+
+# Kit and card plots
+PLOT_TEMPS  = (sweep.NOMINAL, sweep.HELD_TEMP)
+PLOT_DATA   = extract.KEYS + ["held", "kit", "card"]
+MICROAMP    = 1e-6
+MARK_EVERY  = 3                 # card markers on every third sweep point
+ERROR_BINS  = 80                # histogram bins
 
 
 # ---- Comparison --------------------------------------------------------------
@@ -360,16 +368,183 @@ def plot_history(histories, title, path):
     return path
 
 
+# ---- Kit and card plots ------------------------------------------------------
+
+def plot_data_path(corner, dev):
+    return FIGURES / corner / f"{dev.key}.csv.gz"
+
+
+def write_plot_data(corner, dev, table):
+    """The joined kit and card table of a bin, kept for the report's plots."""
+    path = plot_data_path(corner, dev)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    table[PLOT_DATA].to_csv(path, index=False)
+    return path
+
+
+def read_plot_data(corner, dev):
+    path = plot_data_path(corner, dev)
+    if not path.is_file():
+        raise SpiceError(f"plot data {path} does not exist; run 'postcorner devices' first")
+    try:
+        table = pd.read_csv(path)
+    except (OSError, EOFError, ValueError, zlib.error) as err:
+        raise SpiceError(f"plot data {path} cannot be read: {err}") from None
+    if missing := [column for column in PLOT_DATA if column not in table.columns]:
+        raise SpiceError(f"plot data {path} has no column {', '.join(missing)}")
+    numeric = table[["temp", "vbs", "vgs", "vds", "kit", "card"]]
+    if table["held"].dtype != bool or not all(pd.api.types.is_numeric_dtype(numeric[column])
+                                              for column in numeric.columns):
+        raise SpiceError(f"plot data {path} holds a value that is not a number or a flag")
+    for temp in PLOT_TEMPS:
+        for curve in ("idvg", "idvd"):
+            if not ((table.curve == curve) & (table.temp == temp)).any():
+                raise SpiceError(f"plot data {path} has no {curve} rows at {temp} C")
+    return table
+
+
+def _magnitudes(rows, dev, swept):
+    """Swept voltage in volts of the device and currents of kit and card, all
+    as magnitudes, so that a pfet is drawn as an nfet is."""
+    rows = rows.sort_values(swept)
+    return (np.abs(rows[swept].to_numpy()) * dev.scale, np.abs(rows["kit"].to_numpy()),
+            np.abs(rows["card"].to_numpy()))
+
+
+def _draw(axis, voltage, kit, card, colour, held, log):
+    """Kit as a line and card as markers, hollow where held out; returns the legend handle."""
+    from matplotlib.lines import Line2D
+    if log:
+        kit, card = (np.where(current > 0, current, np.nan) for current in (kit, card))
+    else:
+        kit, card = kit / MICROAMP, card / MICROAMP
+    face = "none" if held else colour
+    axis.plot(voltage, kit, color=colour, linewidth=1.4)
+    axis.plot(voltage, card, linestyle="none", marker="o", markersize=3.5,
+              markevery=MARK_EVERY, markerfacecolor=face, markeredgecolor=colour,
+              markeredgewidth=0.8)
+    return Line2D([], [], color=colour, linewidth=1.4, marker="o", markersize=4,
+                  markerfacecolor=face, markeredgecolor=colour)
+
+
+def _save(figure, title, path):
+    figure.suptitle(f"{title}, kit as lines, card as markers (hollow where held out)")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, format="png", dpi=100, bbox_inches="tight")
+    return path
+
+
+def plot_idvg(table, dev, title, path):
+    """Id-Vg at each plot temperature on linear and log current axes, every Vds and Vbs step."""
+    pyplot = agg_pyplot()
+    palette = pyplot.get_cmap("tab20c")
+    figure, axes = pyplot.subplots(len(PLOT_TEMPS), 2, figsize=(13.0, 4.2 * len(PLOT_TEMPS)),
+                                   squeeze=False)
+    try:
+        for (linear, log), temp in zip(axes, PLOT_TEMPS):
+            rows = table[(table.curve == "idvg") & (table.temp == temp)]
+            drains = sorted(rows.vds.unique())
+            bodies = sorted(rows.vbs.unique(), key=abs)
+            handles, labels = [], []
+            # one hue a drain voltage, darkest at zero body bias
+            for vbs in bodies:
+                for vds in drains:
+                    curve = rows[(rows.vds == vds) & (rows.vbs == vbs)]
+                    colour = palette(4 * (drains.index(vds) % 5) + bodies.index(vbs) % 4)
+                    held = bool(curve.held.all())
+                    voltage, kit, card = _magnitudes(curve, dev, "vgs")
+                    _draw(linear, voltage, kit, card, colour, held, log=False)
+                    handles.append(_draw(log, voltage, kit, card, colour, held, log=True))
+                    labels.append(f"|Vds| {vds * dev.scale:.2f} V, "
+                                  f"|Vbs| {abs(vbs) * dev.scale:.2f} V"
+                                  + (", held out" if held else ""))
+            for axis, scale, unit in ((linear, "linear", "uA"), (log, "log", "A")):
+                axis.set_yscale(scale)
+                axis.set_title(f"Id-Vg at {temp} C")
+                axis.set_xlabel("|Vgs| (V)")
+                axis.set_ylabel(f"|Id| ({unit})")
+                axis.grid(True, which="both", alpha=0.3)
+            log.legend(handles, labels, loc="upper left", bbox_to_anchor=(1.02, 1.0),
+                       fontsize="small")
+        return _save(figure, title, path)
+    finally:
+        pyplot.close(figure)
+
+
+def plot_idvd(table, dev, title, path):
+    """Id-Vd at each plot temperature, every Vgs step."""
+    pyplot = agg_pyplot()
+    palette = pyplot.get_cmap("tab10")
+    figure, axes = pyplot.subplots(1, len(PLOT_TEMPS), figsize=(6.5 * len(PLOT_TEMPS), 4.6),
+                                   squeeze=False)
+    try:
+        for axis, temp in zip(axes[0], PLOT_TEMPS):
+            rows = table[(table.curve == "idvd") & (table.temp == temp)]
+            handles, labels = [], []
+            for index, vgs in enumerate(sorted(rows.vgs.unique())):
+                curve = rows[rows.vgs == vgs]
+                held = bool(curve.held.all())
+                voltage, kit, card = _magnitudes(curve, dev, "vds")
+                handles.append(_draw(axis, voltage, kit, card, palette(index % 10), held,
+                                     log=False))
+                labels.append(f"|Vgs| {vgs * dev.scale:.2f} V" + (", held out" if held else ""))
+            axis.set_title(f"Id-Vd at {temp} C")
+            axis.set_xlabel("|Vds| (V)")
+            axis.set_ylabel("|Id| (uA)")
+            axis.grid(True, alpha=0.3)
+            axis.legend(handles, labels, loc="upper left", bbox_to_anchor=(1.02, 1.0),
+                        fontsize="small")
+        return _save(figure, title, path)
+    finally:
+        pyplot.close(figure)
+
+
+def plot_errors(table, dev, title, path):
+    """Histograms of the gate's held-out errors above and below threshold, with its limits."""
+    relative, decades = point_errors(table, dev)
+    held = table["held"].to_numpy()
+    panels = [(relative[held] * 100.0, ABOVE_PCT, "%", "relative error of Id above threshold (%)"),
+              (decades[held], BELOW_DEC, "decade", "error of log10(Id) below threshold (decade)")]
+    pyplot = agg_pyplot()
+    figure, axes = pyplot.subplots(1, 2, figsize=(12.0, 4.2), squeeze=False)
+    try:
+        for axis, (values, limit, unit, label) in zip(axes[0], panels):
+            values = values[np.isfinite(values)]
+            # bins span the gate window at least, so a narrow spread still reads as margin
+            span = max(limit, float(np.max(np.abs(values), initial=0.0)))
+            axis.hist(values, bins=np.linspace(-span, span, ERROR_BINS + 1), color="tab:blue")
+            axis.axvline(-limit, color="tab:red", linestyle="--", label=f"gate, {limit:g} {unit}")
+            axis.axvline(limit, color="tab:red", linestyle="--")
+            axis.set_title(f"{values.size} held-out points")
+            axis.set_xlabel(label)
+            axis.set_ylabel("points")
+            axis.grid(True, alpha=0.3)
+            axis.legend(loc="upper right", fontsize="small")
+        figure.suptitle(f"{title}, held-out errors of the device gate (card against kit)")
+        figure.tight_layout()
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path, format="png", dpi=100)
+        return path
+    finally:
+        pyplot.close(figure)
+
+
 # ---- Step --------------------------------------------------------------------
 
 def figure_name(dev, kind):
     return f"{dev.flavour}_l{round(dev.l * 100):03d}_{kind}"
 
 
+def plot_path(corner, dev, kind):
+    return PLOTS / corner / f"{figure_name(dev, kind)}.png"
+
+
 def judge(corner, flavour, length, folder):
     dev = sweep.device(flavour, length)
     kit_table = sweep.read_sweep(corner, dev)
     table = joined(kit_table, card_table(corner, dev, folder))
+    write_plot_data(corner, dev, table)
     relative, decades = point_errors(table, dev)
     held = table["held"].to_numpy()
     above = worst(relative[held]) * 100.0
@@ -461,13 +636,18 @@ def chosen_after_held_out(config=None):
 
 def write_report(corner, results, run_name, fit_runs):
     bins = extraction(corner, results)
+    bin_devices = [sweep.device(r["flavour"], r["length"]) for r in results]
+    tables = [read_plot_data(corner, dev) for dev in bin_devices]
     plots = []
-    for b in bins:
+    for b, dev, table in zip(bins, bin_devices, tables):
         r = b["result"]
-        dev = sweep.device(r["flavour"], r["length"])
-        path = PLOTS / corner / f"{figure_name(dev, 'loss')}.png"
-        plot_history(b["histories"], f"{r['flavour']}, L {r['length']:.2f} um, {corner}", path)
-        plots.append(f"| {r['flavour']} | {r['length']:.2f} | {path.relative_to(ROOT)} |")
+        title = f"{r['flavour']}, L {r['length']:.2f} um, {corner}"
+        paths = [plot_history(b["histories"], title, plot_path(corner, dev, "loss")),
+                 plot_idvg(table, dev, title, plot_path(corner, dev, "idvg")),
+                 plot_idvd(table, dev, title, plot_path(corner, dev, "idvd")),
+                 plot_errors(table, dev, title, plot_path(corner, dev, "errors"))]
+        plots.append(f"| {r['flavour']} | {r['length']:.2f} | "
+                     + " | ".join(str(path.relative_to(ROOT)) for path in paths) + " |")
 
     lines = [
         "# Device report",
@@ -575,11 +755,17 @@ def write_report(corner, results, run_name, fit_runs):
         totals.append(f"| {r['flavour']} | {r['length']:.2f} | {total:.2f} |")
     lines += ["", "The table gives each bin's worker-minutes over all stages.", "",
               "| Flavour | L (um) | Worker-minutes |", "|---|---|---|", *totals]
+    temps = " and ".join(f"{temp} C" for temp in PLOT_TEMPS)
     lines += ["",
-              "The loss history of every stage is plotted in the files below, one file a bin and "
-              "one panel a stage, with the polish drawn after the CMA-ES evaluations of its stage. "
-              "The plots are written by the build and are not committed.", "",
-              "| Flavour | L (um) | Plot |", "|---|---|---|", *plots]
+              "The plots of each bin are listed below. The loss history has one panel a stage, "
+              "with the polish drawn after the CMA-ES evaluations of its stage. Id-Vg, on linear "
+              f"and log current axes, and Id-Vd are drawn at {temps} with the kit as lines and "
+              "the card as markers, hollow where a curve is held out. Voltages and currents are "
+              "drawn as magnitudes, so that an nfet and a pfet look alike. The error histograms "
+              "hold the held-out points and errors of the device gate. The plots are written by "
+              "the build and are not committed.", "",
+              "| Flavour | L (um) | Loss history | Id-Vg | Id-Vd | Held-out errors |",
+              "|---|---|---|---|---|---|", *plots]
     lines += ["", "The table gives the point each bin's first stage started from.", "",
               "| Flavour | L (um) | Start |", "|---|---|---|",
               *[f"| {b['result']['flavour']} | {b['result']['length']:.2f} | {b['start']} |"

@@ -544,13 +544,12 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
     def log(message):
         print(f"[{dev.key} {corner}] {message}", file=sys.stderr, flush=True)
 
+    # a bin whose stage 1 has finished keeps the start it was made from
     with lock:
         fit = read_fit(corner, flavour)
-        bin_fit = fit["bins"].setdefault(key, {"start": start_line(shorter), "stages": {}})
-    if bin_fit["start"] != start_line(shorter):
-        raise SpiceError(f"{fit_path(corner, flavour)}: bin {key} was started from "
-                         f"'{bin_fit['start']}', and the configuration now says "
-                         f"'{start_line(shorter)}'")
+        bin_fit = fit["bins"].setdefault(key, {"stages": {}})
+        if "1" not in bin_fit["stages"]:
+            bin_fit["start"] = start_line(shorter)
     for stage in ORDER:
         if stage in bin_fit["stages"]:
             log(f"stage {stage} already finished, resuming after it")
@@ -622,7 +621,8 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
             + (f", on a bound: {' '.join(bound)}" if bound else ""))
         with lock:
             fit = read_fit(corner, flavour)
-            fit["bins"].setdefault(key, {"start": bin_fit["start"], "stages": {}})
+            fit["bins"].setdefault(key, {"stages": {}})
+            fit["bins"][key]["start"] = bin_fit["start"]
             fit["bins"][key]["stages"][stage] = record
             fit["run"] = run
             write_fit(fit, corner, flavour)

@@ -15,22 +15,24 @@ FLAVOUR     = "nfet_01v8"
 LENGTHS     = [0.15, 0.18, 0.25, 0.50, 1.00]
 MICRON      = 1e-6
 
-# Two-bin card of the ngspice test
-SHORT_VTH   = 0.40                  # bin of L 0.15 um
-LONG_VTH    = 0.80                  # bin of L 0.18 um
-EDGE        = math.sqrt(0.15 * 0.18)
+# Cards of the ngspice tests, one threshold a bin
+BIN_VTH     = {0.15: 0.30, 0.18: 0.45, 0.25: 0.60, 0.50: 0.75, 1.00: 0.90}
+SHORT_VTH   = BIN_VTH[0.15]
+LONG_VTH    = BIN_VTH[0.18]
+EDGES       = [math.sqrt(a * b) for a, b in zip(LENGTHS, LENGTHS[1:])]
 
 # ngspice 45 widens every bin by 1 nm on each side and the later card wins the
-# overlap, so the lengths near the edge sit 2 % (3.3 nm) inside each bin.
+# overlap, so a length exactly on an edge takes the longer bin, and the lengths
+# near an edge sit 2 % inside each bin.
 INSIDE      = 0.02
 
 #   length                  bin
-BIN_CASES = [
-    (0.15,                  "short"),
-    (EDGE * (1 - INSIDE),   "short"),
-    (EDGE * (1 + INSIDE),   "long"),
-    (0.18,                  "long"),
-]
+BIN_CASES = (
+    [(length, length) for length in LENGTHS]
+    + [(edge, longer) for edge, longer in zip(EDGES, LENGTHS[1:])]
+    + [(edge * (1 - INSIDE), shorter) for edge, shorter in zip(EDGES, LENGTHS)]
+    + [(edge * (1 + INSIDE), longer) for edge, longer in zip(EDGES, LENGTHS[1:])]
+)
 
 
 def nfet():
@@ -146,34 +148,41 @@ def plain_instance(model):
 
 
 def reference_currents(folder):
-    """Currents of unbinned cards of each vth0, the two answers a bin can give."""
-    models = "\n".join(bsim4.model_card(name, "n", {**bsim4.defaults("n"), "vth0": vth0})
-                       for name, vth0 in (("short", SHORT_VTH), ("long", LONG_VTH)))
-    return {name: bin_currents(models, plain_instance(name), folder / name)
-            for name in ("short", "long")}
+    """Currents of an unbinned card of each bin's vth0, the answers a bin can give."""
+    models = "\n".join(bsim4.model_card(f"ref{index}", "n", {**bsim4.defaults("n"), "vth0": vth0})
+                       for index, vth0 in enumerate(BIN_VTH.values()))
+    return {length: bin_currents(models, plain_instance(f"ref{index}"), folder / f"ref{index}")
+            for index, length in enumerate(BIN_VTH)}
 
 
 def expected_currents(references):
     return np.array([references[expected][k] for k, (length, expected) in enumerate(BIN_CASES)])
 
 
+def distinct(references):
+    """Least relative difference between the currents of two bins at any case."""
+    table = np.array(list(references.values()))
+    return min(np.min(np.abs(a / b - 1)) for i, a in enumerate(table) for b in table[i + 1:])
+
+
 def test_ngspice_selects_the_bin_of_each_length(tmp_path):
     extra = {"wmin": cards.WMIN, "wmax": cards.WMAX}
     binned = []
-    for index, (length, vth0) in enumerate(((0.15, SHORT_VTH), (0.18, LONG_VTH)), start=1):
+    for index, (length, vth0) in enumerate(BIN_VTH.items(), start=1):
         lower, upper = cards.bin_limits(LENGTHS, length)
         values = {**bsim4.defaults("n"), "vth0": vth0}
         binned.append(bsim4.model_card(f"pc.{index}", "n", values,
                                        {"lmin": lower, "lmax": upper, **extra}))
     currents = bin_currents("\n".join(binned), plain_instance("pc"), tmp_path / "binned")
     references = reference_currents(tmp_path)
-    assert np.min(np.abs(references["short"] / references["long"] - 1)) > 0.1
+    assert distinct(references) > 0.05
     assert np.allclose(currents, expected_currents(references), rtol=1e-9, atol=0)
 
 
 def test_written_card_selects_the_bin_of_each_length(fits):
-    extract.write_fit(fit_of({0.15: SHORT_VTH, 0.18: LONG_VTH}), "tt", FLAVOUR)
-    card = cards.write_card("tt", FLAVOUR, [0.15, 0.18])
+    fit = fit_of(BIN_VTH)
+    extract.write_fit(fit, "tt", FLAVOUR)
+    card = cards.write_card("tt", FLAVOUR, LENGTHS)
     dev = nfet()
     currents = bin_currents(f".include {card}",
                             lambda k, length, drain: f"x{k} {drain} g s b {dev.subckt} "
@@ -183,6 +192,14 @@ def test_written_card_selects_the_bin_of_each_length(fits):
     # drain leakage by parts in 1e8, far less than the bins differ
     references = reference_currents(fits)
     assert np.allclose(currents, expected_currents(references), rtol=1e-6, atol=0)
+
+
+def test_written_card_of_some_bins_leaves_the_rest_without_a_model(fits):
+    extract.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
+    text = cards.write_card("tt", FLAVOUR, [0.15, 0.50]).read_text()
+    assert f"* No model for L from {EDGES[0]:.4g} um to {EDGES[2]:.4g} um." in text
+    assert f"* No model for L from {EDGES[3]:.4g} um to 10 um." in text
+    assert "Lengths between swept lengths are" in text
 
 
 # ---- Junction against the kit -------------------------------------------------

@@ -44,6 +44,15 @@ ON          = 1e-5                  # kit current of a row in the window
 
 CASE_FIT    = Path(__file__).parent / "cases" / "fit_polish.json"
 
+# Made-up joined table of the plot tests: a drain current of the form
+# SPECIFIC x ln(1 + exp((Vgs - VT) / SLOPE))^2, saturating over KNEE in Vds
+SPECIFIC    = 2e-6
+VT          = 0.45
+SLOPE       = 0.07
+KNEE        = 0.15
+PLOT_KINDS  = ("idvg", "idvd", "errors")
+PNG         = b"\x89PNG\r\n\x1a\n"
+
 
 # ---- Worst, RMSPE and histogram ----------------------------------------------
 
@@ -481,6 +490,61 @@ def test_an_unwritable_or_unset_configuration_folder_is_replaced(monkeypatch, tm
         assert folder != missing and os.path.isdir(folder) and os.access(folder, os.W_OK)
 
 
+# ---- Kit and card plots ------------------------------------------------------
+
+def plot_current(vgs, vds):
+    channel = SPECIFIC * np.log1p(np.exp((vgs - VT) / SLOPE)) ** 2
+    return channel * (1.0 - np.exp(-vds / KNEE))
+
+
+def plot_table(temps=devices.PLOT_TEMPS):
+    """Id-Vg and Id-Vd rows at every step of the plan, card 2 % above the kit."""
+    swept = sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV)
+    frames = []
+    for temp in temps:
+        for vbs in sweep.IDVG_VBS:
+            for vds in sweep.IDVG_VDS:
+                frames.append(pd.DataFrame({"curve": "idvg", "temp": temp, "vbs": vbs,
+                                            "vgs": swept, "vds": vds,
+                                            "held": sweep.held_out("idvg", temp, vds, vbs)}))
+        for vgs in sweep.IDVD_VGS:
+            frames.append(pd.DataFrame({"curve": "idvd", "temp": temp, "vbs": 0.0, "vgs": vgs,
+                                        "vds": swept,
+                                        "held": sweep.held_out("idvd", temp, vgs, 0.0)}))
+    table = pd.concat(frames, ignore_index=True)
+    table["kit"] = plot_current(table.vgs.to_numpy(), table.vds.to_numpy())
+    table["card"] = CARD_HIGH * table["kit"]
+    return table
+
+
+@pytest.fixture
+def plot_data(tmp_path, monkeypatch):
+    """The made-up table written as the plot data of nfet_01v8 at L 0.15 under tmp_path."""
+    monkeypatch.setattr(devices, "FIGURES", tmp_path / "build" / "devices")
+    return devices.write_plot_data("tt", nfet(), plot_table())
+
+
+def test_plot_data_reads_back_unchanged(plot_data):
+    table = devices.read_plot_data("tt", nfet())
+    pd.testing.assert_frame_equal(table, plot_table()[devices.PLOT_DATA], check_exact=True)
+
+
+@pytest.mark.parametrize("kind", PLOT_KINDS)
+def test_each_plot_kind_is_drawn(plot_data, tmp_path, kind):
+    draw = {"idvg": devices.plot_idvg, "idvd": devices.plot_idvd,
+            "errors": devices.plot_errors}[kind]
+    table = devices.read_plot_data("tt", nfet())
+    path = draw(table, nfet(), "case", tmp_path / "plots" / f"{kind}.png")
+    data = path.read_bytes()
+    assert data[:8] == PNG and len(data) > 1000
+
+
+def test_plot_data_without_a_temperature_fails(plot_data):
+    devices.write_plot_data("tt", nfet(), plot_table(temps=(sweep.NOMINAL,)))
+    with pytest.raises(SpiceError, match=f"{plot_data}.*no idvg rows at {sweep.HELD_TEMP} C"):
+        devices.read_plot_data("tt", nfet())
+
+
 # ---- Report ------------------------------------------------------------------
 
 def case_result():
@@ -504,6 +568,8 @@ def report_tree(tmp_path, monkeypatch):
     monkeypatch.setattr(devices, "ROOT", tmp_path)
     monkeypatch.setattr(devices, "REPORT", tmp_path / "build" / "reports" / "devices.md")
     monkeypatch.setattr(devices, "PLOTS", tmp_path / "build" / "plots")
+    monkeypatch.setattr(devices, "FIGURES", tmp_path / "build" / "devices")
+    devices.write_plot_data("tt", nfet(), plot_table())
     return tmp_path
 
 
@@ -518,8 +584,10 @@ def test_report_gives_cmaes_and_polish_of_every_stage(report_tree):
             "failed candidate in a Jacobian deck | CMA-ES |") in lines
     # 11.2 + 0.47 + 1.26 + 4.9 + 0.29 + 18.84 worker-minutes
     assert "| nfet_01v8 | 0.15 | 36.96 |" in lines
-    assert "| nfet_01v8 | 0.15 | build/plots/tt/nfet_01v8_l015_loss.png |" in lines
-    assert (report_tree / "build" / "plots" / "tt" / "nfet_01v8_l015_loss.png").is_file()
+    plots = [f"build/plots/tt/nfet_01v8_l015_{kind}.png" for kind in ("loss",) + PLOT_KINDS]
+    assert f"| nfet_01v8 | 0.15 | {' | '.join(plots)} |" in lines
+    for plot in plots:
+        assert (report_tree / plot).read_bytes()[:8] == PNG
     assert "| nfet_01v8 | 0.15 | 0.001 | 0.004 |" in lines
     assert [line for line in lines if line.startswith("## ")] == [
         "## 1 Device gate", "## 2 Curve errors", "## 3 Held-out error histograms",
@@ -546,6 +614,18 @@ def test_report_of_a_fit_without_a_stage_fails_and_writes_nothing(report_tree):
     del fit["bins"]["0.15"]["stages"]["4"]
     fit_file.write_text(json.dumps(fit))
     with pytest.raises(SpiceError, match="no record of stage 4"):
+        devices.write_report("tt", [case_result()], "case run", ["case of the fits"])
+    assert not devices.REPORT.exists()
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_report_without_readable_plot_data_fails_and_writes_nothing(report_tree, damage):
+    path = devices.plot_data_path("tt", nfet())
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(b"not a gzip file")
+    with pytest.raises(SpiceError, match=f"plot data {path} "):
         devices.write_report("tt", [case_result()], "case run", ["case of the fits"])
     assert not devices.REPORT.exists()
 

@@ -25,7 +25,7 @@ The table lists what the project needs on the machine. Every number comes from t
 | sky130A process kit in `$PDK_ROOT` | device models (`libs.tech/combined`), cell netlists and Liberty headers |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty, inside sign-off |
 | `signoff` | the project's sign-off command |
-| Python 3.11 with numpy, pandas, scipy and matplotlib, pytest for the tests | the package (scipy for the least-squares polish, matplotlib for the loss plots) |
+| Python 3.11 with numpy, pandas, scipy and matplotlib, pytest for the tests | the package (scipy for the least-squares polish, matplotlib for the device report's plots) |
 
 scikit-learn joins the dependencies with the V-T surfaces, which this release does not build yet.
 
