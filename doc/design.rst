@@ -62,10 +62,12 @@ this release and stand in ``signoff/pending``.
 2 Device sweeps
 ---------------
 
-Each flavour is swept at the width its cells use. This release sweeps and
-extracts the L 0.15 um bin of nfet_01v8 (W 0.65 um) and pfet_01v8_hvt
-(W 1.00 um) at process corner tt. The table gives the bias plan in volts of
-the 1.8 V flavours. Every sign is reversed for a pfet.
+Each flavour is swept at the width its cells use and at five drawn lengths
+(0.15, 0.18, 0.25, 0.50 and 1.00 um). This release sweeps and extracts all
+five bins of nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and
+nfet_01v8_lvt (W 0.65 um) at process corner tt, fifteen bins in all. The
+table gives the bias plan in volts of the 1.8 V flavours. Every sign is
+reversed for a pfet.
 
 .. list-table::
    :header-rows: 1
@@ -355,6 +357,41 @@ candidates a deck, before the deck size of stage 3 was set to one (stage 3
 of nfet_01v8 ran at 58 ms an evaluation, 5.9 worker-minutes). At the present
 deck sizes and counts a bin costs about 52 worker-minutes, against 103 in the
 first extraction and the target of 30, which stands in ``signoff/pending``.
+
+Only the L 0.15 um bin of each flavour starts from ngspice's defaults. Stage 1
+of every longer bin starts from the stage 1 result of the next shorter bin
+(``[neighbour]`` of ``config/extract.toml``), at 30 000 CMA-ES and up to
+20 000 polish evaluations, and waits in the fit file until that result has
+been recorded, by the same run or by another. Every later stage starts as in
+the L 0.15 um bin. The fit file of a flavour is locked for each read and write
+(``fcntl``), because two runs may extract bins of one flavour at once. This
+start was chosen by a pilot on fitting points (``scripts/pilot_start.py``, run
+at commit 0d4f01c), which ran stage 1 of the L 0.18 um bins of nfet_01v8 and
+pfet_01v8_hvt from ngspice's defaults and from the L 0.15 um result at equal
+counts, by rules written in the script before it ran. The table gives the
+stage 1 losses after CMA-ES and polish.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Start and CMA-ES step size
+     - nfet_01v8 L 0.18
+     - pfet_01v8_hvt L 0.18
+   * - ngspice's defaults, 0.3
+     - 1.00e-4
+     - 3.84e-6
+   * - L 0.15 um result, 0.1
+     - 4.45e-5
+     - 3.49e-6
+   * - L 0.15 um result, 0.3
+     - 4.41e-5
+     - 5.08e-6
+
+The neighbour start ended lower in both flavours, and the step size of 0.3
+ended lower in the worse flavour, so longer bins start from their neighbour
+at 0.3. Each pilot run took 8.5 to 12.8 worker-minutes, against about 36
+for stage 1 from ngspice's defaults at 160 000 evaluations.
 
 4 Cards and publication
 -----------------------

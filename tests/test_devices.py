@@ -139,9 +139,8 @@ def test_point_errors_leave_cv_rows_out():
 
 # ---- Figure against a hand calculation ---------------------------------------
 
-def op_current(models, folder):
+def op_current(models, folder, dev):
     """Drain current at the held-out bias from an operating point of our own deck."""
-    dev = nfet()
     circuit = "\n".join([f"vg g 0 {HELD_VGS}", f"vd d 0 {HELD_VDS}", "vs s 0 0", "vb b 0 0",
                          sweep.kit_instance(dev)(0, "d", "g", "s", "b")])
     control = "\n".join([f"option temp={HELD_TEMP}", "op", "wrdata op.dat i(vd)"])
@@ -151,8 +150,9 @@ def op_current(models, folder):
     return -data[0, 1]
 
 
-def test_held_out_error_matches_a_hand_calculation(tmp_path):
-    dev = nfet()
+@pytest.mark.parametrize("length", [0.15, 1.00])
+def test_held_out_error_matches_a_hand_calculation(tmp_path, length):
+    dev = sweep.device(FLAVOUR, length)
     options = dict(temps=(HELD_TEMP,), curves=("idvg", "idvd"), cache=False)
     kit_table = sweep.measure(dev, sweep.kit_models("tt"), tmp_path / "kit", **options)
     card_table = sweep.measure(dev, default_card(dev), tmp_path / "card", **options)
@@ -160,8 +160,8 @@ def test_held_out_error_matches_a_hand_calculation(tmp_path):
                            card_table.rename(columns={"y0": "card"}))
     relative, decades = devices.point_errors(table, dev)
 
-    kit = op_current(sweep.kit_models("tt"), tmp_path / "kit_op")
-    card = op_current(default_card(dev), tmp_path / "card_op")
+    kit = op_current(sweep.kit_models("tt"), tmp_path / "kit_op", dev)
+    card = op_current(default_card(dev), tmp_path / "card_op", dev)
     by_hand = card / kit - 1.0
 
     row = np.flatnonzero((table.curve == "idvd") & (table.temp == HELD_TEMP) & (table.vbs == 0)
