@@ -509,6 +509,18 @@ def neighbour_settings(config):
     return found
 
 
+def stall_rule(config, stage, shorter):
+    """Tolerance and patience of the CMA-ES stall rule of one stage."""
+    table = config.get("stall", {})
+    name = "first_bin_tolerance" if stage == "1" and shorter is None else "tolerance"
+    tolerance, patience = table.get(name), table.get("patience")
+    if isinstance(tolerance, bool) or not isinstance(tolerance, float) or not tolerance > 0:
+        raise SpiceError(f"{CONFIG}: [stall] gives {name} no positive value")
+    if isinstance(patience, bool) or not isinstance(patience, int) or patience <= 0:
+        raise SpiceError(f"{CONFIG}: [stall] gives patience no positive count")
+    return tolerance, patience
+
+
 def wait_for_stage(corner, flavour, key, stage, lock, stop, log, pause=20.0):
     """The fitted values of a stage of another bin, once some run has recorded it.
 
@@ -565,11 +577,13 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
             budget, polish_count = int(settings["budget_1"]), int(settings["polish_1"])
             step_size = float(settings["sigma0"])
             log(f"stage 1 starts from the L {shorter:.2f} um bin's result")
+        tolerance, patience = stall_rule(config, stage, shorter)
         seed = cmaes.seed_for(base_seed, flavour, corner, key, stage)
         decks = ", ".join(sorted({"iv.sp" if c in ("idvg", "idvd") else f"{c}.sp"
                                   for c in spec["curves"]}))
         try:
             result = cmaes.minimise(evaluate, start, bounds, budget, seed, sigma0=step_size,
+                                    tolerance=tolerance, patience=patience,
                                     log=lambda line: _progress(log, stage, line))
         except cmaes.StageFailed as err:
             raise SpiceError(f"{dev.key} {corner} stage {stage} ({decks}): {err}") from None

@@ -12,7 +12,7 @@
 # - Baselines are the stage 1 losses at the configured tolerance of 1e-4:
 #   nfet_01v8 7.69e-5 (run 'postcorner extract tt 2026-12-20T05:57Z at commit
 #   1b0153a') and nfet_01v8_lvt 3.20e-4 (run 'postcorner extract tt
-#   2026-12-20T08:45Z at commit 0d4f01c').
+#   2026-12-20T08:44Z at commit 0d4f01c').
 # - A tolerance is adopted for stage 1 of the minimum-length bins where both
 #   flavours end lower than their baselines; of two such, the one whose worse
 #   ratio to its baseline is lower.

@@ -92,7 +92,8 @@ def fit_of(bins, stages=extract.ORDER):
     fit = {"flavour": FLAVOUR, "corner": "tt", "run": "test fit", "bins": {}}
     for length, vth0 in bins.items():
         values = {**bsim4.defaults("n"), "vth0": vth0}
-        stage_values = {s: {"values": values if s == "1" else {}} for s in stages}
+        stage_values = {s: {"values": values if s == "1" else {}, "run": f"test run {s}"}
+                        for s in stages}
         fit["bins"][f"{length:.2f}"] = {"start": "ngspice BSIM4 defaults", "stages": stage_values}
     return fit
 
@@ -127,6 +128,22 @@ def test_written_card_names_its_bins_and_gaps(fits):
     assert f"lmin={cards.bin_limits(LENGTHS, 0.18)[0]:.10g}" in text
     assert f"* No model for L from {math.sqrt(0.18 * 0.25):.4g} um to 10 um." in text
     assert cards.models("tt") == f".include {fits / 'cards' / 'tt' / 'nfet_01v8.spice'}"
+
+
+def test_written_card_names_the_run_of_every_stage_once(fits):
+    extract.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
+    text = cards.write_card("tt", FLAVOUR, [0.15, 0.50]).read_text()
+    for stage in extract.ORDER:
+        assert text.count(f"*   'test run {stage}'") == 1
+
+
+def test_written_card_of_a_stage_without_its_run_fails(fits):
+    fit = fit_of(BIN_VTH)
+    del fit["bins"]["0.50"]["stages"]["3"]["run"]
+    extract.write_fit(fit, "tt", FLAVOUR)
+    cards.write_card("tt", FLAVOUR, [0.15])
+    with pytest.raises(SpiceError, match="a stage of bin 0.50 names no run"):
+        cards.write_card("tt", FLAVOUR, [0.15, 0.50])
 
 
 # ---- Bin choice in ngspice ---------------------------------------------------

@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------------
+# test_gate_rows.py  Device gate rows of sign-off against the published bins
+# ----------------------------------------------------------------------------
+
+import copy
+import tomllib
+
+import pytest
+
+from postcorner import cards, devices, sweep
+from postcorner.spice import ROOT
+
+SIGNOFF     = ROOT / "signoff" / "postcorner.toml"
+
+#   kind         limit
+KINDS = [
+    ("above_pct", devices.ABOVE_PCT),
+    ("below_dec", devices.BELOW_DEC),
+]
+
+
+def gate_rows(configuration):
+    """Figure names and limits of the spec rows that read the devices bench."""
+    rows = {}
+    for row in configuration.get("spec", []):
+        figure = row.get("figure", "")
+        if figure.startswith("devices."):
+            name = figure.split(".", 1)[1]
+            if name in rows:
+                raise ValueError(f"two spec rows read devices.{name}")
+            rows[name] = row.get("max")
+    return rows
+
+
+def expected_rows(published):
+    return {devices.figure_name(sweep.device(flavour, length), kind): limit
+            for flavour, lengths in published.items() for length in lengths
+            for kind, limit in KINDS}
+
+
+def differences(configuration, published):
+    """Figures that lack a row or carry another limit, and rows of no published bin."""
+    found, wanted = gate_rows(configuration), expected_rows(published)
+    missing = sorted(name for name in wanted if found.get(name) != wanted[name])
+    extra = sorted(name for name in found if name not in wanted)
+    return missing, extra
+
+
+@pytest.fixture(scope="module")
+def configuration():
+    with open(SIGNOFF, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_every_published_bin_has_both_gate_rows(configuration):
+    assert differences(configuration, cards.published("tt")) == ([], [])
+
+
+def test_a_published_bin_without_a_row_is_found(configuration):
+    trimmed = copy.deepcopy(configuration)
+    trimmed["spec"] = [row for row in trimmed["spec"]
+                       if row.get("figure") != "devices.nfet_01v8_l015_below_dec"]
+    assert differences(trimmed, cards.published("tt")) == (["nfet_01v8_l015_below_dec"], [])
+
+
+def test_a_row_of_an_unpublished_bin_is_found(configuration):
+    published = {flavour: lengths for flavour, lengths in cards.published("tt").items()
+                 if flavour != "pfet_01v8_hvt"}
+    missing, extra = differences(configuration, published)
+    assert missing == [] and "pfet_01v8_hvt_l015_above_pct" in extra
+
+
+@pytest.mark.parametrize("limit", [5.01, 4.99])
+def test_a_row_with_another_limit_is_found(configuration, limit):
+    changed = copy.deepcopy(configuration)
+    for row in changed["spec"]:
+        if row.get("figure") == "devices.nfet_01v8_l015_above_pct":
+            row["max"] = limit
+    missing, extra = differences(changed, cards.published("tt"))
+    assert missing == ["nfet_01v8_l015_above_pct"] and extra == []
+
+
+def test_two_rows_of_one_figure_fail(configuration):
+    doubled = copy.deepcopy(configuration)
+    doubled["spec"].append(dict(next(r for r in doubled["spec"]
+                                     if r.get("figure") == "devices.nfet_01v8_l015_above_pct")))
+    with pytest.raises(ValueError, match="two spec rows"):
+        gate_rows(doubled)
+
