@@ -480,15 +480,15 @@ def stage_setup(dev, table, stage, bin_fit, pool, log, config):
 DEFAULTS_START = "ngspice BSIM4 defaults"
 
 
-def neighbour(config, flavour, length):
-    """The next shorter swept length whose stage 1 result starts this bin's, or None."""
+def neighbour(config, flavour, length, lengths):
+    """The next shorter of the lengths extracted at a corner, whose stage 1
+    result starts this bin's, or None."""
     table = config.get("neighbour", {})
     use = table.get("use")
     if not isinstance(use, bool):
         raise SpiceError(f"{CONFIG}: [neighbour] gives 'use' no true or false")
-    lengths = sorted(sweep.load_config()["flavour"][flavour]["lengths"])
-    index = next(i for i, l in enumerate(lengths) if math.isclose(l, length))
-    return lengths[index - 1] if use and index > 0 else None
+    shorter = [l for l in lengths if l < length and not math.isclose(l, length)]
+    return max(shorter) if use and shorter else None
 
 
 def start_line(shorter):
@@ -521,11 +521,46 @@ def stall_rule(config, stage, shorter):
     return tolerance, patience
 
 
+class Claim:
+    """A bin held by one run for as long as it extracts it, so that no two runs
+    extract one bin and a waiting bin can tell whether its neighbour will come.
+    The lock is released by the system when its process ends."""
+
+    def __init__(self, corner, flavour, key):
+        self.path = fit_path(corner, flavour).with_name(f"{flavour}_{key}.claim")
+        self.handle = None
+
+    def take(self):
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        handle = open(self.path, "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            return False
+        self.handle = handle
+        return True
+
+    def release(self):
+        if self.handle is not None:
+            fcntl.flock(self.handle, fcntl.LOCK_UN)
+            self.handle.close()
+            self.handle = None
+
+    def held_elsewhere(self):
+        """True while some run, this one included, holds the claim."""
+        if self.take():
+            self.release()
+            return False
+        return True
+
+
 def wait_for_stage(corner, flavour, key, stage, lock, stop, log, pause=20.0):
     """The fitted values of a stage of another bin, once some run has recorded it.
 
-    stop is an event that another bin of this run sets when it fails, so a bin
-    never waits for a neighbour that will not come.
+    stop is an event that another bin of the flavour in this run sets when it
+    fails. The wait also ends with an error when the stage is not recorded and
+    no run holds the bin's claim, because then no run will record it.
     """
     said = False
     while True:
@@ -536,6 +571,13 @@ def wait_for_stage(corner, flavour, key, stage, lock, stop, log, pause=20.0):
         if stop.is_set():
             raise SpiceError(f"{flavour} {corner}: another bin failed while this one waited "
                              f"for stage {stage} of the {key} um bin")
+        if not Claim(corner, flavour, key).held_elsewhere():
+            with lock:
+                found = read_fit(corner, flavour)["bins"].get(key, {}).get("stages", {}).get(stage)
+            if found is not None:
+                return found["values"]
+            raise SpiceError(f"{flavour} {corner}: stage {stage} of the {key} um bin is not "
+                             "recorded and no run is extracting that bin")
         if not said:
             log(f"waiting for stage {stage} of the {key} um bin")
             said = True
@@ -550,7 +592,8 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
     polishes = counts(config, "polish", flavour)
     sigma0 = float(config.get("sigma0", 0.3))
     key = f"{length:.2f}"
-    shorter = neighbour(config, flavour, length)
+    shorter = neighbour(config, flavour, length,
+                        [l for f, l in sweep.extracted(corner) if f == flavour])
     stop = stop or threading.Event()
 
     def log(message):
@@ -654,22 +697,36 @@ def run(corner, pool, flavours=None, lengths=None):
     name = run_name(corner)
     threads, errors = [], []
     guards = {f: threading.Lock() for f, _ in jobs}
-    stop = threading.Event()
+    stops = {f: threading.Event() for f, _ in jobs}
 
-    def work(job):
-        try:
-            extract_bin(corner, job[0], job[1], pool, config, name,
-                        FitLock(corner, job[0], guards[job[0]]), stop)
-        except Exception as err:
-            errors.append(err)
-            stop.set()
-            raise
+    # every bin of the run is claimed before any starts, so a bin that waits
+    # for a neighbour of this run always finds its claim held
+    claims = []
+    try:
+        for flavour, length in jobs:
+            claim = Claim(corner, flavour, f"{length:.2f}")
+            if not claim.take():
+                raise SpiceError(f"{flavour} L {length:.2f} {corner} is being extracted "
+                                 "by another run")
+            claims.append(claim)
 
-    for job in jobs:
-        thread = threading.Thread(target=work, args=(job,))
-        thread.start()
-        threads.append(thread)
-    for thread in threads:
-        thread.join()
+        def work(job):
+            try:
+                extract_bin(corner, job[0], job[1], pool, config, name,
+                            FitLock(corner, job[0], guards[job[0]]), stops[job[0]])
+            except Exception as err:
+                errors.append(err)
+                stops[job[0]].set()
+                raise
+
+        for job in jobs:
+            thread = threading.Thread(target=work, args=(job,))
+            thread.start()
+            threads.append(thread)
+        for thread in threads:
+            thread.join()
+    finally:
+        for claim in claims:
+            claim.release()
     if errors:
         raise errors[0]

@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # polish_from_fit.py  Stage 1 polish from an earlier fit's CMA-ES result
 # ----------------------------------------------------------------------------
-# Writes a fresh fit file for one bin whose stage 1 is the polish of stage 1 of
-# an earlier fit file, keeping that stage's CMA-ES figures, so that a resumed
-# 'postcorner extract' runs stages 1b to 4 on it.
+# Writes a new fit file, where none exists, for one bin whose stage 1 is the
+# polish of stage 1 of an earlier fit file, keeping that stage's CMA-ES
+# figures, so that a resumed 'postcorner extract' runs stages 1b to 4 on it.
 # Usage: python3 scripts/polish_from_fit.py FLAVOUR LENGTH EARLIER_FIT [-j N]
 
 import argparse
@@ -68,6 +68,9 @@ def main():
     }
     start_text = (f"stage 1 CMA-ES result of the run '{searched['run']}' (from ngspice BSIM4 "
                   "defaults), polished")
+    # the fit file is written whole, so one that exists would lose its other bins
+    if extract.fit_path("tt", options.flavour).exists():
+        raise SystemExit(f"{extract.fit_path('tt', options.flavour)} exists; move it aside first")
     fit = {"flavour": options.flavour, "corner": "tt", "run": run,
            "bins": {key: {"start": start_text, "stages": {"1": record}}}}
     extract.write_fit(fit, "tt", options.flavour)

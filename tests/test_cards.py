@@ -4,6 +4,7 @@
 
 import math
 import re
+import sys
 
 import numpy as np
 import pytest
@@ -13,6 +14,7 @@ from postcorner.spice import SpiceError
 
 FLAVOUR     = "nfet_01v8"
 LENGTHS     = [0.15, 0.18, 0.25, 0.50, 1.00]
+UPPER_END   = 100.0                 # um, the flavour's range in the kit
 MICRON      = 1e-6
 
 # Cards of the ngspice tests, one threshold a bin
@@ -47,13 +49,13 @@ LIMITS = [
     (0.18,  math.sqrt(0.15 * 0.18),  math.sqrt(0.18 * 0.25)),
     (0.25,  math.sqrt(0.18 * 0.25),  math.sqrt(0.25 * 0.50)),
     (0.50,  math.sqrt(0.25 * 0.50),  math.sqrt(0.50 * 1.00)),
-    (1.00,  math.sqrt(0.50 * 1.00),  10.0),
+    (1.00,  math.sqrt(0.50 * 1.00),  UPPER_END),
 ]
 
 
 @pytest.mark.parametrize("length, lower, upper", LIMITS)
 def test_bin_limits_are_geometric_midpoints(length, lower, upper):
-    assert cards.bin_limits(LENGTHS, length) == pytest.approx((lower * MICRON, upper * MICRON),
+    assert cards.bin_limits(LENGTHS, length, UPPER_END) == pytest.approx((lower * MICRON, upper * MICRON),
                                                               rel=1e-12)
 
 
@@ -62,18 +64,24 @@ def test_lengths_are_the_configured_ones():
 
 
 def test_bin_limits_ignore_the_order_of_lengths():
-    assert cards.bin_limits(LENGTHS[::-1], 0.25) == cards.bin_limits(LENGTHS, 0.25)
+    assert cards.bin_limits(LENGTHS[::-1], 0.25, UPPER_END) == cards.bin_limits(LENGTHS, 0.25, UPPER_END)
 
 
 def test_bins_of_every_length_meet_without_gaps():
-    limits = [cards.bin_limits(LENGTHS, length) for length in LENGTHS]
+    limits = [cards.bin_limits(LENGTHS, length, UPPER_END) for length in LENGTHS]
     assert all(a[1] == b[0] for a, b in zip(limits, limits[1:]))
-    assert cards._gaps(limits, LENGTHS) == []
+    assert cards._gaps(limits, LENGTHS, UPPER_END) == []
+
+
+@pytest.mark.parametrize("upper_end", [1.0, 0.5])
+def test_a_range_that_ends_at_or_below_the_longest_length_fails(upper_end):
+    with pytest.raises(SpiceError, match="not above the longest swept length"):
+        cards.bin_limits(LENGTHS, 0.15, upper_end)
 
 
 def test_bin_limits_of_an_unswept_length_fail():
     with pytest.raises(SpiceError, match="0.2 is not a swept length"):
-        cards.bin_limits(LENGTHS, 0.2)
+        cards.bin_limits(LENGTHS, 0.2, UPPER_END)
 
 
 # ---- Written cards -----------------------------------------------------------
@@ -124,9 +132,9 @@ def test_written_card_names_its_bins_and_gaps(fits):
     extract.write_fit(fit_of({0.15: SHORT_VTH, 0.18: LONG_VTH}), "tt", FLAVOUR)
     text = cards.write_card("tt", FLAVOUR, [0.15, 0.18]).read_text()
     assert ".model pc_nfet_01v8.1 nmos" in text and ".model pc_nfet_01v8.2 nmos" in text
-    assert f"lmax={cards.bin_limits(LENGTHS, 0.15)[1]:.10g}" in text
-    assert f"lmin={cards.bin_limits(LENGTHS, 0.18)[0]:.10g}" in text
-    assert f"* No model for L from {math.sqrt(0.18 * 0.25):.4g} um to 10 um." in text
+    assert f"lmax={cards.bin_limits(LENGTHS, 0.15, UPPER_END)[1]:.10g}" in text
+    assert f"lmin={cards.bin_limits(LENGTHS, 0.18, UPPER_END)[0]:.10g}" in text
+    assert f"* No model for L from {math.sqrt(0.18 * 0.25):.4g} um to 100 um." in text
     assert cards.models("tt") == f".include {fits / 'cards' / 'tt' / 'nfet_01v8.spice'}"
 
 
@@ -186,7 +194,7 @@ def test_ngspice_selects_the_bin_of_each_length(tmp_path):
     extra = {"wmin": cards.WMIN, "wmax": cards.WMAX}
     binned = []
     for index, (length, vth0) in enumerate(BIN_VTH.items(), start=1):
-        lower, upper = cards.bin_limits(LENGTHS, length)
+        lower, upper = cards.bin_limits(LENGTHS, length, UPPER_END)
         values = {**bsim4.defaults("n"), "vth0": vth0}
         binned.append(bsim4.model_card(f"pc.{index}", "n", values,
                                        {"lmin": lower, "lmax": upper, **extra}))
@@ -196,7 +204,18 @@ def test_ngspice_selects_the_bin_of_each_length(tmp_path):
     assert np.allclose(currents, expected_currents(references), rtol=1e-9, atol=0)
 
 
-def test_written_card_selects_the_bin_of_each_length(fits):
+# A subcircuit instance, as the kit's cells use, sees each edge exactly: half a
+# nanometre either side of an edge takes the bin on that side.
+HALF_NM     = 0.0005
+X_CASES = (
+    BIN_CASES
+    + [(edge - HALF_NM, shorter) for edge, shorter in zip(EDGES, LENGTHS)]
+    + [(edge + HALF_NM, longer) for edge, longer in zip(EDGES, LENGTHS[1:])]
+)
+
+
+def test_written_card_selects_the_bin_of_each_length(fits, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "BIN_CASES", X_CASES)
     fit = fit_of(BIN_VTH)
     extract.write_fit(fit, "tt", FLAVOUR)
     card = cards.write_card("tt", FLAVOUR, LENGTHS)
@@ -215,8 +234,9 @@ def test_written_card_of_some_bins_leaves_the_rest_without_a_model(fits):
     extract.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
     text = cards.write_card("tt", FLAVOUR, [0.15, 0.50]).read_text()
     assert f"* No model for L from {EDGES[0]:.4g} um to {EDGES[2]:.4g} um." in text
-    assert f"* No model for L from {EDGES[3]:.4g} um to 10 um." in text
-    assert "Lengths between swept lengths are" in text
+    assert f"* No model for L from {EDGES[3]:.4g} um to 100 um." in text
+    assert "Lengths between swept lengths and" in text
+    assert ".model pc_nfet_01v8.1 nmos" in text and ".model pc_nfet_01v8.4 nmos" in text
 
 
 # ---- Junction against the kit -------------------------------------------------

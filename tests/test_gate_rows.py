@@ -87,3 +87,48 @@ def test_two_rows_of_one_figure_fail(configuration):
     with pytest.raises(ValueError, match="two spec rows"):
         gate_rows(doubled)
 
+
+
+# ---- Pending rows of unpublished bins ------------------------------------------------
+
+PENDING     = ROOT / "signoff" / "pending"
+
+
+def bin_rows(text):
+    """Pending rows keyed plan:bin:FLAVOUR/L, as flavour and length to reason."""
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("plan:bin:"):
+            key, _, reason = line.partition(" ")
+            flavour, _, length = key[len("plan:bin:"):].partition("/")
+            rows[(flavour, float(length))] = reason.strip()
+    return rows
+
+
+def pending_differences(text, extracted, published):
+    """Unpublished bins without a row that gives a measured error, and rows of
+    published bins."""
+    rows = bin_rows(text)
+    shipped = {(f, l) for f, lengths in published.items() for l in lengths}
+    lacking = sorted(job for job in extracted if job not in shipped
+                     and not any(unit in rows.get(job, "") for unit in (" %", " decade")))
+    stale = sorted(job for job in rows if job in shipped)
+    return lacking, stale
+
+
+def test_every_unpublished_bin_stands_on_the_pending_list():
+    text = PENDING.read_text()
+    assert pending_differences(text, sweep.extracted("tt"), cards.published("tt")) == ([], [])
+
+
+def test_an_unpublished_bin_without_its_error_is_found():
+    text = "plan:bin:nfet_01v8_lvt/0.15  misses the device gate\n"
+    extracted = [("nfet_01v8_lvt", 0.15), ("nfet_01v8", 0.15)]
+    lacking, stale = pending_differences(text, extracted, {"nfet_01v8": [0.15]})
+    assert lacking == [("nfet_01v8_lvt", 0.15)] and stale == []
+
+
+def test_a_row_of_a_published_bin_is_found():
+    text = "plan:bin:nfet_01v8/0.15  misses the device gate, 6.2 % above threshold\n"
+    lacking, stale = pending_differences(text, [("nfet_01v8", 0.15)], {"nfet_01v8": [0.15]})
+    assert lacking == [] and stale == [("nfet_01v8", 0.15)]

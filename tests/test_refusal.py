@@ -2,19 +2,32 @@
 # test_refusal.py  Cells and corners that the published cards cannot serve
 # ----------------------------------------------------------------------------
 
+import copy
 from pathlib import Path
 
 import pytest
 
-from postcorner import cards, configuration
+from postcorner import cards, configuration, sweep
 from postcorner.spice import SpiceError
 
 CASES  = Path(__file__).parent / "cases" / "widths.spice"
 SIX    = ("inv_2", "nand3_1", "a21oi_2", "o211ai_1", "xor2_1", "buf_8")
 
 
-def refused(cell):
-    return cards.refusals("tt", cell, netlist=CASES)
+# The cases were written for these publications, whatever config/devices.toml
+# publishes now
+SHORT  = {"nfet_01v8": [0.15], "pfet_01v8_hvt": [0.15]}
+GAP    = {"nfet_01v8": [0.15, 0.50, 1.00], "pfet_01v8_hvt": [0.15, 0.18, 0.25, 0.50, 1.00]}
+
+
+def published_as(publication):
+    config = copy.deepcopy(sweep.load_config())
+    config["publish"] = {"tt": publication}
+    return config
+
+
+def refused(cell, publication=SHORT):
+    return cards.refusals("tt", cell, netlist=CASES, config=published_as(publication))
 
 
 # ---- Device sizes ---------------------------------------------------------------
@@ -54,6 +67,21 @@ def test_lengths_just_past_either_end_of_the_published_bin_are_refused():
     lines = refused("case_l_outside")
     assert [line.split(":")[0] for line in lines] == ["X0", "X1"]
     assert all("the published bins cover L 0.1485 to 0.1643 um" in line for line in lines)
+
+
+def test_lengths_either_side_of_the_open_upper_end_and_in_a_gap():
+    lines = refused("case_l_five", GAP)
+    assert [line.split(":")[0] for line in lines] == ["X1", "X2"]
+    assert "L 100.01 um" in lines[0] and "0.7071 to 100 um" in lines[0]
+    assert "L 0.25 um" in lines[1] and "0.1643 to 0.3536 um" not in lines[1]
+    assert "0.1485 to 0.1643 um, 0.3536 to 0.7071 um, 0.7071 to 100 um" in lines[1]
+
+
+def test_the_outer_ends_are_refused_and_an_inner_edge_is_served():
+    # ngspice finds no model for a subcircuit instance written exactly on either
+    # outer end, and takes the longer bin at an inner edge
+    lines = refused("case_l_ends", GAP)
+    assert [line.split(":")[0] for line in lines] == ["X0", "X1"]
 
 
 def test_unpublished_and_unknown_flavours_are_refused():

@@ -32,6 +32,19 @@ X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=165000u
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=148000u
 .ends
 
+.subckt case_l_five A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=99990000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=100010000u
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=250000u
+.ends
+
+.subckt case_l_ends A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=148500u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=100000000u
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=148600u
+X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=353553u
+.ends
+
 .subckt case_unpublished A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=650000u l=150000u
 X1 Y A VPWR VPB sky130_fd_pr__special_nfet_nokit w=1e+06u l=150000u
