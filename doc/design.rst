@@ -393,18 +393,62 @@ ended lower in the worse flavour, so longer bins start from their neighbour
 at 0.3. Each pilot run took 8.5 to 12.8 worker-minutes, against about 36
 for stage 1 from ngspice's defaults at 160 000 evaluations.
 
+Stage 1 of a minimum-length bin restarts its CMA-ES run with twice the
+population when the best loss improves by less than 0.3 % over 100
+generations (``[stall]``), against 0.01 % in every other stage. In the first
+run of nfet_01v8_lvt at 0.01 % the search crawled from 4.1e-4 at 60 000
+evaluations to 3.3e-4 at 146 715 before its one restart, and was polished
+only to 3.2e-4. The stall pilot (``scripts/pilot_stall.py``, run 'postcorner
+pilot_stall tt 2026-12-20T09:32Z at commit 3eafae3') ran stage 1 of the
+L 0.15 um bins of nfet_01v8 and nfet_01v8_lvt from ngspice's defaults at
+160 000 CMA-ES and up to 20 000 polish evaluations, on fitting points only, by
+rules written in the script before it ran. The table gives the stage 1 losses
+after the polish.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stall tolerance
+     - nfet_01v8 L 0.15
+     - nfet_01v8_lvt L 0.15
+   * - 0.01 % (earlier runs)
+     - 7.69e-5
+     - 3.20e-4
+   * - 0.3 %
+     - 6.99e-5
+     - 8.38e-5
+   * - 1 %
+     - 7.70e-5
+     - 1.41e-4
+
+Only 0.3 % ended lower in both flavours, so it was adopted. nfet_01v8_lvt took
+the pilot's stage 1 result at 0.3 % (run named above), and its later stages
+and longer bins were extracted again. The published nfet_01v8 and
+pfet_01v8_hvt fits were not changed, and the rule was not piloted on
+pfet_01v8_hvt.
+
 4 Cards and publication
 -----------------------
 
 ``cards.py`` writes each published flavour as a subcircuit with the kit's
 name, pins (``d g s b``) and instance parameters (``l w nf ad as pd ps nrd
-nrs sa sb sd mult``) around the binned models ``pc_FLAVOUR.N``. A bin spans
-the geometric midpoints to its neighbours, and the outer bins are open to the
-flavour's range. A range whose bin is not published has no model, and the
-card's header says so. ``config/devices.toml`` names the published flavours
-and bins of each corner. That list is a committed decision, and
-``build/cards`` is the one card set every later step reads. This release
-publishes the L 0.15 um bins of nfet_01v8 and pfet_01v8_hvt at tt.
+nrs sa sb sd mult``) around the binned models ``pc_FLAVOUR.N``, where N is
+the number of the bin's length in the flavour whatever else is published. A
+bin spans the geometric midpoints to its neighbours. The shortest bin starts
+1 % below the shortest swept length, because a length written exactly on it
+scales to just below it, and the longest bin ends at the flavour's ``lmax``,
+the longest of the kit's model bins (100 um for nfet_01v8 and pfet_01v8_hvt,
+8 um for nfet_01v8_lvt). A range whose bin is not published has no model,
+and the card's header says so, as it says that lengths between swept lengths
+and above the longest are not gated. The header names every run that made a
+stage of a written bin. ngspice takes LMIN into a bin and LMAX out of it for
+a subcircuit instance, and a test places a device at each swept length, on
+each inner edge and half a nanometre either side of it, and checks the bin
+chosen. A cell device is served where its length lies in a published bin by
+the same rule. ``config/devices.toml`` names the published flavours and bins
+of each corner. That list is a committed decision, and ``build/cards`` is the
+one card set every later step reads. PUBLICATION
 
 The committed views are written only by ``python3 -m postcorner publish``
 (``make publish``), which copies the cards, the libraries of the built sample

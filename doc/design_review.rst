@@ -682,3 +682,97 @@ within 3e-15), one generation as one deck and as single decks (bit-equal over
 40 candidates for three stages), the drain and source exchange at DC at three
 temperatures, the counts' arithmetic, the validation bench's conditions and
 points, and the threads rule at every entry point.
+
+10 Review of the binned extraction
+----------------------------------
+
+The binned change (``doc/design.rst`` sections 2 to 4, the ``[neighbour]``
+and ``[stall]`` tables of ``config/extract.toml``, ``config/devices.toml``,
+the card writer, the refusal, the waits between bins and the two pilots)
+went to a reviewer with no part in it, given the specification, the issue
+and the built change. The reviewer simulated bin choice with the built cards
+and ngspice 45 in its own folder where the table says simulated, ran the
+functions in Python on copies elsewhere, and read the rest. The table gives
+each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - BR-1
+     - high
+     - While nfet_01v8_lvt was being extracted again, ``postcorner
+       devices`` stopped on its unfinished bins, so ``figures`` had nothing
+       to print, and the committed cards and report still held one bin.
+     - A state of the work tree during the extraction. The device step
+       judges every extracted bin and stops on a fit that has not finished,
+       which is kept: no unfinished fit is committed. The views were
+       published from the finished fits before the landing.
+   * - BR-2
+     - medium
+     - A bin could wait for ever for its neighbour: ``--length 0.50`` alone
+       with no L 0.25 result, a neighbour in another run that failed, and a
+       neighbour taken from the flavour's five lengths while a corner
+       extracts only some of them (computed, still waiting after 10 s).
+     - Fixed. The neighbour is the next shorter length extracted at the
+       corner. A run claims all its bins (``flock`` on a claim file, freed
+       when its process ends) before any starts, and a wait ends with an
+       error when the neighbour's stage is not recorded and no run holds
+       its claim. A failure stops the waiting bins of its own flavour only.
+       Tests in ``tests/test_starts.py``.
+   * - BR-3
+     - medium
+     - A subcircuit instance exactly on the lower end of the shortest bin
+       (L 0.1485 um) or on the upper end found no model in ngspice while the
+       refusal served it, the longest bin ended at 10 um against the kit's
+       100 um, and the card header did not say that lengths above 1.00 um
+       are not gated (simulated).
+     - Fixed. The refusal serves LMIN to below LMAX, with the shortest bin's
+       lower end excluded. The longest bin ends at the flavour's ``lmax`` in
+       ``config/devices.toml`` (the kit's longest model bin), and the header
+       says that lengths above the longest swept length are not gated. The
+       bin choice test adds subcircuit instances half a nanometre either
+       side of every inner edge, and the refusal tests add both outer ends.
+   * - BR-4
+     - medium
+     - No check tied an unpublished bin to ``signoff/pending``, and the list
+       still said that nfet_01v8_lvt was not extracted.
+     - Fixed. A test requires a ``plan:bin`` row with its measured error for
+       every extracted bin that is not published, and none for a published
+       bin.
+   * - BR-5
+     - low
+     - A bin's recorded start names the neighbour's length but not the run
+       or loss of the result it started from, and
+       ``scripts/polish_from_fit.py`` replaced a whole fit file.
+     - The script now refuses to write over a fit file. The start line is
+       unchanged, and the neighbour's stage 1 record in the same fit file
+       gives its run and loss.
+   * - BR-6
+     - low
+     - The start pilot measured the L 0.18 um bins only, chose the step size
+       on 4.41e-5 against 4.45e-5 for one seed, and the stall rule of the
+       minimum-length bins was piloted on the two nfet flavours but applies
+       to pfet_01v8_hvt as well. Every longer nfet_01v8 bin starts from an
+       L 0.15 um result chosen after held-out figures had been seen.
+     - Stated in ``doc/design.rst`` section 3 and in the device report. The
+       pfet_01v8_hvt L 0.15 um fit was made before the stall rule and was not
+       extracted again.
+   * - BR-7
+     - low
+     - ``doc/design.rst`` section 4 still named the L 0.15 um bins alone, and
+       a card's model numbers followed its published bins, so in a card with
+       a gap the L 0.50 um bin was ``.2``.
+     - Fixed. Every bin keeps the number of its length in the flavour.
+
+The reviewer also found sound the bin edges of the written cards (adjacent
+LMAX and LMIN print alike, and over 53 lengths of nfet_01v8 and 10 of
+pfet_01v8_hvt every swept length takes its own bin, an exact edge the longer
+one and half a nanometre below it the shorter), a card with a gap and the
+refusal of the same lengths, the atomic fit file writes under the lock, the
+resumed start, the stall rule cases, the gate row test, and that no held-out
+figure of nfet_01v8_lvt existed before the stall pilot ran.
