@@ -351,8 +351,14 @@ minutes, CMA-ES and polish together, from ``reports/devices.md``.
      - 9.05
      - 63.29
 
-Stage 1 of nfet_01v8 counts the first extraction's 77.89 worker-minutes of
-CMA-ES at three candidates a deck. Stage 3 of pfet_01v8_hvt ran eleven
+The twelve longer bins ran in the runs 'postcorner extract tt
+2026-12-20T08:59Z at commit 019a2c2' (nfet_01v8 and pfet_01v8_hvt) and
+'postcorner extract tt 2026-12-20T10:23Z at commit 440be21' (nfet_01v8_lvt)
+and cost 25.8 to 34.4 worker-minutes each, of which stage 1 took 9.6 to 16.2.
+nfet_01v8_lvt L 0.15 um cost 60.6, of which 46.0 in the stall pilot's stage 1.
+``reports/devices.md`` gives every bin's figures. Stage 1 of nfet_01v8 counts
+the first extraction's 77.89 worker-minutes of CMA-ES at three candidates a
+deck. Stage 3 of pfet_01v8_hvt ran eleven
 candidates a deck, before the deck size of stage 3 was set to one (stage 3
 of nfet_01v8 ran at 58 ms an evaluation, 5.9 worker-minutes). At the present
 deck sizes and counts a bin costs about 52 worker-minutes, against 103 in the
@@ -448,7 +454,11 @@ each inner edge and half a nanometre either side of it, and checks the bin
 chosen. A cell device is served where its length lies in a published bin by
 the same rule. ``config/devices.toml`` names the published flavours and bins
 of each corner. That list is a committed decision, and ``build/cards`` is the
-one card set every later step reads. PUBLICATION
+one card set every later step reads. This release publishes all five bins of
+nfet_01v8 and pfet_01v8_hvt and the L 0.15, 0.25, 0.50 and 1.00 um bins of
+nfet_01v8_lvt at tt. nfet_01v8_lvt L 0.18 um missed the device gate (6.50 %
+above threshold) and stands in ``signoff/pending`` with its figures, and a
+test requires such a row for every extracted bin that is not published.
 
 The committed views are written only by ``python3 -m postcorner publish``
 (``make publish``), which copies the cards, the libraries of the built sample
@@ -474,7 +484,12 @@ relative error of Id above threshold must be at most 5 % and the worst error of
 log10(Id) below threshold at most 0.05 decade, where points with less than
 1 pA of kit current are not judged. ``python3 -m postcorner figures`` prints
 the figures for signoff's ``[[bench]]`` named ``devices``, and one ``[[spec]]``
-row holds each. ``reports/devices.md`` gives the gate figures, RMSPE on fitting
+row holds each (28 rows for the fourteen published bins). A test compares the
+rows of ``signoff/postcorner.toml`` with the published list, so a published
+bin without its rows, or a row of a bin that is not published, fails the
+tests. Every extracted bin is judged, published or not, and one that is not
+published is played back from a card of its own written apart from
+``build/cards``. ``reports/devices.md`` gives the gate figures, RMSPE on fitting
 and held-out data, a histogram of held-out errors and the extraction figures,
 and lists the plots of each bin (loss history, Id-Vg and Id-Vd of kit against
 card, held-out error histograms).

@@ -35,14 +35,27 @@ scikit-learn joins the dependencies with the V-T surfaces, which this release do
 
 ## 4 Results
 
-This release extracts the L 0.15 um bin of nfet_01v8 (W 0.65 um) and pfet_01v8_hvt (W 1.00 um) at process corner tt and characterises sky130_fd_sc_hd__inv_2 at tt_025C_1v80 and tt_100C_1v80. Every stage of the extraction is a CMA-ES search followed by a bounded least-squares polish, and every card is written with its source-side overlap equal to its drain side. The table gives the device gate figures on held-out points and the error of Id from threshold to 0.3 V above it at Vds of 0.9 V and more, from `reports/devices.md` (run 'postcorner devices tt 2026-12-20T07:53Z at commit 5093edc'). The limits are 5 % above threshold and 0.05 decade below.
+This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_01v8_lvt (W 0.65 um) at process corner tt in five length bins each (L 0.15, 0.18, 0.25, 0.50 and 1.00 um), and characterises sky130_fd_sc_hd__inv_2 at tt_025C_1v80 and tt_100C_1v80. Every stage of the extraction is a CMA-ES search followed by a bounded least-squares polish. The L 0.15 um bins start from ngspice's defaults and every longer bin starts stage 1 from the result of the next shorter one, as a pilot on fitting points decided (`doc/design.rst` section 3). The table gives the device gate figures on held-out points from `reports/devices.md` (run 'postcorner devices tt 2026-12-20T11:23Z at commit 793e280'). The limits are 5 % above threshold and 0.05 decade below.
 
-| Flavour | Above threshold | Below threshold | Moderate inversion, held-out | Before this release (above, below) |
+| Flavour | L (um) | Above threshold | Below threshold | Published |
 |---|---|---|---|---|
-| nfet_01v8 | 1.16 % | 0.0071 decade | 1.16 % | 2.13 %, 0.0085 decade |
-| pfet_01v8_hvt | 1.85 % | 0.0113 decade | 1.67 % | 3.98 %, 0.0210 decade |
+| nfet_01v8 | 0.15 | 1.16 % | 0.0071 decade | yes |
+| nfet_01v8 | 0.18 | 3.05 % | 0.0105 decade | yes |
+| nfet_01v8 | 0.25 | 2.61 % | 0.0070 decade | yes |
+| nfet_01v8 | 0.50 | 1.52 % | 0.0036 decade | yes |
+| nfet_01v8 | 1.00 | 1.27 % | 0.0021 decade | yes |
+| pfet_01v8_hvt | 0.15 | 1.85 % | 0.0113 decade | yes |
+| pfet_01v8_hvt | 0.18 | 1.54 % | 0.0088 decade | yes |
+| pfet_01v8_hvt | 0.25 | 0.65 % | 0.0068 decade | yes |
+| pfet_01v8_hvt | 0.50 | 0.25 % | 0.0105 decade | yes |
+| pfet_01v8_hvt | 1.00 | 0.15 % | 0.0014 decade | yes |
+| nfet_01v8_lvt | 0.15 | 4.86 % | 0.0188 decade | yes |
+| nfet_01v8_lvt | 0.18 | 6.50 % | 0.0278 decade | no, misses the gate |
+| nfet_01v8_lvt | 0.25 | 4.25 % | 0.0171 decade | yes |
+| nfet_01v8_lvt | 0.50 | 2.39 % | 0.0080 decade | yes |
+| nfet_01v8_lvt | 1.00 | 3.83 % | 0.0133 decade | yes |
 
-The pfet_01v8_hvt fit comes from ngspice's defaults in the run 'postcorner extract tt 2026-12-20T05:57Z at commit 1b0153a'. The nfet_01v8 fit of that run missed the device gate (6.22 % above threshold), so the published nfet_01v8 fit was chosen after that held-out figure had been seen: its stage 1 is the first extraction's CMA-ES result polished, with stages 1b to 4 run again (`doc/design.rst` section 3, and the device report says so). A bin cost 63 to 65 worker-minutes over all stages in the run from defaults, against 103 in the first extraction, and about 52 at the present deck sizes. The target of 30 is not met and stands in `signoff/pending`.
+Fourteen bins are published. nfet_01v8_lvt L 0.18 um misses the gate, so its card has no model from 0.1643 um to 0.2121 um, and the bin stands in `signoff/pending` with its figures. The nfet_01v8 L 0.15 um fit was chosen after held-out figures had been seen (stage 1 of the first extraction, polished), and every longer nfet_01v8 bin starts from it. The device report says so. nfet_01v8_lvt L 0.15 um took its stage 1 from the stall pilot, whose rule was adopted on fitting losses. A minimum-length bin costs 60 to 63 worker-minutes and a longer bin 26 to 34, against the target of 30, which stands in `signoff/pending`.
 
 With these cards, `signoff run signoff/postcorner.toml` in the CI run of commit 681c02f ended SIGNOFF PASS. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps. The validation playback of inv_2 at 1.28, 1.44 and 1.76 V at 0 C and 100 C and at tt_100C_1v80 gave a worst ratio of error to allowance of 0.666 (rise delay at tt_000C_1v28, 5 ps input slew and 0.5 fF, 1.33 ps faster than the kit), where the earlier cards gave 1.34. The median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All twelve planted faults of `doc/design.rst` section 7 were caught, and the rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
 
