@@ -370,7 +370,11 @@ of every longer bin starts from the stage 1 result of the next shorter bin
 20 000 polish evaluations, and waits in the fit file until that result has
 been recorded, by the same run or by another. Every later stage starts as in
 the L 0.15 um bin. The fit file of a flavour is locked for each read and write
-(``fcntl``), because two runs may extract bins of one flavour at once. This
+(``fcntl``), because two runs may extract bins of one flavour at once. A run
+claims each of its bins with a lock on a file of its own before any starts,
+so no two runs extract one bin, and a wait ends with an error where the
+neighbour's result is not recorded and no run holds its claim. A failed bin
+stops the bins of its flavour that wait in the same run. This
 start was chosen by a pilot on fitting points (``scripts/pilot_start.py``, run
 at commit 0d4f01c), which ran stage 1 of the L 0.18 um bins of nfet_01v8 and
 pfet_01v8_hvt from ngspice's defaults and from the L 0.15 um result at equal
@@ -396,7 +400,7 @@ stage 1 losses after CMA-ES and polish.
 
 The neighbour start ended lower in both flavours, and the step size of 0.3
 ended lower in the worse flavour, so longer bins start from their neighbour
-at 0.3. Each pilot run took 8.5 to 12.8 worker-minutes, against about 36
+at 0.3. Each pilot run took 8.3 to 12.8 worker-minutes, against about 36
 for stage 1 from ngspice's defaults at 160 000 evaluations.
 
 Stage 1 of a minimum-length bin restarts its CMA-ES run with twice the
@@ -452,7 +456,7 @@ stage of a written bin. ngspice takes LMIN into a bin and LMAX out of it for
 a subcircuit instance, and a test places a device at each swept length, on
 each inner edge and half a nanometre either side of it, and checks the bin
 chosen. A cell device is served where its length lies in a published bin by
-the same rule. ``config/devices.toml`` names the published flavours and bins
+the same rule, with the lower end of the shortest bin left out. ``config/devices.toml`` names the published flavours and bins
 of each corner. That list is a committed decision, and ``build/cards`` is the
 one card set every later step reads. This release publishes all five bins of
 nfet_01v8 and pfet_01v8_hvt and the L 0.15, 0.25, 0.50 and 1.00 um bins of
