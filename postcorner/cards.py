@@ -42,14 +42,13 @@ def bin_limits(lengths, length, upper_end):
     return lower * 1e-6, upper * 1e-6
 
 
-def served(ranges, length):
+def served(ranges, length, lower_end):
     """True where a length (um) lies in one of the bin ranges (m) as ngspice
     selects for a subcircuit instance: LMIN included and LMAX excluded. The
-    lower end of the shortest bin is excluded too, because a length written
-    exactly on it scales to just below it."""
+    flavour's lower end (m) is excluded too, because a length written exactly
+    on it scales to just below it."""
     metres = length * 1e-6
-    first = min(lower for lower, _ in ranges) if ranges else None
-    return any((lower < metres if lower == first else lower <= metres) and metres < upper
+    return any((lower < metres if lower == lower_end else lower <= metres) and metres < upper
                for lower, upper in ranges)
 
 
@@ -204,7 +203,8 @@ def refusals(corner, cell, netlist=None, config=None):
             found.append(f"{device}: the cards were fitted at W {table['w']:g} um "
                          f"(within {100 * WIDTH_TOLERANCE:g} %)")
         ranges = [bin_limits(table["lengths"], l, table["lmax"]) for l in available[flavour]]
-        if not served(ranges, length):
+        lower_end = bin_limits(table["lengths"], min(table["lengths"]), table["lmax"])[0]
+        if not served(ranges, length, lower_end):
             spans = ", ".join(f"{lower * 1e6:.4g} to {upper * 1e6:.4g} um" for lower, upper in ranges)
             found.append(f"{device}: the published bins cover L {spans}")
         for name in SINGLE:

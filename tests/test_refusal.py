@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import copy
+import math
 from pathlib import Path
 
 import pytest
@@ -128,3 +129,33 @@ def test_corner_of_a_process_without_cards_is_refused():
 def test_sample_corners_lie_inside_the_fitted_range():
     for corner in configuration.corners().values():
         cards.check_conditions(corner.process, corner.name, corner.vdd, corner.temp)
+
+
+# ---- Bin ranges as ngspice selects ---------------------------------------------------
+
+LENGTHS     = [0.15, 0.18, 0.25, 0.50, 1.00]
+UPPER_END   = 100.0
+LOWER_END   = cards.bin_limits(LENGTHS, 0.15, UPPER_END)[0]
+NEAR        = 1e-9                  # relative
+
+
+def ranges(*published):
+    return [cards.bin_limits(LENGTHS, length, UPPER_END) for length in published]
+
+
+#   published     length (um)                             served
+SERVED_CASES = [
+    ((0.15, 0.18), LOWER_END * 1e6,                       False),
+    ((0.15, 0.18), LOWER_END * 1e6 * (1 + NEAR),          True),
+    ((0.25, 0.50), math.sqrt(0.18 * 0.25),                True),
+    ((0.25, 0.50), math.sqrt(0.18 * 0.25) * (1 - NEAR),   False),
+    ((0.50, 1.00), UPPER_END,                             False),
+    ((0.50, 1.00), UPPER_END * (1 - NEAR),                True),
+    ((0.15, 0.50), math.sqrt(0.15 * 0.18),                False),
+    ((0.15, 0.50), math.sqrt(0.15 * 0.18) * (1 - NEAR),   True),
+]
+
+
+@pytest.mark.parametrize("published, length, expected", SERVED_CASES)
+def test_a_length_is_served_from_lmin_to_below_lmax(published, length, expected):
+    assert cards.served(ranges(*published), length, LOWER_END) is expected
