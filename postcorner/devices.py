@@ -38,6 +38,7 @@ PLOT_DATA   = extract.KEYS + ["held", "kit", "card"]
 MICROAMP    = 1e-6
 MARK_EVERY  = 3                 # card markers on every third sweep point
 ERROR_BINS  = 80                # histogram bins
+CURVES_TITLE = "{}, kit as lines, card as markers (hollow where held out)"
 
 
 # ---- Comparison --------------------------------------------------------------
@@ -428,7 +429,7 @@ def _draw(axis, voltage, kit, card, colour, held, log):
 
 
 def _save(figure, title, path):
-    figure.suptitle(f"{title}, kit as lines, card as markers (hollow where held out)")
+    figure.suptitle(title)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, format="png", dpi=100, bbox_inches="tight")
@@ -467,7 +468,7 @@ def plot_idvg(table, dev, title, path):
                 axis.grid(True, which="both", alpha=0.3)
             log.legend(handles, labels, loc="upper left", bbox_to_anchor=(1.02, 1.0),
                        fontsize="small")
-        return _save(figure, title, path)
+        return _save(figure, CURVES_TITLE.format(title), path)
     finally:
         pyplot.close(figure)
 
@@ -495,7 +496,7 @@ def plot_idvd(table, dev, title, path):
             axis.grid(True, alpha=0.3)
             axis.legend(handles, labels, loc="upper left", bbox_to_anchor=(1.02, 1.0),
                         fontsize="small")
-        return _save(figure, title, path)
+        return _save(figure, CURVES_TITLE.format(title), path)
     finally:
         pyplot.close(figure)
 
@@ -521,11 +522,8 @@ def plot_errors(table, dev, title, path):
             axis.set_ylabel("points")
             axis.grid(True, alpha=0.3)
             axis.legend(loc="upper right", fontsize="small")
-        figure.suptitle(f"{title}, held-out errors of the device gate (card against kit)")
-        figure.tight_layout()
-        path.parent.mkdir(parents=True, exist_ok=True)
-        figure.savefig(path, format="png", dpi=100)
-        return path
+        return _save(figure, f"{title}, held-out errors of the device gate (card against kit)",
+                     path)
     finally:
         pyplot.close(figure)
 

@@ -584,6 +584,67 @@ def wait_for_stage(corner, flavour, key, stage, lock, stop, log, pause=20.0):
         stop.wait(pause)
 
 
+def search_stage(dev, corner, stage, names, start, bounds, evaluate, config, budget,
+                 polish_count, sigma0, tolerance, patience, seed, run, log):
+    """CMA-ES and then the polish of one stage; returns the fit file's record."""
+    spec = STAGES[stage]
+    decks = ", ".join(sorted({"iv.sp" if c in ("idvg", "idvd") else f"{c}.sp"
+                              for c in spec["curves"]}))
+    try:
+        result = cmaes.minimise(evaluate, start, bounds, budget, seed, sigma0=sigma0,
+                                tolerance=tolerance, patience=patience,
+                                log=lambda line: _progress(log, stage, line))
+    except cmaes.StageFailed as err:
+        raise SpiceError(f"{dev.key} {corner} stage {stage} ({decks}): {err}") from None
+    search_minutes, search_ms = evaluate.cost()
+    searched = {"loss": float(result.loss), "evaluations": int(result.evaluations),
+                "core_minutes": round(search_minutes, 2), "ms_per_evaluation": round(search_ms, 1)}
+    log(f"stage {stage}: CMA-ES loss {result.loss:.4g} after {result.evaluations} "
+        f"evaluations, {search_minutes:.2f} worker-minutes, {search_ms:.1f} ms an evaluation")
+
+    # polish from the CMA-ES best, in the unit box
+    busy, counted = evaluate.busy, evaluate.evaluations
+    finish = polish.polish(lambda U: evaluate.residuals(bounds.from_unit(U)),
+                           bounds.to_unit(result.x), polish_count,
+                           step=float(config["polish_step"]), log=log,
+                           scale=_scale(config["polish_scale"]))
+    polish_minutes = (evaluate.busy - busy) / 60.0
+    polish_ms = 1000.0 * (evaluate.busy - busy) / max(evaluate.evaluations - counted, 1)
+    if finish.kept == "polish":
+        x, loss = bounds.from_unit(finish.u), finish.loss
+    else:
+        # result.x is the clipped point, whose loss without the penalty is
+        # the polish's start loss when its run did not fail
+        x = result.x
+        loss = finish.start_loss if math.isfinite(finish.start_loss) else result.loss
+        log(f"stage {stage}: the polish ended on a failed candidate, the CMA-ES result is kept")
+    polished = polish_record(finish, polish_minutes, polish_ms)
+    log(f"stage {stage}: polish loss {finish.loss:.4g} from {finish.start_loss:.4g} after "
+        f"{finish.evaluations} evaluations, {polish_minutes:.2f} worker-minutes, "
+        f"{polish_ms:.1f} ms an evaluation")
+
+    values = dict(zip(names, (float(v) for v in x)))
+    bound = bsim4.on_bound(values, dev.type)
+    record = {
+        "values": values,
+        "loss": float(loss),
+        "evaluations": int(evaluate.evaluations),
+        "generations": int(result.generations),
+        "restarts": int(result.restarts),
+        "failed": int(evaluate.failed),
+        "core_minutes": round(evaluate.busy / 60.0, 2),
+        "on_bound": bound,
+        "history": [[int(e), float(l)] for e, l in result.history[:: max(1, len(result.history) // 200)]],
+        "cmaes": searched,
+        "polish": polished,
+        "run": run,
+    }
+    log(f"stage {stage}: loss {loss:.4g} after {evaluate.evaluations} evaluations, "
+        f"{record['core_minutes']} worker-minutes, {evaluate.failed} failed"
+        + (f", on a bound: {' '.join(bound)}" if bound else ""))
+    return record
+
+
 def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
     dev = sweep.device(flavour, length)
     table = sweep.read_sweep(corner, dev)
@@ -609,7 +670,6 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
         if stage in bin_fit["stages"]:
             log(f"stage {stage} already finished, resuming after it")
             continue
-        spec = STAGES[stage]
         names, start, bounds, evaluate = stage_setup(dev, table, stage, bin_fit, pool, log,
                                                      config)
         budget, polish_count, step_size = budgets[stage], polishes[stage], sigma0
@@ -622,60 +682,9 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
             log(f"stage 1 starts from the L {shorter:.2f} um bin's result")
         tolerance, patience = stall_rule(config, stage, shorter)
         seed = cmaes.seed_for(base_seed, flavour, corner, key, stage)
-        decks = ", ".join(sorted({"iv.sp" if c in ("idvg", "idvd") else f"{c}.sp"
-                                  for c in spec["curves"]}))
-        try:
-            result = cmaes.minimise(evaluate, start, bounds, budget, seed, sigma0=step_size,
-                                    tolerance=tolerance, patience=patience,
-                                    log=lambda line: _progress(log, stage, line))
-        except cmaes.StageFailed as err:
-            raise SpiceError(f"{dev.key} {corner} stage {stage} ({decks}): {err}") from None
-        search_minutes, search_ms = evaluate.cost()
-        searched = {"loss": float(result.loss), "evaluations": int(result.evaluations),
-                    "core_minutes": round(search_minutes, 2), "ms_per_evaluation": round(search_ms, 1)}
-        log(f"stage {stage}: CMA-ES loss {result.loss:.4g} after {result.evaluations} "
-            f"evaluations, {search_minutes:.2f} worker-minutes, {search_ms:.1f} ms an evaluation")
-
-        # polish from the CMA-ES best, in the unit box
-        busy, counted = evaluate.busy, evaluate.evaluations
-        finish = polish.polish(lambda U: evaluate.residuals(bounds.from_unit(U)),
-                               bounds.to_unit(result.x), polish_count,
-                               step=float(config["polish_step"]), log=log,
-                               scale=_scale(config["polish_scale"]))
-        polish_minutes = (evaluate.busy - busy) / 60.0
-        polish_ms = 1000.0 * (evaluate.busy - busy) / max(evaluate.evaluations - counted, 1)
-        if finish.kept == "polish":
-            x, loss = bounds.from_unit(finish.u), finish.loss
-        else:
-            # result.x is the clipped point, whose loss without the penalty is
-            # the polish's start loss when its run did not fail
-            x = result.x
-            loss = finish.start_loss if math.isfinite(finish.start_loss) else result.loss
-            log(f"stage {stage}: the polish ended on a failed candidate, the CMA-ES result is kept")
-        polished = polish_record(finish, polish_minutes, polish_ms)
-        log(f"stage {stage}: polish loss {finish.loss:.4g} from {finish.start_loss:.4g} after "
-            f"{finish.evaluations} evaluations, {polish_minutes:.2f} worker-minutes, "
-            f"{polish_ms:.1f} ms an evaluation")
-
-        values = dict(zip(names, (float(v) for v in x)))
-        bound = bsim4.on_bound(values, dev.type)
-        record = {
-            "values": values,
-            "loss": float(loss),
-            "evaluations": int(evaluate.evaluations),
-            "generations": int(result.generations),
-            "restarts": int(result.restarts),
-            "failed": int(evaluate.failed),
-            "core_minutes": round(evaluate.busy / 60.0, 2),
-            "on_bound": bound,
-            "history": [[int(e), float(l)] for e, l in result.history[:: max(1, len(result.history) // 200)]],
-            "cmaes": searched,
-            "polish": polished,
-            "run": run,
-        }
-        log(f"stage {stage}: loss {loss:.4g} after {evaluate.evaluations} evaluations, "
-            f"{record['core_minutes']} worker-minutes, {evaluate.failed} failed"
-            + (f", on a bound: {' '.join(bound)}" if bound else ""))
+        record = search_stage(dev, corner, stage, names, start, bounds, evaluate, config,
+                              budget, polish_count, step_size, tolerance, patience, seed,
+                              run, log)
         with lock:
             fit = read_fit(corner, flavour)
             fit["bins"].setdefault(key, {"stages": {}})

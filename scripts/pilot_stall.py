@@ -30,7 +30,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 # postcorner sets one BLAS thread before numpy is first imported
-from postcorner import bsim4, cmaes, extract, polish, runner, sweep  # noqa: E402
+from postcorner import cmaes, extract, runner, sweep  # noqa: E402
 
 BINS        = (("nfet_01v8", 0.15), ("nfet_01v8_lvt", 0.15))
 BUDGET      = 160000
@@ -50,42 +50,15 @@ def one(flavour, length, tolerance, pool, config, run, rows, lock):
     names, x0, bounds, evaluate = extract.stage_setup(dev, table, "1", {"stages": {}},
                                                       pool, log, config)
     seed = cmaes.seed_for(int(config["seed"]), flavour, "tt", f"{length:.2f}", "1")
-    result = cmaes.minimise(evaluate, x0, bounds, BUDGET, seed, sigma0=float(config["sigma0"]),
-                            log=lambda line: extract._progress(log, "1", line),
-                            tolerance=tolerance, patience=PATIENCE)
-    search_minutes, search_ms = evaluate.cost()
-    busy, counted = evaluate.busy, evaluate.evaluations
-    finish = polish.polish(lambda U: evaluate.residuals(bounds.from_unit(U)),
-                           bounds.to_unit(result.x), POLISH,
-                           step=float(config["polish_step"]), log=log,
-                           scale=extract._scale(config["polish_scale"]))
-    polish_minutes = (evaluate.busy - busy) / 60.0
-    polish_ms = 1000.0 * (evaluate.busy - busy) / max(evaluate.evaluations - counted, 1)
-    if finish.kept == "polish":
-        x, loss = bounds.from_unit(finish.u), finish.loss
-    else:
-        x, loss = result.x, finish.start_loss
-    values = dict(zip(names, (float(v) for v in x)))
-    record = {
-        "values": values, "loss": float(loss),
-        "evaluations": int(evaluate.evaluations), "generations": int(result.generations),
-        "restarts": int(result.restarts), "failed": int(evaluate.failed),
-        "core_minutes": round(evaluate.busy / 60.0, 2),
-        "on_bound": bsim4.on_bound(values, dev.type),
-        "history": [[int(e), float(l)] for e, l in
-                    result.history[:: max(1, len(result.history) // 200)]],
-        "cmaes": {"loss": float(result.loss), "evaluations": int(result.evaluations),
-                  "core_minutes": round(search_minutes, 2),
-                  "ms_per_evaluation": round(search_ms, 1)},
-        "polish": extract.polish_record(finish, polish_minutes, polish_ms),
-        "run": run,
-    }
+    record = extract.search_stage(dev, "tt", "1", names, x0, bounds, evaluate, config, BUDGET,
+                                  POLISH, float(config["sigma0"]), tolerance, PATIENCE, seed,
+                                  run, log)
     OUTPUT.mkdir(parents=True, exist_ok=True)
     (OUTPUT / f"{dev.key}_{tolerance:g}.json").write_text(json.dumps(record, indent=1) + "\n")
     with lock:
-        rows.append((dev.key, tolerance, result.loss, result.restarts, loss,
-                     finish.evaluations, search_minutes, polish_minutes))
-    log(f"CMA-ES {result.loss:.4g} with {result.restarts} restarts, polished {loss:.4g}")
+        rows.append((dev.key, tolerance, record["cmaes"]["loss"], record["restarts"],
+                     record["loss"], record["polish"]["evaluations"],
+                     record["cmaes"]["core_minutes"], record["polish"]["core_minutes"]))
 
 
 def record(flavour, tolerance):

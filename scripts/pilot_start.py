@@ -21,11 +21,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 # postcorner sets one BLAS thread before numpy is first imported
-from postcorner import bsim4, cmaes, extract, polish, runner, sweep  # noqa: E402
+from postcorner import cmaes, extract, runner, sweep  # noqa: E402
 
 BINS        = (("nfet_01v8", 0.18, 0.15), ("pfet_01v8_hvt", 0.18, 0.15))
 STARTS      = (("defaults", None), ("neighbour", 0.1), ("neighbour", 0.3))
-MARKS       = (2000, 5000, 10000, 20000, 30000, 40000, 60000)
 
 
 def one(flavour, length, shorter, start, sigma, pool, config, options, rows, lock):
@@ -43,25 +42,16 @@ def one(flavour, length, shorter, start, sigma, pool, config, options, rows, loc
         x0 = [values[n] for n in names]
     step = float(sigma or config["sigma0"])
     seed = cmaes.seed_for(int(config["seed"]), flavour, "tt", f"{length:.2f}", "1")
-    result = cmaes.minimise(evaluate, x0, bounds, options.cmaes, seed, sigma0=step,
-                            log=lambda line: extract._progress(log, "1", line))
-    search_minutes, search_ms = evaluate.cost()
-    busy, counted = evaluate.busy, evaluate.evaluations
-    finish = polish.polish(lambda U: evaluate.residuals(bounds.from_unit(U)),
-                           bounds.to_unit(result.x), options.polish,
-                           step=float(config["polish_step"]), log=log,
-                           scale=extract._scale(config["polish_scale"]))
-    polish_minutes = (evaluate.busy - busy) / 60.0
-    marks = [f"{m // 1000}k {min(l for e, l in result.history if e <= m):.3g}"
-             for m in MARKS if m <= result.evaluations
-             and any(e <= m for e, _ in result.history)]
-    values = dict(zip(names, bounds.from_unit(finish.u)))
-    bound = " ".join(bsim4.on_bound(values, dev.type)) or "none"
+    # every start runs at the stall rule of the longer bins, as when the pilot ran
+    tolerance, patience = extract.stall_rule(config, "1", shorter)
+    record = extract.search_stage(dev, "tt", "1", names, x0, bounds, evaluate, config,
+                                  options.cmaes, options.polish, step, tolerance, patience,
+                                  seed, "pilot", log)
     with lock:
-        rows.append((dev.key, start, step, result.loss, result.restarts, finish.loss,
-                     finish.evaluations, finish.ended, search_minutes, polish_minutes,
-                     ", ".join(marks), bound))
-    log(f"CMA-ES {result.loss:.4g}, polished {finish.loss:.4g}")
+        rows.append((dev.key, start, step, record["cmaes"]["loss"], record["restarts"],
+                     record["loss"], record["polish"]["evaluations"], record["polish"]["ended"],
+                     record["cmaes"]["core_minutes"], record["polish"]["core_minutes"],
+                     " ".join(record["on_bound"]) or "none"))
 
 
 def main():
@@ -82,12 +72,12 @@ def main():
             thread.join()
     print(f"CMA-ES count {options.cmaes}, polish count {options.polish}")
     print("| Bin | Start | Step size | CMA-ES loss | Restarts | Polished | Polish evaluations | "
-          "Ended | CMA-ES worker-min | Polish worker-min | CMA-ES best by count | On a bound |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+          "Ended | CMA-ES worker-min | Polish worker-min | On a bound |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for row in sorted(rows):
-        key, start, step, best, restarts, loss, used, ended, cm, pm, marks, bound = row
+        key, start, step, best, restarts, loss, used, ended, cm, pm, bound = row
         print(f"| {key} | {start} | {step:g} | {best:.4g} | {restarts} | {loss:.4g} | {used} | "
-              f"{ended} | {cm:.1f} | {pm:.1f} | {marks} | {bound} |")
+              f"{ended} | {cm:.1f} | {pm:.1f} | {bound} |")
 
 
 if __name__ == "__main__":
