@@ -56,7 +56,9 @@ signoff: devices liberty
 # Listed misses run first and are printed without failing; the suite runs last.
 test: install sweep cards
 	@if grep -q -r "pytest.mark.miss" tests/test_*.py; then \
-	    $(PYTHON) -m pytest -q -m miss -p no:cacheprovider || true; fi
+	    echo "==== listed misses: each stands in signoff/pending, and a miss here does not fail the run"; \
+	    $(PYTHON) -m pytest -q -m miss -p no:cacheprovider || true; \
+	    echo "==== test suite"; fi
 	$(PYTHON) -m pytest -q -m "not miss"
 
 clean:

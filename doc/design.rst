@@ -113,9 +113,14 @@ each other when several runs share the cores. Every ``wrdata`` file is compared
 with the grid its deck asked for (row count and swept values), and a log that
 reports an aborted analysis, an error or a time step too small fails the run.
 Runs of fixed decks are cached under ``build/cache`` by the SHA-256 of the
-deck, every file it includes, the ``.spiceinit`` and the ngspice version.
-Candidate decks of the extractor are never cached, and their run folders are
-emptied after each deck.
+deck, every file it includes, the ``.spiceinit`` and the ngspice version. An
+entry holds the output files and, written last, a stamp with the digest and
+the length and SHA-256 of each output. An entry whose stamp is missing or
+differs from its files is discarded and the deck is run again, because a
+transient output has no grid to check its rows against and a file cut at a
+line boundary would otherwise read as a shorter run. A failed run is never
+cached. Candidate decks of the extractor are never cached, and their run
+folders are emptied after each deck.
 
 3 Extraction
 ------------
@@ -614,9 +619,12 @@ must fail.
    * - VTH0 of pfet_01v8_hvt written 20 mV more negative
      - ``cards.py``
      - the validation playback row
+   * - a bin's claim file named after its flavour
+     - ``extract.py``
+     - the test of two runs claiming bins of one flavour (section 10)
 
-The four before the last two are the survivors of a draw of 8 from 32
-single-point bugs, each caught by a test written for it. A fault with a test runs that test in the
+The gmin, stage merge, weights and cache key faults are the survivors of a
+draw of 8 from 32 single-point bugs, each caught by a test written for it. A fault with a test runs that test in the
 patched copy, where it must fail and print the failing test's name.
 
 8 Job control
@@ -625,7 +633,12 @@ patched copy, where it must fail and print the failing test's name.
 ``runner.py`` keeps a pool of threads, each owning one run folder under
 ``build/runs/PID/`` and running one single-threaded ngspice at a time. The
 worker count defaults to the core count and is set by ``-j``. Every limit is a
-count, never a time.
+count, never a time. The pool removes ``build/runs/PID`` when its step ends.
+An interrupt (SIGINT or SIGTERM) ends the running ngspice processes, drops the
+queued jobs and removes the folder too, and the step exits with 128 plus the
+signal number. After an error the folder is kept, because the message names
+the deck and log in it. ``python3 -m postcorner STEP --help`` gives what each
+step reads and writes.
 
 9 Validation playback
 ---------------------
@@ -714,3 +727,98 @@ From the cache the step takes 4 s. Signoff
 starts a command without corners once for each sample corner at the same
 time, so runs of the step take turns on a lock file in ``build/runs`` and the
 later one reads the cache.
+
+10 Bad input
+------------
+
+A step that cannot run exits with status 1, prints one line that names the
+file and the reason, and leaves every earlier output in place. A step never
+turns such a failure into a result. Only a cell that ran and failed its
+function check, or a cell that no published card serves, is left out of a
+library, and its reason is kept in ``build/char/CORNER/CELL.error``. A failed
+ngspice run is an error of the step, never a failed function check, so a
+cell's earlier tables are never deleted by it.
+
+The card writer writes the whole set to a folder of its own and replaces
+``build/cards/CORNER`` only when every card is written. A fit value that is
+not a finite number stops it with the fit file, flavour, bin and parameter,
+and a fit file that does not parse is named with its line and column.
+``liberty`` refuses a table whose record states another supply or temperature
+than the corner in ``config/corners.toml``. A process corner is configured
+when ``config/devices.toml`` has its ``[extract.CORNER]`` and
+``[publish.CORNER]`` tables and ``config/corners.toml`` its
+``[process.CORNER]`` table, and every step refuses any other. A configuration
+file that does not parse stops the step with the file, line, column and
+reason on one line, with no traceback.
+
+The table gives each bad input found when copies of a clean build were fed
+it, what the step gave before and what it gives now, with the test in
+``tests/`` that feeds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 28 22
+
+   * - Input
+     - Before
+     - Now
+     - Test
+   * - ngspice not on PATH
+     - ``characterise`` reported a failed function check, exited 0 and
+       deleted the tables; ``liberty`` wrote a library with no cells
+     - exit 1, "ngspice is not on PATH", tables in place
+     - ``test_bad_input.py::test_characterise_without_ngspice_stops_and_keeps_the_tables``
+   * - a card that ngspice rejects (LMIN above LMAX in one bin, or VTH0
+       written as nan)
+     - as above
+     - exit 1, the truth deck and its log named, tables in place
+     - ``test_bad_input.py::test_characterise_with_a_card_that_ngspice_rejects_stops_and_keeps_the_tables``
+   * - a table that cannot be read
+     - refused
+     - exit 1, the table named, the earlier library in place
+     - ``test_bad_input.py::test_liberty_with_an_unreadable_table_keeps_the_earlier_library``
+   * - a cached output cut mid-line or at a line boundary, or changed at the
+       same length
+     - a transient output cut at a line boundary was read, and a library
+       differed in 55 lines
+     - the entry is discarded and the deck run again
+     - ``test_spice.py::test_entry_cut_short_is_discarded_and_rerun``,
+       ``test_entry_with_a_changed_value_of_the_same_length_is_discarded_and_rerun``
+   * - a fit file cut in half
+     - ``cards`` emptied ``build/cards`` and stopped with a traceback that
+       named no file
+     - exit 1, the fit file with line and column, the old card set in place
+     - ``test_bad_input.py::test_cards_of_a_fit_cut_in_half_name_its_line_and_keep_the_old_set``
+   * - a fit value "nan", NaN, Infinity, null or a string
+     - a traceback, or ``vth0=nan`` written with exit 0
+     - exit 1, the fit file, flavour, bin and parameter, the old card set in
+       place
+     - ``test_bad_input.py::test_cards_of_a_value_that_is_no_finite_number_name_flavour_bin_and_parameter``
+   * - ``--corner ss``, a process that is not configured
+     - every step printed ``done`` and exited 0, building nothing
+     - exit 1 at every step, ``config/devices.toml`` and the missing table
+       named
+     - ``test_bad_input.py::test_unconfigured_process_corner_stops_every_step``
+   * - a sample corner's supply edited after characterisation
+     - ``liberty`` wrote the new ``nom_voltage`` over tables made at the old
+       one
+     - exit 1, the record's and the corner's supply and temperature named
+     - ``test_bad_input.py::test_liberty_refuses_tables_of_another_supply_naming_both``
+   * - a broken line in ``config/cells.toml``, ``corners.toml`` or
+       ``devices.toml``
+     - a Python traceback
+     - exit 1, one line with the file, line, column and reason
+     - ``test_bad_input.py::test_broken_line_of_a_configuration_names_file_line_and_reason``
+   * - SIGINT or SIGTERM during ``characterise``
+     - a clean rerun, but ``build/runs/PID`` was left behind
+     - the ngspice runs are ended, the run folder removed, exit 130 or 143
+     - ``test_bad_input.py::test_interrupted_step_removes_its_run_folder_and_its_ngspice``
+   * - two runs claiming bins of one flavour
+     - a claim named after the flavour stood for every bin, and no test saw it
+     - a run holds two bins and another run can claim only a third
+     - ``test_starts.py::test_a_run_holds_two_bins_and_another_run_can_claim_only_a_third``
+
+The planted fault ``claim_by_flavour`` (the claim file named after the
+flavour instead of the bin) must fail the last test. ``make test`` prints the
+listed misses under a heading that says they do not fail the run, before the
+suite.

@@ -3,33 +3,100 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import signal
 import sys
 import time
 
-from . import kit, runner
+from . import configuration, kit, runner
 from .spice import SpiceError
 
-STEPS = ("sweep", "extract", "cards", "devices", "characterise", "liberty", "publish")
+# ---- Steps and their files --------------------------------------------------
+
+# (step, what it does, what it reads, what it writes)
+HELP = (
+    ("sweep", "Sweep the kit's device models of every extracted flavour and length.",
+     "the kit's libs.tech/combined/sky130.lib.spice, config/devices.toml [extract.CORNER]",
+     "build/sweeps/CORNER/FLAVOUR_lL.csv.gz"),
+    ("extract", "Extract binned BSIM4 fits from the kit sweeps.",
+     "build/sweeps/CORNER, config/devices.toml, config/extract.toml, fits/CORNER",
+     "fits/CORNER/FLAVOUR.json, stage by stage"),
+    ("cards", "Write the published model cards, replacing the set whole.",
+     "fits/CORNER, config/devices.toml [publish.CORNER]",
+     "build/cards/CORNER/FLAVOUR.spice"),
+    ("devices", "Judge the published cards against the kit on held-out points.",
+     "build/sweeps/CORNER, build/cards/CORNER, fits/CORNER, config/devices.toml",
+     "build/devices/CORNER.json, build/devices/CORNER/, build/reports/devices.md, "
+     "build/plots/CORNER/"),
+    ("figures", "Print the device gate figures for sign-off.",
+     "build/devices/CORNER.json", "nothing"),
+    ("characterise", "Play the kit's cells back with the published cards.",
+     "build/cards/CORNER, the kit's cell netlists and Liberty headers, config/cells.toml, "
+     "config/corners.toml, config/devices.toml",
+     "build/char/NAME/CELL.csv.gz and CELL.json, or CELL.error for a cell left out"),
+    ("liberty", "Write one Liberty library for each sample corner.",
+     "build/char/NAME, the kit's LEF, config/cells.toml, config/corners.toml",
+     "build/lib/NAME/postcorner_NAME.lib"),
+    ("publish", "Copy the build over the committed views.",
+     "build/cards/CORNER, build/lib, build/reports",
+     "cards/CORNER, lib/, reports/"),
+    ("compare", "Count stale figures of the committed device report.",
+     "build/reports/devices.md, reports/devices.md", "nothing"),
+    ("validate", "Play every arc back with the cards and the kit's models at unseen points.",
+     "build/cards/CORNER, the kit's models and cell netlists, build/char, config/corners.toml",
+     "build/reports/validation.md"),
+)
+
+
+class Interrupted(KeyboardInterrupt):
+    pass
+
+
+def _terminate(number, frame):
+    raise Interrupted(number)
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--corner", default="tt", help="process corner (default tt)")
+    common.add_argument("-j", "--jobs", type=int, default=None, help="worker count")
+    top = argparse.ArgumentParser(prog="postcorner",
+                                  description="BSIM4 cards for sky130 devices, played back "
+                                              "in the kit's cells and written as Liberty.")
+    steps = top.add_subparsers(dest="step", required=True, metavar="STEP")
+    for name, summary, reads, writes in HELP:
+        step = steps.add_parser(name, parents=[common], help=summary,
+                                description=f"{summary} Reads {reads}. Writes {writes}.")
+        if name == "extract":
+            step.add_argument("--flavour", action="append", help="extract only these flavours")
+            step.add_argument("--length", action="append", type=float,
+                              help="extract only the bins of these drawn lengths (um)")
+        if name in ("characterise", "validate", "liberty"):
+            step.add_argument("--cell", action="append", help="only these cells")
+        if name in ("characterise", "liberty"):
+            step.add_argument("--at", action="append",
+                              help="sample corner names, e.g. tt_025C_1v80")
+    return top
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="postcorner")
-    parser.add_argument("step", choices=STEPS + ("figures", "compare", "validate"))
-    parser.add_argument("--corner", default="tt", help="process corner (tt, ss, ff)")
-    parser.add_argument("--flavour", action="append", help="extract only these flavours")
-    parser.add_argument("--length", action="append", type=float,
-                        help="extract only the bins of these drawn lengths (um)")
-    parser.add_argument("--cell", action="append", help="characterise or validate only these cells")
-    parser.add_argument("--at", action="append", help="Liberty corner names, e.g. tt_025C_1v80")
-    parser.add_argument("-j", "--jobs", type=int, default=None, help="worker count")
-    args = parser.parse_args(argv)
+    args = parser().parse_args(argv)
     start = time.monotonic()
+    previous = signal.signal(signal.SIGTERM, _terminate)
     try:
         kit.check_corner(args.corner)
+        if args.step != "compare":
+            configuration.check_process(args.corner)
         code = _step(args)
     except (SpiceError, kit.KitError) as err:
         print(f"postcorner {args.step}: {err}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt as err:
+        number = err.args[0] if isinstance(err, Interrupted) else signal.SIGINT
+        print(f"postcorner {args.step}: interrupted by {signal.Signals(number).name}",
+              file=sys.stderr)
+        return 128 + number
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     print(f"postcorner {args.step}: done in {time.monotonic() - start:.1f} s", file=sys.stderr)
     return code
 
@@ -44,7 +111,7 @@ def _step(args):
         publish.compare()
         return 0
     if args.step == "publish":
-        from . import configuration, publish
+        from . import publish
         for path in publish.run(args.corner, configuration.corner_names(args.corner)):
             print(path)
         return 0
@@ -54,7 +121,7 @@ def _step(args):
             print(path)
         return 0
     if args.step == "liberty":
-        from . import configuration, liberty
+        from . import liberty
         for name in configuration.corner_names(args.corner, args.at):
             print(liberty.run(name, configuration.cells(args.cell)))
         return 0
@@ -84,7 +151,7 @@ def _step(args):
                 print(f"{r['flavour']} L {r['length']:.2f}: above threshold {r['above_pct']:.2f} %, "
                       f"below threshold {r['below_dec']:.4f} decade, {verdict}")
         elif args.step == "characterise":
-            from . import cards, characterise, configuration
+            from . import cards, characterise
             names = configuration.corner_names(args.corner, args.at)
             for name in names:
                 where = configuration.corner(name)
@@ -103,7 +170,7 @@ def _step(args):
                 for name in names:
                     characterise.run(name, cards.models(args.corner), ready, pool)
         elif args.step == "validate":
-            from . import configuration, validation
+            from . import validation
             figures, capacitances = validation.run(args.corner, configuration.cells(args.cell), pool)
             print(validation.write_report(args.corner, figures, capacitances), file=sys.stderr)
             validation.print_figures(figures)

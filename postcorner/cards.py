@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
 import shutil
 from pathlib import Path
@@ -65,9 +66,21 @@ def card_stages(fit, length):
     return bin_fit["stages"]
 
 
-def card_values(fit, length):
-    card_stages(fit, length)
-    return extract.fitted_values(fit["bins"][f"{length:.2f}"])
+def card_values(fit, length, path=None):
+    """Fitted values of a finished bin; a value that is not a finite number
+    stops the writer with the flavour, bin and parameter."""
+    stages = card_stages(fit, length)
+    for stage, record in stages.items():
+        if not isinstance(record, dict) or not isinstance(record.get("values"), dict):
+            raise SpiceError(f"{path or fit['flavour']}: {fit['flavour']} bin {length:.2f} um: "
+                             f"stage {stage} has no table of values")
+    values = extract.fitted_values(fit["bins"][f"{length:.2f}"])
+    for name, value in values.items():
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value)):
+            raise SpiceError(f"{path or fit['flavour']}: {fit['flavour']} bin {length:.2f} um: "
+                             f"parameter {name} is {value!r}, not a finite number")
+    return values
 
 
 def fit_runs(fit, lengths):
@@ -88,7 +101,8 @@ def write_card(corner, flavour, lengths, config=None, folder=None):
     config = config or sweep.load_config()
     table = config["flavour"][flavour]
     fit = extract.read_fit(corner, flavour)
-    fit_file = extract.fit_path(corner, flavour).relative_to(ROOT)
+    fit_file = extract.fit_path(corner, flavour)
+    fit_file = fit_file.relative_to(ROOT) if fit_file.is_relative_to(ROOT) else fit_file
     polarity = table["type"]
     model = f"pc_{flavour}"
     covered = [bin_limits(table["lengths"], l, table["lmax"]) for l in lengths]
@@ -118,7 +132,7 @@ def write_card(corner, flavour, lengths, config=None, folder=None):
     for length, (lower, upper) in zip(lengths, covered):
         index = 1 + next(i for i, l in enumerate(sorted(table["lengths"]))
                          if math.isclose(l, length))
-        values = card_values(fit, length)
+        values = card_values(fit, length, fit_file)
         extra = {"lmin": lower, "lmax": upper, "wmin": WMIN, "wmax": WMAX}
         lines.append(f"* bin {index}: L {length:.2f} um")
         lines.append(bsim4.model_card(f"{model}.{index}", polarity, values, extra))
@@ -253,10 +267,29 @@ def models(corner):
 
 
 def run(corner):
-    """Writes the published cards of a corner to build/cards/CORNER only."""
+    """Writes the published cards of a corner to build/cards/CORNER only.
+
+    The set is written to a folder of its own and replaces the old set whole,
+    so a card that cannot be written leaves the old set as it was.
+    """
     config = sweep.load_config()
     folder = BUILT / corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    return [write_card(corner, flavour, lengths, config)
-            for flavour, lengths in published(corner, config).items()]
+    partial = folder.with_name(f"{corner}.partial{os.getpid()}")
+    old = folder.with_name(f"{corner}.old{os.getpid()}")
+    shutil.rmtree(partial, ignore_errors=True)
+    try:
+        written = [write_card(corner, flavour, lengths, config, partial).name
+                   for flavour, lengths in published(corner, config).items()]
+        partial.mkdir(parents=True, exist_ok=True)
+        if folder.exists():
+            folder.rename(old)
+        try:
+            partial.rename(folder)
+        except OSError:
+            if old.exists():
+                old.rename(folder)
+            raise
+    finally:
+        shutil.rmtree(partial, ignore_errors=True)
+    shutil.rmtree(old, ignore_errors=True)
+    return [folder / name for name in written]

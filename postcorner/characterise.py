@@ -20,7 +20,7 @@ from .configuration import (COLUMNS, CharacteriseError, corner, error_path,
 from .grid import (LOAD_MIN, LOAD_SPAN, ROUNDS, SLEW_MAX, SLEW_MIN, axis, envelope,
                    insert, midpoints, missed)
 from .logic import EDGES, cell, function_errors
-from .spice import ROOT, SpiceError
+from .spice import ROOT
 
 
 # ---- Plans and batches -----------------------------------------------------
@@ -110,11 +110,9 @@ def _folder(folder, bench):
 
 
 def _truth_job(bench, folder):
-    deck = ""
-    try:
-        rows, deck = truth(bench, _folder(folder, bench))
-    except (SpiceError, CharacteriseError) as error:
-        return [], deck, [str(error)]
+    # A run that fails is an error of the step, never a failed function check,
+    # so the cell's earlier tables stay in place.
+    rows, deck = truth(bench, _folder(folder, bench))
     return rows, deck, function_errors(dict(bench.cell.functions), rows, bench.corner.vdd)
 
 
@@ -214,10 +212,9 @@ def run(corner_name, models, cells, pool):
         name = bench.cell.name
         if errors:
             text = f"{name} at {corner_name} fails its function check:\n" + "\n".join(errors) + "\n"
-            if deck:
-                kept = error_path(corner_name, name).with_suffix(".truth.sp")
-                kept.write_text(deck)
-                text += f"deck {kept}\n"
+            kept = error_path(corner_name, name).with_suffix(".truth.sp")
+            kept.write_text(deck)
+            text += f"deck {kept}\n"
             leave_out(corner_name, name, text)
             continue
         _forget(corner_name, name, error_path)

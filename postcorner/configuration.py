@@ -10,6 +10,7 @@ from .spice import ROOT, SpiceError
 
 CELLS    = ROOT / "config" / "cells.toml"
 CORNERS  = ROOT / "config" / "corners.toml"
+DEVICES  = ROOT / "config" / "devices.toml"
 CHAR     = ROOT / "build" / "char"
 
 COLUMNS   = ("figure", "pin", "related_pin", "state", "edge", "slew", "load", "value", "point")
@@ -43,29 +44,56 @@ def _toml(path):
     return spice.read_config(path, CharacteriseError)
 
 
-def corners(path=CORNERS):
+def corners(path=None):
+    path = path or CORNERS
     config = _toml(path)
     found = {}
-    for entry in config.get("corner", []):
+    for number, entry in enumerate(config.get("corner", []), start=1):
+        name = entry.get("name", f"number {number}")
         process = config.get("process", {}).get(entry.get("process"))
         if process is None:
-            raise CharacteriseError(f"{path}: corner {entry.get('name')} names no known process")
-        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                      float(entry["temp"]), bool(entry["shipped"]),
-                                      bool(entry["built"]), process["reference"],
-                                      float(process["nom_process"]))
+            raise CharacteriseError(f"{path}: corner {name} names no known process")
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                          float(entry["temp"]), bool(entry["shipped"]),
+                                          bool(entry["built"]), process["reference"],
+                                          float(process["nom_process"]))
+        except KeyError as err:
+            raise CharacteriseError(f"{path}: corner {name} or its process gives no "
+                                    f"{err.args[0]}") from None
+        except (TypeError, ValueError) as err:
+            raise CharacteriseError(f"{path}: corner {name}: {err}") from None
     return found
 
 
-def corner(name, path=CORNERS):
+def check_process(process, devices=None, corners_path=None):
+    """Refuses a process corner that the configuration does not name: it needs
+    an extraction list and a publication list in config/devices.toml and a
+    process table in config/corners.toml."""
+    devices = Path(devices) if devices else DEVICES
+    device_config = spice.read_config(devices)
+    for table in ("extract", "publish"):
+        if process not in device_config.get(table, {}):
+            raise CharacteriseError(f"{devices}: process corner {process!r} is not configured "
+                                    f"(no [{table}.{process}] table)")
+    corners_path = corners_path or CORNERS
+    if process not in _toml(corners_path).get("process", {}):
+        raise CharacteriseError(f"{corners_path}: process corner {process!r} is not configured "
+                                f"(no [process.{process}] table)")
+    return process
+
+
+def corner(name, path=None):
+    path = path or CORNERS
     found = corners(path)
     if name not in found:
         raise CharacteriseError(f"{path}: unknown corner {name!r}")
     return found[name]
 
 
-def corner_names(process, names=None, path=CORNERS):
+def corner_names(process, names=None, path=None):
     """The given corners, else every corner of a process that is built now."""
+    path = path or CORNERS
     found = corners(path)
     if names:
         for name in names:
@@ -78,9 +106,12 @@ def corner_names(process, names=None, path=CORNERS):
     return [name for name, entry in found.items() if entry.process == process and entry.built]
 
 
-def cells(names=None, path=CELLS):
+def cells(names=None, path=None):
     """The given cells, else the active list, each checked against the file."""
+    path = path or CELLS
     config = _toml(path)
+    if not names and not isinstance(config.get("active"), list):
+        raise CharacteriseError(f"{path}: no list of active cells")
     chosen = list(names) if names else list(config["active"])
     if unknown := [name for name in chosen if name not in config.get("cell", {})]:
         raise CharacteriseError(f"{path}: unknown cell {', '.join(unknown)}")

@@ -335,11 +335,23 @@ def fit_path(corner, flavour):
 
 
 def read_fit(corner, flavour):
+    """A fit file, or an empty fit where there is none; a file that does not
+    parse is named with its line."""
     path = fit_path(corner, flavour)
     if not path.is_file():
         return {"flavour": flavour, "corner": corner, "bins": {}}
-    with open(path) as handle:
-        return json.load(handle)
+    try:
+        fit = json.loads(path.read_text())
+    except UnicodeDecodeError as err:
+        raise SpiceError(f"{path}: not UTF-8 text ({err.reason} at byte {err.start})") from None
+    except json.JSONDecodeError as err:
+        raise SpiceError(f"{path}:{err.lineno}:{err.colno}: {err.msg}") from None
+    if not isinstance(fit, dict) or not isinstance(fit.get("bins"), dict):
+        raise SpiceError(f"{path}: no table of bins")
+    for key, bin_fit in fit["bins"].items():
+        if not isinstance(bin_fit, dict) or not isinstance(bin_fit.get("stages", {}), dict):
+            raise SpiceError(f"{path}: bin {key} is no table of stages")
+    return fit
 
 
 def write_fit(fit, corner, flavour):

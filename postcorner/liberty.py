@@ -108,6 +108,19 @@ def lef_area(cell_name):
     return float(size.group(1)) * float(size.group(2))
 
 
+def check_conditions(path, record, corner):
+    """Refuses tables recorded at another supply or temperature than the
+    corner that the library is written for."""
+    try:
+        vdd, temp = float(record["vdd"]), float(record["temp"])
+    except (KeyError, TypeError, ValueError):
+        raise LibertyError(f"{path}: no recorded supply and temperature") from None
+    if abs(vdd - corner.vdd) > 1e-9 or abs(temp - corner.temp) > 1e-9:
+        raise LibertyError(f"{path} was characterised at {vdd:g} V, {temp:g} C, and "
+                           f"{configuration.CORNERS} gives {corner.vdd:g} V, {corner.temp:g} C "
+                           f"for {corner.name}; run 'postcorner characterise' again")
+
+
 # ---- Tables ----------------------------------------------------------------
 
 class Arc:
@@ -319,6 +332,7 @@ def run(corner_name, cells):
             raise LibertyError(f"{record_file} describes {record.get('cell')} at {record.get('corner')}")
         if record.get("function", {}).get("result") != "pass":
             raise LibertyError(f"{record_file}: the function check did not pass")
+        check_conditions(record_file, record, corner)
         if levels is None:
             levels = record["thresholds"]
         elif record["thresholds"] != levels:

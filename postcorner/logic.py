@@ -7,7 +7,8 @@ import re
 from dataclasses import dataclass
 
 from . import kit
-from .configuration import CELLS, CharacteriseError, _toml
+from . import configuration
+from .configuration import CharacteriseError, _toml
 
 EDGES     = ("rise", "fall")
 POWER     = {"VPWR": "vpwr", "VPB": "vpwr"}
@@ -177,12 +178,19 @@ def netlist(name):
     return kit.subcircuit(name)
 
 
-def cell(name, path=CELLS):
+def cell(name, path=None):
+    path = path or configuration.CELLS
     table = _toml(path).get("cell", {}).get(name)
     if table is None:
         raise CharacteriseError(f"{path}: unknown cell {name!r}")
+    if not isinstance(table.get("function"), dict):
+        raise CharacteriseError(f"{path}: cell {name} gives no table of functions")
     ports, text = netlist(name)
-    functions = tuple((pin, Function(expression)) for pin, expression in table["function"].items())
+    try:
+        functions = tuple((pin, Function(expression))
+                          for pin, expression in table["function"].items())
+    except CharacteriseError as err:
+        raise CharacteriseError(f"{path}: cell {name}: {err}") from None
     outputs = [pin for pin, _ in functions]
     if missing := [pin for pin in outputs if pin not in ports]:
         raise CharacteriseError(f"{path}: {name} has no port {', '.join(missing)}")

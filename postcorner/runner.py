@@ -4,11 +4,12 @@
 
 import os
 import queue
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
+from . import spice
 from .spice import ROOT
 
 RUNS = ROOT / "build" / "runs"
@@ -62,11 +63,21 @@ class Pool:
                       file=sys.stderr, flush=True)
         return results
 
-    def close(self):
-        self.executor.shutdown(wait=True)
+    def close(self, failed=None):
+        """Waits for the workers and removes the run folders.
+
+        After an interrupt the running ngspice processes are ended first and
+        queued jobs are dropped. After an error the queued jobs are dropped and
+        the folders are kept, because the error names a deck or log in them.
+        """
+        if failed is not None and not isinstance(failed, Exception):
+            spice.stop_runs()
+        self.executor.shutdown(wait=True, cancel_futures=failed is not None)
+        if failed is None or not isinstance(failed, Exception):
+            shutil.rmtree(self.root, ignore_errors=True)
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exc):
-        self.close()
+    def __exit__(self, kind, error, trace):
+        self.close(error)

@@ -5,11 +5,11 @@
 import functools
 import hashlib
 import os
-import tomllib
 import re
 import shutil
 import subprocess
 import threading
+import tomllib
 from pathlib import Path
 from string import Template
 
@@ -39,13 +39,30 @@ class SpiceError(RuntimeError):
 
 # ---- Configuration -----------------------------------------------------------
 
+_TOML_PLACE = re.compile(r"\s*\(at (?:line (\d+), column (\d+)|end of document)\)\s*$")
+
+
 def read_config(path, error=None):
-    """A TOML file of config/; a missing file raises error (SpiceError)."""
+    """A TOML file of config/; a missing file or one that does not parse
+    raises error (SpiceError) with the file, line and reason on one line."""
     path = Path(path)
+    error = error or SpiceError
     if not path.is_file():
-        raise (error or SpiceError)(f"configuration {path} does not exist")
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+        raise error(f"configuration {path} does not exist")
+    data = path.read_bytes()
+    try:
+        return tomllib.loads(data.decode())
+    except UnicodeDecodeError as err:
+        raise error(f"{path}: not UTF-8 text ({err.reason} at byte {err.start})") from None
+    except tomllib.TOMLDecodeError as err:
+        reason = str(err)
+        place = _TOML_PLACE.search(reason)
+        if place is None:
+            raise error(f"{path}: {reason}") from None
+        line, column = place.groups()
+        if line is None:
+            line, column = data.count(b"\n") + 1, 1
+        raise error(f"{path}:{line}:{column}: {reason[: place.start()]}") from None
 
 
 # ---- Decks -----------------------------------------------------------------
@@ -156,6 +173,45 @@ def check_log(path):
 
 # ---- Runs ------------------------------------------------------------------
 
+# ngspice processes of this Python process, so that an interrupt can end them
+# before their run folders are removed.
+_RUNNING = set()
+_RUNNING_LOCK = threading.Lock()
+_STOPPED = threading.Event()
+
+
+def stop_runs():
+    """Ends every running ngspice of this process and refuses new runs."""
+    _STOPPED.set()
+    with _RUNNING_LOCK:
+        processes = list(_RUNNING)
+    for process in processes:
+        if process.poll() is None:
+            process.kill()
+    for process in processes:
+        process.wait()
+
+
+def _ngspice(deck_path, folder, log):
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        with _RUNNING_LOCK:
+            if _STOPPED.is_set():
+                raise SpiceError(f"{deck_path}: not started, the step was interrupted")
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            _RUNNING.add(process)
+        try:
+            return process.wait()
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        finally:
+            with _RUNNING_LOCK:
+                _RUNNING.discard(process)
+
+
 def run(deck, folder, outputs, title="deck", cache=True):
     """Runs a deck in its own folder and returns {file: (names, data)}.
 
@@ -175,13 +231,10 @@ def run(deck, folder, outputs, title="deck", cache=True):
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck_path = folder / f"{title}.sp"
     deck_path.write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     log = folder / f"{title}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
-                              stdout=handle, stderr=subprocess.STDOUT, check=False)
-    if done.returncode != 0:
-        raise SpiceError(f"{deck_path}: ngspice exited {done.returncode}, see {log}")
+    code = _ngspice(deck_path, folder, log)
+    if code != 0:
+        raise SpiceError(f"{deck_path}: ngspice exited {code}, see {log}")
     check_log(log)
     results = _outputs(folder, outputs)
     if key:
@@ -199,17 +252,59 @@ def _outputs(folder, outputs):
     return results
 
 
+# ---- Cache -----------------------------------------------------------------
+
+# An entry is a folder of output files and a stamp named digest, written last,
+# that holds the deck's digest and the length and SHA-256 of every output. An
+# entry whose stamp is missing, names another digest or another payload is
+# discarded, so a file cut short at a line boundary is never read as a result.
+
+def _payload(path):
+    data = Path(path).read_bytes()
+    return len(data), hashlib.sha256(data).hexdigest()
+
+
+def _stamp(key, folder, names):
+    lines = [key]
+    for name in sorted(names):
+        length, checksum = _payload(folder / name)
+        lines.append(f"{name} {length} {checksum}")
+    return "\n".join(lines) + "\n"
+
+
+def _entry_sound(key, entry, outputs):
+    stamp = entry / "digest"
+    if not stamp.is_file():
+        return False
+    lines = stamp.read_text(errors="replace").splitlines()
+    if not lines or lines[0].strip() != key:
+        return False
+    listed = {}
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != 3 or not fields[1].isdigit():
+            return False
+        listed[fields[0]] = (int(fields[1]), fields[2])
+    if set(listed) != set(outputs):
+        return False
+    for name, (length, checksum) in listed.items():
+        path = entry / name
+        if not path.is_file() or path.stat().st_size != length or _payload(path) != (length, checksum):
+            return False
+    return True
+
+
 def _cache_read(key, outputs):
     entry = CACHE / key[:2] / key
-    stamp = entry / "digest"
-    if not stamp.is_file() or stamp.read_text().strip() != key:
-        if entry.exists():
-            shutil.rmtree(entry)
+    if not entry.exists():
+        return None
+    if not _entry_sound(key, entry, outputs):
+        shutil.rmtree(entry, ignore_errors=True)
         return None
     try:
         return _outputs(entry, outputs)
     except SpiceError:
-        shutil.rmtree(entry)
+        shutil.rmtree(entry, ignore_errors=True)
         return None
 
 
@@ -223,7 +318,7 @@ def _cache_write(key, folder, outputs):
     partial.mkdir(parents=True)
     for name in outputs:
         shutil.copy2(folder / name, partial / name)
-    (partial / "digest").write_text(key + "\n")
+    (partial / "digest").write_text(_stamp(key, partial, outputs))
     try:
         partial.rename(entry)
     except OSError:

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import kit, spice
+from . import configuration, kit, spice
 from .spice import ROOT, SpiceError
 
-CONFIG   = ROOT / "config" / "devices.toml"
+CONFIG   = configuration.DEVICES
 SWEEPS   = ROOT / "build" / "sweeps"
 
 FIT_TEMPS   = (-40, -10, 27, 60, 85, 125)

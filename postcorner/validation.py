@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from . import cards, configuration, liberty, logic, runner, sweep
 from .benches import BATCH_COPIES, SPAN_FLOOR, Bench, Point, finished, pin_capacitance
-from .configuration import CORNERS, Corner
+from .configuration import Corner
 from .grid import LOAD_MIN, SLEW_MAX, SLEW_MIN, axis
 from .logic import EDGES
 from .spice import ROOT, SpiceError
@@ -125,16 +125,18 @@ def condition_name(process, vdd, temp):
     return f"{process}_{degrees}C_{volts}"
 
 
-def reference_corner(process, path=CORNERS):
+def reference_corner(process, path=None):
     """The corner whose kit thresholds serve the corners the kit lacks."""
+    path = path or configuration.CORNERS
     found = [entry for entry in configuration.corners(path).values() if entry.process == process]
     if not found:
         raise ValidationError(f"{path}: no corner of process {process}")
     return configuration.corner(found[0].reference, path)
 
 
-def validation_points(path=CORNERS):
+def validation_points(path=None):
     """Supplies (V) and temperatures (C) of the validation points."""
+    path = path or configuration.CORNERS
     table = configuration._toml(path).get("validation")
     try:
         volts = [float(v) for v in table["vdd"]]
@@ -146,8 +148,9 @@ def validation_points(path=CORNERS):
     return volts, temps
 
 
-def conditions(process, path=CORNERS):
+def conditions(process, path=None):
     """Validation points, then every built corner at the held-out temperature."""
+    path = path or configuration.CORNERS
     reference = reference_corner(process, path)
     volts, temps = validation_points(path)
     found = [Corner(condition_name(process, vdd, temp), process, vdd, temp, False, False,

@@ -295,14 +295,15 @@ def test_evaluator_leaves_no_run_files_and_no_cache_entry(kit_table, tmp_path, m
         evaluate = extract.Evaluator(dev, "3b", target, fixed, names, pool, messages.append,
                                      deck_size=2)
         losses = evaluate(candidates)
+        own = runs / str(os.getpid())
+        assert sorted(p.name for p in own.iterdir()) == ["w0", "w1"]
+        assert [list((own / w).iterdir()) for w in ("w0", "w1")] == [[], []]
 
+    assert not own.exists()
     assert losses.shape == (EVALUATED,)
     assert np.all(np.isfinite(losses)) and evaluate.failed == 0 and messages == []
     assert len(set(losses)) == EVALUATED
     assert np.allclose(losses, one_deck_losses(dev, target, fixed, names, candidates, tmp_path),
                        rtol=1e-9, atol=0)
-    own = runs / str(os.getpid())
-    assert sorted(p.name for p in own.iterdir()) == ["w0", "w1"]
-    assert [list((own / w).iterdir()) for w in ("w0", "w1")] == [[], []]
     assert not cache.exists() or list(cache.rglob("*")) == []
 

@@ -2,6 +2,7 @@
 # test_spice.py  Deck rendering, ngspice runs, output checks and run cache
 # ----------------------------------------------------------------------------
 
+import hashlib
 import re
 import shutil
 from pathlib import Path
@@ -258,7 +259,7 @@ def test_second_run_is_served_from_the_cache(tmp_path, cache, monkeypatch):
     def no_ngspice(*args, **kwargs):
         raise AssertionError("ngspice was started for a cached deck")
 
-    monkeypatch.setattr(spice.subprocess, "run", no_ngspice)
+    monkeypatch.setattr(spice.subprocess, "Popen", no_ngspice)
     second = spice.run(divider(), folder, {"sweep.dat": SWEEP_GRID})
     assert not folder.exists()
     assert np.array_equal(first["sweep.dat"][1], second["sweep.dat"][1])
@@ -275,7 +276,7 @@ def test_entry_with_another_digest_is_discarded_and_rerun(tmp_path, cache):
 
     spice.run(divider(), folder, {"sweep.dat": SWEEP_GRID})
     assert (folder / "deck.log").is_file()
-    assert stamp.read_text().strip() == key
+    assert stamp.read_text().splitlines()[0] == key
 
 
 def test_entry_with_a_cut_output_is_discarded_and_rerun(tmp_path, cache):
@@ -290,6 +291,86 @@ def test_entry_with_a_cut_output_is_discarded_and_rerun(tmp_path, cache):
     assert (folder / "deck.log").is_file()
     assert results["sweep.dat"][1].shape == (5, 2)
     spice.read_wrdata(stored)
+
+
+TRANSIENT = """* postcorner test transient
+v1 a 0 pwl(0 0 1n 0 2n 1)
+r1 a b 1k
+c1 b 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 6n
+wrdata tran.dat v(b)
+.endc
+.end
+"""
+
+ENTRY_DECKS = {"sweep": (divider(), "sweep.dat", SWEEP_GRID), "transient": (TRANSIENT, "tran.dat", None)}
+
+
+def cut(text, at_line_boundary):
+    """The first half of a file, ending just after a newline or inside a number."""
+    middle = text.index("\n", len(text) // 2) + 1
+    return text[:middle] if at_line_boundary else text[:middle + 5]
+
+
+@pytest.mark.parametrize("at_line_boundary", [True, False], ids=["line_boundary", "mid_line"])
+@pytest.mark.parametrize("kind", ["sweep", "transient"])
+def test_entry_cut_short_is_discarded_and_rerun(tmp_path, cache, kind, at_line_boundary):
+    deck, name, grid = ENTRY_DECKS[kind]
+    folder = tmp_path / "run"
+    first = spice.run(deck, folder, {name: grid})
+    key = spice.digest(deck)
+    stored = cache / key[:2] / key / name
+    whole = stored.read_text()
+    stored.write_text(cut(whole, at_line_boundary))
+    shutil.rmtree(folder)
+
+    second = spice.run(deck, folder, {name: grid})
+    assert (folder / "deck.log").is_file(), "a cut cache entry was read as a result"
+    assert np.array_equal(first[name][1], second[name][1])
+    assert stored.read_text() == whole
+
+
+def test_entry_with_a_changed_value_of_the_same_length_is_discarded_and_rerun(tmp_path, cache):
+    deck, name, grid = ENTRY_DECKS["transient"]
+    folder = tmp_path / "run"
+    first = spice.run(deck, folder, {name: grid})
+    key = spice.digest(deck)
+    stored = cache / key[:2] / key / name
+    whole = stored.read_text()
+    last = whole.rstrip().rsplit(None, 1)[1]
+    changed = last[:-1] + ("1" if last[-1] != "1" else "2")
+    stored.write_text(whole[: whole.rindex(last)] + changed + whole[whole.rindex(last) + len(last):])
+    assert stored.stat().st_size == len(whole)
+    shutil.rmtree(folder)
+
+    second = spice.run(deck, folder, {name: grid})
+    assert (folder / "deck.log").is_file()
+    assert np.array_equal(first[name][1], second[name][1])
+
+
+def test_entry_stamp_lists_the_length_and_checksum_of_each_output(tmp_path, cache):
+    spice.run(divider(), tmp_path / "run", {"sweep.dat": SWEEP_GRID})
+    key = spice.digest(divider())
+    entry = cache / key[:2] / key
+    data = (entry / "sweep.dat").read_bytes()
+    assert (entry / "digest").read_text().splitlines() == [
+        key, f"sweep.dat {len(data)} {hashlib.sha256(data).hexdigest()}"]
+
+
+def test_entry_without_its_payload_line_is_discarded_and_rerun(tmp_path, cache):
+    folder = tmp_path / "run"
+    spice.run(divider(), folder, {"sweep.dat": SWEEP_GRID})
+    key = spice.digest(divider())
+    stamp = cache / key[:2] / key / "digest"
+    stamp.write_text(key + "\n")
+    shutil.rmtree(folder)
+
+    spice.run(divider(), folder, {"sweep.dat": SWEEP_GRID})
+    assert (folder / "deck.log").is_file()
+    assert len(stamp.read_text().splitlines()) == 2
 
 
 def test_failed_run_leaves_no_entry(tmp_path, cache):

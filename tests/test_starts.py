@@ -2,7 +2,10 @@
 # test_starts.py  Neighbour starts, stall rule and fit file locking
 # ----------------------------------------------------------------------------
 
+import subprocess
+import sys
 import threading
+from pathlib import Path
 
 import pytest
 
@@ -165,3 +168,35 @@ def test_a_claimed_bin_cannot_be_claimed_again(fits):
     finally:
         first.release()
     assert not second.held_elsewhere()
+
+
+# A run of its own process claims bins of one flavour and holds them until its
+# input closes.
+HOLDER = """
+import sys
+from pathlib import Path
+from postcorner import extract
+extract.FITS = Path(sys.argv[1])
+claims = [extract.Claim("tt", sys.argv[2], key) for key in sys.argv[3:]]
+print(" ".join(key for key, claim in zip(sys.argv[3:], claims) if claim.take()), flush=True)
+sys.stdin.read()
+"""
+
+
+def test_a_run_holds_two_bins_and_another_run_can_claim_only_a_third(fits):
+    holder = subprocess.Popen([sys.executable, "-c", HOLDER, str(fits / "fits"), FLAVOUR,
+                               "0.15", "0.18"], cwd=Path(__file__).resolve().parent.parent,
+                              stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    try:
+        held = holder.stdout.readline().split()
+        assert held == ["0.15", "0.18"], f"a run could not claim two bins of one flavour: {held}"
+        third = extract.Claim("tt", FLAVOUR, "0.25")
+        assert third.take(), "another run could not claim a third bin of the flavour"
+        third.release()
+        for key in ("0.15", "0.18"):
+            assert extract.Claim("tt", FLAVOUR, key).held_elsewhere(), \
+                f"another run could claim the {key} um bin that a run holds"
+    finally:
+        holder.stdin.close()
+        holder.wait(timeout=30)
+    assert not extract.Claim("tt", FLAVOUR, "0.15").held_elsewhere()

@@ -1,0 +1,334 @@
+# ----------------------------------------------------------------------------
+# test_bad_input.py  Steps fed bad input stop and keep what was built
+# ----------------------------------------------------------------------------
+
+import json
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from postcorner import cards, configuration, extract, liberty, runner, spice
+from postcorner.__main__ import HELP, main
+from postcorner.liberty import LibertyError
+
+ROOT      = Path(__file__).resolve().parent.parent
+CASES     = Path(__file__).parent / "cases"
+INVERTER  = "sky130_fd_sc_hd__inv_2"
+CORNER    = "tt_025C_1v80"
+TABLES    = ("csv.gz", "json")
+
+
+# ---- Helpers -----------------------------------------------------------------
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build tree of its own: the published cards, run folders, cache and
+    characterisation tables of inv_2 that a failed step must leave in place."""
+    built = tmp_path / "cards"
+    shutil.copytree(cards.BUILT / "tt", built / "tt")
+    monkeypatch.setattr(cards, "BUILT", built)
+    monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(spice, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(configuration, "CHAR", tmp_path / "char")
+    monkeypatch.setattr(liberty, "LIB", tmp_path / "lib")
+    for name in (CORNER, "tt_100C_1v80"):
+        folder = tmp_path / "char" / name
+        folder.mkdir(parents=True)
+        for suffix in TABLES:
+            (folder / f"{INVERTER}.{suffix}").write_bytes(f"earlier {name} {suffix}\n".encode())
+    return tmp_path
+
+
+def snapshot(folder):
+    return {path.relative_to(folder): path.read_bytes()
+            for path in sorted(Path(folder).rglob("*")) if path.is_file()}
+
+
+def characterise(capsys):
+    code = main(["characterise", "--cell", INVERTER, "-j", "1"])
+    return code, capsys.readouterr().err
+
+
+def fits_copy(tmp_path, monkeypatch):
+    folder = tmp_path / "fits"
+    shutil.copytree(extract.FITS, folder, ignore=shutil.ignore_patterns("*.lock", "*.claim"))
+    monkeypatch.setattr(extract, "FITS", folder)
+    return folder
+
+
+def one_line(err):
+    lines = [line for line in err.splitlines() if line.strip()]
+    assert "Traceback" not in err, err
+    assert len(lines) == 1, err
+    return lines[0]
+
+
+# ---- A step that cannot run ---------------------------------------------------
+
+def test_characterise_without_ngspice_stops_and_keeps_the_tables(build, capsys, monkeypatch):
+    before = snapshot(build / "char")
+    monkeypatch.setenv("PATH", str(build / "no_tools"))
+    spice.ngspice_version.cache_clear()
+    try:
+        code, err = characterise(capsys)
+    finally:
+        spice.ngspice_version.cache_clear()
+    assert code == 1
+    assert "ngspice is not on PATH" in err
+    assert "function check" not in err
+    assert snapshot(build / "char") == before
+
+
+def lmin_above_lmax(text):
+    first = re.search(r"lmin=(\S+) lmax=(\S+)", text)
+    assert first, "the first bin of the nfet_01v8 card gives no lmin and lmax"
+    return text.replace(first.group(0), f"lmin={first.group(2)} lmax={first.group(1)}", 1)
+
+
+def vth0_nan(text):
+    first = re.search(r"vth0=(\S+)", text)
+    assert first, "the nfet_01v8 card gives no vth0"
+    return text.replace(first.group(0), "vth0=nan", 1)
+
+
+@pytest.mark.parametrize("edit", [lmin_above_lmax, vth0_nan])
+def test_characterise_with_a_card_that_ngspice_rejects_stops_and_keeps_the_tables(build, capsys,
+                                                                                  edit):
+    card = build / "cards" / "tt" / "nfet_01v8.spice"
+    card.write_text(edit(card.read_text()))
+    before = snapshot(build / "char")
+
+    code, err = characterise(capsys)
+    assert code == 1
+    assert "truth" in err, err
+    assert "function check" not in err
+    assert snapshot(build / "char") == before
+
+
+def test_liberty_with_an_unreadable_table_keeps_the_earlier_library(build, capsys):
+    target = liberty.library_path(CORNER)
+    target.parent.mkdir(parents=True)
+    target.write_text("earlier library\n")
+    record = configuration.record_path(CORNER, INVERTER)
+    record.write_text(json.dumps({"cell": INVERTER, "corner": CORNER, "vdd": 1.8, "temp": 25,
+                                  "function": {"result": "pass"}, "models": "m",
+                                  "thresholds": {}}))
+
+    assert main(["liberty", "--at", CORNER, "--cell", INVERTER]) == 1
+    err = capsys.readouterr().err
+    assert f"{INVERTER}.csv.gz: unreadable" in err
+    assert target.read_text() == "earlier library\n"
+
+
+# ---- Cards --------------------------------------------------------------------
+
+def test_cards_of_a_fit_cut_in_half_name_its_line_and_keep_the_old_set(build, capsys, monkeypatch):
+    fits = fits_copy(build, monkeypatch)
+    path = fits / "tt" / "pfet_01v8_hvt.json"
+    path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    before = snapshot(build / "cards")
+
+    assert main(["cards"]) == 1
+    line = one_line(capsys.readouterr().err)
+    assert re.search(rf"{re.escape(str(path))}:\d+:\d+: ", line), line
+    assert snapshot(build / "cards") == before
+
+
+@pytest.mark.parametrize("written", ['"nan"', "NaN", "Infinity", '"0.5"', "null"])
+def test_cards_of_a_value_that_is_no_finite_number_name_flavour_bin_and_parameter(
+        build, capsys, monkeypatch, written):
+    fits = fits_copy(build, monkeypatch)
+    path = fits / "tt" / "pfet_01v8_hvt.json"
+    text = path.read_text()
+    found = re.search(r'"vth0": (-?[0-9.eE+-]+)', text)
+    assert found, "the pfet_01v8_hvt fit holds no vth0"
+    path.write_text(text.replace(found.group(0), f'"vth0": {written}', 1))
+    before = snapshot(build / "cards")
+
+    assert main(["cards"]) == 1
+    line = one_line(capsys.readouterr().err)
+    assert "pfet_01v8_hvt bin" in line and "parameter vth0" in line, line
+    assert "not a finite number" in line
+    assert snapshot(build / "cards") == before
+
+
+def test_cards_replace_the_old_set_whole(build, capsys, monkeypatch):
+    stale = build / "cards" / "tt" / "nfet_g5v0d10v5.spice"
+    stale.write_text("* a card of a flavour that is not published\n")
+    assert main(["cards"]) == 0
+    capsys.readouterr()
+    names = sorted(path.name for path in (build / "cards" / "tt").iterdir())
+    assert names == sorted(f"{flavour}.spice" for flavour in cards.published("tt"))
+    assert sorted(path.name for path in (build / "cards").iterdir()) == ["tt"]
+
+
+# ---- Liberty at another supply or temperature --------------------------------
+
+def test_liberty_refuses_tables_of_another_supply_naming_both(build, capsys, monkeypatch):
+    corners = build / "corners.toml"
+    corners.write_text(configuration.CORNERS.read_text().replace("vdd     = 1.80", "vdd     = 2.5", 1))
+    monkeypatch.setattr(configuration, "CORNERS", corners)
+    record = configuration.record_path(CORNER, INVERTER)
+    record.write_text(json.dumps({"cell": INVERTER, "corner": CORNER, "vdd": 1.8, "temp": 25,
+                                  "function": {"result": "pass"}}))
+    target = liberty.library_path(CORNER)
+
+    assert main(["liberty", "--at", CORNER, "--cell", INVERTER]) == 1
+    line = one_line(capsys.readouterr().err)
+    assert "1.8 V, 25 C" in line and "2.5 V, 25 C" in line, line
+    assert not target.exists()
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.8, 25.0), (1.8 + 5e-10, 25.0), (1.8, 25 - 5e-10)])
+def test_tables_at_the_corner_conditions_pass(vdd, temp):
+    where = configuration.corner(CORNER)
+    liberty.check_conditions("record.json", {"vdd": vdd, "temp": temp}, where)
+
+
+@pytest.mark.parametrize("record", [
+    {"vdd": 1.8 + 2e-9, "temp": 25}, {"vdd": 1.8 - 2e-9, "temp": 25},
+    {"vdd": 1.8, "temp": 25 + 2e-9}, {"vdd": 1.8, "temp": 100},
+    {"vdd": 1.8}, {"temp": 25}, {"vdd": "1v8", "temp": 25}])
+def test_tables_just_past_or_without_the_corner_conditions_are_refused(record):
+    where = configuration.corner(CORNER)
+    with pytest.raises(LibertyError, match="record.json"):
+        liberty.check_conditions("record.json", record, where)
+
+
+# ---- Configuration -------------------------------------------------------------
+
+@pytest.mark.parametrize("step", ["sweep", "extract", "cards", "devices", "figures",
+                                  "characterise", "liberty", "publish", "validate"])
+def test_unconfigured_process_corner_stops_every_step(build, capsys, step):
+    before = snapshot(build)
+    assert main([step, "--corner", "ss"]) == 1
+    line = one_line(capsys.readouterr().err)
+    assert line == (f"postcorner {step}: {configuration.DEVICES}: process corner 'ss' is not "
+                    "configured (no [extract.ss] table)")
+    assert snapshot(build) == before
+
+
+def test_unknown_process_corner_stops_the_step(build, capsys):
+    assert main(["cards", "--corner", "nokit"]) == 1
+    assert one_line(capsys.readouterr().err) == "postcorner cards: unknown process corner 'nokit'"
+
+
+def test_process_corner_without_a_process_table_is_refused(tmp_path):
+    corners = tmp_path / "corners.toml"
+    corners.write_text(configuration.CORNERS.read_text().replace("[process.tt]", "[process.other]"))
+    with pytest.raises(configuration.CharacteriseError,
+                       match=re.escape(f"{corners}: process corner 'tt' is not configured "
+                                       "(no [process.tt] table)")):
+        configuration.check_process("tt", corners_path=corners)
+
+
+@pytest.mark.parametrize("name, attribute, step", [
+    ("cells.toml", "CELLS", ["liberty", "--at", CORNER]),
+    ("corners.toml", "CORNERS", ["characterise", "--cell", INVERTER]),
+    ("devices.toml", "DEVICES", ["cards"]),
+])
+def test_broken_line_of_a_configuration_names_file_line_and_reason(build, capsys, monkeypatch,
+                                                                     name, attribute, step):
+    source = getattr(configuration, attribute)
+    lines = source.read_text().splitlines()
+    number = next(i for i, line in enumerate(lines) if line.startswith("[")) + 2
+    lines[number - 1] = "function = { Y = \"(!A)\" "
+    broken = build / name
+    broken.write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(configuration, attribute, broken)
+    before = snapshot(build / "char")
+
+    assert main(step) == 1
+    line = one_line(capsys.readouterr().err)
+    assert line.startswith(f"postcorner {step[0]}: {broken}:{number}:"), line
+    assert snapshot(build / "char") == before
+
+
+def test_configuration_cut_at_its_end_names_the_last_line(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('active = ["a",\n"b"\n')
+    with pytest.raises(configuration.CharacteriseError, match=re.escape(f"{path}:3:1: ")):
+        configuration.cells(path=path)
+
+
+def test_corner_without_its_supply_is_named(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text(configuration.CORNERS.read_text().replace("vdd     = 1.80\n", "", 1))
+    with pytest.raises(configuration.CharacteriseError,
+                       match=re.escape(f"{path}: corner tt_025C_1v80 or its process gives no vdd")):
+        configuration.corners(path)
+
+
+@pytest.mark.parametrize("name, summary, reads, writes", HELP)
+def test_each_step_says_what_it_reads_and_writes(capsys, name, summary, reads, writes):
+    with pytest.raises(SystemExit) as done:
+        main([name, "--help"])
+    assert done.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    assert f"Reads {' '.join(reads.split())}." in text
+    assert f"Writes {' '.join(writes.split())}." in text
+
+
+# ---- Interrupts ----------------------------------------------------------------
+
+# The step runs in a process of its own with its folders in tmp_path and a
+# stand-in ngspice that never ends, so the interrupt finds a run in progress.
+INTERRUPTED = """
+import sys
+from pathlib import Path
+from postcorner import cards, configuration, runner, spice
+from postcorner.__main__ import main
+base = Path(sys.argv[1])
+runner.RUNS = base / "runs"
+spice.CACHE = base / "cache"
+configuration.CHAR = base / "char"
+sys.exit(main(["characterise", "--cell", "sky130_fd_sc_hd__inv_2", "--at", "tt_025C_1v80",
+               "-j", "2"]))
+"""
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
+def test_interrupted_step_removes_its_run_folder_and_its_ngspice(tmp_path, number):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    shutil.copy(CASES / "hanging_ngspice", tools / "ngspice")
+    (tools / "ngspice").chmod(0o755)
+    env = {"PATH": f"{tools}:/usr/bin:/bin", "PDK_ROOT": str(configuration.kit.root().parent),
+           "PYTHONPATH": str(ROOT), "STARTED": str(tmp_path / "started")}
+    step = subprocess.Popen([sys.executable, "-c", INTERRUPTED, str(tmp_path)], cwd=ROOT, env=env,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        for _ in range(600):
+            if (tmp_path / "started").is_file() or step.poll() is not None:
+                break
+            time.sleep(0.05)
+        assert (tmp_path / "started").is_file(), "the stand-in ngspice was never started"
+        pid = int((tmp_path / "started").read_text())
+        step.send_signal(number)
+        out, err = step.communicate(timeout=60)
+    finally:
+        if step.poll() is None:
+            step.kill()
+    assert step.returncode == 128 + number, err
+    assert f"interrupted by {signal.Signals(number).name}" in err
+    assert list((tmp_path / "runs").iterdir()) == []
+    assert not Path(f"/proc/{pid}").exists() or "zombie" in Path(f"/proc/{pid}/status").read_text().lower()
+    assert not (tmp_path / "char" / CORNER / f"{INVERTER}.error").exists()
+
+
+# ---- Listed misses ---------------------------------------------------------------
+
+def test_make_test_prints_the_listed_misses_under_their_heading_before_the_suite():
+    done = subprocess.run(["make", "--dry-run", "--always-make", "test"], cwd=ROOT,
+                          capture_output=True, text=True, check=True)
+    text = done.stdout
+    heading = text.find("listed misses")
+    assert heading >= 0, "make test prints no heading over the listed misses"
+    assert "not fail the run" in text[heading:text.find("\n", heading)]
+    assert heading < text.find("-m miss") < text.find("test suite") < text.find('-m "not miss"')

@@ -11,7 +11,9 @@ make
 make test
 ```
 
-`make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. `python3 -m postcorner validate` plays the cells back with the cards and with the kit's models at the validation points and the unseen corners. Each step also runs alone as `python3 -m postcorner STEP` with `--corner` and `-j`.
+`make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. `python3 -m postcorner validate` plays the cells back with the cards and with the kit's models at the validation points and the unseen corners. Each step also runs alone as `python3 -m postcorner STEP` with `--corner` and `-j`, and `python3 -m postcorner STEP --help` gives what it reads and writes.
+
+A step that cannot run (ngspice missing or failing, a card that ngspice rejects, a fit, table, cache entry or configuration file that cannot be read, a process corner that is not configured) exits 1 with one line naming the file and leaves every earlier output in place. `doc/design.rst` section 10 lists the cases and their tests.
 
 Every step writes under `build/` only. The committed views (`cards/`, `lib/` and `reports/`) are written by `make publish`, which is run by hand after an extraction or characterisation run and copies them from the build. Sign-off then compares the committed views with a build that could not overwrite them.
 
