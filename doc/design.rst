@@ -636,9 +636,11 @@ worker count defaults to the core count and is set by ``-j``. Every limit is a
 count, never a time. The pool removes ``build/runs/PID`` when its step ends.
 An interrupt (SIGINT or SIGTERM) ends the running ngspice processes, drops the
 queued jobs and removes the folder too, and the step exits with 128 plus the
-signal number. After an error the folder is kept, because the message names
-the deck and log in it. ``python3 -m postcorner STEP --help`` gives what each
-step reads and writes.
+signal number. Each ngspice run leads a process group of its own, so an
+interrupt also ends a simulator started by a wrapper script. After an error
+the folders that hold a file are kept, because the message names the deck and
+log in them. ``python3 -m postcorner STEP --help`` gives what each step reads
+and writes.
 
 9 Validation playback
 ---------------------
@@ -818,7 +820,82 @@ it, what the step gave before and what it gives now, with the test in
      - a run holds two bins and another run can claim only a third
      - ``test_starts.py::test_a_run_holds_two_bins_and_another_run_can_claim_only_a_third``
 
+A probe of the change on a scratch copy fed further inputs of its own
+choosing. The table gives what it found and what each now gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 28 22
+
+   * - Input
+     - Before
+     - Now
+     - Test
+   * - a fit of the wrong shape (a stage null or text, a bin without
+       stages, a run null, a parameter name that BSIM4 does not know, a
+       value of 1e400, a byte that is not UTF-8)
+     - a traceback, or ``'None'`` and the unknown name written into the card
+     - exit 1, one line naming the fit file and the bin, stage or line
+     - ``test_bad_input.py::test_cards_of_a_fit_of_the_wrong_shape_stop_on_one_line``
+       and the two tests after it
+   * - an empty ``[publish.tt]``
+     - ``cards`` emptied ``build/cards/tt`` and exited 0
+     - exit 1, the old card set in place
+     - ``test_bad_input.py::test_empty_publication_list_stops_cards_and_keeps_the_old_set``
+   * - an interrupt between the two renames that replace the card set
+     - no card set left
+     - the interrupt waits until the new set is in place
+     - ``test_bad_input.py::test_interrupt_between_the_two_renames_waits_until_the_set_is_whole``
+   * - ``config/devices.toml`` that parses but is wrong (a flavour without
+       ``w``, an unknown or unswept published flavour or length)
+     - a KeyError traceback, or a message naming neither file nor flavour
+     - exit 1 at every step, one line naming the file, table and flavour
+     - ``test_bad_input.py::test_device_configuration_of_the_wrong_shape_stops_every_step``
+   * - a function that is no text, a corner given twice
+     - a traceback, or the later corner taken
+     - refused, naming the file
+     - ``test_function_that_is_no_text_names_the_cell``,
+       ``test_corner_given_twice_is_refused``
+   * - a characterisation record of the wrong shape, a supply of NaN
+     - a traceback, or a library written over tables of unknown supply
+     - exit 1, one line naming the record, the earlier library in place
+     - ``test_bad_input.py::test_liberty_of_a_record_of_the_wrong_shape_stops_and_keeps_the_library``,
+       ``test_tables_just_past_or_without_the_corner_conditions_are_refused``
+   * - a table row given twice with another value
+     - the later value taken
+     - refused, naming the arc and point
+     - ``test_liberty.py::test_grid_point_given_twice_fails``
+   * - a build folder that cannot be written
+     - an OSError traceback
+     - exit 1, one line naming the path
+     - ``test_bad_input.py::test_liberty_into_a_folder_it_cannot_make_stops_on_one_line``
+   * - ``build/devices/tt.json`` cut, empty or with a NaN figure
+     - a traceback, or ``= nan`` printed with exit 0
+     - exit 1, one line naming the file, no figure printed
+     - ``test_bad_input.py::test_figures_of_a_garbled_file_stop_on_one_line``
+   * - ``devices`` with a fit stage that names no run
+     - the gate figures were rewritten before the step stopped
+     - the fits are checked first, and the figures are written last
+     - ``test_bad_input.py::test_devices_with_a_stage_without_its_run_stops_before_the_figures_change``
+   * - a cache stamp whose length is no ASCII number, an entry that is a
+       plain file
+     - a ValueError or NotADirectoryError traceback on every rerun
+     - the entry is discarded and the deck run again
+     - ``test_spice.py::test_entry_whose_length_is_no_ascii_number_is_discarded_and_rerun``,
+       ``test_entry_that_is_a_plain_file_is_replaced_and_rerun``
+   * - an interrupt of a wrapper script around the simulator, or of
+       ``extract``
+     - the simulator under the wrapper kept running, and ``extract`` printed
+       a cut thread traceback
+     - each run leads a process group that the interrupt ends, and
+       ``extract`` waits for its bins before it releases their claims
+     - ``test_bad_input.py::test_interrupted_step_removes_its_run_folder_and_its_ngspice``
+   * - a step that stops on a missing ngspice
+     - empty run folders were left behind
+     - only run folders that hold a file are kept after an error
+     - ``test_bad_input.py::test_characterise_without_ngspice_stops_and_keeps_the_tables``
+
 The planted fault ``claim_by_flavour`` (the claim file named after the
-flavour instead of the bin) must fail the last test. ``make test`` prints the
+flavour instead of the bin) must fail the claim test. ``make test`` prints the
 listed misses under a heading that says they do not fail the run, before the
 suite.

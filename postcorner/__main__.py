@@ -28,7 +28,7 @@ HELP = (
      "build/devices/CORNER.json, build/devices/CORNER/, build/reports/devices.md, "
      "build/plots/CORNER/"),
     ("figures", "Print the device gate figures for sign-off.",
-     "build/devices/CORNER.json", "nothing"),
+     "build/devices/CORNER.json, config/devices.toml", "nothing"),
     ("characterise", "Play the kit's cells back with the published cards.",
      "build/cards/CORNER, the kit's cell netlists and Liberty headers, config/cells.toml, "
      "config/corners.toml, config/devices.toml",
@@ -84,10 +84,9 @@ def main(argv=None):
     previous = signal.signal(signal.SIGTERM, _terminate)
     try:
         kit.check_corner(args.corner)
-        if args.step != "compare":
-            configuration.check_process(args.corner)
+        configuration.check_process(args.corner)
         code = _step(args)
-    except (SpiceError, kit.KitError) as err:
+    except (SpiceError, kit.KitError, OSError) as err:
         print(f"postcorner {args.step}: {err}", file=sys.stderr)
         return 1
     except KeyboardInterrupt as err:
@@ -135,17 +134,11 @@ def _step(args):
             extract.run(args.corner, pool, args.flavour, args.length)
         elif args.step == "devices":
             from . import devices, extract
+            fit_runs = devices.fit_runs(args.corner)
             results = devices.run(args.corner, pool)
-            fit_runs = set()
-            for r in results:
-                key = f"{r['length']:.2f}"
-                bin_fit = extract.read_fit(args.corner, r["flavour"])["bins"].get(key)
-                if bin_fit is None or any("run" not in s for s in bin_fit["stages"].values()):
-                    raise SpiceError(f"{extract.fit_path(args.corner, r['flavour'])}: bin {key} "
-                                     "has no fit or a stage without its run name")
-                fit_runs |= {stage["run"] for stage in bin_fit["stages"].values()}
             devices.write_report(args.corner, results, extract.run_name(args.corner, "devices"),
-                                 sorted(fit_runs))
+                                 fit_runs)
+            devices.write_figures(args.corner, results)
             for r in results:
                 verdict = "pass" if r["passed"] else "MISS"
                 print(f"{r['flavour']} L {r['length']:.2f}: above threshold {r['above_pct']:.2f} %, "

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import shutil
+import signal
 from pathlib import Path
 
 from . import bsim4, extract, kit, sweep
@@ -75,11 +76,18 @@ def card_values(fit, length, path=None):
             raise SpiceError(f"{path or fit['flavour']}: {fit['flavour']} bin {length:.2f} um: "
                              f"stage {stage} has no table of values")
     values = extract.fitted_values(fit["bins"][f"{length:.2f}"])
+    where = f"{path or fit['flavour']}: {fit['flavour']} bin {length:.2f} um"
     for name, value in values.items():
-        if (isinstance(value, bool) or not isinstance(value, (int, float))
-                or not math.isfinite(value)):
-            raise SpiceError(f"{path or fit['flavour']}: {fit['flavour']} bin {length:.2f} um: "
-                             f"parameter {name} is {value!r}, not a finite number")
+        if name not in bsim4.BY_NAME:
+            raise SpiceError(f"{where}: parameter {name!r} is no fitted BSIM4 parameter")
+        try:
+            finite = (not isinstance(value, bool) and isinstance(value, (int, float))
+                      and math.isfinite(float(value)))
+        except OverflowError:
+            finite = False
+        if not finite:
+            raise SpiceError(f"{where}: parameter {name} is {str(value)[:40]}, "
+                             "not a finite number")
     return values
 
 
@@ -88,7 +96,7 @@ def fit_runs(fit, lengths):
     names = []
     for length in lengths:
         for stage in card_stages(fit, length).values():
-            if "run" not in stage:
+            if not isinstance(stage.get("run"), str) or not stage["run"]:
                 raise SpiceError(f"{fit['flavour']} {fit['corner']}: a stage of bin "
                                  f"{length:.2f} names no run")
             if stage["run"] not in names:
@@ -273,14 +281,29 @@ def run(corner):
     so a card that cannot be written leaves the old set as it was.
     """
     config = sweep.load_config()
+    flavours = published(corner, config)
+    if not any(flavours.values()):
+        raise SpiceError(f"{sweep.CONFIG}: no card is published at process corner {corner}")
     folder = BUILT / corner
     partial = folder.with_name(f"{corner}.partial{os.getpid()}")
     old = folder.with_name(f"{corner}.old{os.getpid()}")
     shutil.rmtree(partial, ignore_errors=True)
     try:
         written = [write_card(corner, flavour, lengths, config, partial).name
-                   for flavour, lengths in published(corner, config).items()]
-        partial.mkdir(parents=True, exist_ok=True)
+                   for flavour, lengths in flavours.items()]
+        _replace(folder, partial, old)
+    finally:
+        shutil.rmtree(partial, ignore_errors=True)
+        if folder.is_dir():
+            shutil.rmtree(old, ignore_errors=True)
+    return [folder / name for name in written]
+
+
+def _replace(folder, partial, old):
+    # Two renames replace the set, and an interrupt between them would leave
+    # no set at all, so SIGINT and SIGTERM wait until both are done.
+    held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+    try:
         if folder.exists():
             folder.rename(old)
         try:
@@ -290,6 +313,4 @@ def run(corner):
                 old.rename(folder)
             raise
     finally:
-        shutil.rmtree(partial, ignore_errors=True)
-    shutil.rmtree(old, ignore_errors=True)
-    return [folder / name for name in written]
+        signal.pthread_sigmask(signal.SIG_SETMASK, held)

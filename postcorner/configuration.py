@@ -2,6 +2,7 @@
 # configuration.py  Corners, cells, thresholds and characterisation file names
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,6 +54,8 @@ def corners(path=None):
         process = config.get("process", {}).get(entry.get("process"))
         if process is None:
             raise CharacteriseError(f"{path}: corner {name} names no known process")
+        if name in found:
+            raise CharacteriseError(f"{path}: corner {name} is given twice")
         try:
             found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
                                           float(entry["temp"]), bool(entry["shipped"]),
@@ -66,14 +69,57 @@ def corners(path=None):
     return found
 
 
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and value > 0
+
+
+def device_config(path=None):
+    """config/devices.toml, each flavour and every listed bin checked."""
+    path = Path(path) if path else DEVICES
+    config = spice.read_config(path)
+    flavours = config.get("flavour")
+    if not isinstance(flavours, dict) or not flavours:
+        raise SpiceError(f"{path}: no [flavour.NAME] table")
+    for name, table in flavours.items():
+        where = f"{path}: [flavour.{name}]"
+        if not isinstance(table, dict):
+            raise SpiceError(f"{where} is no table")
+        for key in ("subckt", "type", "w", "lengths", "vmax", "lmax"):
+            if key not in table:
+                raise SpiceError(f"{where} gives no {key}")
+        if not isinstance(table["subckt"], str) or table["type"] not in ("n", "p"):
+            raise SpiceError(f"{where}: subckt must be a name and type n or p")
+        lengths = table["lengths"]
+        if (not isinstance(lengths, list) or not lengths
+                or not all(_number(length) for length in lengths)):
+            raise SpiceError(f"{where}: lengths must be a list of lengths in um")
+        if not all(_number(table[key]) for key in ("w", "vmax", "lmax")):
+            raise SpiceError(f"{where}: w, vmax and lmax must be positive numbers")
+    for section in ("extract", "publish"):
+        for process, chosen in config.get(section, {}).items():
+            if not isinstance(chosen, dict):
+                raise SpiceError(f"{path}: [{section}.{process}] is no table")
+            for name, lengths in chosen.items():
+                where = f"{path}: [{section}.{process}] {name}"
+                if name not in flavours:
+                    raise SpiceError(f"{where}: no such flavour")
+                if not isinstance(lengths, list) or not all(_number(l) for l in lengths):
+                    raise SpiceError(f"{where}: lengths must be a list of lengths in um")
+                for length in lengths:
+                    if not any(math.isclose(length, swept) for swept in flavours[name]["lengths"]):
+                        raise SpiceError(f"{where}: length {length} is not a swept length "
+                                         "of the flavour")
+    return config
+
+
 def check_process(process, devices=None, corners_path=None):
     """Refuses a process corner that the configuration does not name: it needs
     an extraction list and a publication list in config/devices.toml and a
     process table in config/corners.toml."""
     devices = Path(devices) if devices else DEVICES
-    device_config = spice.read_config(devices)
+    config = device_config(devices)
     for table in ("extract", "publish"):
-        if process not in device_config.get(table, {}):
+        if process not in config.get(table, {}):
             raise CharacteriseError(f"{devices}: process corner {process!r} is not configured "
                                     f"(no [{table}.{process}] table)")
     corners_path = corners_path or CORNERS

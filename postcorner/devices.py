@@ -564,6 +564,21 @@ def judge(corner, flavour, length, folder):
     }
 
 
+def fit_runs(corner):
+    """Names of the runs that made every stage of the extracted bins; a bin
+    without a fit or a stage without its run stops the step."""
+    names = set()
+    for flavour, length in sweep.extracted(corner):
+        key = f"{length:.2f}"
+        bin_fit = extract.read_fit(corner, flavour)["bins"].get(key)
+        runs = [stage.get("run") for stage in (bin_fit or {}).get("stages", {}).values()]
+        if not runs or not all(isinstance(name, str) and name for name in runs):
+            raise SpiceError(f"{extract.fit_path(corner, flavour)}: bin {key} has no fit or "
+                             "a stage without its run name")
+        names |= set(runs)
+    return sorted(names)
+
+
 def run(corner, pool):
     """Judges every extracted bin; only published ones stand at the gate."""
     published = cards.published(corner)
@@ -572,21 +587,38 @@ def run(corner, pool):
                        progress=f"devices {corner}")
     for result in results:
         result["published"] = result["length"] in published.get(result["flavour"], [])
-    FIGURES.mkdir(parents=True, exist_ok=True)
-    (FIGURES / f"{corner}.json").write_text(json.dumps(results, indent=1) + "\n")
     return results
+
+
+def write_figures(corner, results):
+    """build/devices/CORNER.json, written last so that a step that stops
+    leaves the figures of the last whole run."""
+    path = FIGURES / f"{corner}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(results, indent=1) + "\n")
+    partial.replace(path)
+    return path
 
 
 def print_figures(corner):
     path = FIGURES / f"{corner}.json"
     if not path.is_file():
         raise SpiceError(f"{path} does not exist; run 'postcorner devices' first")
-    for result in json.loads(path.read_text()):
-        if not result["published"]:
-            continue
-        dev = sweep.device(result["flavour"], result["length"])
-        print(f"{figure_name(dev, 'above_pct')} = {result['above_pct']:.4f}")
-        print(f"{figure_name(dev, 'below_dec')} = {result['below_dec']:.5f}")
+    try:
+        results = json.loads(path.read_text())
+        published = [result for result in results if result["published"]]
+        figures = [(sweep.device(result["flavour"], result["length"]),
+                    float(result["above_pct"]), float(result["below_dec"]))
+                   for result in published]
+    except (UnicodeDecodeError, ValueError, TypeError, KeyError) as err:
+        raise SpiceError(f"{path}: unreadable ({type(err).__name__}: {err})") from None
+    for dev, above, below in figures:
+        if not (math.isfinite(above) and math.isfinite(below)):
+            raise SpiceError(f"{path}: {dev.flavour} L {dev.l:.2f} has a figure that is "
+                             "not finite")
+        print(f"{figure_name(dev, 'above_pct')} = {above:.4f}")
+        print(f"{figure_name(dev, 'below_dec')} = {below:.5f}")
 
 
 def _where(p):

@@ -340,17 +340,24 @@ def read_fit(corner, flavour):
     path = fit_path(corner, flavour)
     if not path.is_file():
         return {"flavour": flavour, "corner": corner, "bins": {}}
+    data = path.read_bytes()
     try:
-        fit = json.loads(path.read_text())
+        fit = json.loads(data.decode())
     except UnicodeDecodeError as err:
-        raise SpiceError(f"{path}: not UTF-8 text ({err.reason} at byte {err.start})") from None
+        line = data[: err.start].count(b"\n") + 1
+        raise SpiceError(f"{path}:{line}: not UTF-8 text ({err.reason})") from None
     except json.JSONDecodeError as err:
         raise SpiceError(f"{path}:{err.lineno}:{err.colno}: {err.msg}") from None
+    except RecursionError:
+        raise SpiceError(f"{path}: nested too deeply to read") from None
     if not isinstance(fit, dict) or not isinstance(fit.get("bins"), dict):
         raise SpiceError(f"{path}: no table of bins")
     for key, bin_fit in fit["bins"].items():
-        if not isinstance(bin_fit, dict) or not isinstance(bin_fit.get("stages", {}), dict):
-            raise SpiceError(f"{path}: bin {key} is no table of stages")
+        if not isinstance(bin_fit, dict) or not isinstance(bin_fit.get("stages"), dict):
+            raise SpiceError(f"{path}: bin {key} has no table of stages")
+        for stage, record in bin_fit["stages"].items():
+            if not isinstance(record, dict) or not isinstance(record.get("values"), dict):
+                raise SpiceError(f"{path}: stage {stage} of bin {key} has no table of values")
     return fit
 
 
@@ -738,16 +745,27 @@ def run(corner, pool, flavours=None, lengths=None):
             except Exception as err:
                 errors.append(err)
                 stops[job[0]].set()
-                raise
 
         for job in jobs:
             thread = threading.Thread(target=work, args=(job,))
             thread.start()
             threads.append(thread)
-        for thread in threads:
-            thread.join()
+        try:
+            for thread in threads:
+                thread.join()
+        except BaseException:
+            # an interrupt ends the bins' runs and waits for their threads, so
+            # that no claim is released while its bin still runs
+            for stop in stops.values():
+                stop.set()
+            spice.stop_runs()
+            for thread in threads:
+                thread.join()
+            raise
     finally:
         for claim in claims:
             claim.release()
+    for err in errors[1:]:
+        print(f"postcorner extract: also {err}", file=sys.stderr)
     if errors:
         raise errors[0]

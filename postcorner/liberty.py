@@ -85,14 +85,27 @@ def _row(path, line, fields):
     return row
 
 
+RECORD = {"cell": str, "corner": str, "vdd": (int, float), "temp": (int, float),
+          "function": dict, "thresholds": dict, "models": str}
+
+
 def read_record(path):
+    """A characterisation record, checked for the fields that liberty reads."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"characterisation record {path} does not exist")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+        record = json.loads(path.read_bytes().decode())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
         raise LibertyError(f"{path}: unreadable ({error})") from None
+    if not isinstance(record, dict):
+        raise LibertyError(f"{path}: no table of fields")
+    for key, kind in RECORD.items():
+        if key not in record:
+            raise LibertyError(f"{path}: no {key}")
+        if isinstance(record[key], bool) or not isinstance(record[key], kind):
+            raise LibertyError(f"{path}: {key} is {str(record[key])[:40]}, of the wrong kind")
+    return record
 
 
 def lef_area(cell_name):
@@ -115,7 +128,7 @@ def check_conditions(path, record, corner):
         vdd, temp = float(record["vdd"]), float(record["temp"])
     except (KeyError, TypeError, ValueError):
         raise LibertyError(f"{path}: no recorded supply and temperature") from None
-    if abs(vdd - corner.vdd) > 1e-9 or abs(temp - corner.temp) > 1e-9:
+    if not (abs(vdd - corner.vdd) <= 1e-9 and abs(temp - corner.temp) <= 1e-9):
         raise LibertyError(f"{path} was characterised at {vdd:g} V, {temp:g} C, and "
                            f"{configuration.CORNERS} gives {corner.vdd:g} V, {corner.temp:g} C "
                            f"for {corner.name}; run 'postcorner characterise' again")
@@ -137,8 +150,14 @@ class Arc:
         if len(self.slews) < 2 or len(self.loads) < 2:
             raise LibertyError(f"{path}: arc {arc.name} has a grid of "
                                f"{len(self.slews)}x{len(self.loads)} points")
-        found = {(row["state"], row["edge"], row["figure"], row["slew"], row["load"]): row["value"]
-                 for row in mine}
+        found = {}
+        for row in mine:
+            key = (row["state"], row["edge"], row["figure"], row["slew"], row["load"])
+            if key in found:
+                raise LibertyError(f"{path}: arc {arc.name} {row['figure']} {row['edge']} when "
+                                   f"{row['state']} at slew {row['slew']:g}, load "
+                                   f"{row['load']:g} is given twice")
+            found[key] = row["value"]
         if unknown := {row["state"] for row in mine} - {state.when for state in arc.states}:
             raise LibertyError(f"{path}: arc {arc.name} has no state {', '.join(sorted(unknown))}")
         self.tables = {}

@@ -183,8 +183,9 @@ def cell(name, path=None):
     table = _toml(path).get("cell", {}).get(name)
     if table is None:
         raise CharacteriseError(f"{path}: unknown cell {name!r}")
-    if not isinstance(table.get("function"), dict):
-        raise CharacteriseError(f"{path}: cell {name} gives no table of functions")
+    if not isinstance(table.get("function"), dict) or not all(
+            isinstance(expression, str) for expression in table["function"].values()):
+        raise CharacteriseError(f"{path}: cell {name} gives no table of functions as text")
     ports, text = netlist(name)
     try:
         functions = tuple((pin, Function(expression))

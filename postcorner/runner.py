@@ -68,13 +68,18 @@ class Pool:
 
         After an interrupt the running ngspice processes are ended first and
         queued jobs are dropped. After an error the queued jobs are dropped and
-        the folders are kept, because the error names a deck or log in them.
+        only the folders that hold a file are kept, because the error names a
+        deck or log in them.
         """
         if failed is not None and not isinstance(failed, Exception):
             spice.stop_runs()
         self.executor.shutdown(wait=True, cancel_futures=failed is not None)
         if failed is None or not isinstance(failed, Exception):
             shutil.rmtree(self.root, ignore_errors=True)
+            return
+        for folder in sorted(self.root.rglob("*"), reverse=True) + [self.root]:
+            if folder.is_dir() and not any(folder.iterdir()):
+                folder.rmdir()
 
     def __enter__(self):
         return self

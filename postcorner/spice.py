@@ -7,6 +7,7 @@ import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
 import threading
 import tomllib
@@ -53,7 +54,8 @@ def read_config(path, error=None):
     try:
         return tomllib.loads(data.decode())
     except UnicodeDecodeError as err:
-        raise error(f"{path}: not UTF-8 text ({err.reason} at byte {err.start})") from None
+        line = data[: err.start].count(b"\n") + 1
+        raise error(f"{path}:{line}: not UTF-8 text ({err.reason})") from None
     except tomllib.TOMLDecodeError as err:
         reason = str(err)
         place = _TOML_PLACE.search(reason)
@@ -180,16 +182,23 @@ _RUNNING_LOCK = threading.Lock()
 _STOPPED = threading.Event()
 
 
+def _end(process):
+    # Each run leads a process group of its own, so an ngspice started by a
+    # wrapper script ends with the script.
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.wait()
+
+
 def stop_runs():
     """Ends every running ngspice of this process and refuses new runs."""
     _STOPPED.set()
     with _RUNNING_LOCK:
         processes = list(_RUNNING)
     for process in processes:
-        if process.poll() is None:
-            process.kill()
-    for process in processes:
-        process.wait()
+        _end(process)
 
 
 def _ngspice(deck_path, folder, log):
@@ -199,13 +208,13 @@ def _ngspice(deck_path, folder, log):
             if _STOPPED.is_set():
                 raise SpiceError(f"{deck_path}: not started, the step was interrupted")
             process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
-                                       stdout=handle, stderr=subprocess.STDOUT)
+                                       stdout=handle, stderr=subprocess.STDOUT,
+                                       start_new_session=True)
             _RUNNING.add(process)
         try:
             return process.wait()
         except BaseException:
-            process.kill()
-            process.wait()
+            _end(process)
             raise
         finally:
             with _RUNNING_LOCK:
@@ -282,7 +291,7 @@ def _entry_sound(key, entry, outputs):
     listed = {}
     for line in lines[1:]:
         fields = line.split()
-        if len(fields) != 3 or not fields[1].isdigit():
+        if len(fields) != 3 or not (fields[1].isascii() and fields[1].isdigit()):
             return False
         listed[fields[0]] = (int(fields[1]), fields[2])
     if set(listed) != set(outputs):
@@ -294,17 +303,24 @@ def _entry_sound(key, entry, outputs):
     return True
 
 
+def _discard(entry):
+    if entry.is_dir() and not entry.is_symlink():
+        shutil.rmtree(entry, ignore_errors=True)
+    else:
+        entry.unlink(missing_ok=True)
+
+
 def _cache_read(key, outputs):
     entry = CACHE / key[:2] / key
-    if not entry.exists():
+    if not entry.exists() and not entry.is_symlink():
         return None
-    if not _entry_sound(key, entry, outputs):
-        shutil.rmtree(entry, ignore_errors=True)
+    if not entry.is_dir() or not _entry_sound(key, entry, outputs):
+        _discard(entry)
         return None
     try:
         return _outputs(entry, outputs)
     except SpiceError:
-        shutil.rmtree(entry, ignore_errors=True)
+        _discard(entry)
         return None
 
 
@@ -322,8 +338,8 @@ def _cache_write(key, folder, outputs):
     try:
         partial.rename(entry)
     except OSError:
-        if (entry / "digest").is_file():
+        if entry.is_dir() and (entry / "digest").is_file():
             shutil.rmtree(partial)
             return
-        shutil.rmtree(entry, ignore_errors=True)
+        _discard(entry)
         partial.rename(entry)

@@ -57,8 +57,8 @@ class Device:
         return f"{self.flavour}_l{self.l:.2f}"
 
 
-def load_config(path=CONFIG):
-    return spice.read_config(path)
+def load_config(path=None):
+    return configuration.device_config(path or CONFIG)
 
 
 def device(flavour, length, config=None):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from postcorner import cards, configuration, extract, liberty, runner, spice
+from postcorner import cards, configuration, devices, extract, liberty, logic, runner, spice
 from postcorner.__main__ import HELP, main
 from postcorner.liberty import LibertyError
 
@@ -62,6 +62,15 @@ def fits_copy(tmp_path, monkeypatch):
     return folder
 
 
+def record_of(drop=(), **changes):
+    """A characterisation record of inv_2 at tt_025C_1v80 with every field liberty reads."""
+    record = {"cell": INVERTER, "corner": CORNER, "vdd": 1.8, "temp": 25,
+              "function": {"result": "pass"}, "models": ".include card.spice",
+              "thresholds": {key: 0.5 for key in liberty.kit.THRESHOLDS}}
+    record.update(changes)
+    return json.dumps({key: value for key, value in record.items() if key not in drop})
+
+
 def one_line(err):
     lines = [line for line in err.splitlines() if line.strip()]
     assert "Traceback" not in err, err
@@ -83,6 +92,7 @@ def test_characterise_without_ngspice_stops_and_keeps_the_tables(build, capsys, 
     assert "ngspice is not on PATH" in err
     assert "function check" not in err
     assert snapshot(build / "char") == before
+    assert list((build / "runs").iterdir()) == [], "empty run folders were left behind"
 
 
 def lmin_above_lmax(text):
@@ -109,16 +119,15 @@ def test_characterise_with_a_card_that_ngspice_rejects_stops_and_keeps_the_table
     assert "truth" in err, err
     assert "function check" not in err
     assert snapshot(build / "char") == before
+    log = re.search(r"see (\S+truth\.log)", err)
+    assert log and Path(log.group(1)).is_file(), "the log that the message names was removed"
 
 
 def test_liberty_with_an_unreadable_table_keeps_the_earlier_library(build, capsys):
     target = liberty.library_path(CORNER)
     target.parent.mkdir(parents=True)
     target.write_text("earlier library\n")
-    record = configuration.record_path(CORNER, INVERTER)
-    record.write_text(json.dumps({"cell": INVERTER, "corner": CORNER, "vdd": 1.8, "temp": 25,
-                                  "function": {"result": "pass"}, "models": "m",
-                                  "thresholds": {}}))
+    configuration.record_path(CORNER, INVERTER).write_text(record_of())
 
     assert main(["liberty", "--at", CORNER, "--cell", INVERTER]) == 1
     err = capsys.readouterr().err
@@ -174,9 +183,7 @@ def test_liberty_refuses_tables_of_another_supply_naming_both(build, capsys, mon
     corners = build / "corners.toml"
     corners.write_text(configuration.CORNERS.read_text().replace("vdd     = 1.80", "vdd     = 2.5", 1))
     monkeypatch.setattr(configuration, "CORNERS", corners)
-    record = configuration.record_path(CORNER, INVERTER)
-    record.write_text(json.dumps({"cell": INVERTER, "corner": CORNER, "vdd": 1.8, "temp": 25,
-                                  "function": {"result": "pass"}}))
+    configuration.record_path(CORNER, INVERTER).write_text(record_of())
     target = liberty.library_path(CORNER)
 
     assert main(["liberty", "--at", CORNER, "--cell", INVERTER]) == 1
@@ -194,7 +201,8 @@ def test_tables_at_the_corner_conditions_pass(vdd, temp):
 @pytest.mark.parametrize("record", [
     {"vdd": 1.8 + 2e-9, "temp": 25}, {"vdd": 1.8 - 2e-9, "temp": 25},
     {"vdd": 1.8, "temp": 25 + 2e-9}, {"vdd": 1.8, "temp": 100},
-    {"vdd": 1.8}, {"temp": 25}, {"vdd": "1v8", "temp": 25}])
+    {"vdd": 1.8}, {"temp": 25}, {"vdd": "1v8", "temp": 25},
+    {"vdd": float("nan"), "temp": 25}, {"vdd": 1.8, "temp": float("inf")}])
 def test_tables_just_past_or_without_the_corner_conditions_are_refused(record):
     where = configuration.corner(CORNER)
     with pytest.raises(LibertyError, match="record.json"):
@@ -204,7 +212,7 @@ def test_tables_just_past_or_without_the_corner_conditions_are_refused(record):
 # ---- Configuration -------------------------------------------------------------
 
 @pytest.mark.parametrize("step", ["sweep", "extract", "cards", "devices", "figures",
-                                  "characterise", "liberty", "publish", "validate"])
+                                  "characterise", "liberty", "publish", "compare", "validate"])
 def test_unconfigured_process_corner_stops_every_step(build, capsys, step):
     before = snapshot(build)
     assert main([step, "--corner", "ss"]) == 1
@@ -275,50 +283,293 @@ def test_each_step_says_what_it_reads_and_writes(capsys, name, summary, reads, w
     assert f"Writes {' '.join(writes.split())}." in text
 
 
+# ---- Fit files of the wrong shape ------------------------------------------------
+
+def stage_null(fit):
+    fit["bins"]["0.15"]["stages"]["3"] = None
+
+
+def stage_text(fit):
+    fit["bins"]["0.15"]["stages"]["3"] = "stage 3"
+
+
+def bin_without_stages(fit):
+    del fit["bins"]["0.15"]["stages"]
+
+
+def run_null(fit):
+    fit["bins"]["0.15"]["stages"]["3"]["run"] = None
+
+
+def unknown_parameter(fit):
+    fit["bins"]["0.15"]["stages"]["1"]["values"]["vth0 x"] = 0.4
+
+
+@pytest.mark.parametrize("edit, message", [
+    (stage_null, "stage 3 of bin 0.15 has no table of values"),
+    (stage_text, "stage 3 of bin 0.15 has no table of values"),
+    (bin_without_stages, "bin 0.15 has no table of stages"),
+    (run_null, "a stage of bin 0.15 names no run"),
+    (unknown_parameter, "parameter 'vth0 x' is no fitted BSIM4 parameter"),
+])
+def test_cards_of_a_fit_of_the_wrong_shape_stop_on_one_line(build, capsys, monkeypatch, edit,
+                                                            message):
+    fits = fits_copy(build, monkeypatch)
+    path = fits / "tt" / "pfet_01v8_hvt.json"
+    fit = json.loads(path.read_text())
+    edit(fit)
+    path.write_text(json.dumps(fit))
+    before = snapshot(build / "cards")
+
+    assert main(["cards"]) == 1
+    line = one_line(capsys.readouterr().err)
+    assert message in line, line
+    assert snapshot(build / "cards") == before
+
+
+@pytest.mark.parametrize("written, message", [
+    ("1" + "0" * 400, "parameter vth0 is 1000"),
+    ("1e400", "parameter vth0 is inf"),
+])
+def test_cards_of_a_value_too_large_for_a_float_stop_on_one_line(build, capsys, monkeypatch,
+                                                                 written, message):
+    fits = fits_copy(build, monkeypatch)
+    path = fits / "tt" / "pfet_01v8_hvt.json"
+    text = path.read_text()
+    found = re.search(r'"vth0": (-?[0-9.eE+-]+)', text)
+    path.write_text(text.replace(found.group(0), f'"vth0": {written}', 1))
+
+    assert main(["cards"]) == 1
+    line = one_line(capsys.readouterr().err)
+    assert message in line and "pfet_01v8_hvt bin 0.15 um" in line, line
+
+
+def test_fit_that_is_not_utf8_names_its_line(build, capsys, monkeypatch):
+    fits = fits_copy(build, monkeypatch)
+    path = fits / "tt" / "pfet_01v8_hvt.json"
+    lines = path.read_bytes().split(b"\n")
+    lines[6] = lines[6] + b"\xff"
+    path.write_bytes(b"\n".join(lines))
+
+    assert main(["cards"]) == 1
+    assert one_line(capsys.readouterr().err).startswith(f"postcorner cards: {path}:7: not UTF-8")
+
+
+def test_empty_publication_list_stops_cards_and_keeps_the_old_set(build, capsys, monkeypatch,
+                                                                   tmp_path):
+    path = tmp_path / "devices.toml"
+    head, _, tail = configuration.DEVICES.read_text().partition("[publish.tt]")
+    path.write_text(head + "[publish.tt]\n")
+    monkeypatch.setattr(configuration, "DEVICES", path)
+    monkeypatch.setattr(cards.sweep, "CONFIG", path)
+    before = snapshot(build / "cards")
+
+    assert main(["cards"]) == 1
+    assert "no card is published at process corner tt" in one_line(capsys.readouterr().err)
+    assert snapshot(build / "cards") == before
+
+
+def test_interrupt_between_the_two_renames_waits_until_the_set_is_whole(build, monkeypatch):
+    renames = []
+    original = Path.rename
+
+    def rename(self, target):
+        renames.append(self.name)
+        if len(renames) == 1:
+            signal.raise_signal(signal.SIGINT)
+        return original(self, target)
+
+    monkeypatch.setattr(Path, "rename", rename)
+    with pytest.raises(KeyboardInterrupt):
+        cards.run("tt")
+    assert len(renames) == 2
+    names = sorted(path.name for path in (build / "cards").iterdir())
+    assert names == ["tt"]
+    assert len(list((build / "cards" / "tt").glob("*.spice"))) == len(cards.published("tt"))
+
+
+# ---- Configuration that parses but is wrong --------------------------------------
+
+def without_width(text):
+    return text.replace("w       = 0.65\n", "", 1)
+
+
+def unknown_published_flavour(text):
+    return text.replace("[publish.tt]\n", "[publish.tt]\nnfet_99v9 = [0.15]\n", 1)
+
+
+def length_as_text(text):
+    head, _, tail = text.partition("[publish.tt]")
+    return head + "[publish.tt]" + tail.replace("[0.15, 0.18, 0.25, 0.50, 1.00]", '["x"]', 1)
+
+
+def unswept_length(text):
+    head, _, tail = text.partition("[publish.tt]")
+    return head + "[publish.tt]" + tail.replace("0.15, 0.25", "0.15, 0.30", 1)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (without_width, "[flavour.nfet_01v8] gives no w"),
+    (unknown_published_flavour, "[publish.tt] nfet_99v9: no such flavour"),
+    (length_as_text, "[publish.tt] nfet_01v8: lengths must be a list of lengths in um"),
+    (unswept_length, "[publish.tt] nfet_01v8_lvt: length 0.3 is not a swept length"),
+])
+def test_device_configuration_of_the_wrong_shape_stops_every_step(build, capsys, monkeypatch,
+                                                                  tmp_path, edit, message):
+    path = tmp_path / "devices.toml"
+    path.write_text(edit(configuration.DEVICES.read_text()))
+    monkeypatch.setattr(configuration, "DEVICES", path)
+    for step in ("sweep", "cards", "characterise"):
+        assert main([step]) == 1
+        line = one_line(capsys.readouterr().err)
+        assert line.startswith(f"postcorner {step}: {path}: {message}"), line
+
+
+def test_function_that_is_no_text_names_the_cell(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(configuration.CELLS.read_text().replace('{ Y = "(!A)" }', "{ Y = 3 }"))
+    with pytest.raises(configuration.CharacteriseError,
+                       match=re.escape(f"{path}: cell {INVERTER} gives no table of functions")):
+        logic.cell(INVERTER, path)
+
+
+def test_corner_given_twice_is_refused(tmp_path):
+    path = tmp_path / "corners.toml"
+    text = configuration.CORNERS.read_text()
+    path.write_text(text.replace('name    = "tt_100C_1v80"', 'name    = "tt_025C_1v80"', 1))
+    with pytest.raises(configuration.CharacteriseError, match="tt_025C_1v80 is given twice"):
+        configuration.corners(path)
+
+
+# ---- Records, figures and folders -------------------------------------------------
+
+@pytest.mark.parametrize("text, message", [
+    (b"\xff{}", "unreadable"),
+    (b"[1, 2]", "no table of fields"),
+    (record_of(drop=("thresholds",)).encode(), "no thresholds"),
+    (record_of(drop=("models",)).encode(), "no models"),
+    (record_of(function="pass").encode(), "function is pass, of the wrong kind"),
+])
+def test_liberty_of_a_record_of_the_wrong_shape_stops_and_keeps_the_library(build, capsys, text,
+                                                                             message):
+    target = liberty.library_path(CORNER)
+    target.parent.mkdir(parents=True)
+    target.write_text("earlier library\n")
+    configuration.record_path(CORNER, INVERTER).write_bytes(text)
+
+    assert main(["liberty", "--at", CORNER, "--cell", INVERTER]) == 1
+    assert message in one_line(capsys.readouterr().err)
+    assert target.read_text() == "earlier library\n"
+
+
+def test_liberty_into_a_folder_it_cannot_make_stops_on_one_line(build, capsys, monkeypatch):
+    blocked = build / "blocked"
+    blocked.write_text("a file where the library folder should be\n")
+    monkeypatch.setattr(liberty, "LIB", blocked / "lib")
+    configuration.record_path(CORNER, INVERTER).write_text(record_of())
+    configuration.error_path(CORNER, INVERTER).write_text("left out for this test\n")
+
+    assert main(["liberty", "--at", CORNER, "--cell", INVERTER]) == 1
+    err = capsys.readouterr().err
+    assert "Traceback" not in err and str(blocked) in err.splitlines()[-1], err
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[{"flavour": "nfet_01v8", "length": 0.15, "publ', "unreadable"),
+    ("", "unreadable"),
+    ('[{"flavour": "nfet_01v8", "length": 0.15, "published": true, "above_pct": NaN, '
+     '"below_dec": 0.01}]', "not finite"),
+])
+def test_figures_of_a_garbled_file_stop_on_one_line(build, capsys, monkeypatch, text, message):
+    monkeypatch.setattr(devices, "FIGURES", build / "devices")
+    (build / "devices").mkdir()
+    (build / "devices" / "tt.json").write_text(text)
+
+    assert main(["figures"]) == 1
+    out = capsys.readouterr()
+    assert message in one_line(out.err) and out.out == ""
+
+
+def test_devices_with_a_stage_without_its_run_stops_before_the_figures_change(build, capsys,
+                                                                              monkeypatch):
+    fits = fits_copy(build, monkeypatch)
+    path = fits / "tt" / "nfet_01v8_lvt.json"
+    fit = json.loads(path.read_text())
+    del fit["bins"]["1.00"]["stages"]["3"]["run"]
+    path.write_text(json.dumps(fit))
+    monkeypatch.setattr(devices, "FIGURES", build / "devices")
+    (build / "devices").mkdir()
+    (build / "devices" / "tt.json").write_text("[]\n")
+
+    assert main(["devices", "-j", "1"]) == 1
+    assert "bin 1.00 has no fit or a stage without its run name" in one_line(
+        capsys.readouterr().err)
+    assert (build / "devices" / "tt.json").read_text() == "[]\n"
+
+
 # ---- Interrupts ----------------------------------------------------------------
 
 # The step runs in a process of its own with its folders in tmp_path and a
 # stand-in ngspice that never ends, so the interrupt finds a run in progress.
 INTERRUPTED = """
+import shutil
 import sys
 from pathlib import Path
-from postcorner import cards, configuration, runner, spice
+from postcorner import configuration, extract, runner, spice
 from postcorner.__main__ import main
 base = Path(sys.argv[1])
 runner.RUNS = base / "runs"
 spice.CACHE = base / "cache"
 configuration.CHAR = base / "char"
-sys.exit(main(["characterise", "--cell", "sky130_fd_sc_hd__inv_2", "--at", "tt_025C_1v80",
-               "-j", "2"]))
+extract.FITS = base / "fits"
+sys.exit(main(sys.argv[2:]))
 """
+
+STEPS = {
+    "characterise": ["characterise", "--cell", INVERTER, "--at", CORNER, "-j", "2"],
+    "extract": ["extract", "--flavour", "nfet_01v8", "--length", "0.15", "-j", "2"],
+}
 
 
 @pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM])
-def test_interrupted_step_removes_its_run_folder_and_its_ngspice(tmp_path, number):
+@pytest.mark.parametrize("step", list(STEPS))
+def test_interrupted_step_removes_its_run_folder_and_its_ngspice(tmp_path, step, number):
     tools = tmp_path / "tools"
     tools.mkdir()
     shutil.copy(CASES / "hanging_ngspice", tools / "ngspice")
     (tools / "ngspice").chmod(0o755)
+    shutil.copytree(extract.FITS, tmp_path / "fits", ignore=shutil.ignore_patterns("*.lock", "*.claim"))
+    fit_file = tmp_path / "fits" / "tt" / "nfet_01v8.json"
+    fit = json.loads(fit_file.read_text())
+    del fit["bins"]["0.15"]["stages"]["4"]
+    fit_file.write_text(json.dumps(fit))
     env = {"PATH": f"{tools}:/usr/bin:/bin", "PDK_ROOT": str(configuration.kit.root().parent),
            "PYTHONPATH": str(ROOT), "STARTED": str(tmp_path / "started")}
-    step = subprocess.Popen([sys.executable, "-c", INTERRUPTED, str(tmp_path)], cwd=ROOT, env=env,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    process = subprocess.Popen([sys.executable, "-c", INTERRUPTED, str(tmp_path), *STEPS[step]],
+                               cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True)
     try:
-        for _ in range(600):
-            if (tmp_path / "started").is_file() or step.poll() is not None:
+        for _ in range(1200):
+            if (tmp_path / "started").is_file() or process.poll() is not None:
                 break
             time.sleep(0.05)
         assert (tmp_path / "started").is_file(), "the stand-in ngspice was never started"
-        pid = int((tmp_path / "started").read_text())
-        step.send_signal(number)
-        out, err = step.communicate(timeout=60)
+        child = int((tmp_path / "started").read_text())
+        process.send_signal(number)
+        out, err = process.communicate(timeout=60)
     finally:
-        if step.poll() is None:
-            step.kill()
-    assert step.returncode == 128 + number, err
+        if process.poll() is None:
+            process.kill()
+    assert process.returncode == 128 + number, err
     assert f"interrupted by {signal.Signals(number).name}" in err
+    assert "Traceback" not in err and "Exception in thread" not in err, err
     assert list((tmp_path / "runs").iterdir()) == []
-    assert not Path(f"/proc/{pid}").exists() or "zombie" in Path(f"/proc/{pid}/status").read_text().lower()
+    for _ in range(100):
+        if not Path(f"/proc/{child}").exists():
+            break
+        time.sleep(0.05)
+    assert not Path(f"/proc/{child}").exists(), "the simulator under the stand-in still runs"
+    assert json.loads(fit_file.read_text()) == fit
     assert not (tmp_path / "char" / CORNER / f"{INVERTER}.error").exists()
 
 

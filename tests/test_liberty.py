@@ -114,6 +114,15 @@ def test_incomplete_grid_fails(tmp_path):
         library(cell, rows, tmp_path / "inv.csv.gz")
 
 
+@pytest.mark.parametrize("factor", [1.0, 900.0])
+def test_grid_point_given_twice_fails(tmp_path, factor):
+    cell = synthetic(INVERTER, ["A"], {"Y": "(!A)"})
+    rows = rows_of(cell)
+    twice = rows[7][:7] + (rows[7][7] * factor, "grid")
+    with pytest.raises(LibertyError, match="is given twice"):
+        library(cell, rows + [twice], tmp_path / "inv.csv.gz")
+
+
 # ---- Text ------------------------------------------------------------------
 
 def test_inverter_text(tmp_path):

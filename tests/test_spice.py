@@ -373,6 +373,33 @@ def test_entry_without_its_payload_line_is_discarded_and_rerun(tmp_path, cache):
     assert len(stamp.read_text().splitlines()) == 2
 
 
+def test_entry_whose_length_is_no_ascii_number_is_discarded_and_rerun(tmp_path, cache):
+    folder = tmp_path / "run"
+    spice.run(divider(), folder, {"sweep.dat": SWEEP_GRID})
+    key = spice.digest(divider())
+    stamp = cache / key[:2] / key / "digest"
+    name, length, checksum = stamp.read_text().splitlines()[1].split()
+    stamp.write_text(f"{key}\n{name} \u00b2{length[1:]} {checksum}\n")
+    shutil.rmtree(folder)
+
+    spice.run(divider(), folder, {"sweep.dat": SWEEP_GRID})
+    assert (folder / "deck.log").is_file()
+    assert stamp.read_text().splitlines()[1].split()[1] == length
+
+
+def test_entry_that_is_a_plain_file_is_replaced_and_rerun(tmp_path, cache):
+    folder = tmp_path / "run"
+    key = spice.digest(divider())
+    entry = cache / key[:2] / key
+    entry.parent.mkdir(parents=True)
+    entry.write_text("not an entry\n")
+
+    spice.run(divider(), folder, {"sweep.dat": SWEEP_GRID})
+    assert (folder / "deck.log").is_file()
+    assert (entry / "digest").is_file()
+    assert [p.name for p in entry.parent.iterdir()] == [key]
+
+
 def test_failed_run_leaves_no_entry(tmp_path, cache):
     with pytest.raises(SpiceError):
         spice.run(divider("quit 3"), tmp_path / "run", {"sweep.dat": SWEEP_GRID})
