@@ -70,11 +70,7 @@ def card_stages(fit, length):
 def card_values(fit, length, path=None):
     """Fitted values of a finished bin; a value that is not a finite number
     stops the writer with the flavour, bin and parameter."""
-    stages = card_stages(fit, length)
-    for stage, record in stages.items():
-        if not isinstance(record, dict) or not isinstance(record.get("values"), dict):
-            raise SpiceError(f"{path or fit['flavour']}: {fit['flavour']} bin {length:.2f} um: "
-                             f"stage {stage} has no table of values")
+    card_stages(fit, length)
     values = extract.fitted_values(fit["bins"][f"{length:.2f}"])
     where = f"{path or fit['flavour']}: {fit['flavour']} bin {length:.2f} um"
     for name, value in values.items():
@@ -97,8 +93,8 @@ def fit_runs(fit, lengths):
     for length in lengths:
         for stage in card_stages(fit, length).values():
             if not isinstance(stage.get("run"), str) or not stage["run"]:
-                raise SpiceError(f"{fit['flavour']} {fit['corner']}: a stage of bin "
-                                 f"{length:.2f} names no run")
+                raise SpiceError(f"{extract.fit_path(fit['corner'], fit['flavour'])}: a stage "
+                                 f"of bin {length:.2f} names no run")
             if stage["run"] not in names:
                 names.append(stage["run"])
     return names

@@ -565,18 +565,13 @@ def judge(corner, flavour, length, folder):
 
 
 def fit_runs(corner):
-    """Names of the runs that made every stage of the extracted bins; a bin
-    without a fit or a stage without its run stops the step."""
-    names = set()
+    """Names of the runs that made every stage of the extracted bins; an
+    unfinished bin or a stage without its run stops the step."""
+    lengths = {}
     for flavour, length in sweep.extracted(corner):
-        key = f"{length:.2f}"
-        bin_fit = extract.read_fit(corner, flavour)["bins"].get(key)
-        runs = [stage.get("run") for stage in (bin_fit or {}).get("stages", {}).values()]
-        if not runs or not all(isinstance(name, str) and name for name in runs):
-            raise SpiceError(f"{extract.fit_path(corner, flavour)}: bin {key} has no fit or "
-                             "a stage without its run name")
-        names |= set(runs)
-    return sorted(names)
+        lengths.setdefault(flavour, []).append(length)
+    return sorted({name for flavour, chosen in lengths.items()
+                   for name in cards.fit_runs(extract.read_fit(corner, flavour), chosen)})
 
 
 def run(corner, pool):

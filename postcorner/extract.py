@@ -340,12 +340,8 @@ def read_fit(corner, flavour):
     path = fit_path(corner, flavour)
     if not path.is_file():
         return {"flavour": flavour, "corner": corner, "bins": {}}
-    data = path.read_bytes()
     try:
-        fit = json.loads(data.decode())
-    except UnicodeDecodeError as err:
-        line = data[: err.start].count(b"\n") + 1
-        raise SpiceError(f"{path}:{line}: not UTF-8 text ({err.reason})") from None
+        fit = json.loads(spice.read_text(path))
     except json.JSONDecodeError as err:
         raise SpiceError(f"{path}:{err.lineno}:{err.colno}: {err.msg}") from None
     except RecursionError:

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import configuration, grid, kit, logic
+from . import configuration, grid, kit, logic, spice
 from .configuration import COLUMNS, FIGURES, POINTS
 from .logic import EDGES
 from .spice import ROOT, SpiceError
@@ -95,8 +95,8 @@ def read_record(path):
     if not path.is_file():
         raise LibertyError(f"characterisation record {path} does not exist")
     try:
-        record = json.loads(path.read_bytes().decode())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        record = json.loads(spice.read_text(path, LibertyError))
+    except json.JSONDecodeError as error:
         raise LibertyError(f"{path}: unreadable ({error})") from None
     if not isinstance(record, dict):
         raise LibertyError(f"{path}: no table of fields")

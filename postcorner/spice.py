@@ -43,6 +43,16 @@ class SpiceError(RuntimeError):
 _TOML_PLACE = re.compile(r"\s*\(at (?:line (\d+), column (\d+)|end of document)\)\s*$")
 
 
+def read_text(path, error=None):
+    """A file's text; bytes that are not UTF-8 raise error with the line."""
+    data = Path(path).read_bytes()
+    try:
+        return data.decode()
+    except UnicodeDecodeError as err:
+        line = data[: err.start].count(b"\n") + 1
+        raise (error or SpiceError)(f"{path}:{line}: not UTF-8 text ({err.reason})") from None
+
+
 def read_config(path, error=None):
     """A TOML file of config/; a missing file or one that does not parse
     raises error (SpiceError) with the file, line and reason on one line."""
@@ -50,12 +60,9 @@ def read_config(path, error=None):
     error = error or SpiceError
     if not path.is_file():
         raise error(f"configuration {path} does not exist")
-    data = path.read_bytes()
+    text = read_text(path, error)
     try:
-        return tomllib.loads(data.decode())
-    except UnicodeDecodeError as err:
-        line = data[: err.start].count(b"\n") + 1
-        raise error(f"{path}:{line}: not UTF-8 text ({err.reason})") from None
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:
         reason = str(err)
         place = _TOML_PLACE.search(reason)
@@ -63,7 +70,7 @@ def read_config(path, error=None):
             raise error(f"{path}: {reason}") from None
         line, column = place.groups()
         if line is None:
-            line, column = data.count(b"\n") + 1, 1
+            line, column = text.count("\n") + 1, 1
         raise error(f"{path}:{line}:{column}: {reason[: place.start()]}") from None
 
 

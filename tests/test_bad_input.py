@@ -444,7 +444,7 @@ def test_corner_given_twice_is_refused(tmp_path):
 # ---- Records, figures and folders -------------------------------------------------
 
 @pytest.mark.parametrize("text, message", [
-    (b"\xff{}", "unreadable"),
+    (b"\xff{}", ":1: not UTF-8 text"),
     (b"[1, 2]", "no table of fields"),
     (record_of(drop=("thresholds",)).encode(), "no thresholds"),
     (record_of(drop=("models",)).encode(), "no models"),
@@ -502,7 +502,7 @@ def test_devices_with_a_stage_without_its_run_stops_before_the_figures_change(bu
     (build / "devices" / "tt.json").write_text("[]\n")
 
     assert main(["devices", "-j", "1"]) == 1
-    assert "bin 1.00 has no fit or a stage without its run name" in one_line(
+    assert "nfet_01v8_lvt.json: a stage of bin 1.00 names no run" in one_line(
         capsys.readouterr().err)
     assert (build / "devices" / "tt.json").read_text() == "[]\n"
 
