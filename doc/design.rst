@@ -450,18 +450,29 @@ pfet_01v8_hvt.
 name, pins (``d g s b``) and instance parameters (``l w nf ad as pd ps nrd
 nrs sa sb sd mult``) around the binned models ``pc_FLAVOUR.N``, where N is
 the number of the bin's length in the flavour whatever else is published. A
-bin spans the geometric midpoints to its neighbours. The shortest bin starts
-1 % below the shortest swept length, because a length written exactly on it
-scales to just below it, and the longest bin ends at the flavour's ``lmax``,
-the longest of the kit's model bins (100 um for nfet_01v8 and pfet_01v8_hvt,
-8 um for nfet_01v8_lvt). A range whose bin is not published has no model,
-and the card's header says so, as it says that lengths between swept lengths
-and above the longest are not gated. The header names every run that made a
-stage of a written bin. ngspice takes LMIN into a bin and LMAX out of it for
-a subcircuit instance, and a test places a device at each swept length, on
-each inner edge and half a nanometre either side of it, and checks the bin
-chosen. A cell device is served where its length lies in a published bin by
-the same rule, with the lower end of the shortest bin left out. ``config/devices.toml`` names the published flavours and bins
+card serves only the geometry that the device gate judged. Each bin covers
+its swept length within 1 % (LMIN 0.99 L, LMAX 1.01 L) and every bin covers
+the fitted width within 1 % (WMIN, WMAX), so ngspice finds no model at any
+other geometry and stops. The header of the card says which lengths and
+width are served and names every run that made a stage of a written bin.
+
+ngspice takes a bin from LMIN up to below LMAX, compared on sizes that it has
+scaled and rounded, so a device drawn exactly on 0.99 L (``148500u``) fell
+outside the bin. Each written edge therefore lies a part in 1e7 outside its
+window, and a device on an edge is served both by ngspice and by the refusal
+of section 6. Tests in ngspice run the published cards at each swept length,
+at the fitted width and at each edge of every window, and find no model a
+tenth of a nanometre outside each edge, at L 0.30 um and at W 0.42 um.
+
+The first cards spread each bin to the geometric midpoints between swept
+lengths and accepted every width. A second simulation of them, in decks
+written apart from the project, found them 13 % to 205 % off the kit above
+threshold at L 0.30, 0.70 and 2.0 um, 6 % to 48 % off at W 0.42 and 2.0 um,
+and with steps of 13 % to 24 % in saturation current across a bin edge
+(postcorner architecture, section 2). The windows keep those geometries out
+of every deck.
+
+``config/devices.toml`` names the published flavours and bins
 of each corner. That list is a committed decision, and ``build/cards`` is the
 one card set every later step reads. This release publishes all five bins of
 nfet_01v8 and pfet_01v8_hvt and the L 0.15, 0.25, 0.50 and 1.00 um bins of
@@ -511,15 +522,18 @@ cards included in place of the kit's library. Before any timing run the cell's
 function is checked against a DC truth table. A cell that fails is written to
 no library, and its error is kept in ``build/char/CORNER/CELL.error``.
 
-Before that, each device of the cell's kit netlist must be served by a
-published card. Its flavour must be published at the process corner, its
-width must lie within 1 % of the width that flavour was fitted at, its length
-must lie inside a published bin (from LMIN to LMAX), and ``nf``, ``m`` and
-``mult`` must be 1 where they are given. A cell with any
+Before that, each device of the cell's netlist must be served by a published
+card. Its flavour must be published at the process corner, its width and
+length must lie inside the windows of one bin of that card (section 4), and
+``nf``, ``m`` and ``mult`` must be 1 where they are given. A cell with any
 other device is written to no library in the same way, with a line for each
-such device that names the instance, flavour, W, L and the fitted width or
-bins. The check reads the kit netlist before any card is assembled into it,
-so a fault in the assembly still reaches the function check.
+such device that names the instance, flavour, W, L and the card's windows.
+The check reads the netlist as the decks include it, after assembly, and
+takes the windows from the same function as the card writer. ngspice stops
+at a device outside every window, and a stopped run is a step that cannot
+run, so a fault in the assembly must be refused here. With the nfet and pfet
+of inv_2 exchanged, the pfet card is called at W 0.65 um and the nfet card
+at W 1.00 um, and the cell is refused.
 
 A characterisation corner must lie inside the supply and temperature that
 the cards published at its process were fitted over. The supply runs from the

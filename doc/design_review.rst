@@ -574,9 +574,10 @@ table gives each finding with the test or run that now stands for it.
      - medium
      - A width refusal on the assembled netlist would stop the step before
        the function check, so the exchanged-device fault would crash.
-     - Already handled. The refusal reads the kit netlist, and the sign-off
-       fault ``devices_exchanged`` still fails its named item ``liberty`` on
-       every CI run.
+     - Handled then by a refusal that read the kit netlist. With the card
+       windows the refusal reads the assembled netlist instead (DR-20,
+       section 11), and the sign-off fault ``devices_exchanged`` still fails
+       its named item ``liberty`` on every CI run.
    * - DR-18
      - medium
      - 29 ms at three candidates a deck and 16 ms at fifteen imply about
@@ -776,3 +777,47 @@ one and half a nanometre below it the shorter), a card with a gap and the
 refusal of the same lengths, the atomic fit file writes under the lock, the
 resumed start, the stall rule cases, the gate row test, and that no held-out
 figure of nfet_01v8_lvt existed before the stall pilot ran.
+
+11 Card windows and the refusal of the assembled netlist
+--------------------------------------------------------
+
+The review of the card windows (Design review of the postcorner
+architecture, section 3) found that a width window would turn the
+exchanged-device fault into a crash. The table gives that finding and one
+found while the windows were built, each with the test that now stands for
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - DR-20
+     - high
+     - With the nfet and pfet of inv_2 exchanged, the pfet card is called at
+       W 0.65 um and the nfet card at W 1.00 um, outside their 1 % windows,
+       so ngspice stops with "could not find a valid modelname" and the step
+       exits non-zero, which signoff counts as no catch. A refusal that reads
+       only the kit netlist cannot see the exchange.
+     - Fixed. The refusal reads the cell's netlist as the decks include it
+       and checks each instance against the windows of the card it calls,
+       taken from the function that writes them (``cards.window``). Tests
+       ``test_exchanged_devices_of_inv_2_lie_outside_both_width_windows`` and
+       ``test_characterise_refuses_a_cell_from_its_assembled_netlist`` (no
+       ngspice is started), and the sign-off fault ``devices_exchanged``,
+       which must fail its named item ``liberty``.
+   * - CW-1
+     - medium
+     - With LMIN written as 0.99 L, ngspice found no model for a device drawn
+       exactly on it (``l=148500u`` against ``lmin=1.485e-07``), because it
+       compares sizes after scaling and rounding, while the refusal served
+       that device (simulated). ngspice takes each bin from LMIN up to below
+       LMAX, with no tolerance, for models inside the card's subcircuit.
+     - Fixed. Each written edge lies a part in 1e7 outside its 1 % window,
+       and the refusal compares with the same edges, both included. Tests
+       ``test_published_cards_run_at_every_swept_length_and_window_edge`` and
+       ``test_published_cards_refuse_every_geometry_outside_their_windows``
+       (a tenth of a nanometre outside each edge, L 0.30 um and W 0.42 um).

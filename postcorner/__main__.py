@@ -144,14 +144,14 @@ def _step(args):
                 print(f"{r['flavour']} L {r['length']:.2f}: above threshold {r['above_pct']:.2f} %, "
                       f"below threshold {r['below_dec']:.4f} decade, {verdict}")
         elif args.step == "characterise":
-            from . import cards, characterise
+            from . import cards, characterise, logic
             names = configuration.corner_names(args.corner, args.at)
             for name in names:
                 where = configuration.corner(name)
                 cards.check_conditions(args.corner, name, where.vdd, where.temp)
             ready = []
             for cell in configuration.cells(args.cell):
-                refused = cards.refusals(args.corner, cell)
+                refused = cards.refusals(args.corner, logic.cell(cell).netlist)
                 if not refused:
                     ready.append(cell)
                     continue

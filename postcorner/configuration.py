@@ -84,7 +84,7 @@ def device_config(path=None):
         where = f"{path}: [flavour.{name}]"
         if not isinstance(table, dict):
             raise SpiceError(f"{where} is no table")
-        for key in ("subckt", "type", "w", "lengths", "vmax", "lmax"):
+        for key in ("subckt", "type", "w", "lengths", "vmax"):
             if key not in table:
                 raise SpiceError(f"{where} gives no {key}")
         if not isinstance(table["subckt"], str) or table["type"] not in ("n", "p"):
@@ -93,8 +93,8 @@ def device_config(path=None):
         if (not isinstance(lengths, list) or not lengths
                 or not all(_number(length) for length in lengths)):
             raise SpiceError(f"{where}: lengths must be a list of lengths in um")
-        if not all(_number(table[key]) for key in ("w", "vmax", "lmax")):
-            raise SpiceError(f"{where}: w, vmax and lmax must be positive numbers")
+        if not all(_number(table[key]) for key in ("w", "vmax")):
+            raise SpiceError(f"{where}: w and vmax must be positive numbers")
     for section in ("extract", "publish"):
         for process, chosen in config.get(section, {}).items():
             if not isinstance(chosen, dict):

@@ -263,12 +263,11 @@ def _run(process, cell_names, pool):
     where = conditions(process)
     for entry in where:
         cards.check_conditions(process, entry.name, entry.vdd, entry.temp)
-    cells = []
-    for name in cell_names:
-        if refused := cards.refusals(process, name):
-            raise ValidationError(f"{name} has devices that no published card serves:\n"
+    cells = [logic.cell(name) for name in cell_names]
+    for cell in cells:
+        if refused := cards.refusals(process, cell.netlist):
+            raise ValidationError(f"{cell.name} has devices that no published card serves:\n"
                                   + "\n".join(f"  {line}" for line in refused))
-        cells.append(logic.cell(name))
 
     # kit input capacitance
     reference = reference_corner(process)

@@ -96,9 +96,9 @@ def test_characterise_without_ngspice_stops_and_keeps_the_tables(build, capsys, 
 
 
 def lmin_above_lmax(text):
-    first = re.search(r"lmin=(\S+) lmax=(\S+)", text)
+    first = re.search(r"lmin=(\S+)(\s+\+?\s*)lmax=(\S+)", text)
     assert first, "the first bin of the nfet_01v8 card gives no lmin and lmax"
-    return text.replace(first.group(0), f"lmin={first.group(2)} lmax={first.group(1)}", 1)
+    return text.replace(first.group(0), f"lmin={first.group(3)}{first.group(2)}lmax={first.group(1)}", 1)
 
 
 def vth0_nan(text):

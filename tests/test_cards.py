@@ -2,6 +2,7 @@
 # test_cards.py  Bin limits, written cards and ngspice's choice of bin
 # ----------------------------------------------------------------------------
 
+import copy
 import math
 import re
 import sys
@@ -14,26 +15,19 @@ from postcorner.spice import SpiceError
 
 FLAVOUR     = "nfet_01v8"
 LENGTHS     = [0.15, 0.18, 0.25, 0.50, 1.00]
-UPPER_END   = 100.0                 # um, the flavour's range in the kit
 MICRON      = 1e-6
 
 # Cards of the ngspice tests, one threshold a bin
 BIN_VTH     = {0.15: 0.30, 0.18: 0.45, 0.25: 0.60, 0.50: 0.75, 1.00: 0.90}
 SHORT_VTH   = BIN_VTH[0.15]
 LONG_VTH    = BIN_VTH[0.18]
-EDGES       = [math.sqrt(a * b) for a, b in zip(LENGTHS, LENGTHS[1:])]
 
-# ngspice 45 widens every bin by 1 nm on each side and the later card wins the
-# overlap, so a length exactly on an edge takes the longer bin, and the lengths
-# near an edge sit 2 % inside each bin.
-INSIDE      = 0.02
-
+# Every swept length and both edges of its window select that length's bin
 #   length                  bin
 BIN_CASES = (
     [(length, length) for length in LENGTHS]
-    + [(edge, longer) for edge, longer in zip(EDGES, LENGTHS[1:])]
-    + [(edge * (1 - INSIDE), shorter) for edge, shorter in zip(EDGES, LENGTHS)]
-    + [(edge * (1 + INSIDE), longer) for edge, longer in zip(EDGES, LENGTHS[1:])]
+    + [(0.99 * length, length) for length in LENGTHS]
+    + [(1.01 * length, length) for length in LENGTHS]
 )
 
 
@@ -41,47 +35,30 @@ def nfet():
     return sweep.device(FLAVOUR, 0.15)
 
 
-# ---- Bin limits --------------------------------------------------------------
+# ---- Bin windows -------------------------------------------------------------
 
-#   length  LMIN (um)                LMAX (um)
-LIMITS = [
-    (0.15,  0.99 * 0.15,             math.sqrt(0.15 * 0.18)),
-    (0.18,  math.sqrt(0.15 * 0.18),  math.sqrt(0.18 * 0.25)),
-    (0.25,  math.sqrt(0.18 * 0.25),  math.sqrt(0.25 * 0.50)),
-    (0.50,  math.sqrt(0.25 * 0.50),  math.sqrt(0.50 * 1.00)),
-    (1.00,  math.sqrt(0.50 * 1.00),  UPPER_END),
-]
+# The written edges lie a part in 1e7 outside the 1 % windows
+#   length  LMIN (um)     LMAX (um)
+WINDOWS = [(length, 0.99 * length, 1.01 * length) for length in LENGTHS]
 
 
-@pytest.mark.parametrize("length, lower, upper", LIMITS)
-def test_bin_limits_are_geometric_midpoints(length, lower, upper):
-    assert cards.bin_limits(LENGTHS, length, UPPER_END) == pytest.approx((lower * MICRON, upper * MICRON),
-                                                              rel=1e-12)
+@pytest.mark.parametrize("length, lower, upper", WINDOWS)
+def test_bin_windows_are_the_swept_length_and_fitted_width_within_one_percent(length, lower, upper):
+    table = sweep.load_config()["flavour"][FLAVOUR]
+    assert cards.window(table, length) == pytest.approx(
+        (lower * MICRON, upper * MICRON, 0.6435 * MICRON, 0.6565 * MICRON), rel=2e-7)
+    lmin, lmax, wmin, wmax = cards.window(table, length)
+    assert lmin < lower * MICRON and lmax > upper * MICRON
+    assert wmin < 0.6435 * MICRON and wmax > 0.6565 * MICRON
 
 
 def test_lengths_are_the_configured_ones():
     assert sweep.load_config()["flavour"][FLAVOUR]["lengths"] == LENGTHS
 
 
-def test_bin_limits_ignore_the_order_of_lengths():
-    assert cards.bin_limits(LENGTHS[::-1], 0.25, UPPER_END) == cards.bin_limits(LENGTHS, 0.25, UPPER_END)
-
-
-def test_bins_of_every_length_meet_without_gaps():
-    limits = [cards.bin_limits(LENGTHS, length, UPPER_END) for length in LENGTHS]
-    assert all(a[1] == b[0] for a, b in zip(limits, limits[1:]))
-    assert cards._gaps(limits, LENGTHS, UPPER_END) == []
-
-
-@pytest.mark.parametrize("upper_end", [1.0, 0.5])
-def test_a_range_that_ends_at_or_below_the_longest_length_fails(upper_end):
-    with pytest.raises(SpiceError, match="not above the longest swept length"):
-        cards.bin_limits(LENGTHS, 0.15, upper_end)
-
-
-def test_bin_limits_of_an_unswept_length_fail():
-    with pytest.raises(SpiceError, match="0.2 is not a swept length"):
-        cards.bin_limits(LENGTHS, 0.2, UPPER_END)
+def test_bin_window_of_an_unswept_length_fails():
+    with pytest.raises(SpiceError, match="0.2 um is not a swept length"):
+        cards.window(sweep.load_config()["flavour"][FLAVOUR], 0.2)
 
 
 # ---- Written cards -----------------------------------------------------------
@@ -128,14 +105,29 @@ def test_models_without_cards_fail(fits):
         cards.models("tt")
 
 
-def test_written_card_names_its_bins_and_gaps(fits):
+def test_written_card_names_its_bins_and_windows(fits):
     extract.write_fit(fit_of({0.15: SHORT_VTH, 0.18: LONG_VTH}), "tt", FLAVOUR)
     text = cards.write_card("tt", FLAVOUR, [0.15, 0.18]).read_text()
     assert ".model pc_nfet_01v8.1 nmos" in text and ".model pc_nfet_01v8.2 nmos" in text
-    assert f"lmax={cards.bin_limits(LENGTHS, 0.15, UPPER_END)[1]:.10g}" in text
-    assert f"lmin={cards.bin_limits(LENGTHS, 0.18, UPPER_END)[0]:.10g}" in text
-    assert f"* No model for L from {math.sqrt(0.18 * 0.25):.4g} um to 100 um." in text
+    assert "lmin=1.484999851e-07" in text and "lmax=1.515000152e-07" in text
+    assert "lmin=1.781999822e-07" in text and "lmax=1.818000182e-07" in text
+    assert text.count("wmin=6.434999356e-07") == 2 and text.count("wmax=6.565000657e-07") == 2
+    assert "* within 1 % (W 0.6435 to 0.6565 um), and ngspice finds no model for any other" in text
+    assert "*   bin 0.15 um: L 0.1485 to 0.1515 um" in text
+    assert "*   bin 0.18 um: L 0.1782 to 0.1818 um" in text
     assert cards.models("tt") == f".include {fits / 'cards' / 'tt' / 'nfet_01v8.spice'}"
+
+
+def test_written_card_windows_are_the_refusal_windows(fits):
+    extract.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
+    text = cards.write_card("tt", FLAVOUR, LENGTHS).read_text()
+    written = list(zip(*([float(value) for value in re.findall(rf"\b{name}=(\S+)", text)]
+                         for name in ("lmin", "lmax", "wmin", "wmax"))))
+    config = copy.deepcopy(sweep.load_config())
+    config["publish"] = {"tt": {FLAVOUR: LENGTHS}}
+    refusal = [limits for _, limits in cards.windows("tt", config)["sky130_fd_pr__nfet_01v8"][1]]
+    assert len(written) == len(LENGTHS)
+    assert np.array(written) == pytest.approx(np.array(refusal), rel=1e-9)
 
 
 def test_written_card_names_the_run_of_every_stage_once(fits):
@@ -190,34 +182,8 @@ def distinct(references):
     return min(np.min(np.abs(a / b - 1)) for i, a in enumerate(table) for b in table[i + 1:])
 
 
-def test_ngspice_selects_the_bin_of_each_length(tmp_path):
-    extra = {"wmin": cards.WMIN, "wmax": cards.WMAX}
-    binned = []
-    for index, (length, vth0) in enumerate(BIN_VTH.items(), start=1):
-        lower, upper = cards.bin_limits(LENGTHS, length, UPPER_END)
-        values = {**bsim4.defaults("n"), "vth0": vth0}
-        binned.append(bsim4.model_card(f"pc.{index}", "n", values,
-                                       {"lmin": lower, "lmax": upper, **extra}))
-    currents = bin_currents("\n".join(binned), plain_instance("pc"), tmp_path / "binned")
-    references = reference_currents(tmp_path)
-    assert distinct(references) > 0.05
-    assert np.allclose(currents, expected_currents(references), rtol=1e-9, atol=0)
-
-
-# A subcircuit instance, as the kit's cells use, sees each edge exactly: half a
-# nanometre either side of an edge takes the bin on that side.
-HALF_NM     = 0.0005
-X_CASES = (
-    BIN_CASES
-    + [(edge - HALF_NM, shorter) for edge, shorter in zip(EDGES, LENGTHS)]
-    + [(edge + HALF_NM, longer) for edge, longer in zip(EDGES, LENGTHS[1:])]
-)
-
-
-def test_written_card_selects_the_bin_of_each_length(fits, monkeypatch):
-    monkeypatch.setattr(sys.modules[__name__], "BIN_CASES", X_CASES)
-    fit = fit_of(BIN_VTH)
-    extract.write_fit(fit, "tt", FLAVOUR)
+def test_written_card_selects_the_bin_of_each_length(fits):
+    extract.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
     card = cards.write_card("tt", FLAVOUR, LENGTHS)
     dev = nfet()
     currents = bin_currents(f".include {card}",
@@ -227,16 +193,85 @@ def test_written_card_selects_the_bin_of_each_length(fits, monkeypatch):
     # The card's subcircuit gives the device zero junction areas, which moves the
     # drain leakage by parts in 1e8, far less than the bins differ
     references = reference_currents(fits)
+    assert distinct(references) > 0.05
     assert np.allclose(currents, expected_currents(references), rtol=1e-6, atol=0)
 
 
-def test_written_card_of_some_bins_leaves_the_rest_without_a_model(fits):
-    extract.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
-    text = cards.write_card("tt", FLAVOUR, [0.15, 0.50]).read_text()
-    assert f"* No model for L from {EDGES[0]:.4g} um to {EDGES[2]:.4g} um." in text
-    assert f"* No model for L from {EDGES[3]:.4g} um to 100 um." in text
-    assert "Lengths between swept lengths and" in text
-    assert ".model pc_nfet_01v8.1 nmos" in text and ".model pc_nfet_01v8.4 nmos" in text
+# ---- Windows of the published cards in ngspice -----------------------------------
+
+# A size a tenth of a nanometre past an edge, far less than the kit's grid
+OUTSIDE     = 0.0001        # um
+
+
+def published_cases():
+    """(flavour, W, L, served) at every window edge of the published cards,
+    inside and outside, and at L 0.30 um and W 0.42 um."""
+    config = sweep.load_config()
+    cases = []
+    for flavour, lengths in cards.published("tt", config).items():
+        table = config["flavour"][flavour]
+        w = table["w"]
+        for length in lengths:
+            lmin, lmax = round(0.99 * length, 6), round(1.01 * length, 6)
+            cases += [(flavour, w, length, True), (flavour, w, lmin, True), (flavour, w, lmax, True),
+                      (flavour, w, lmin - OUTSIDE, False), (flavour, w, lmax + OUTSIDE, False)]
+        wmin, wmax = round(0.99 * w, 6), round(1.01 * w, 6)
+        cases += [(flavour, wmin, lengths[0], True), (flavour, wmax, lengths[0], True),
+                  (flavour, wmin - OUTSIDE, lengths[0], False),
+                  (flavour, wmax + OUTSIDE, lengths[0], False),
+                  (flavour, w, 0.30, False), (flavour, 0.42, lengths[0], False)]
+    return cases
+
+
+def device_line(config, flavour, w, length, name="x0", drain="d"):
+    """An instance line as the kit's cells write one, sizes in units of the 1 um scale."""
+    return (f"{name} {drain} g 0 0 {config['flavour'][flavour]['subckt']} "
+            f"w={w * 1e6:.10g}u l={length * 1e6:.10g}u")
+
+
+def run_devices(devices, folder):
+    """Drain currents of devices (flavour, W, L) of one polarity at one
+    operating point with the published cards."""
+    config = sweep.load_config()
+    sign = -1 if config["flavour"][devices[0][0]]["type"] == "p" else 1
+    lines = [f"vd dd 0 {0.9 * sign}", f"vg g 0 {1.0 * sign}"]
+    for k, (flavour, w, length) in enumerate(devices):
+        lines += [f"va{k} dd d{k} 0", device_line(config, flavour, w, length, f"x{k}", f"d{k}")]
+    control = ["op", "wrdata op.dat " + " ".join(f"i(va{k})" for k in range(len(devices)))]
+    deck = spice.render("iv.sp", options="", models=cards.models("tt"), circuit="\n".join(lines),
+                        control="\n".join(control))
+    names, data = spice.run(deck, folder, {"op.dat": None}, title="op", cache=False)["op.dat"]
+    return data[0, 1::2] if data.shape[1] == 2 * len(devices) else data[0, 1:]
+
+
+def served(flavour, w, length):
+    config = sweep.load_config()
+    return cards.refusals("tt", device_line(config, flavour, w, length), config) == []
+
+
+def test_published_cards_run_at_every_swept_length_and_window_edge(tmp_path):
+    cases = [case[:3] for case in published_cases() if case[3]]
+    for flavour in dict.fromkeys(case[0] for case in cases):
+        devices = [case for case in cases if case[0] == flavour]
+        currents = dict(zip(devices, run_devices(devices, tmp_path / flavour)))
+        assert len(currents) == len(devices) and np.all(np.abs(list(currents.values())) > 1e-9)
+        assert all(served(*device) for device in devices), flavour
+        # an edge takes the bin of its window, whose current lies near the centre's
+        lengths = cards.published("tt")[flavour]
+        for device, current in currents.items():
+            centre = min(lengths, key=lambda length: abs(length - device[2]))
+            assert current == pytest.approx(currents[flavour, sweep.load_config()["flavour"][
+                flavour]["w"], centre], rel=0.05), device
+
+
+@pytest.mark.parametrize("flavour, w, length",
+                         [case[:3] for case in published_cases() if not case[3]],
+                         ids=lambda value: f"{value:.6g}" if isinstance(value, float) else str(value))
+def test_published_cards_refuse_every_geometry_outside_their_windows(tmp_path, flavour, w, length):
+    with pytest.raises(SpiceError, match="ngspice exited"):
+        run_devices([(flavour, w, length)], tmp_path)
+    assert "could not find a valid modelname" in (tmp_path / "op.log").read_text()
+    assert not served(flavour, w, length)
 
 
 # ---- Junction against the kit -------------------------------------------------

@@ -3,22 +3,26 @@
 # ----------------------------------------------------------------------------
 
 import copy
-import math
 from pathlib import Path
 
 import pytest
 
-from postcorner import cards, configuration, sweep
+from postcorner import cards, configuration, kit, liberty, logic, runner, spice, sweep
+from postcorner.__main__ import main
 from postcorner.spice import SpiceError
 
-CASES  = Path(__file__).parent / "cases" / "widths.spice"
-SIX    = ("inv_2", "nand3_1", "a21oi_2", "o211ai_1", "xor2_1", "buf_8")
+CASES     = Path(__file__).parent / "cases" / "widths.spice"
+SIX       = ("inv_2", "nand3_1", "a21oi_2", "o211ai_1", "xor2_1", "buf_8")
+INVERTER  = "sky130_fd_sc_hd__inv_2"
+NFET      = "sky130_fd_pr__nfet_01v8"
+PFET      = "sky130_fd_pr__pfet_01v8_hvt"
 
 
 # The cases were written for these publications, whatever config/devices.toml
 # publishes now
-SHORT  = {"nfet_01v8": [0.15], "pfet_01v8_hvt": [0.15]}
-GAP    = {"nfet_01v8": [0.15, 0.50, 1.00], "pfet_01v8_hvt": [0.15, 0.18, 0.25, 0.50, 1.00]}
+SHORT     = {"nfet_01v8": [0.15], "pfet_01v8_hvt": [0.15]}
+ALL       = {"nfet_01v8": [0.15, 0.18, 0.25, 0.50, 1.00],
+             "pfet_01v8_hvt": [0.15, 0.18, 0.25, 0.50, 1.00]}
 
 
 def published_as(publication):
@@ -28,15 +32,18 @@ def published_as(publication):
 
 
 def refused(cell, publication=SHORT):
-    return cards.refusals("tt", cell, netlist=CASES, config=published_as(publication))
+    return cards.refusals("tt", kit.subcircuit(cell, CASES)[1], config=published_as(publication))
+
+
+def exchanged(text):
+    return text.replace(NFET, "@").replace(PFET, NFET).replace("@", PFET)
 
 
 # ---- Device sizes ---------------------------------------------------------------
 
-def test_width_of_042_is_refused_with_its_fitted_width():
-    lines = refused("case_w042")
-    assert lines == ["X0: nfet_01v8 at W 0.42 um, L 0.15 um: the cards were fitted at "
-                     "W 0.65 um (within 1 %)"]
+def test_width_of_042_is_refused_naming_the_served_width():
+    assert refused("case_w042") == ["X0: nfet_01v8 at W 0.42 um, L 0.15 um: the card serves "
+                                    "W 0.6435 to 0.6565 um"]
 
 
 def test_widths_just_inside_one_percent_either_side_are_served():
@@ -53,36 +60,44 @@ def test_widths_exactly_one_percent_either_side_are_served():
     assert refused("case_w_exact") == []
 
 
+def test_lengths_just_inside_the_bin_are_served():
+    assert refused("case_l_inside") == []
+
+
+def test_lengths_just_past_either_end_of_the_bin_are_refused():
+    lines = refused("case_l_outside")
+    assert [line.split(":")[0] for line in lines] == ["X0", "X1"]
+    assert all(line.endswith("the card serves L 0.1485 to 0.1515 um") for line in lines)
+
+
+def test_lengths_exactly_one_percent_either_side_are_served():
+    assert refused("case_l_exact") == []
+
+
+def test_lengths_between_swept_lengths_are_refused_naming_every_window():
+    lines = refused("case_l_between", ALL)
+    assert [line.split(":")[0] for line in lines] == ["X0", "X1", "X2"]
+    assert "L 0.3 um" in lines[0] and "L 0.7 um" in lines[1] and "L 2 um" in lines[2]
+    assert lines[0].endswith("the card serves L 0.1485 to 0.1515 um, 0.1782 to 0.1818 um, "
+                             "0.2475 to 0.2525 um, 0.495 to 0.505 um, 0.99 to 1.01 um")
+
+
+def test_a_length_outside_the_published_bins_is_refused():
+    lines = refused("case_l_between", SHORT)
+    assert [line.split(":")[0] for line in lines] == ["X0", "X1", "X2", "X3", "X4"]
+
+
+def test_a_device_outside_both_windows_gets_both_lines():
+    lines = refused("case_both")
+    assert [line.split(":")[0] for line in lines] == ["X0", "X0"]
+    assert "serves W" in lines[0] and "serves L" in lines[1]
+
+
 def test_fingers_and_multipliers_are_refused():
     lines = refused("case_fingers")
     assert [line.split(":")[0] for line in lines] == ["X0", "X0", "X1", "X2"]
     assert lines[1].endswith("nf=2, and the cards were fitted with one finger and no multiplier")
     assert "mult=2" in lines[2] and "m=2" in lines[3]
-
-
-def test_lengths_just_inside_the_published_bin_are_served():
-    assert refused("case_l_inside") == []
-
-
-def test_lengths_just_past_either_end_of_the_published_bin_are_refused():
-    lines = refused("case_l_outside")
-    assert [line.split(":")[0] for line in lines] == ["X0", "X1"]
-    assert all("the published bins cover L 0.1485 to 0.1643 um" in line for line in lines)
-
-
-def test_lengths_either_side_of_the_open_upper_end_and_in_a_gap():
-    lines = refused("case_l_five", GAP)
-    assert [line.split(":")[0] for line in lines] == ["X1", "X2"]
-    assert "L 100.01 um" in lines[0] and "0.7071 to 100 um" in lines[0]
-    assert "L 0.25 um" in lines[1] and "0.1643 to 0.3536 um" not in lines[1]
-    assert "0.1485 to 0.1643 um, 0.3536 to 0.7071 um, 0.7071 to 100 um" in lines[1]
-
-
-def test_the_outer_ends_are_refused_and_an_inner_edge_is_served():
-    # ngspice finds no model for a subcircuit instance written exactly on either
-    # outer end, and takes the longer bin at an inner edge
-    lines = refused("case_l_ends", GAP)
-    assert [line.split(":")[0] for line in lines] == ["X0", "X1"]
 
 
 def test_unpublished_and_unknown_flavours_are_refused():
@@ -97,13 +112,45 @@ def test_missing_or_garbled_sizes_are_refused():
 
 
 def test_no_published_card_at_a_process_refuses_every_device():
-    lines = cards.refusals("ss", "case_w_inside", netlist=CASES)
+    lines = cards.refusals("ss", kit.subcircuit("case_w_inside", CASES)[1])
     assert len(lines) == 3 and all("is published at ss" in line for line in lines)
 
 
 def test_the_six_cells_of_the_kit_are_served():
-    assert {cell: cards.refusals("tt", f"sky130_fd_sc_hd__{cell}") for cell in SIX} == \
-        {cell: [] for cell in SIX}
+    assert {cell: cards.refusals("tt", logic.netlist(f"sky130_fd_sc_hd__{cell}")[1])
+            for cell in SIX} == {cell: [] for cell in SIX}
+
+
+# ---- Exchanged devices ----------------------------------------------------------------
+
+def test_exchanged_devices_of_inv_2_lie_outside_both_width_windows():
+    lines = cards.refusals("tt", exchanged(logic.netlist(INVERTER)[1]))
+    assert lines == [
+        "X0: pfet_01v8_hvt at W 0.65 um, L 0.15 um: the card serves W 0.99 to 1.01 um",
+        "X1: nfet_01v8 at W 1 um, L 0.15 um: the card serves W 0.6435 to 0.6565 um",
+        "X2: pfet_01v8_hvt at W 0.65 um, L 0.15 um: the card serves W 0.99 to 1.01 um",
+        "X3: nfet_01v8 at W 1 um, L 0.15 um: the card serves W 0.6435 to 0.6565 um",
+    ]
+
+
+def test_characterise_refuses_a_cell_from_its_assembled_netlist(tmp_path, monkeypatch, capsys):
+    # The kit's file is untouched, so only a check of the netlist that the decks
+    # include sees the exchange. No ngspice runs, because ngspice would stop at
+    # the first device outside a window.
+    kit_netlist = logic.netlist
+    monkeypatch.setattr(logic, "netlist", lambda name: (lambda ports, text: (ports, exchanged(text)))(
+        *kit_netlist(name)))
+    monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(spice, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(configuration, "CHAR", tmp_path / "char")
+    monkeypatch.setattr(liberty, "LIB", tmp_path / "lib")
+    monkeypatch.setattr(spice, "_ngspice", lambda *args, **kwargs: pytest.fail("ngspice was started"))
+    code = main(["characterise", "--cell", INVERTER, "--at", "tt_025C_1v80", "-j", "1"])
+    error = configuration.error_path("tt_025C_1v80", INVERTER)
+    assert code == 0 and error.is_file()
+    assert "X1: nfet_01v8 at W 1 um, L 0.15 um: the card serves W 0.6435 to 0.6565 um" in \
+        error.read_text()
+    assert not configuration.table_path("tt_025C_1v80", INVERTER).exists()
 
 
 # ---- Corner conditions ------------------------------------------------------------
@@ -131,31 +178,34 @@ def test_sample_corners_lie_inside_the_fitted_range():
         cards.check_conditions(corner.process, corner.name, corner.vdd, corner.temp)
 
 
-# ---- Bin ranges as ngspice selects ---------------------------------------------------
+# ---- Windows ---------------------------------------------------------------------------
 
-LENGTHS     = [0.15, 0.18, 0.25, 0.50, 1.00]
-UPPER_END   = 100.0
-LOWER_END   = cards.bin_limits(LENGTHS, 0.15, UPPER_END)[0]
 NEAR        = 1e-9                  # relative
+LOWER, UPPER = 0.1485e-6, 0.1515e-6
 
-
-def ranges(*published):
-    return [cards.bin_limits(LENGTHS, length, UPPER_END) for length in published]
-
-
-#   published     length (um)                             served
-SERVED_CASES = [
-    ((0.15, 0.18), LOWER_END * 1e6,                       False),
-    ((0.15, 0.18), LOWER_END * 1e6 * (1 + NEAR),          True),
-    ((0.25, 0.50), math.sqrt(0.18 * 0.25),                True),
-    ((0.25, 0.50), math.sqrt(0.18 * 0.25) * (1 - NEAR),   False),
-    ((0.50, 1.00), UPPER_END,                             False),
-    ((0.50, 1.00), UPPER_END * (1 - NEAR),                True),
-    ((0.15, 0.50), math.sqrt(0.15 * 0.18),                False),
-    ((0.15, 0.50), math.sqrt(0.15 * 0.18) * (1 - NEAR),   True),
+#   size (m)                 inside
+INSIDE_CASES = [
+    (LOWER,                   True),
+    (UPPER,                   True),
+    (LOWER * (1 - NEAR),      False),
+    (UPPER * (1 + NEAR),      False),
+    (LOWER * (1 + NEAR),      True),
+    (UPPER * (1 - NEAR),      True),
 ]
 
 
-@pytest.mark.parametrize("published, length, expected", SERVED_CASES)
-def test_a_length_is_served_from_lmin_to_below_lmax(published, length, expected):
-    assert cards.served(ranges(*published), length, LOWER_END) is expected
+@pytest.mark.parametrize("size, expected", INSIDE_CASES)
+def test_a_size_is_inside_from_either_edge_included(size, expected):
+    assert cards.inside(size, LOWER, UPPER) is expected
+
+
+def test_a_window_is_the_swept_length_and_fitted_width_within_one_percent():
+    table = sweep.load_config()["flavour"]["pfet_01v8_hvt"]
+    assert cards.window(table, 0.50) == pytest.approx((0.495e-6, 0.505e-6, 0.99e-6, 1.01e-6),
+                                                      rel=2e-7)
+
+
+def test_a_window_of_an_unswept_length_fails():
+    table = sweep.load_config()["flavour"]["nfet_01v8"]
+    with pytest.raises(SpiceError, match="length 0.3 um is not a swept length"):
+        cards.window(table, 0.3)

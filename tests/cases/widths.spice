@@ -1,9 +1,10 @@
 * postcorner width and length refusal cases
 * ----------------------------------------------------------------------------
-* widths.spice  Inverters at fitted and unfitted device sizes
+* widths.spice  Inverters at served and refused device sizes
 * ----------------------------------------------------------------------------
-* nfet_01v8 is fitted at W 0.65 um and pfet_01v8_hvt at W 1.00 um. The L 0.15
-* um bin spans 0.1485 um to 0.16432 um.
+* nfet_01v8 is fitted at W 0.65 um and pfet_01v8_hvt at W 1.00 um. Each bin
+* serves its length within 1 %, so the L 0.15 um bin spans 0.1485 um to
+* 0.1515 um and the nfet width 0.6435 um to 0.6565 um.
 
 .subckt case_w042 A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
@@ -22,27 +23,39 @@ X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=643400u l=150000u
 X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 
+.subckt case_w_exact A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=656500u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=643500u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
 .subckt case_l_inside A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=164000u
-X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=149000u
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=151400u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=148600u
 .ends
 
 .subckt case_l_outside A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=165000u
-X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=148000u
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=151600u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=148400u
 .ends
 
-.subckt case_l_five A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=99990000u
-X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=100010000u
-X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=250000u
+.subckt case_l_exact A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=151500u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=148500u
 .ends
 
-.subckt case_l_ends A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=148500u
-X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=100000000u
-X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=148600u
-X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=353553u
+.subckt case_l_between A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=300000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=700000u
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=2e+06u
+X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=500000u
+X4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u
++ l=180000u
+.ends
+
+.subckt case_both A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=300000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 
 .subckt case_unpublished A VGND VNB VPB VPWR Y
@@ -53,12 +66,6 @@ X1 Y A VPWR VPB sky130_fd_pr__special_nfet_nokit w=1e+06u l=150000u
 .subckt case_no_size A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=150000u
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=1.5e+05x
-.ends
-
-.subckt case_w_exact A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=656500u l=150000u
-X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=643500u l=150000u
-X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 
 .subckt case_fingers A VGND VNB VPB VPWR Y
