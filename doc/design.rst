@@ -34,7 +34,7 @@ The table lists the steps of this release with what each reads and writes.
      - fits, publication list
      - ``build/cards/CORNER/FLAVOUR.spice``
    * - devices
-     - ``devices.py``
+     - ``devices.py``, ``report.py``
      - kit and card sweeps
      - ``build/devices/CORNER.json``, ``build/devices/CORNER/FLAVOUR_lL.csv.gz``,
        ``build/reports/devices.md``, ``build/plots/CORNER/*.png``
@@ -51,6 +51,13 @@ The table lists the steps of this release with what each reads and writes.
      - ``publish.py``
      - ``build/cards``, ``build/lib``, ``build/reports``
      - ``cards/``, ``lib/``, ``reports/`` (committed)
+
+Two modules sit below the extraction and the device gate. ``figures.py``
+holds the measures that the extraction's loss and the device gate share
+(per-curve thresholds, derivatives, alignment of kit and card tables, RMSPE),
+and ``fits.py`` reads, writes, locks and claims the fit files. Neither imports
+``extract.py`` or ``devices.py``. ``devices.py`` computes the device gate, and
+``report.py`` imports it and writes the device report and its plots.
 
 Every step but ``publish`` writes under ``build/`` only. ``make publish`` is
 run by hand after an extraction or characterisation run, so that sign-off
@@ -604,7 +611,7 @@ must fail.
      - the test comparing the kit sweep with operating points of a deck of
        its own
    * - stage values merged in reverse order
-     - ``extract.py``, the merge that the card writer calls
+     - ``fits.py``, the merge that the card writer calls
      - the test of the card's values from their latest stage
    * - recombination weights divided by their count
      - ``cmaes.py``
@@ -620,7 +627,7 @@ must fail.
      - ``cards.py``
      - the validation playback row
    * - a bin's claim file named after its flavour
-     - ``extract.py``
+     - ``fits.py``
      - the test of two runs claiming bins of one flavour (section 10)
 
 The gmin, stage merge, weights and cache key faults are the survivors of a

@@ -133,11 +133,11 @@ def _step(args):
             from . import extract
             extract.run(args.corner, pool, args.flavour, args.length)
         elif args.step == "devices":
-            from . import devices, extract
+            from . import devices, fits, report
             fit_runs = devices.fit_runs(args.corner)
             results = devices.run(args.corner, pool)
-            devices.write_report(args.corner, results, extract.run_name(args.corner, "devices"),
-                                 fit_runs)
+            report.write_report(args.corner, results, fits.run_name(args.corner, "devices"),
+                                fit_runs)
             devices.write_figures(args.corner, results)
             for r in results:
                 verdict = "pass" if r["passed"] else "MISS"

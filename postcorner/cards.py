@@ -9,7 +9,7 @@ import shutil
 import signal
 from pathlib import Path
 
-from . import bsim4, extract, kit, sweep
+from . import bsim4, fits, kit, sweep
 from .spice import ROOT, SpiceError
 
 BUILT     = ROOT / "build" / "cards"
@@ -60,7 +60,7 @@ def card_stages(fit, length):
     bin_fit = fit["bins"].get(key)
     if bin_fit is None:
         raise SpiceError(f"{fit['flavour']} {fit['corner']}: no fit for the {key} um bin")
-    missing = [s for s in extract.ORDER if s not in bin_fit["stages"]]
+    missing = [s for s in fits.ORDER if s not in bin_fit["stages"]]
     if missing:
         raise SpiceError(f"{fit['flavour']} {fit['corner']}: bin {key} has not finished "
                          f"stage {', '.join(missing)}")
@@ -71,7 +71,7 @@ def card_values(fit, length, path=None):
     """Fitted values of a finished bin; a value that is not a finite number
     stops the writer with the flavour, bin and parameter."""
     card_stages(fit, length)
-    values = extract.fitted_values(fit["bins"][f"{length:.2f}"])
+    values = fits.fitted_values(fit["bins"][f"{length:.2f}"])
     where = f"{path or fit['flavour']}: {fit['flavour']} bin {length:.2f} um"
     for name, value in values.items():
         if name not in bsim4.BY_NAME:
@@ -93,7 +93,7 @@ def fit_runs(fit, lengths):
     for length in lengths:
         for stage in card_stages(fit, length).values():
             if not isinstance(stage.get("run"), str) or not stage["run"]:
-                raise SpiceError(f"{extract.fit_path(fit['corner'], fit['flavour'])}: a stage "
+                raise SpiceError(f"{fits.fit_path(fit['corner'], fit['flavour'])}: a stage "
                                  f"of bin {length:.2f} names no run")
             if stage["run"] not in names:
                 names.append(stage["run"])
@@ -104,8 +104,8 @@ def write_card(corner, flavour, lengths, config=None, folder=None):
     """Writes a card file to build/cards/CORNER, or to folder when given."""
     config = config or sweep.load_config()
     table = config["flavour"][flavour]
-    fit = extract.read_fit(corner, flavour)
-    fit_file = extract.fit_path(corner, flavour)
+    fit = fits.read_fit(corner, flavour)
+    fit_file = fits.fit_path(corner, flavour)
     fit_file = fit_file.relative_to(ROOT) if fit_file.is_relative_to(ROOT) else fit_file
     polarity = table["type"]
     model = f"pc_{flavour}"

@@ -1,29 +1,19 @@
 # ----------------------------------------------------------------------------
-# devices.py  Device gate and device report, kit against card
+# devices.py  Device gate, kit against card
 # ----------------------------------------------------------------------------
 
-import atexit
 import json
 import math
-import os
-import shutil
-import tempfile
-import zlib
 
 import numpy as np
-import pandas as pd
 
-from . import cards, extract, sweep
+from . import cards, figures, fits, sweep
 from .spice import ROOT, SpiceError
 
-REPORT      = ROOT / "build" / "reports" / "devices.md"
 FIGURES     = ROOT / "build" / "devices"
-PLOTS       = ROOT / "build" / "plots"
 
 ABOVE_PCT   = 5.0               # worst relative error of Id above threshold
 BELOW_DEC   = 0.05              # worst absolute log10 error of Id below threshold
-PICOAMP     = 1e-12
-PAPER       = {"Id-Vg": 3.84, "gm-Vg": 3.64, "log(gds)": 1.56, "C-V": 2.95}
 BINS        = (0.5, 1, 2, 3, 4, 5, 7.5, 10, 20, 50)
 
 # Moderate inversion, in volts of the 1.8 V bias plan
@@ -32,13 +22,8 @@ WINDOW_VDS  = 0.9               # least Vds
 PLAN_TOL    = 1e-9              # plan voltages read back from a sweep
 CDD_TEMPS   = (min(sweep.FIT_TEMPS), max(sweep.FIT_TEMPS))
 
-# Kit and card plots
-PLOT_TEMPS  = (sweep.NOMINAL, sweep.HELD_TEMP)
-PLOT_DATA   = extract.KEYS + ["held", "kit", "card"]
-MICROAMP    = 1e-6
-MARK_EVERY  = 3                 # card markers on every third sweep point
-ERROR_BINS  = 80                # histogram bins
-CURVES_TITLE = "{}, kit as lines, card as markers (hollow where held out)"
+# Joined table kept for the report's plots
+PLOT_DATA   = figures.KEYS + ["held", "kit", "card"]
 
 
 # ---- Comparison --------------------------------------------------------------
@@ -62,9 +47,9 @@ def card_table(corner, dev, folder):
 
 
 def joined(kit_table, card_table):
-    keys = extract.KEYS + ["held"]
+    keys = figures.KEYS + ["held"]
     right = card_table[keys + ["card"]]
-    merged = extract.align(kit_table, right[extract.KEYS])
+    merged = figures.align(kit_table, right[figures.KEYS])
     merged["card"] = right["card"].to_numpy()
     if not (merged["held"].to_numpy() == right["held"].to_numpy()).all():
         raise SpiceError("kit and card sweeps disagree on which points are held out")
@@ -76,11 +61,11 @@ def point_errors(table, dev):
 
     Points where the kit's current is under 1 pA, and C-V rows, carry nan.
     """
-    vth = extract.thresholds(table, dev)
+    vth = figures.thresholds(table, dev)
     current = table.curve.isin(["idvg", "idvd"]).to_numpy()
-    above = extract.above_threshold(table, dev, vth)
+    above = figures.above_threshold(table, dev, vth)
     kit, card = table["kit"].to_numpy(), table["card"].to_numpy()
-    judged = current & (np.abs(kit) >= PICOAMP)
+    judged = current & (np.abs(kit) >= figures.PICOAMP)
     relative = np.full(len(table), np.nan)
     decades = np.full(len(table), np.nan)
     mask = judged & above
@@ -99,39 +84,30 @@ def worst(values):
     return float(np.max(np.abs(finite)))
 
 
-def rmspe(card, kit):
-    card, kit = np.asarray(card, float), np.asarray(kit, float)
-    if card.size == 0 or card.shape != kit.shape:
-        raise SpiceError("RMSPE needs two arrays of the same, nonzero size")
-    if not (np.all(np.isfinite(card)) and np.all(np.isfinite(kit)) and np.all(kit != 0)):
-        raise SpiceError("RMSPE of a point that is not finite or a zero kit value")
-    return float(100.0 * math.sqrt(np.mean((card / kit - 1.0) ** 2)))
-
-
 def curve_rmspe(table, dev, held):
     """RMSPE of Id-Vg, gm-Vg, log(gds) and C-V on the fitting or held-out points."""
     rows = table[table.held == held]
-    vth = extract.thresholds(table, dev)
+    vth = figures.thresholds(table, dev)
     out = {}
     idvg = rows[rows.curve == "idvg"]
-    above = extract.above_threshold(idvg, dev, vth)
-    out["Id-Vg"] = rmspe(idvg.card[above], idvg.kit[above])
+    above = figures.above_threshold(idvg, dev, vth)
+    out["Id-Vg"] = figures.rmspe(idvg.card[above], idvg.kit[above])
     points = len(sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV))
     step = sweep.STEP_IV * dev.scale
-    kit = extract.derivative(idvg.kit.to_numpy()[:, None], points, step)[:, 0]
-    card = extract.derivative(idvg.card.to_numpy()[:, None], points, step)[:, 0]
+    kit = figures.derivative(idvg.kit.to_numpy()[:, None], points, step)[:, 0]
+    card = figures.derivative(idvg.card.to_numpy()[:, None], points, step)[:, 0]
     inner = above.reshape(-1, points)[:, 1:-1].reshape(-1) & (kit > 0)
-    out["gm-Vg"] = rmspe(card[inner], kit[inner])
+    out["gm-Vg"] = figures.rmspe(card[inner], kit[inner])
     idvd = rows[rows.curve == "idvd"]
-    above = extract.above_threshold(idvd, dev, vth)
-    kit = extract.derivative(idvd.kit.to_numpy()[:, None], points, step)[:, 0]
-    card = extract.derivative(idvd.card.to_numpy()[:, None], points, step)[:, 0]
+    above = figures.above_threshold(idvd, dev, vth)
+    kit = figures.derivative(idvd.kit.to_numpy()[:, None], points, step)[:, 0]
+    card = figures.derivative(idvd.card.to_numpy()[:, None], points, step)[:, 0]
     inner = above.reshape(-1, points)[:, 1:-1].reshape(-1) & (kit > 0) & (card > 0)
-    out["log(gds)"] = rmspe(np.log(card[inner]), np.log(kit[inner]))
+    out["log(gds)"] = figures.rmspe(np.log(card[inner]), np.log(kit[inner]))
     cv = rows[rows.curve.isin(["cgg", "cgd"])]
-    out["C-V"] = rmspe(cv.card, cv.kit)
+    out["C-V"] = figures.rmspe(cv.card, cv.kit)
     cdd = rows[rows.curve == "cdd"]
-    out["Cdd"] = rmspe(cdd.card, cdd.kit)
+    out["Cdd"] = figures.rmspe(cdd.card, cdd.kit)
     return out
 
 
@@ -156,7 +132,7 @@ def moderate_window(table, dev, vth=None):
     The table holds voltages of the 1.8 V plan, which the benches scale by
     dev.scale, so the window scales with them.
     """
-    threshold = extract.row_thresholds(table, dev, vth)
+    threshold = figures.row_thresholds(table, dev, vth)
     vgs, vds = table["vgs"].to_numpy(), table["vds"].to_numpy()
     with np.errstate(invalid="ignore"):
         return ((vgs > threshold) & (vgs <= threshold + WINDOW_VGS)
@@ -164,7 +140,7 @@ def moderate_window(table, dev, vth=None):
 
 
 def point(row):
-    return {k: (v.item() if hasattr(v, "item") else v) for k, v in row[extract.KEYS].items()}
+    return {k: (v.item() if hasattr(v, "item") else v) for k, v in row[figures.KEYS].items()}
 
 
 def moderate_errors(table, dev, held, vth=None):
@@ -174,7 +150,7 @@ def moderate_errors(table, dev, held, vth=None):
     window = moderate_window(table, dev, vth) & (table["held"].to_numpy() == held)
     if not (np.all(np.isfinite(kit[window])) and np.all(np.isfinite(card[window]))):
         raise SpiceError(f"{dev.key}: a {data} current in moderate inversion is not finite")
-    use = window & (np.abs(kit) >= PICOAMP)
+    use = window & (np.abs(kit) >= figures.PICOAMP)
     if not use.any():
         raise SpiceError(f"{dev.key}: no {data} point in moderate inversion")
     error = card[use] / kit[use] - 1.0
@@ -194,182 +170,11 @@ def cdd_by_temperature(table, temps=CDD_TEMPS):
         rows = table[(table.curve == "cdd") & (table.temp == temp)]
         if rows.empty:
             raise SpiceError(f"no Cdd row at {temp} C")
-        out[str(temp)] = rmspe(rows.card, rows.kit)
+        out[str(temp)] = figures.rmspe(rows.card, rows.kit)
     return out
 
 
-# ---- Extraction records ------------------------------------------------------
-
-KEPT        = {"polish": "polish", "cmaes": "CMA-ES"}
-NOT_RUN     = "not run"
-
-
-def stage_records(fit, corner, flavour, length):
-    """The bin's name for messages, its record, and its stage records in stage order."""
-    key = f"{length:.2f}"
-    where = f"{extract.fit_path(corner, flavour)} bin {key}"
-    bin_fit = fit.get("bins", {}).get(key)
-    if not isinstance(bin_fit, dict):
-        raise SpiceError(f"{where}: no record of this bin")
-    stages = bin_fit.get("stages", {})
-    if missing := [stage for stage in extract.ORDER if not isinstance(stages.get(stage), dict)]:
-        raise SpiceError(f"{where}: no record of stage {', '.join(missing)}")
-    return where, bin_fit, [(stage, stages[stage]) for stage in extract.ORDER]
-
-
-def _number(record, key, where):
-    if key not in record:
-        raise SpiceError(f"{where}: no {key!r}")
-    value = record[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SpiceError(f"{where}: {key!r} is {value!r}, not a finite number")
-    return float(value)
-
-
-def _run_figures(record, where, may_fail=False):
-    """Loss, evaluations, worker-minutes and cost of a CMA-ES run or a polish.
-
-    With may_fail, a loss of nan (a polish whose start point failed) is None.
-    """
-    loss = record.get("loss")
-    if may_fail and isinstance(loss, float) and math.isnan(loss):
-        loss = None
-    else:
-        loss = _number(record, "loss", where)
-    return {"loss":        loss,
-            "evaluations": int(_number(record, "evaluations", where)),
-            "minutes":     _number(record, "core_minutes", where),
-            "ms":          _number(record, "ms_per_evaluation", where)}
-
-
-def stage_split(record, where):
-    """Figures of one stage, of its CMA-ES run and of its polish (None where
-    none ran).
-
-    A record written before the polish existed gives its own loss, evaluations
-    and worker-minutes as the CMA-ES figures, and a cost of its worker-minutes
-    over its evaluations.
-    """
-    bound = record.get("on_bound")
-    if not isinstance(bound, list) or not all(isinstance(name, str) for name in bound):
-        raise SpiceError(f"{where}: 'on_bound' is {bound!r}, not a list of names")
-    stage = {"loss":        _number(record, "loss", where),
-             "evaluations": int(_number(record, "evaluations", where)),
-             "minutes":     _number(record, "core_minutes", where),
-             "restarts":    int(_number(record, "restarts", where)),
-             "failed":      int(_number(record, "failed", where)),
-             "on_bound":    bound}
-    if "polish" in record and "cmaes" not in record:
-        raise SpiceError(f"{where}: a polish record without its CMA-ES record")
-    if "cmaes" not in record:
-        if stage["evaluations"] <= 0:
-            raise SpiceError(f"{where}: {stage['evaluations']} evaluations")
-        cmaes = {"loss": stage["loss"], "evaluations": stage["evaluations"],
-                 "minutes": stage["minutes"],
-                 "ms": stage["minutes"] * 60e3 / stage["evaluations"]}
-        return {"stage": stage, "cmaes": cmaes, "polish": None}
-    for name in ("cmaes", "polish"):
-        if name in record and not isinstance(record[name], dict):
-            raise SpiceError(f"{where}: {name!r} is {record[name]!r}, not a record")
-    cmaes = _run_figures(record["cmaes"], f"{where} cmaes")
-    if "polish" not in record:
-        return {"stage": stage, "cmaes": cmaes, "polish": None}
-    ended, kept = record["polish"].get("ended"), record["polish"].get("kept")
-    if kept not in KEPT:
-        raise SpiceError(f"{where} polish: 'kept' is {kept!r}, not one of {', '.join(KEPT)}")
-    if not isinstance(ended, str) or not ended.strip():
-        raise SpiceError(f"{where} polish: 'ended' is {ended!r}, not a line of text")
-    polish = _run_figures(record["polish"], f"{where} polish", may_fail=kept == "cmaes")
-    # solver messages go into a table cell
-    ended = " ".join(ended.split()).replace("|", "\\|")
-    return {"stage": stage, "cmaes": cmaes, "polish": {**polish, "ended": ended, "kept": kept}}
-
-
-def _history(rows, where):
-    """Rows of evaluations and best loss that a log axis can draw.
-
-    Leading rows of infinite loss (nothing finite seen yet) are dropped, so a
-    polish whose start point failed leaves no row.
-    """
-    try:
-        history = np.array(rows, dtype=float)
-    except (TypeError, ValueError):
-        raise SpiceError(f"{where} is not a list of [evaluations, loss] rows") from None
-    if history.ndim != 2 or history.shape[1] != 2 or len(history) == 0:
-        raise SpiceError(f"{where} is not a list of [evaluations, loss] rows")
-    evaluations, loss = history[:, 0], history[:, 1]
-    unseen = np.cumprod(loss == math.inf).astype(bool)
-    if not (np.all(np.isfinite(evaluations)) and np.all(np.isfinite(loss) | unseen)):
-        raise SpiceError(f"{where} holds a value that is not finite")
-    if np.any(np.diff(evaluations) < 0):
-        raise SpiceError(f"{where} has evaluations that go backwards")
-    if np.any(loss[~unseen] <= 0):
-        raise SpiceError(f"{where} has a loss of zero or less, which a log axis cannot draw")
-    return history[~unseen]
-
-
-def loss_history(record, where):
-    """CMA-ES history, and the polish history offset by the CMA-ES evaluations
-    (None where no polish ran), as rows of evaluations and best loss."""
-    split = stage_split(record, where)
-    cmaes = _history(record.get("history"), f"{where} history")
-    if len(cmaes) == 0:
-        raise SpiceError(f"{where} history has no finite loss")
-    if split["polish"] is None:
-        return cmaes, None
-    polish = _history(record["polish"].get("history"), f"{where} polish history")
-    polish[:, 0] += split["cmaes"]["evaluations"]
-    return cmaes, polish
-
-
-# ---- Loss history plots ------------------------------------------------------
-
-def agg_pyplot():
-    """pyplot on the Agg backend with a configuration folder it can write."""
-    folder = os.environ.get("MPLCONFIGDIR")
-    if not folder or not os.access(folder, os.W_OK):
-        # matplotlib writes its font cache there and warns on every run when it cannot
-        folder = tempfile.mkdtemp(prefix="postcorner-matplotlib-")
-        atexit.register(shutil.rmtree, folder, ignore_errors=True)
-        os.environ["MPLCONFIGDIR"] = folder
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-    return pyplot
-
-
-def plot_history(histories, title, path):
-    """One panel a stage; histories maps a stage to its CMA-ES and polish rows."""
-    pyplot = agg_pyplot()
-    columns = 3
-    rows = -(-len(histories) // columns)
-    figure, axes = pyplot.subplots(rows, columns, figsize=(4.0 * columns, 3.2 * rows),
-                                   squeeze=False)
-    try:
-        for axis, (stage, (cmaes, polish)) in zip(axes.flat, histories.items()):
-            axis.plot(cmaes[:, 0], cmaes[:, 1], drawstyle="steps-post", color="tab:blue",
-                      label="CMA-ES")
-            if polish is not None and len(polish):
-                axis.plot(polish[:, 0], polish[:, 1], drawstyle="steps-post", color="tab:red",
-                          label="polish")
-            axis.set_yscale("log")
-            axis.set_title(f"stage {stage}")
-            axis.set_xlabel("evaluations")
-            axis.set_ylabel("best loss")
-            axis.grid(True, which="both", alpha=0.3)
-            axis.legend(loc="upper right", fontsize="small")
-        for axis in list(axes.flat)[len(histories):]:
-            axis.set_visible(False)
-        figure.suptitle(title)
-        figure.tight_layout()
-        path.parent.mkdir(parents=True, exist_ok=True)
-        figure.savefig(path, format="png", dpi=100)
-    finally:
-        pyplot.close(figure)
-    return path
-
-
-# ---- Kit and card plots ------------------------------------------------------
+# ---- Plot data ---------------------------------------------------------------
 
 def plot_data_path(corner, dev):
     return FIGURES / corner / f"{dev.key}.csv.gz"
@@ -383,159 +188,10 @@ def write_plot_data(corner, dev, table):
     return path
 
 
-def read_plot_data(corner, dev):
-    path = plot_data_path(corner, dev)
-    if not path.is_file():
-        raise SpiceError(f"plot data {path} does not exist; run 'postcorner devices' first")
-    try:
-        table = pd.read_csv(path)
-    except (OSError, EOFError, ValueError, zlib.error) as err:
-        raise SpiceError(f"plot data {path} cannot be read: {err}") from None
-    if missing := [column for column in PLOT_DATA if column not in table.columns]:
-        raise SpiceError(f"plot data {path} has no column {', '.join(missing)}")
-    numeric = table[["temp", "vbs", "vgs", "vds", "kit", "card"]]
-    if table["held"].dtype != bool or not all(pd.api.types.is_numeric_dtype(numeric[column])
-                                              for column in numeric.columns):
-        raise SpiceError(f"plot data {path} holds a value that is not a number or a flag")
-    for temp in PLOT_TEMPS:
-        for curve in ("idvg", "idvd"):
-            if not ((table.curve == curve) & (table.temp == temp)).any():
-                raise SpiceError(f"plot data {path} has no {curve} rows at {temp} C")
-    return table
-
-
-def _magnitudes(rows, dev, swept):
-    """Swept voltage in volts of the device and currents of kit and card, all
-    as magnitudes, so that a pfet is drawn as an nfet is."""
-    rows = rows.sort_values(swept)
-    return (np.abs(rows[swept].to_numpy()) * dev.scale, np.abs(rows["kit"].to_numpy()),
-            np.abs(rows["card"].to_numpy()))
-
-
-def _draw(axis, voltage, kit, card, colour, held, log):
-    """Kit as a line and card as markers, hollow where held out; returns the legend handle."""
-    from matplotlib.lines import Line2D
-    if log:
-        kit, card = (np.where(current > 0, current, np.nan) for current in (kit, card))
-    else:
-        kit, card = kit / MICROAMP, card / MICROAMP
-    face = "none" if held else colour
-    axis.plot(voltage, kit, color=colour, linewidth=1.4)
-    axis.plot(voltage, card, linestyle="none", marker="o", markersize=3.5,
-              markevery=MARK_EVERY, markerfacecolor=face, markeredgecolor=colour,
-              markeredgewidth=0.8)
-    return Line2D([], [], color=colour, linewidth=1.4, marker="o", markersize=4,
-                  markerfacecolor=face, markeredgecolor=colour)
-
-
-def _save(figure, title, path):
-    figure.suptitle(title)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, format="png", dpi=100, bbox_inches="tight")
-    return path
-
-
-def plot_idvg(table, dev, title, path):
-    """Id-Vg at each plot temperature on linear and log current axes, every Vds and Vbs step."""
-    pyplot = agg_pyplot()
-    palette = pyplot.get_cmap("tab20c")
-    figure, axes = pyplot.subplots(len(PLOT_TEMPS), 2, figsize=(13.0, 4.2 * len(PLOT_TEMPS)),
-                                   squeeze=False)
-    try:
-        for (linear, log), temp in zip(axes, PLOT_TEMPS):
-            rows = table[(table.curve == "idvg") & (table.temp == temp)]
-            drains = sorted(rows.vds.unique())
-            bodies = sorted(rows.vbs.unique(), key=abs)
-            handles, labels = [], []
-            # one hue a drain voltage, darkest at zero body bias
-            for vbs in bodies:
-                for vds in drains:
-                    curve = rows[(rows.vds == vds) & (rows.vbs == vbs)]
-                    colour = palette(4 * (drains.index(vds) % 5) + bodies.index(vbs) % 4)
-                    held = bool(curve.held.all())
-                    voltage, kit, card = _magnitudes(curve, dev, "vgs")
-                    _draw(linear, voltage, kit, card, colour, held, log=False)
-                    handles.append(_draw(log, voltage, kit, card, colour, held, log=True))
-                    labels.append(f"|Vds| {vds * dev.scale:.2f} V, "
-                                  f"|Vbs| {abs(vbs) * dev.scale:.2f} V"
-                                  + (", held out" if held else ""))
-            for axis, scale, unit in ((linear, "linear", "uA"), (log, "log", "A")):
-                axis.set_yscale(scale)
-                axis.set_title(f"Id-Vg at {temp} C")
-                axis.set_xlabel("|Vgs| (V)")
-                axis.set_ylabel(f"|Id| ({unit})")
-                axis.grid(True, which="both", alpha=0.3)
-            log.legend(handles, labels, loc="upper left", bbox_to_anchor=(1.02, 1.0),
-                       fontsize="small")
-        return _save(figure, CURVES_TITLE.format(title), path)
-    finally:
-        pyplot.close(figure)
-
-
-def plot_idvd(table, dev, title, path):
-    """Id-Vd at each plot temperature, every Vgs step."""
-    pyplot = agg_pyplot()
-    palette = pyplot.get_cmap("tab10")
-    figure, axes = pyplot.subplots(1, len(PLOT_TEMPS), figsize=(6.5 * len(PLOT_TEMPS), 4.6),
-                                   squeeze=False)
-    try:
-        for axis, temp in zip(axes[0], PLOT_TEMPS):
-            rows = table[(table.curve == "idvd") & (table.temp == temp)]
-            handles, labels = [], []
-            for index, vgs in enumerate(sorted(rows.vgs.unique())):
-                curve = rows[rows.vgs == vgs]
-                held = bool(curve.held.all())
-                voltage, kit, card = _magnitudes(curve, dev, "vds")
-                handles.append(_draw(axis, voltage, kit, card, palette(index % 10), held,
-                                     log=False))
-                labels.append(f"|Vgs| {vgs * dev.scale:.2f} V" + (", held out" if held else ""))
-            axis.set_title(f"Id-Vd at {temp} C")
-            axis.set_xlabel("|Vds| (V)")
-            axis.set_ylabel("|Id| (uA)")
-            axis.grid(True, alpha=0.3)
-            axis.legend(handles, labels, loc="upper left", bbox_to_anchor=(1.02, 1.0),
-                        fontsize="small")
-        return _save(figure, CURVES_TITLE.format(title), path)
-    finally:
-        pyplot.close(figure)
-
-
-def plot_errors(table, dev, title, path):
-    """Histograms of the gate's held-out errors above and below threshold, with its limits."""
-    relative, decades = point_errors(table, dev)
-    held = table["held"].to_numpy()
-    panels = [(relative[held] * 100.0, ABOVE_PCT, "%", "relative error of Id above threshold (%)"),
-              (decades[held], BELOW_DEC, "decade", "error of log10(Id) below threshold (decade)")]
-    pyplot = agg_pyplot()
-    figure, axes = pyplot.subplots(1, 2, figsize=(12.0, 4.2), squeeze=False)
-    try:
-        for axis, (values, limit, unit, label) in zip(axes[0], panels):
-            values = values[np.isfinite(values)]
-            # bins span the gate window at least, so a narrow spread still reads as margin
-            span = max(limit, float(np.max(np.abs(values), initial=0.0)))
-            axis.hist(values, bins=np.linspace(-span, span, ERROR_BINS + 1), color="tab:blue")
-            axis.axvline(-limit, color="tab:red", linestyle="--", label=f"gate, {limit:g} {unit}")
-            axis.axvline(limit, color="tab:red", linestyle="--")
-            axis.set_title(f"{values.size} held-out points")
-            axis.set_xlabel(label)
-            axis.set_ylabel("points")
-            axis.grid(True, alpha=0.3)
-            axis.legend(loc="upper right", fontsize="small")
-        return _save(figure, f"{title}, held-out errors of the device gate (card against kit)",
-                     path)
-    finally:
-        pyplot.close(figure)
-
-
 # ---- Step --------------------------------------------------------------------
 
 def figure_name(dev, kind):
     return f"{dev.flavour}_l{round(dev.l * 100):03d}_{kind}"
-
-
-def plot_path(corner, dev, kind):
-    return PLOTS / corner / f"{figure_name(dev, kind)}.png"
 
 
 def judge(corner, flavour, length, folder):
@@ -548,7 +204,7 @@ def judge(corner, flavour, length, folder):
     above = worst(relative[held]) * 100.0
     below = worst(decades[held])
     at = int(np.nanargmax(np.where(held, np.abs(relative), np.nan)))
-    vth = extract.thresholds(table, dev)
+    vth = figures.thresholds(table, dev)
     return {
         "flavour": flavour, "length": length, "corner": corner,
         "above_pct": above, "below_dec": below,
@@ -571,7 +227,7 @@ def fit_runs(corner):
     for flavour, length in sweep.extracted(corner):
         lengths.setdefault(flavour, []).append(length)
     return sorted({name for flavour, chosen in lengths.items()
-                   for name in cards.fit_runs(extract.read_fit(corner, flavour), chosen)})
+                   for name in cards.fit_runs(fits.read_fit(corner, flavour), chosen)})
 
 
 def run(corner, pool):
@@ -603,215 +259,14 @@ def print_figures(corner):
     try:
         results = json.loads(path.read_text())
         published = [result for result in results if result["published"]]
-        figures = [(sweep.device(result["flavour"], result["length"]),
-                    float(result["above_pct"]), float(result["below_dec"]))
-                   for result in published]
+        found = [(sweep.device(result["flavour"], result["length"]),
+                  float(result["above_pct"]), float(result["below_dec"]))
+                 for result in published]
     except (UnicodeDecodeError, ValueError, TypeError, KeyError) as err:
         raise SpiceError(f"{path}: unreadable ({type(err).__name__}: {err})") from None
-    for dev, above, below in figures:
+    for dev, above, below in found:
         if not (math.isfinite(above) and math.isfinite(below)):
             raise SpiceError(f"{path}: {dev.flavour} L {dev.l:.2f} has a figure that is "
                              "not finite")
         print(f"{figure_name(dev, 'above_pct')} = {above:.4f}")
         print(f"{figure_name(dev, 'below_dec')} = {below:.5f}")
-
-
-def _where(p):
-    return f"{p['curve']} {p['temp']} C, Vgs {p['vgs']:g}, Vds {p['vds']:g}, Vbs {p['vbs']:g}"
-
-
-def _run_cells(figures):
-    if figures is None:
-        return [NOT_RUN] * 4
-    loss = "failed" if figures["loss"] is None else f"{figures['loss']:.4g}"
-    return [loss, str(figures["evaluations"]), f"{figures['minutes']:.2f}",
-            f"{figures['ms']:.1f}"]
-
-
-def extraction(corner, results):
-    """Stage figures and loss histories of every bin, all read before any is used."""
-    bins = []
-    for r in results:
-        fit = extract.read_fit(corner, r["flavour"])
-        where, bin_fit, stages = stage_records(fit, corner, r["flavour"], r["length"])
-        splits = {stage: stage_split(record, f"{where} stage {stage}")
-                  for stage, record in stages}
-        histories = {stage: loss_history(record, f"{where} stage {stage}")
-                     for stage, record in stages}
-        if not isinstance(bin_fit.get("start"), str):
-            raise SpiceError(f"{where}: 'start' is {bin_fit.get('start')!r}, not a line of text")
-        bins.append({"result": r, "start": bin_fit["start"], "splits": splits,
-                     "histories": histories})
-    return bins
-
-
-def chosen_after_held_out(config=None):
-    """Report lines for every fit chosen after its held-out figures were seen,
-    from the [chosen_after_held_out] table of config/extract.toml."""
-    config = extract.load_config() if config is None else config
-    table = config.get("chosen_after_held_out", {})
-    lines = []
-    for name, reason in table.items():
-        if not isinstance(reason, str) or not reason.strip():
-            raise SpiceError(f"{extract.CONFIG}: [chosen_after_held_out] gives {name} no reason")
-        lines += ["", f"The fit of {name} was chosen after its held-out figures had been seen: "
-                      f"{reason.strip()}"]
-    return lines
-
-
-def write_report(corner, results, run_name, fit_runs):
-    bins = extraction(corner, results)
-    bin_devices = [sweep.device(r["flavour"], r["length"]) for r in results]
-    tables = [read_plot_data(corner, dev) for dev in bin_devices]
-    plots = []
-    for b, dev, table in zip(bins, bin_devices, tables):
-        r = b["result"]
-        title = f"{r['flavour']}, L {r['length']:.2f} um, {corner}"
-        paths = [plot_history(b["histories"], title, plot_path(corner, dev, "loss")),
-                 plot_idvg(table, dev, title, plot_path(corner, dev, "idvg")),
-                 plot_idvd(table, dev, title, plot_path(corner, dev, "idvd")),
-                 plot_errors(table, dev, title, plot_path(corner, dev, "errors"))]
-        plots.append(f"| {r['flavour']} | {r['length']:.2f} | "
-                     + " | ".join(str(path.relative_to(ROOT)) for path in paths) + " |")
-
-    lines = [
-        "# Device report",
-        "",
-        f"Generated by `postcorner devices` in the run '{run_name}'. Do not edit. The fits "
-        "were made by these runs of `postcorner extract` and its pilot scripts:",
-        "",
-        *[f"- {name}" for name in fit_runs],
-        "",
-        "The held-out points were read while the extraction was being designed (the design "
-        "review gives the cases), so they are not untouched by the method's choices.",
-        *chosen_after_held_out(),
-        "",
-        "## 1 Device gate",
-        "",
-        f"The gate judges held-out points only (every curve at {sweep.HELD_TEMP} C, Id-Vg at "
-        "Vds 0.9 V and at Vbs -0.45 V, Id-Vd at Vgs 1.05 V and 1.65 V, at every temperature). "
-        f"Above threshold the worst relative error of Id must be at most {ABOVE_PCT:g} %, below "
-        f"it the worst error of log10(Id) at most {BELOW_DEC:g} decade. Points where the kit's "
-        "current is under 1 pA are not judged. The table gives the measured figures.",
-        "",
-        "| Corner | Flavour | L (um) | Above threshold (%) | Below threshold (decade) | Worst point | Verdict | Published |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for r in results:
-        lines.append(f"| {r['corner']} | {r['flavour']} | {r['length']:.2f} | {r['above_pct']:.2f} | "
-                     f"{r['below_dec']:.4f} | {_where(r['worst_point'])} | "
-                     f"{'pass' if r['passed'] else 'miss'} | {'yes' if r['published'] else 'no'} |")
-
-    # curve errors
-    lines += [
-        "",
-        "## 2 Curve errors",
-        "",
-        "The table gives RMSPE in percent on fitting and held-out points. Id-Vg and gm-Vg are "
-        "judged above threshold, log(gds) on Id-Vd above threshold, C-V over Cgg and Cgd. The "
-        "reference paper's figures for its own BSIM-CMG fits (A Covariance Matrix Adaptation "
-        "Evolutionary Strategy Parameter Extractor for BSIM-CMG, section III) stand beside them "
-        "as a comparison only, since they judge another model and other data.",
-        "",
-        "| Flavour | L (um) | Data | Id-Vg | gm-Vg | log(gds) | C-V | Cdd |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for r in results:
-        for data in ("fitting", "held_out"):
-            f = r[data]
-            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {data.replace('_', '-')} | "
-                         f"{f['Id-Vg']:.2f} | {f['gm-Vg']:.2f} | {f['log(gds)']:.2f} | "
-                         f"{f['C-V']:.2f} | {f['Cdd']:.2f} |")
-    lines.append(f"| reference paper | | | {PAPER['Id-Vg']} | {PAPER['gm-Vg']} | "
-                 f"{PAPER['log(gds)']} | {PAPER['C-V']} | |")
-    lines += ["",
-              f"Stage 4 fits the ratio Cdd(T)/Cdd({sweep.NOMINAL} C), so the next table gives "
-              "RMSPE of Cdd in percent at the coldest and hottest fitting temperatures, over "
-              "every Cdd point at each.", "",
-              "| Flavour | L (um) | " + " | ".join(f"Cdd at {t} C" for t in CDD_TEMPS) + " |",
-              "|---|---|" + "---|" * len(CDD_TEMPS)]
-    for r in results:
-        cdd = r["cdd_by_temperature"]
-        lines.append(f"| {r['flavour']} | {r['length']:.2f} | "
-                     + " | ".join(f"{cdd[str(t)]:.3f}" for t in CDD_TEMPS) + " |")
-
-    # histograms
-    lines += ["", "## 3 Held-out error histograms", ""]
-    for r in results:
-        lines += [f"{r['flavour']}, L {r['length']:.2f} um, relative error of Id above threshold:",
-                  "", "```", *r["histogram"], "```", "",
-                  f"{r['flavour']}, L {r['length']:.2f} um, error of Id below threshold "
-                  "(natural-log difference in percent):", "", "```", *r["histogram_below"], "```", ""]
-
-    # extraction
-    lines += ["## 4 Extraction", "",
-              "The table gives each stage's final loss, evaluations, worker-minutes and the "
-              "parameters that ended on a bound. A stage's figures cover its CMA-ES run and its "
-              "polish together.", "",
-              "| Flavour | L (um) | Stage | Loss | Evaluations | Worker-minutes | Restarts | Failed | On a bound |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    for b in bins:
-        r = b["result"]
-        for stage, split in b["splits"].items():
-            s = split["stage"]
-            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {stage} | {s['loss']:.4g} | "
-                         f"{s['evaluations']} | {s['minutes']:g} | {s['restarts']} | "
-                         f"{s['failed']} | {' '.join(s['on_bound']) or 'none'} |")
-    lines += ["",
-              "The next table splits each stage into its CMA-ES run and the least-squares polish "
-              "that follows it. Cost is the worker time of one evaluation in ms. A stage recorded "
-              "before the polish was added shows the polish as not run, and its CMA-ES cost is its "
-              "worker-minutes over its evaluations.", "",
-              "| Flavour | L (um) | Stage | CMA-ES loss | CMA-ES evaluations | CMA-ES worker-minutes "
-              "| CMA-ES cost (ms) | Polish loss | Polish evaluations | Polish worker-minutes "
-              "| Polish cost (ms) | Polish ended by | Kept |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    totals = []
-    for b in bins:
-        r = b["result"]
-        for stage, split in b["splits"].items():
-            polish = split["polish"]
-            ended = polish["ended"] if polish else NOT_RUN
-            kept = KEPT[polish["kept"] if polish else "cmaes"]
-            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {stage} | "
-                         + " | ".join(_run_cells(split["cmaes"]) + _run_cells(polish)
-                                      + [ended, kept]) + " |")
-        total = sum(split["stage"]["minutes"] for split in b["splits"].values())
-        totals.append(f"| {r['flavour']} | {r['length']:.2f} | {total:.2f} |")
-    lines += ["", "The table gives each bin's worker-minutes over all stages.", "",
-              "| Flavour | L (um) | Worker-minutes |", "|---|---|---|", *totals]
-    temps = " and ".join(f"{temp} C" for temp in PLOT_TEMPS)
-    lines += ["",
-              "The plots of each bin are listed below. The loss history has one panel a stage, "
-              "with the polish drawn after the CMA-ES evaluations of its stage. Id-Vg, on linear "
-              f"and log current axes, and Id-Vd are drawn at {temps} with the kit as lines and "
-              "the card as markers, hollow where a curve is held out. Voltages and currents are "
-              "drawn as magnitudes, so that an nfet and a pfet look alike. The error histograms "
-              "hold the held-out points and errors of the device gate. The plots are written by "
-              "the build and are not committed.", "",
-              "| Flavour | L (um) | Loss history | Id-Vg | Id-Vd | Held-out errors |",
-              "|---|---|---|---|---|---|", *plots]
-    lines += ["", "The table gives the point each bin's first stage started from.", "",
-              "| Flavour | L (um) | Start |", "|---|---|---|",
-              *[f"| {b['result']['flavour']} | {b['result']['length']:.2f} | {b['start']} |"
-                for b in bins]]
-
-    # moderate inversion
-    lines += ["", "## 5 Moderate inversion", "",
-              f"The table gives the relative error of Id from threshold to {WINDOW_VGS:g} V above "
-              f"it, at Vds of {WINDOW_VDS:g} V and more, on fitting and held-out points. Threshold "
-              "is the gate voltage at which the kit's Id equals 100 nA x W/L, found on each Id-Vg "
-              "curve and interpolated in Vds for Id-Vd points. Voltages are given as for an nfet "
-              "of the 1.8 V flavours, with every sign reversed for a pfet and scaled by 5.5/1.95 "
-              "for the 5 V pair. Points where the kit's current is under 1 pA are not judged.", "",
-              "| Flavour | L (um) | Data | Worst (%) | RMS (%) | Points | Worst point |",
-              "|---|---|---|---|---|---|---|"]
-    for r in results:
-        for data in ("fitting", "held_out"):
-            m = r["moderate"][data]
-            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {data.replace('_', '-')} | "
-                         f"{m['worst_pct']:.2f} | {m['rms_pct']:.2f} | {m['points']} | "
-                         f"{_where(m['worst_point'])} |")
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("\n".join(lines) + "\n")
-    return REPORT

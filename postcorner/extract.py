@@ -2,13 +2,8 @@
 # extract.py  Multi-stage CMA-ES extraction of BSIM4 cards
 # ----------------------------------------------------------------------------
 
-import datetime
-import fcntl
-import json
 import math
-import os
 import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -16,11 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bsim4, cmaes, polish, spice, sweep
+from . import bsim4, cmaes, figures, fits, polish, spice, sweep
 from .spice import ROOT, SpiceError
 
 CONFIG = ROOT / "config" / "extract.toml"
-FITS   = ROOT / "fits"
 
 # ---- Stages ------------------------------------------------------------------
 # Stage 1b fits the drain leakage again alone, because its few off-state points
@@ -38,9 +32,6 @@ STAGES = {
     "3b": {"groups": ("junction",),        "curves": ("cdd",),                "temps": (sweep.NOMINAL,)},
     "4":  {"groups": ("temperature",),     "curves": ("idvg", "idvd", "cdd"), "temps": sweep.FIT_TEMPS},
 }
-ORDER       = ("1", "1b", "2", "3", "3b", "4")
-PICOAMP     = 1e-12
-THRESHOLD   = 100e-9            # amperes per square at threshold
 GDS_FLOOR   = 1e-15
 
 
@@ -50,93 +41,18 @@ def load_config(path=CONFIG):
 
 # ---- Targets -----------------------------------------------------------------
 
-def thresholds(table, dev):
-    """Gate voltage at which the kit's Id equals 100 nA x W/L, per Id-Vg curve."""
-    level = THRESHOLD * dev.w / dev.l
-    out = {}
-    for (temp, vds, vbs), curve in table[table.curve == "idvg"].groupby(["temp", "vds", "vbs"]):
-        current = np.abs(curve["kit"].to_numpy())
-        vgs = curve["vgs"].to_numpy()
-        above = np.flatnonzero(current >= level)
-        if above.size == 0 or above[0] == 0:
-            raise SpiceError(f"{dev.key}: no threshold crossing on Id-Vg at {temp} C, "
-                             f"Vds {vds}, Vbs {vbs}")
-        i = above[0]
-        lo, hi = np.log(current[i - 1]), np.log(current[i])
-        out[(temp, vds, vbs)] = vgs[i - 1] + (np.log(level) - lo) / (hi - lo) * (vgs[i] - vgs[i - 1])
-    return out
-
-
-def row_thresholds(table, dev, vth=None):
-    """Threshold of each Id-Vg and Id-Vd row, nan on other rows.
-
-    An Id-Vg row takes its own curve's threshold. An Id-Vd row takes the
-    threshold interpolated linearly in Vds between the Id-Vg curves at the
-    lowest and highest drain voltage.
-    """
-    vth = vth or thresholds(table, dev)
-    low, high = min(sweep.IDVG_VDS), max(sweep.IDVG_VDS)
-    result = np.full(len(table), np.nan)
-    for index, (curve, temp, vbs, vds) in enumerate(
-            table[["curve", "temp", "vbs", "vds"]].itertuples(index=False)):
-        if curve == "idvg":
-            own = vth.get((temp, vds, vbs))
-            if own is None:
-                raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vds {vds}, Vbs {vbs}")
-            result[index] = own
-        elif curve == "idvd":
-            a, b = vth.get((temp, low, vbs)), vth.get((temp, high, vbs))
-            if a is None or b is None:
-                raise SpiceError(f"{dev.key}: no Id-Vg threshold at {temp} C, Vbs {vbs}")
-            share = min(max((vds - low) / (high - low), 0.0), 1.0)
-            result[index] = a + share * (b - a)
-    return result
-
-
-def above_threshold(table, dev, vth=None):
-    """True where Vgs lies above the threshold of its curve (row_thresholds)."""
-    threshold = row_thresholds(table, dev, vth)
-    with np.errstate(invalid="ignore"):
-        return table["vgs"].to_numpy() > threshold
-
-
-def derivative(values, group_size, step):
-    """Central differences along consecutive curves of group_size points,
-    step volts apart."""
-    shaped = values.reshape(-1, group_size, values.shape[-1])
-    inner = (shaped[:, 2:] - shaped[:, :-2]) / (2.0 * step)
-    return inner.reshape(-1, values.shape[-1])
-
-
-KEYS = ["curve", "temp", "vbs", "vgs", "vds"]
-
-
-def align(table, keys):
-    """Rows of a kit table in the order of a candidate bench's key table."""
-    left = keys[KEYS].copy()
-    right = table.copy()
-    for frame in (left, right):
-        for column in KEYS[1:]:
-            frame[column] = frame[column].round(6)
-    merged = left.merge(right, on=KEYS, how="left", validate="one_to_one")
-    if merged["kit"].isna().any():
-        missing = merged[merged["kit"].isna()].iloc[0]
-        raise SpiceError(f"kit sweep has no point {dict(missing[KEYS])}")
-    return merged
-
-
 class Target:
     """The kit's curves of one stage and the stage's loss over candidates."""
 
     def __init__(self, table, dev, stage):
         spec = STAGES[stage]
         self.dev, self.stage = dev, stage
-        vth = thresholds(table, dev)
+        vth = figures.thresholds(table, dev)
         keys = sweep.plan_keys(dev, spec["temps"], spec["curves"], held=False)
-        rows = align(table, keys)
+        rows = figures.align(table, keys)
         self.rows = rows
         self.kit = rows["kit"].to_numpy()
-        self.above = above_threshold(rows, dev, vth)
+        self.above = figures.above_threshold(rows, dev, vth)
         self.points = len(sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV))
         self.step = sweep.STEP_IV * dev.scale
         self.size = self.residuals(self.kit[:, None]).shape[0]
@@ -156,7 +72,7 @@ class Target:
                              f"the kit has {len(self.kit)}")
         kit = self.kit[:, None]
         curve = self.rows["curve"].to_numpy()
-        judged = np.abs(self.kit) > PICOAMP
+        judged = np.abs(self.kit) > figures.PICOAMP
         below = judged & ~self.above & np.isin(curve, ["idvg", "idvd"])
         if self.stage == "1":
             terms = [self._relative(values, kit, judged & self.above), self._gm(values),
@@ -185,8 +101,8 @@ class Target:
     def _slopes(self, values, name):
         """Kit and candidate derivatives of one curve kind above threshold."""
         mask = self.rows["curve"].to_numpy() == name
-        kit = derivative(self.kit[mask][:, None], self.points, self.step)[:, 0]
-        card = derivative(values[mask], self.points, self.step)
+        kit = figures.derivative(self.kit[mask][:, None], self.points, self.step)[:, 0]
+        card = figures.derivative(values[mask], self.points, self.step)
         inner = self.above[mask].reshape(-1, self.points)[:, 1:-1].reshape(-1)
         return kit, card, inner
 
@@ -222,7 +138,7 @@ class Target:
                 if int(at.sum()) != per:
                     raise SpiceError(f"{self.dev.key}: {temp} C has {int(at.sum())} points, "
                                      f"{sweep.NOMINAL} C has {per}")
-                floor = PICOAMP if curves[0] == "idvg" else 0.0
+                floor = figures.PICOAMP if curves[0] == "idvg" else 0.0
                 use = (np.abs(kit[at]) > floor) & (np.abs(kit_ref) > floor)
                 kit_ratio = kit[at][use] / kit_ref[use]
                 card_ratio = card[at][use] / card_ref[use]
@@ -328,86 +244,6 @@ class Evaluator:
         return self.busy / 60.0, 1000.0 * self.busy / max(self.evaluations, 1)
 
 
-# ---- Fit files -----------------------------------------------------------------
-
-def fit_path(corner, flavour):
-    return FITS / corner / f"{flavour}.json"
-
-
-def read_fit(corner, flavour):
-    """A fit file, or an empty fit where there is none; a file that does not
-    parse is named with its line."""
-    path = fit_path(corner, flavour)
-    if not path.is_file():
-        return {"flavour": flavour, "corner": corner, "bins": {}}
-    try:
-        fit = json.loads(spice.read_text(path))
-    except json.JSONDecodeError as err:
-        raise SpiceError(f"{path}:{err.lineno}:{err.colno}: {err.msg}") from None
-    except RecursionError:
-        raise SpiceError(f"{path}: nested too deeply to read") from None
-    if not isinstance(fit, dict) or not isinstance(fit.get("bins"), dict):
-        raise SpiceError(f"{path}: no table of bins")
-    for key, bin_fit in fit["bins"].items():
-        if not isinstance(bin_fit, dict) or not isinstance(bin_fit.get("stages"), dict):
-            raise SpiceError(f"{path}: bin {key} has no table of stages")
-        for stage, record in bin_fit["stages"].items():
-            if not isinstance(record, dict) or not isinstance(record.get("values"), dict):
-                raise SpiceError(f"{path}: stage {stage} of bin {key} has no table of values")
-    return fit
-
-
-def write_fit(fit, corner, flavour):
-    path = fit_path(corner, flavour)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(f".partial{os.getpid()}")
-    partial.write_text(json.dumps(fit, indent=1, sort_keys=True) + "\n")
-    partial.replace(path)
-
-
-class FitLock:
-    """Holds a flavour's fit file against other threads and other processes,
-    because bins of one flavour may be extracted by two runs at once."""
-
-    def __init__(self, corner, flavour, threads):
-        self.path = fit_path(corner, flavour).with_suffix(".lock")
-        self.threads = threads
-
-    def __enter__(self):
-        self.threads.acquire()
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        self.handle = open(self.path, "w")
-        fcntl.flock(self.handle, fcntl.LOCK_EX)
-        return self
-
-    def __exit__(self, *exc):
-        fcntl.flock(self.handle, fcntl.LOCK_UN)
-        self.handle.close()
-        self.threads.release()
-
-
-def run_name(corner, step="extract"):
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no",
-                                  "--", "postcorner", "config", "decks"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        head, changed = "unknown", ""
-    state = " with uncommitted changes" if changed else ""
-    return f"postcorner {step} {corner} {stamp} at commit {head}{state}"
-
-
-def fitted_values(bin_fit):
-    values = {}
-    for stage in ORDER:
-        if stage in bin_fit.get("stages", {}):
-            values.update(bin_fit["stages"][stage]["values"])
-    return values
-
-
 # ---- Step ----------------------------------------------------------------------
 
 def _progress(log, stage, line):
@@ -435,7 +271,7 @@ def counts(config, kind, flavour):
         raise SpiceError(f"{CONFIG}: no [{kind}] table")
     own = table.get(flavour, {})
     found = {}
-    for stage in ORDER:
+    for stage in fits.ORDER:
         value = own.get(stage, table.get(stage))
         if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
             raise SpiceError(f"{CONFIG}: [{kind}] gives stage {stage} of {flavour} "
@@ -475,7 +311,7 @@ def stage_setup(dev, table, stage, bin_fit, pool, log, config):
     frees = [p for g in spec["groups"] for p in bsim4.group(g)
              if p.name not in spec.get("keep", ())]
     names = [p.name for p in frees]
-    fixed = fitted_values(bin_fit)
+    fixed = fits.fitted_values(bin_fit)
     start = {**bsim4.defaults(dev.type, spec["groups"]),
              **{n: fixed[n] for n in names if n in fixed}}
     for name in names:
@@ -534,69 +370,6 @@ def stall_rule(config, stage, shorter):
     if isinstance(patience, bool) or not isinstance(patience, int) or patience <= 0:
         raise SpiceError(f"{CONFIG}: [stall] gives patience no positive count")
     return tolerance, patience
-
-
-class Claim:
-    """A bin held by one run for as long as it extracts it, so that no two runs
-    extract one bin and a waiting bin can tell whether its neighbour will come.
-    The lock is released by the system when its process ends."""
-
-    def __init__(self, corner, flavour, key):
-        self.path = fit_path(corner, flavour).with_name(f"{flavour}_{key}.claim")
-        self.handle = None
-
-    def take(self):
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        handle = open(self.path, "w")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
-            return False
-        self.handle = handle
-        return True
-
-    def release(self):
-        if self.handle is not None:
-            fcntl.flock(self.handle, fcntl.LOCK_UN)
-            self.handle.close()
-            self.handle = None
-
-    def held_elsewhere(self):
-        """True while some run, this one included, holds the claim."""
-        if self.take():
-            self.release()
-            return False
-        return True
-
-
-def wait_for_stage(corner, flavour, key, stage, lock, stop, log, pause=20.0):
-    """The fitted values of a stage of another bin, once some run has recorded it.
-
-    stop is an event that another bin of the flavour in this run sets when it
-    fails. The wait also ends with an error when the stage is not recorded and
-    no run holds the bin's claim, because then no run will record it.
-    """
-    said = False
-    while True:
-        with lock:
-            found = read_fit(corner, flavour)["bins"].get(key, {}).get("stages", {}).get(stage)
-        if found is not None:
-            return found["values"]
-        if stop.is_set():
-            raise SpiceError(f"{flavour} {corner}: another bin failed while this one waited "
-                             f"for stage {stage} of the {key} um bin")
-        if not Claim(corner, flavour, key).held_elsewhere():
-            with lock:
-                found = read_fit(corner, flavour)["bins"].get(key, {}).get("stages", {}).get(stage)
-            if found is not None:
-                return found["values"]
-            raise SpiceError(f"{flavour} {corner}: stage {stage} of the {key} um bin is not "
-                             "recorded and no run is extracting that bin")
-        if not said:
-            log(f"waiting for stage {stage} of the {key} um bin")
-            said = True
-        stop.wait(pause)
 
 
 def search_stage(dev, corner, stage, names, start, bounds, evaluate, config, budget,
@@ -677,11 +450,11 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
 
     # a bin whose stage 1 has finished keeps the start it was made from
     with lock:
-        fit = read_fit(corner, flavour)
+        fit = fits.read_fit(corner, flavour)
         bin_fit = fit["bins"].setdefault(key, {"stages": {}})
         if "1" not in bin_fit["stages"]:
             bin_fit["start"] = start_line(shorter)
-    for stage in ORDER:
+    for stage in fits.ORDER:
         if stage in bin_fit["stages"]:
             log(f"stage {stage} already finished, resuming after it")
             continue
@@ -690,7 +463,7 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
         budget, polish_count, step_size = budgets[stage], polishes[stage], sigma0
         if stage == "1" and shorter is not None:
             settings = neighbour_settings(config)
-            values = wait_for_stage(corner, flavour, f"{shorter:.2f}", "1", lock, stop, log)
+            values = fits.wait_for_stage(corner, flavour, f"{shorter:.2f}", "1", lock, stop, log)
             start = np.array([values[n] for n in names])
             budget, polish_count = int(settings["budget_1"]), int(settings["polish_1"])
             step_size = float(settings["sigma0"])
@@ -701,14 +474,14 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
                               budget, polish_count, step_size, tolerance, patience, seed,
                               run, log)
         with lock:
-            fit = read_fit(corner, flavour)
+            fit = fits.read_fit(corner, flavour)
             fit["bins"].setdefault(key, {"stages": {}})
             fit["bins"][key]["start"] = bin_fit["start"]
             fit["bins"][key]["stages"][stage] = record
             fit["run"] = run
-            write_fit(fit, corner, flavour)
+            fits.write_fit(fit, corner, flavour)
             bin_fit = fit["bins"][key]
-    return fit_path(corner, flavour)
+    return fits.fit_path(corner, flavour)
 
 
 def run(corner, pool, flavours=None, lengths=None):
@@ -718,7 +491,7 @@ def run(corner, pool, flavours=None, lengths=None):
             and (not lengths or any(math.isclose(l, k) for k in lengths))]
     if not jobs:
         raise SpiceError(f"no extracted bin of {corner} matches the flavours and lengths asked for")
-    name = run_name(corner)
+    name = fits.run_name(corner)
     threads, errors = [], []
     guards = {f: threading.Lock() for f, _ in jobs}
     stops = {f: threading.Event() for f, _ in jobs}
@@ -728,7 +501,7 @@ def run(corner, pool, flavours=None, lengths=None):
     claims = []
     try:
         for flavour, length in jobs:
-            claim = Claim(corner, flavour, f"{length:.2f}")
+            claim = fits.Claim(corner, flavour, f"{length:.2f}")
             if not claim.take():
                 raise SpiceError(f"{flavour} L {length:.2f} {corner} is being extracted "
                                  "by another run")
@@ -737,7 +510,7 @@ def run(corner, pool, flavours=None, lengths=None):
         def work(job):
             try:
                 extract_bin(corner, job[0], job[1], pool, config, name,
-                            FitLock(corner, job[0], guards[job[0]]), stops[job[0]])
+                            fits.FitLock(corner, job[0], guards[job[0]]), stops[job[0]])
             except Exception as err:
                 errors.append(err)
                 stops[job[0]].set()

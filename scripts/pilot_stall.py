@@ -30,7 +30,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 # postcorner sets one BLAS thread before numpy is first imported
-from postcorner import cmaes, extract, runner, sweep  # noqa: E402
+from postcorner import cmaes, extract, fits, runner, sweep  # noqa: E402
 
 BINS        = (("nfet_01v8", 0.15), ("nfet_01v8_lvt", 0.15))
 BUDGET      = 160000
@@ -67,9 +67,9 @@ def record(flavour, tolerance):
     stage = json.loads((OUTPUT / f"{dev.key}_{tolerance:g}.json").read_text())
     fit = {"flavour": flavour, "corner": "tt", "run": stage["run"],
            "bins": {"0.15": {"start": extract.DEFAULTS_START, "stages": {"1": stage}}}}
-    if extract.fit_path("tt", flavour).exists():
-        raise SystemExit(f"{extract.fit_path('tt', flavour)} exists; move it aside first")
-    extract.write_fit(fit, "tt", flavour)
+    if fits.fit_path("tt", flavour).exists():
+        raise SystemExit(f"{fits.fit_path('tt', flavour)} exists; move it aside first")
+    fits.write_fit(fit, "tt", flavour)
 
 
 def main():
@@ -82,7 +82,7 @@ def main():
         record(options.record, options.tolerance[0])
         return
     config = extract.load_config()
-    run = extract.run_name("tt", "pilot_stall")
+    run = fits.run_name("tt", "pilot_stall")
     rows, lock = [], threading.Lock()
     with runner.Pool(options.jobs, name="pilot") as pool:
         threads = [threading.Thread(target=one, args=(f, l, t, pool, config, run, rows, lock))

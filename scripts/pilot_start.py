@@ -21,7 +21,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 # postcorner sets one BLAS thread before numpy is first imported
-from postcorner import cmaes, extract, runner, sweep  # noqa: E402
+from postcorner import cmaes, extract, fits, runner, sweep  # noqa: E402
 
 BINS        = (("nfet_01v8", 0.18, 0.15), ("pfet_01v8_hvt", 0.18, 0.15))
 STARTS      = (("defaults", None), ("neighbour", 0.1), ("neighbour", 0.3))
@@ -38,7 +38,7 @@ def one(flavour, length, shorter, start, sigma, pool, config, options, rows, loc
     names, x0, bounds, evaluate = extract.stage_setup(dev, table, "1", {"stages": {}},
                                                       pool, log, config)
     if start == "neighbour":
-        values = extract.read_fit("tt", flavour)["bins"][f"{shorter:.2f}"]["stages"]["1"]["values"]
+        values = fits.read_fit("tt", flavour)["bins"][f"{shorter:.2f}"]["stages"]["1"]["values"]
         x0 = [values[n] for n in names]
     step = float(sigma or config["sigma0"])
     seed = cmaes.seed_for(int(config["seed"]), flavour, "tt", f"{length:.2f}", "1")

@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 # postcorner sets one BLAS thread before numpy is first imported
-from postcorner import bsim4, extract, polish, runner, sweep  # noqa: E402
+from postcorner import bsim4, extract, fits, polish, runner, sweep  # noqa: E402
 
 
 def main():
@@ -31,7 +31,7 @@ def main():
     config = extract.load_config()
     dev = sweep.device(options.flavour, options.length)
     table = sweep.read_sweep("tt", dev)
-    run = extract.run_name("tt", "extract")
+    run = fits.run_name("tt", "extract")
 
     def log(message):
         print(f"[{dev.key} tt] {message}", file=sys.stderr, flush=True)
@@ -69,11 +69,11 @@ def main():
     start_text = (f"stage 1 CMA-ES result of the run '{searched['run']}' (from ngspice BSIM4 "
                   "defaults), polished")
     # the fit file is written whole, so one that exists would lose its other bins
-    if extract.fit_path("tt", options.flavour).exists():
-        raise SystemExit(f"{extract.fit_path('tt', options.flavour)} exists; move it aside first")
+    if fits.fit_path("tt", options.flavour).exists():
+        raise SystemExit(f"{fits.fit_path('tt', options.flavour)} exists; move it aside first")
     fit = {"flavour": options.flavour, "corner": "tt", "run": run,
            "bins": {key: {"start": start_text, "stages": {"1": record}}}}
-    extract.write_fit(fit, "tt", options.flavour)
+    fits.write_fit(fit, "tt", options.flavour)
     log(f"stage 1: polish loss {finish.loss:.4g} from {finish.start_loss:.4g} after "
         f"{finish.evaluations} evaluations, {minutes:.2f} worker-minutes")
 

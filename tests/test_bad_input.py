@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from postcorner import cards, configuration, devices, extract, liberty, logic, runner, spice
+from postcorner import cards, configuration, devices, fits, liberty, logic, runner, spice
 from postcorner.__main__ import HELP, main
 from postcorner.liberty import LibertyError
 
@@ -57,8 +57,8 @@ def characterise(capsys):
 
 def fits_copy(tmp_path, monkeypatch):
     folder = tmp_path / "fits"
-    shutil.copytree(extract.FITS, folder, ignore=shutil.ignore_patterns("*.lock", "*.claim"))
-    monkeypatch.setattr(extract, "FITS", folder)
+    shutil.copytree(fits.FITS, folder, ignore=shutil.ignore_patterns("*.lock", "*.claim"))
+    monkeypatch.setattr(fits, "FITS", folder)
     return folder
 
 
@@ -138,8 +138,8 @@ def test_liberty_with_an_unreadable_table_keeps_the_earlier_library(build, capsy
 # ---- Cards --------------------------------------------------------------------
 
 def test_cards_of_a_fit_cut_in_half_name_its_line_and_keep_the_old_set(build, capsys, monkeypatch):
-    fits = fits_copy(build, monkeypatch)
-    path = fits / "tt" / "pfet_01v8_hvt.json"
+    folder = fits_copy(build, monkeypatch)
+    path = folder / "tt" / "pfet_01v8_hvt.json"
     path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
     before = snapshot(build / "cards")
 
@@ -152,8 +152,8 @@ def test_cards_of_a_fit_cut_in_half_name_its_line_and_keep_the_old_set(build, ca
 @pytest.mark.parametrize("written", ['"nan"', "NaN", "Infinity", '"0.5"', "null"])
 def test_cards_of_a_value_that_is_no_finite_number_name_flavour_bin_and_parameter(
         build, capsys, monkeypatch, written):
-    fits = fits_copy(build, monkeypatch)
-    path = fits / "tt" / "pfet_01v8_hvt.json"
+    folder = fits_copy(build, monkeypatch)
+    path = folder / "tt" / "pfet_01v8_hvt.json"
     text = path.read_text()
     found = re.search(r'"vth0": (-?[0-9.eE+-]+)', text)
     assert found, "the pfet_01v8_hvt fit holds no vth0"
@@ -314,8 +314,8 @@ def unknown_parameter(fit):
 ])
 def test_cards_of_a_fit_of_the_wrong_shape_stop_on_one_line(build, capsys, monkeypatch, edit,
                                                             message):
-    fits = fits_copy(build, monkeypatch)
-    path = fits / "tt" / "pfet_01v8_hvt.json"
+    folder = fits_copy(build, monkeypatch)
+    path = folder / "tt" / "pfet_01v8_hvt.json"
     fit = json.loads(path.read_text())
     edit(fit)
     path.write_text(json.dumps(fit))
@@ -333,8 +333,8 @@ def test_cards_of_a_fit_of_the_wrong_shape_stop_on_one_line(build, capsys, monke
 ])
 def test_cards_of_a_value_too_large_for_a_float_stop_on_one_line(build, capsys, monkeypatch,
                                                                  written, message):
-    fits = fits_copy(build, monkeypatch)
-    path = fits / "tt" / "pfet_01v8_hvt.json"
+    folder = fits_copy(build, monkeypatch)
+    path = folder / "tt" / "pfet_01v8_hvt.json"
     text = path.read_text()
     found = re.search(r'"vth0": (-?[0-9.eE+-]+)', text)
     path.write_text(text.replace(found.group(0), f'"vth0": {written}', 1))
@@ -345,8 +345,8 @@ def test_cards_of_a_value_too_large_for_a_float_stop_on_one_line(build, capsys, 
 
 
 def test_fit_that_is_not_utf8_names_its_line(build, capsys, monkeypatch):
-    fits = fits_copy(build, monkeypatch)
-    path = fits / "tt" / "pfet_01v8_hvt.json"
+    folder = fits_copy(build, monkeypatch)
+    path = folder / "tt" / "pfet_01v8_hvt.json"
     lines = path.read_bytes().split(b"\n")
     lines[6] = lines[6] + b"\xff"
     path.write_bytes(b"\n".join(lines))
@@ -492,8 +492,8 @@ def test_figures_of_a_garbled_file_stop_on_one_line(build, capsys, monkeypatch, 
 
 def test_devices_with_a_stage_without_its_run_stops_before_the_figures_change(build, capsys,
                                                                               monkeypatch):
-    fits = fits_copy(build, monkeypatch)
-    path = fits / "tt" / "nfet_01v8_lvt.json"
+    folder = fits_copy(build, monkeypatch)
+    path = folder / "tt" / "nfet_01v8_lvt.json"
     fit = json.loads(path.read_text())
     del fit["bins"]["1.00"]["stages"]["3"]["run"]
     path.write_text(json.dumps(fit))
@@ -515,13 +515,13 @@ INTERRUPTED = """
 import shutil
 import sys
 from pathlib import Path
-from postcorner import configuration, extract, runner, spice
+from postcorner import configuration, fits, runner, spice
 from postcorner.__main__ import main
 base = Path(sys.argv[1])
 runner.RUNS = base / "runs"
 spice.CACHE = base / "cache"
 configuration.CHAR = base / "char"
-extract.FITS = base / "fits"
+fits.FITS = base / "fits"
 sys.exit(main(sys.argv[2:]))
 """
 
@@ -538,7 +538,7 @@ def test_interrupted_step_removes_its_run_folder_and_its_ngspice(tmp_path, step,
     tools.mkdir()
     shutil.copy(CASES / "hanging_ngspice", tools / "ngspice")
     (tools / "ngspice").chmod(0o755)
-    shutil.copytree(extract.FITS, tmp_path / "fits", ignore=shutil.ignore_patterns("*.lock", "*.claim"))
+    shutil.copytree(fits.FITS, tmp_path / "fits", ignore=shutil.ignore_patterns("*.lock", "*.claim"))
     fit_file = tmp_path / "fits" / "tt" / "nfet_01v8.json"
     fit = json.loads(fit_file.read_text())
     del fit["bins"]["0.15"]["stages"]["4"]

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from postcorner import bsim4, cards, extract, spice, sweep
+from postcorner import bsim4, cards, fits, spice, sweep
 from postcorner.spice import SpiceError
 
 FLAVOUR     = "nfet_01v8"
@@ -87,15 +87,15 @@ def test_bin_limits_of_an_unswept_length_fail():
 # ---- Written cards -----------------------------------------------------------
 
 @pytest.fixture
-def fits(tmp_path, monkeypatch):
+def fit_tree(tmp_path, monkeypatch):
     """Fit files and built cards in tmp_path, away from the extraction's own."""
-    monkeypatch.setattr(extract, "FITS", tmp_path / "fits")
+    monkeypatch.setattr(fits, "FITS", tmp_path / "fits")
     monkeypatch.setattr(cards, "ROOT", tmp_path)
     monkeypatch.setattr(cards, "BUILT", tmp_path / "cards")
     return tmp_path
 
 
-def fit_of(bins, stages=extract.ORDER):
+def fit_of(bins, stages=fits.ORDER):
     """A fit file whose stage 1 holds every default value and vth0 of each bin."""
     fit = {"flavour": FLAVOUR, "corner": "tt", "run": "test fit", "bins": {}}
     for length, vth0 in bins.items():
@@ -106,49 +106,49 @@ def fit_of(bins, stages=extract.ORDER):
     return fit
 
 
-def test_card_for_a_fit_without_stage_4_fails(fits):
-    extract.write_fit(fit_of({0.15: SHORT_VTH}, stages=("1", "1b", "2", "3", "3b")), "tt", FLAVOUR)
+def test_card_for_a_fit_without_stage_4_fails(fit_tree):
+    fits.write_fit(fit_of({0.15: SHORT_VTH}, stages=("1", "1b", "2", "3", "3b")), "tt", FLAVOUR)
     with pytest.raises(SpiceError, match="bin 0.15 has not finished stage 4"):
         cards.write_card("tt", FLAVOUR, [0.15])
 
 
-def test_card_for_a_missing_bin_fails(fits):
-    extract.write_fit(fit_of({0.15: SHORT_VTH}), "tt", FLAVOUR)
+def test_card_for_a_missing_bin_fails(fit_tree):
+    fits.write_fit(fit_of({0.15: SHORT_VTH}), "tt", FLAVOUR)
     with pytest.raises(SpiceError, match="no fit for the 0.18 um bin"):
         cards.write_card("tt", FLAVOUR, [0.15, 0.18])
 
 
-def test_card_without_a_fit_file_fails(fits):
+def test_card_without_a_fit_file_fails(fit_tree):
     with pytest.raises(SpiceError, match="no fit for the 0.15 um bin"):
         cards.write_card("tt", FLAVOUR, [0.15])
 
 
-def test_models_without_cards_fail(fits):
+def test_models_without_cards_fail(fit_tree):
     with pytest.raises(SpiceError, match="no cards"):
         cards.models("tt")
 
 
-def test_written_card_names_its_bins_and_gaps(fits):
-    extract.write_fit(fit_of({0.15: SHORT_VTH, 0.18: LONG_VTH}), "tt", FLAVOUR)
+def test_written_card_names_its_bins_and_gaps(fit_tree):
+    fits.write_fit(fit_of({0.15: SHORT_VTH, 0.18: LONG_VTH}), "tt", FLAVOUR)
     text = cards.write_card("tt", FLAVOUR, [0.15, 0.18]).read_text()
     assert ".model pc_nfet_01v8.1 nmos" in text and ".model pc_nfet_01v8.2 nmos" in text
     assert f"lmax={cards.bin_limits(LENGTHS, 0.15, UPPER_END)[1]:.10g}" in text
     assert f"lmin={cards.bin_limits(LENGTHS, 0.18, UPPER_END)[0]:.10g}" in text
     assert f"* No model for L from {math.sqrt(0.18 * 0.25):.4g} um to 100 um." in text
-    assert cards.models("tt") == f".include {fits / 'cards' / 'tt' / 'nfet_01v8.spice'}"
+    assert cards.models("tt") == f".include {fit_tree / 'cards' / 'tt' / 'nfet_01v8.spice'}"
 
 
-def test_written_card_names_the_run_of_every_stage_once(fits):
-    extract.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
+def test_written_card_names_the_run_of_every_stage_once(fit_tree):
+    fits.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
     text = cards.write_card("tt", FLAVOUR, [0.15, 0.50]).read_text()
-    for stage in extract.ORDER:
+    for stage in fits.ORDER:
         assert text.count(f"*   'test run {stage}'") == 1
 
 
-def test_written_card_of_a_stage_without_its_run_fails(fits):
+def test_written_card_of_a_stage_without_its_run_fails(fit_tree):
     fit = fit_of(BIN_VTH)
     del fit["bins"]["0.50"]["stages"]["3"]["run"]
-    extract.write_fit(fit, "tt", FLAVOUR)
+    fits.write_fit(fit, "tt", FLAVOUR)
     cards.write_card("tt", FLAVOUR, [0.15])
     with pytest.raises(SpiceError, match="a stage of bin 0.50 names no run"):
         cards.write_card("tt", FLAVOUR, [0.15, 0.50])
@@ -214,24 +214,24 @@ X_CASES = (
 )
 
 
-def test_written_card_selects_the_bin_of_each_length(fits, monkeypatch):
+def test_written_card_selects_the_bin_of_each_length(fit_tree, monkeypatch):
     monkeypatch.setattr(sys.modules[__name__], "BIN_CASES", X_CASES)
     fit = fit_of(BIN_VTH)
-    extract.write_fit(fit, "tt", FLAVOUR)
+    fits.write_fit(fit, "tt", FLAVOUR)
     card = cards.write_card("tt", FLAVOUR, LENGTHS)
     dev = nfet()
     currents = bin_currents(f".include {card}",
                             lambda k, length, drain: f"x{k} {drain} g s b {dev.subckt} "
                                                      f"w={dev.w} l={length:.10g}",
-                            fits / "written")
+                            fit_tree / "written")
     # The card's subcircuit gives the device zero junction areas, which moves the
     # drain leakage by parts in 1e8, far less than the bins differ
-    references = reference_currents(fits)
+    references = reference_currents(fit_tree)
     assert np.allclose(currents, expected_currents(references), rtol=1e-6, atol=0)
 
 
-def test_written_card_of_some_bins_leaves_the_rest_without_a_model(fits):
-    extract.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
+def test_written_card_of_some_bins_leaves_the_rest_without_a_model(fit_tree):
+    fits.write_fit(fit_of(BIN_VTH), "tt", FLAVOUR)
     text = cards.write_card("tt", FLAVOUR, [0.15, 0.50]).read_text()
     assert f"* No model for L from {EDGES[0]:.4g} um to {EDGES[2]:.4g} um." in text
     assert f"* No model for L from {EDGES[3]:.4g} um to 100 um." in text
@@ -299,8 +299,8 @@ def staged_fit():
     return fit
 
 
-def test_written_card_takes_each_value_from_its_latest_stage(fits):
-    extract.write_fit(staged_fit(), "tt", FLAVOUR)
+def test_written_card_takes_each_value_from_its_latest_stage(fit_tree):
+    fits.write_fit(staged_fit(), "tt", FLAVOUR)
     text = cards.write_card("tt", FLAVOUR, [0.15]).read_text()
     for name, first, stage, later in STAGE_CASES:
         written = re.findall(rf"\b{name}=(\S+)", text)

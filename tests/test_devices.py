@@ -13,14 +13,14 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from postcorner import bsim4, devices, extract, publish, spice, sweep
+from postcorner import bsim4, devices, figures, fits, publish, report, spice, sweep
 from postcorner.spice import SpiceError
 
 from benches import default_card, nfet
 
 FLAVOUR     = "nfet_01v8"
 LENGTH      = 0.15
-PICOAMP     = devices.PICOAMP
+PICOAMP     = figures.PICOAMP
 
 # Held-out point of the hand calculation
 HELD_TEMP   = 100
@@ -81,7 +81,7 @@ def test_rmspe_of_four_points():
     card = [2.2, 4.0, 4.0, 12.0]
     kit  = [2.0, 5.0, 4.0, 10.0]
     # errors 0.1, -0.2, 0, 0.2; squares sum to 0.09; mean 0.0225; root 0.15
-    assert devices.rmspe(card, kit) == pytest.approx(15.0, rel=1e-12)
+    assert figures.rmspe(card, kit) == pytest.approx(15.0, rel=1e-12)
 
 
 @pytest.mark.parametrize("card, kit", [([1.0, 2.0], [1.0, 2.0, 3.0]),
@@ -89,7 +89,7 @@ def test_rmspe_of_four_points():
                                        ([], [])])
 def test_rmspe_of_mismatched_or_empty_arrays_fails(card, kit):
     with pytest.raises(SpiceError, match="same, nonzero size"):
-        devices.rmspe(card, kit)
+        figures.rmspe(card, kit)
 
 
 def test_histogram_bins_from_the_lower_edge():
@@ -104,7 +104,7 @@ def test_histogram_bins_from_the_lower_edge():
 
 def synthetic_table(dev):
     """Id-Vg at the lowest and highest fitting Vds, card CARD_HIGH times the kit."""
-    level = extract.THRESHOLD * dev.w / dev.l
+    level = figures.THRESHOLD * dev.w / dev.l
     vgs = sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV)
     frames = []
     for vds in (min(sweep.IDVG_VDS), max(sweep.IDVG_VDS)):
@@ -181,19 +181,19 @@ def test_joined_tables_that_disagree_on_held_points_fail():
 
 def test_rmspe_of_a_nan_point_fails():
     with pytest.raises(SpiceError):
-        devices.rmspe([1.1, np.nan, 1.0], [1.0, 1.0, 1.0])
+        figures.rmspe([1.1, np.nan, 1.0], [1.0, 1.0, 1.0])
 
 
 def test_rmspe_of_a_zero_kit_value_fails():
     with pytest.raises(SpiceError):
-        devices.rmspe([1.1, 1.0], [1.0, 0.0])
+        figures.rmspe([1.1, 1.0], [1.0, 0.0])
 
 
 # ---- Moderate inversion ------------------------------------------------------
 
 def dibl_table(dev, crossings=CROSSINGS):
     """Id-Vg curves at 27 C whose threshold is the crossing of each Vds."""
-    level = extract.THRESHOLD * dev.w / dev.l
+    level = figures.THRESHOLD * dev.w / dev.l
     vgs = sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV)
     frames = []
     for vds, crossing in crossings.items():
@@ -253,10 +253,10 @@ def test_idvd_thresholds_interpolate_in_vds_and_hold_at_the_ends():
     points = [(vgs, vds, ON, ON) for vgs in (0.44, 0.47, 0.5, 0.53)
               for vds in sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV)]
     table = with_rows(dev, idvd_rows(points))
-    vth = extract.thresholds(table, dev)
+    vth = figures.thresholds(table, dev)
     low, high = vth[(27, 0.05, 0.0)], vth[(27, 1.8, 0.0)]
     assert low != high
-    threshold = extract.row_thresholds(table, dev, vth)
+    threshold = figures.row_thresholds(table, dev, vth)
     vds = table.vds.to_numpy()
     idvd = (table.curve == "idvd").to_numpy()
     # by hand: halfway in Vds is halfway between, and outside 0.05 to 1.8 V the end holds
@@ -270,10 +270,10 @@ def test_moderate_worst_is_the_largest_magnitude_in_either_order(errors):
     dev = nfet()
     rows = idvd_rows([(0.6, vds, ON, ON * (1 + e)) for vds, e in zip((1.0, 1.5), errors)],
                      held=True)
-    figures = devices.moderate_errors(with_rows(dev, rows), dev, held=True)
-    assert figures["worst_pct"] == pytest.approx(3.0, rel=1e-9)
-    assert figures["worst_point"]["vds"] == (1.0, 1.5)[errors.index(-0.03)]
-    assert figures["points"] == 2
+    moderate = devices.moderate_errors(with_rows(dev, rows), dev, held=True)
+    assert moderate["worst_pct"] == pytest.approx(3.0, rel=1e-9)
+    assert moderate["worst_point"]["vds"] == (1.0, 1.5)[errors.index(-0.03)]
+    assert moderate["points"] == 2
 
 
 def test_moderate_errors_match_a_hand_calculation():
@@ -287,12 +287,12 @@ def test_moderate_errors_match_a_hand_calculation():
     table = with_rows(dev, idvd_rows(judged + left_out, held=True), fitting)
 
     # errors 0.1, -0.2, 0, 0.1; squares sum to 0.06; mean 0.015; root 0.122474487
-    figures = devices.moderate_errors(table, dev, held=True)
-    assert figures["rms_pct"] == pytest.approx(12.2474487, rel=1e-8)
-    assert figures["worst_pct"] == pytest.approx(20.0, rel=1e-9)
-    assert figures["points"] == 4
-    assert figures["worst_point"] == {"curve": "idvd", "temp": 27, "vbs": 0.0, "vgs": 0.6,
-                                      "vds": 1.2}
+    moderate = devices.moderate_errors(table, dev, held=True)
+    assert moderate["rms_pct"] == pytest.approx(12.2474487, rel=1e-8)
+    assert moderate["worst_pct"] == pytest.approx(20.0, rel=1e-9)
+    assert moderate["points"] == 4
+    assert moderate["worst_point"] == {"curve": "idvd", "temp": 27, "vbs": 0.0, "vgs": 0.6,
+                                       "vds": 1.2}
 
 
 def test_moderate_errors_without_a_point_fail():
@@ -338,13 +338,13 @@ def case_fit():
 
 
 def case_stages(fit=None):
-    where, _, stages = devices.stage_records(fit or case_fit(), "tt", FLAVOUR, LENGTH)
+    where, _, stages = report.stage_records(fit or case_fit(), "tt", FLAVOUR, LENGTH)
     return where, dict(stages)
 
 
 def test_stage_split_of_both_record_forms():
     where, stages = case_stages()
-    polished = devices.stage_split(stages["1"], where)
+    polished = report.stage_split(stages["1"], where)
     assert polished["cmaes"] == {"loss": 2.0e-05, "evaluations": 40000, "minutes": 10.7,
                                  "ms": 16.1}
     assert polished["polish"] == {"loss": 1.2e-05, "evaluations": 1000, "minutes": 0.5,
@@ -352,23 +352,23 @@ def test_stage_split_of_both_record_forms():
                                   "kept": "polish"}
     assert polished["stage"]["minutes"] == 11.2
 
-    old = devices.stage_split(stages["1b"], where)
+    old = report.stage_split(stages["1b"], where)
     assert old["polish"] is None
     # 0.47 worker-minutes over 2000 evaluations
     assert old["cmaes"] == {"loss": 8.67e-07, "evaluations": 2000, "minutes": 0.47,
                             "ms": pytest.approx(14.1, rel=1e-12)}
 
-    assert devices.stage_split(stages["2"], where)["polish"] is None
-    assert devices.stage_split(stages["3"], where)["polish"]["kept"] == "cmaes"
+    assert report.stage_split(stages["2"], where)["polish"] is None
+    assert report.stage_split(stages["3"], where)["polish"]["kept"] == "cmaes"
 
 
 def test_polish_history_follows_the_cmaes_evaluations():
     where, stages = case_stages()
-    cmaes, polish = devices.loss_history(stages["1"], where)
+    cmaes, polish = report.loss_history(stages["1"], where)
     assert cmaes[:, 0].tolist() == [15, 20000, 40000]
     assert polish[:, 0].tolist() == [40001, 40500, 41000]
     assert polish[:, 1].tolist() == [2.0e-05, 1.5e-05, 1.2e-05]
-    assert devices.loss_history(stages["1b"], where)[1] is None
+    assert report.loss_history(stages["1b"], where)[1] is None
 
 
 def test_a_missing_stage_record_fails():
@@ -380,7 +380,7 @@ def test_a_missing_stage_record_fails():
 
 def test_a_missing_bin_fails():
     with pytest.raises(SpiceError, match="bin 0.18: no record of this bin"):
-        devices.stage_records(case_fit(), "tt", FLAVOUR, 0.18)
+        report.stage_records(case_fit(), "tt", FLAVOUR, 0.18)
 
 
 #   history                          message
@@ -406,7 +406,7 @@ def test_a_garbled_history_fails(history, message, part):
     (record if part == "cmaes" else record["polish"])["history"] = history
     with pytest.raises(SpiceError, match=f"stage 1 {'polish ' if part == 'polish' else ''}"
                                          f"history .*{message}"):
-        devices.loss_history(record, f"{where} stage 1")
+        report.loss_history(record, f"{where} stage 1")
 
 
 def drop(record, part, key):
@@ -434,7 +434,7 @@ def test_a_garbled_stage_record_fails(change, message):
     record = copy.deepcopy(stages["1"])
     change(record)
     with pytest.raises(SpiceError, match=message):
-        devices.stage_split(record, where)
+        report.stage_split(record, where)
 
 
 def test_a_polish_whose_start_failed_has_no_loss_and_no_history():
@@ -442,8 +442,8 @@ def test_a_polish_whose_start_failed_has_no_loss_and_no_history():
     record = copy.deepcopy(stages["3"])
     record["polish"].update(loss=math.nan, evaluations=1, history=[[1, math.inf]],
                             ended="failed candidate: the start point failed")
-    assert devices.stage_split(record, where)["polish"]["loss"] is None
-    cmaes, polish = devices.loss_history(record, where)
+    assert report.stage_split(record, where)["polish"]["loss"] is None
+    cmaes, polish = report.loss_history(record, where)
     assert len(cmaes) == 2 and polish.shape == (0, 2)
 
 
@@ -451,41 +451,41 @@ def test_a_history_drops_only_its_leading_infinite_rows():
     where, stages = case_stages()
     record = copy.deepcopy(stages["1"])
     record["polish"]["history"] = [[1, math.inf], [2, math.inf], [30, 1.5e-05]]
-    assert devices.loss_history(record, where)[1].tolist() == [[40030, 1.5e-05]]
+    assert report.loss_history(record, where)[1].tolist() == [[40030, 1.5e-05]]
 
 
 def test_a_solver_message_is_kept_to_one_table_cell():
     where, stages = case_stages()
     record = copy.deepcopy(stages["1"])
     record["polish"]["ended"] = "converged (a | b\n c)"
-    assert devices.stage_split(record, where)["polish"]["ended"] == "converged (a \\| b c)"
+    assert report.stage_split(record, where)["polish"]["ended"] == "converged (a \\| b c)"
 
 
 def test_an_old_record_without_evaluations_fails():
     where, stages = case_stages()
     record = dict(stages["1b"], evaluations=0)
     with pytest.raises(SpiceError, match="0 evaluations"):
-        devices.stage_split(record, where)
+        report.stage_split(record, where)
 
 
 # ---- Loss history plots ------------------------------------------------------
 
 def test_loss_histories_are_plotted(tmp_path):
     where, stages = case_stages()
-    histories = {stage: devices.loss_history(record, where) for stage, record in stages.items()}
-    path = devices.plot_history(histories, "case", tmp_path / "plots" / "case.png")
+    histories = {stage: report.loss_history(record, where) for stage, record in stages.items()}
+    path = report.plot_history(histories, "case", tmp_path / "plots" / "case.png")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_an_unwritable_or_unset_configuration_folder_is_replaced(monkeypatch, tmp_path):
     monkeypatch.setenv("MPLCONFIGDIR", str(tmp_path))
-    devices.agg_pyplot()
+    report.agg_pyplot()
     assert os.environ["MPLCONFIGDIR"] == str(tmp_path)
     for missing in (str(tmp_path / "missing"), None):
         monkeypatch.setenv("MPLCONFIGDIR", missing or "")
         if missing is None:
             monkeypatch.delenv("MPLCONFIGDIR")
-        devices.agg_pyplot()
+        report.agg_pyplot()
         folder = os.environ["MPLCONFIGDIR"]
         assert folder != missing and os.path.isdir(folder) and os.access(folder, os.W_OK)
 
@@ -497,7 +497,7 @@ def plot_current(vgs, vds):
     return channel * (1.0 - np.exp(-vds / KNEE))
 
 
-def plot_table(temps=devices.PLOT_TEMPS):
+def plot_table(temps=report.PLOT_TEMPS):
     """Id-Vg and Id-Vd rows at every step of the plan, card 2 % above the kit."""
     swept = sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV)
     frames = []
@@ -525,15 +525,15 @@ def plot_data(tmp_path, monkeypatch):
 
 
 def test_plot_data_reads_back_unchanged(plot_data):
-    table = devices.read_plot_data("tt", nfet())
+    table = report.read_plot_data("tt", nfet())
     pd.testing.assert_frame_equal(table, plot_table()[devices.PLOT_DATA], check_exact=True)
 
 
 @pytest.mark.parametrize("kind", PLOT_KINDS)
 def test_each_plot_kind_is_drawn(plot_data, tmp_path, kind):
-    draw = {"idvg": devices.plot_idvg, "idvd": devices.plot_idvd,
-            "errors": devices.plot_errors}[kind]
-    table = devices.read_plot_data("tt", nfet())
+    draw = {"idvg": report.plot_idvg, "idvd": report.plot_idvd,
+            "errors": report.plot_errors}[kind]
+    table = report.read_plot_data("tt", nfet())
     path = draw(table, nfet(), "case", tmp_path / "plots" / f"{kind}.png")
     data = path.read_bytes()
     assert data[:8] == PNG and len(data) > 1000
@@ -542,7 +542,7 @@ def test_each_plot_kind_is_drawn(plot_data, tmp_path, kind):
 def test_plot_data_without_a_temperature_fails(plot_data):
     devices.write_plot_data("tt", nfet(), plot_table(temps=(sweep.NOMINAL,)))
     with pytest.raises(SpiceError, match=f"{plot_data}.*no idvg rows at {sweep.HELD_TEMP} C"):
-        devices.read_plot_data("tt", nfet())
+        report.read_plot_data("tt", nfet())
 
 
 # ---- Report ------------------------------------------------------------------
@@ -564,17 +564,17 @@ def report_tree(tmp_path, monkeypatch):
     """The case fit as the committed fit of nfet_01v8, with the report and plots under tmp_path."""
     (tmp_path / "fits" / "tt").mkdir(parents=True)
     shutil.copyfile(CASE_FIT, tmp_path / "fits" / "tt" / f"{FLAVOUR}.json")
-    monkeypatch.setattr(extract, "FITS", tmp_path / "fits")
-    monkeypatch.setattr(devices, "ROOT", tmp_path)
-    monkeypatch.setattr(devices, "REPORT", tmp_path / "build" / "reports" / "devices.md")
-    monkeypatch.setattr(devices, "PLOTS", tmp_path / "build" / "plots")
+    monkeypatch.setattr(fits, "FITS", tmp_path / "fits")
+    monkeypatch.setattr(report, "ROOT", tmp_path)
+    monkeypatch.setattr(report, "REPORT", tmp_path / "build" / "reports" / "devices.md")
+    monkeypatch.setattr(report, "PLOTS", tmp_path / "build" / "plots")
     monkeypatch.setattr(devices, "FIGURES", tmp_path / "build" / "devices")
     devices.write_plot_data("tt", nfet(), plot_table())
     return tmp_path
 
 
 def test_report_gives_cmaes_and_polish_of_every_stage(report_tree):
-    path = devices.write_report("tt", [case_result()], "case run", ["case of the fits"])
+    path = report.write_report("tt", [case_result()], "case run", ["case of the fits"])
     lines = path.read_text().splitlines()
     assert ("| nfet_01v8 | 0.15 | 1 | 2e-05 | 40000 | 10.70 | 16.1 | 1.2e-05 | 1000 | 0.50 | "
             "13.0 | count of 1000 evaluations | polish |") in lines
@@ -603,7 +603,7 @@ def test_report_of_a_polish_whose_start_failed(report_tree):
         loss=math.nan, evaluations=1, history=[[1, math.inf]],
         ended="failed candidate: the start point failed")
     fit_file.write_text(json.dumps(fit))
-    lines = devices.write_report("tt", [case_result()], "case run", ["case"]).read_text()
+    lines = report.write_report("tt", [case_result()], "case run", ["case"]).read_text()
     assert ("| nfet_01v8 | 0.15 | 3 | 0.0005 | 6000 | 4.79 | 47.9 | failed | 1 | 0.11 | 55.0 | "
             "failed candidate: the start point failed | CMA-ES |") in lines.splitlines()
 
@@ -614,8 +614,8 @@ def test_report_of_a_fit_without_a_stage_fails_and_writes_nothing(report_tree):
     del fit["bins"]["0.15"]["stages"]["4"]
     fit_file.write_text(json.dumps(fit))
     with pytest.raises(SpiceError, match="no record of stage 4"):
-        devices.write_report("tt", [case_result()], "case run", ["case of the fits"])
-    assert not devices.REPORT.exists()
+        report.write_report("tt", [case_result()], "case run", ["case of the fits"])
+    assert not report.REPORT.exists()
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
@@ -626,21 +626,21 @@ def test_report_without_readable_plot_data_fails_and_writes_nothing(report_tree,
     else:
         path.write_bytes(b"not a gzip file")
     with pytest.raises(SpiceError, match=f"plot data {path} "):
-        devices.write_report("tt", [case_result()], "case run", ["case of the fits"])
-    assert not devices.REPORT.exists()
+        report.write_report("tt", [case_result()], "case run", ["case of the fits"])
+    assert not report.REPORT.exists()
 
 
 
 # ---- Fits chosen after held-out figures ------------------------------------------
 
 def test_fit_chosen_after_held_out_figures_is_named_in_the_report():
-    lines = devices.chosen_after_held_out({"chosen_after_held_out": {"nfet_01v8": " a reason. "}})
+    lines = report.chosen_after_held_out({"chosen_after_held_out": {"nfet_01v8": " a reason. "}})
     assert lines == ["", "The fit of nfet_01v8 was chosen after its held-out figures had been "
                          "seen: a reason."]
-    assert devices.chosen_after_held_out({}) == []
+    assert report.chosen_after_held_out({}) == []
 
 
 @pytest.mark.parametrize("reason", ["", "  ", 3])
 def test_fit_chosen_after_held_out_figures_without_a_reason_fails(reason):
     with pytest.raises(SpiceError, match="gives nfet_01v8 no reason"):
-        devices.chosen_after_held_out({"chosen_after_held_out": {"nfet_01v8": reason}})
+        report.chosen_after_held_out({"chosen_after_held_out": {"nfet_01v8": reason}})

@@ -9,7 +9,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from postcorner import bsim4, extract, runner, spice, sweep
+from postcorner import bsim4, extract, figures, fits, runner, spice, sweep
 from postcorner.spice import SpiceError
 
 FLAVOUR     = "nfet_01v8"
@@ -52,7 +52,7 @@ def kit_table(tmp_path_factory):
 
 
 def synthetic_idvg(dev):
-    level = extract.THRESHOLD * dev.w / dev.l
+    level = figures.THRESHOLD * dev.w / dev.l
     vgs = sweep.grid(0.0, sweep.SPAN, STEP)
     frames = []
     for vds, crossing in CROSSINGS.items():
@@ -69,7 +69,7 @@ def synthetic_idvg(dev):
 # ---- Thresholds ------------------------------------------------------------
 
 def test_thresholds_recover_the_crossing():
-    vth = extract.thresholds(synthetic_idvg(nfet()), nfet())
+    vth = figures.thresholds(synthetic_idvg(nfet()), nfet())
     assert set(vth) == {(27, vds, 0.0) for vds in CROSSINGS}
     for vds, crossing in CROSSINGS.items():
         assert vth[(27, vds, 0.0)] == pytest.approx(crossing, abs=1e-12)
@@ -79,14 +79,14 @@ def test_curve_that_never_crosses_fails():
     table = synthetic_idvg(nfet())
     table.loc[table.vds == 1.8, "kit"] *= 1e-4
     with pytest.raises(SpiceError, match="no threshold crossing .* Vds 1.8"):
-        extract.thresholds(table, nfet())
+        figures.thresholds(table, nfet())
 
 
 def test_curve_that_starts_above_the_threshold_fails():
     table = synthetic_idvg(nfet())
     table.loc[table.vds == 0.05, "kit"] *= 1e6
     with pytest.raises(SpiceError, match="no threshold crossing .* Vds 0.05"):
-        extract.thresholds(table, nfet())
+        figures.thresholds(table, nfet())
 
 
 #   curve   Vgs                 Vds     above
@@ -107,7 +107,7 @@ def test_above_threshold_either_side_of_the_threshold():
     table = pd.DataFrame([{"curve": c, "temp": 27, "vbs": 0.0, "vgs": g, "vds": d}
                           for c, g, d, _ in ABOVE_CASES])
     vth = {(27, 0.05, 0.0): VTH_LOW, (27, 1.8, 0.0): VTH_HIGH}
-    above = extract.above_threshold(table, nfet(), vth)
+    above = figures.above_threshold(table, nfet(), vth)
     assert list(above) == [case[-1] for case in ABOVE_CASES]
 
 
@@ -121,21 +121,21 @@ OWN_VTH     = 0.38
 def test_above_threshold_of_an_idvg_point_is_its_own_curve_threshold(vgs, above):
     table = pd.DataFrame([{"curve": "idvg", "temp": 27, "vbs": 0.0, "vgs": vgs, "vds": 0.9}])
     vth = {(27, 0.05, 0.0): VTH_LOW, (27, 0.9, 0.0): OWN_VTH, (27, 1.8, 0.0): VTH_HIGH}
-    assert list(extract.above_threshold(table, nfet(), vth)) == [above]
+    assert list(figures.above_threshold(table, nfet(), vth)) == [above]
 
 
 def test_above_threshold_of_an_idvg_curve_without_its_threshold_fails():
     table = pd.DataFrame([{"curve": "idvg", "temp": 27, "vbs": 0.0, "vgs": 1.0, "vds": 0.9}])
     vth = {(27, 0.05, 0.0): VTH_LOW, (27, 1.8, 0.0): VTH_HIGH}
     with pytest.raises(SpiceError, match="no Id-Vg threshold at 27 C, Vds 0.9, Vbs 0.0"):
-        extract.above_threshold(table, nfet(), vth)
+        figures.above_threshold(table, nfet(), vth)
 
 
 def test_above_threshold_without_a_threshold_fails():
     table = pd.DataFrame([{"curve": "idvd", "temp": 27, "vbs": -0.45, "vgs": 1.0, "vds": 0.9}])
     vth = {(27, 0.05, 0.0): VTH_LOW, (27, 1.8, 0.0): VTH_HIGH}
     with pytest.raises(SpiceError, match="no Id-Vg threshold at 27 C, Vbs -0.45"):
-        extract.above_threshold(table, nfet(), vth)
+        figures.above_threshold(table, nfet(), vth)
 
 
 def test_derivative_of_a_quadratic_is_the_central_difference():
@@ -146,19 +146,19 @@ def test_derivative_of_a_quadratic_is_the_central_difference():
     inner = x[1:-1]
     expected = np.column_stack([np.concatenate([2 * inner, 6 * inner]),
                                 np.concatenate([-2 * inner, 2 * inner])])
-    result = extract.derivative(values, POINTS, STEP)
+    result = figures.derivative(values, POINTS, STEP)
     assert result.shape == (2 * (POINTS - 2), 2)
     assert np.allclose(result, expected, rtol=0, atol=1e-12)
 
 
 def test_derivative_of_a_partial_curve_fails():
     with pytest.raises(ValueError):
-        extract.derivative(np.ones((POINTS + 1, 1)), POINTS, STEP)
+        figures.derivative(np.ones((POINTS + 1, 1)), POINTS, STEP)
 
 
 # ---- Targets ---------------------------------------------------------------
 
-@pytest.mark.parametrize("stage", extract.ORDER)
+@pytest.mark.parametrize("stage", fits.ORDER)
 def test_loss_of_the_kit_itself_is_zero(kit_table, stage):
     target = extract.Target(kit_table, nfet(), stage)
     loss = target.loss(target.kit[:, None])
@@ -169,7 +169,7 @@ def test_loss_of_the_kit_itself_is_zero(kit_table, stage):
 def test_stage_1_mspe_of_a_10_percent_candidate(kit_table):
     target = extract.Target(kit_table, nfet(), "1")
     values = SCALE * target.kit[:, None]
-    mask = (np.abs(target.kit) > extract.PICOAMP) & target.above
+    mask = (np.abs(target.kit) > figures.PICOAMP) & target.above
     errors = target._relative(values, target.kit[:, None], mask)
     assert np.mean(errors[:, 0] ** 2) == pytest.approx(0.01, rel=1e-9)
     # MSPE 0.1^2, gm 0.1^2 and the log term log10(1.1)^2 below threshold
@@ -217,7 +217,7 @@ def test_kit_table_missing_a_point_fails(kit_table):
     keys = sweep.plan_keys(nfet(), (27,), ("cdd",), held=False)
     table = kit_table.drop(kit_table.index[(kit_table.curve == "cdd") & (kit_table.temp == 27)][3])
     with pytest.raises(SpiceError, match="kit sweep has no point"):
-        extract.align(table, keys)
+        figures.align(table, keys)
 
 
 # ---- Stage independence ----------------------------------------------------

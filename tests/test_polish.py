@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 import postcorner
-from postcorner import bsim4, extract, polish, runner, sweep
+from postcorner import bsim4, extract, fits, polish, runner, sweep
 
 # Bounded quadratic whose optimum lies outside the unit box in two axes
 TARGET      = np.array([1.3, 0.4, -0.2])
@@ -165,27 +165,27 @@ def test_deck_split_depends_on_the_candidates_only():
 # ---- Repeatable stage on any worker count ------------------------------------------
 
 # CMA-ES count of the repeated stage (two generations) and its polish
-SHORT       = {stage: 14 for stage in extract.ORDER}
-SHORT_POLISH = {stage: 8 for stage in extract.ORDER}
+SHORT       = {stage: 14 for stage in fits.ORDER}
+SHORT_POLISH = {stage: 8 for stage in fits.ORDER}
 
 
 def repeat_stage(tmp_path, workers, monkeypatch):
     """Stage 3b of nfet_01v8 L 0.15 on top of the committed stages 1 to 3."""
-    fits = tmp_path / f"fits{workers}"
-    committed = extract.read_fit("tt", "nfet_01v8")
+    folder = tmp_path / f"fits{workers}"
+    committed = fits.read_fit("tt", "nfet_01v8")
     bin_fit = committed["bins"]["0.15"]
     kept = {s: bin_fit["stages"][s] for s in ("1", "1b", "2", "3")}
     fit = {**committed, "bins": {"0.15": {"start": bin_fit["start"], "stages": kept}}}
-    (fits / "tt").mkdir(parents=True)
-    (fits / "tt" / "nfet_01v8.json").write_text(json.dumps(fit))
-    monkeypatch.setattr(extract, "FITS", fits)
-    monkeypatch.setattr(extract, "ORDER", ("1", "1b", "2", "3", "3b"))
+    (folder / "tt").mkdir(parents=True)
+    (folder / "tt" / "nfet_01v8.json").write_text(json.dumps(fit))
+    monkeypatch.setattr(fits, "FITS", folder)
+    monkeypatch.setattr(fits, "ORDER", ("1", "1b", "2", "3", "3b"))
     monkeypatch.setattr(runner, "RUNS", tmp_path / f"runs{workers}")
     config = {**extract.load_config(), "budget": SHORT, "polish": SHORT_POLISH}
     with runner.Pool(workers) as pool:
         extract.extract_bin("tt", "nfet_01v8", 0.15, pool, config, "test run", threading.Lock())
-    bin_fit = extract.read_fit("tt", "nfet_01v8")["bins"]["0.15"]
-    card = bsim4.model_card("pc_nfet_01v8.1", "n", extract.fitted_values(bin_fit))
+    bin_fit = fits.read_fit("tt", "nfet_01v8")["bins"]["0.15"]
+    card = bsim4.model_card("pc_nfet_01v8.1", "n", fits.fitted_values(bin_fit))
     return bin_fit["stages"]["3b"], card
 
 

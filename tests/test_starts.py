@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from postcorner import extract
+from postcorner import extract, fits
 from postcorner.spice import SpiceError
 
 FLAVOUR     = "nfet_01v8"
@@ -105,63 +105,63 @@ def test_a_missing_or_garbled_stall_rule_fails(name, value):
 # ---- Waiting for a neighbour ------------------------------------------------------
 
 @pytest.fixture
-def fits(tmp_path, monkeypatch):
-    monkeypatch.setattr(extract, "FITS", tmp_path / "fits")
+def fit_tree(tmp_path, monkeypatch):
+    monkeypatch.setattr(fits, "FITS", tmp_path / "fits")
     return tmp_path
 
 
 def lock():
-    return extract.FitLock("tt", FLAVOUR, threading.Lock())
+    return fits.FitLock("tt", FLAVOUR, threading.Lock())
 
 
-def test_a_recorded_stage_is_returned_at_once(fits):
+def test_a_recorded_stage_is_returned_at_once(fit_tree):
     fit = {"flavour": FLAVOUR, "corner": "tt",
            "bins": {"0.15": {"stages": {"1": {"values": {"vth0": 0.4}}}}}}
-    extract.write_fit(fit, "tt", FLAVOUR)
+    fits.write_fit(fit, "tt", FLAVOUR)
     stop = threading.Event()
-    values = extract.wait_for_stage("tt", FLAVOUR, "0.15", "1", lock(), stop, print, pause=0.01)
+    values = fits.wait_for_stage("tt", FLAVOUR, "0.15", "1", lock(), stop, print, pause=0.01)
     assert values == {"vth0": 0.4}
 
 
-def test_waiting_ends_with_an_error_when_another_bin_fails(fits):
+def test_waiting_ends_with_an_error_when_another_bin_fails(fit_tree):
     stop = threading.Event()
     stop.set()
     with pytest.raises(SpiceError, match="another bin failed while this one waited"):
-        extract.wait_for_stage("tt", FLAVOUR, "0.15", "1", lock(), stop, print, pause=0.01)
+        fits.wait_for_stage("tt", FLAVOUR, "0.15", "1", lock(), stop, print, pause=0.01)
 
 
-def test_a_stage_recorded_by_another_thread_ends_the_wait(fits):
+def test_a_stage_recorded_by_another_thread_ends_the_wait(fit_tree):
     stop = threading.Event()
     guard = threading.Lock()
-    claim = extract.Claim("tt", FLAVOUR, "0.18")
+    claim = fits.Claim("tt", FLAVOUR, "0.18")
     assert claim.take()
 
     def record():
-        with extract.FitLock("tt", FLAVOUR, guard):
-            fit = extract.read_fit("tt", FLAVOUR)
+        with fits.FitLock("tt", FLAVOUR, guard):
+            fit = fits.read_fit("tt", FLAVOUR)
             fit["bins"]["0.18"] = {"stages": {"1": {"values": {"u0": 0.03}}}}
-            extract.write_fit(fit, "tt", FLAVOUR)
+            fits.write_fit(fit, "tt", FLAVOUR)
 
     timer = threading.Timer(0.05, record)
     timer.start()
     try:
-        values = extract.wait_for_stage("tt", FLAVOUR, "0.18", "1",
-                                        extract.FitLock("tt", FLAVOUR, guard), stop, print,
-                                        pause=0.01)
+        values = fits.wait_for_stage("tt", FLAVOUR, "0.18", "1",
+                                     fits.FitLock("tt", FLAVOUR, guard), stop, print,
+                                     pause=0.01)
     finally:
         timer.join()
         claim.release()
     assert values == {"u0": 0.03}
 
 
-def test_waiting_for_a_bin_that_no_run_extracts_fails_at_once(fits):
+def test_waiting_for_a_bin_that_no_run_extracts_fails_at_once(fit_tree):
     stop = threading.Event()
     with pytest.raises(SpiceError, match="no run is extracting that bin"):
-        extract.wait_for_stage("tt", FLAVOUR, "0.25", "1", lock(), stop, print, pause=10.0)
+        fits.wait_for_stage("tt", FLAVOUR, "0.25", "1", lock(), stop, print, pause=10.0)
 
 
-def test_a_claimed_bin_cannot_be_claimed_again(fits):
-    first, second = extract.Claim("tt", FLAVOUR, "0.50"), extract.Claim("tt", FLAVOUR, "0.50")
+def test_a_claimed_bin_cannot_be_claimed_again(fit_tree):
+    first, second = fits.Claim("tt", FLAVOUR, "0.50"), fits.Claim("tt", FLAVOUR, "0.50")
     assert first.take()
     try:
         assert not second.take() and second.held_elsewhere()
@@ -175,28 +175,29 @@ def test_a_claimed_bin_cannot_be_claimed_again(fits):
 HOLDER = """
 import sys
 from pathlib import Path
-from postcorner import extract
-extract.FITS = Path(sys.argv[1])
-claims = [extract.Claim("tt", sys.argv[2], key) for key in sys.argv[3:]]
+from postcorner import fits
+fits.FITS = Path(sys.argv[1])
+claims = [fits.Claim("tt", sys.argv[2], key) for key in sys.argv[3:]]
 print(" ".join(key for key, claim in zip(sys.argv[3:], claims) if claim.take()), flush=True)
 sys.stdin.read()
 """
 
 
-def test_a_run_holds_two_bins_and_another_run_can_claim_only_a_third(fits):
-    holder = subprocess.Popen([sys.executable, "-c", HOLDER, str(fits / "fits"), FLAVOUR,
-                               "0.15", "0.18"], cwd=Path(__file__).resolve().parent.parent,
+def test_a_run_holds_two_bins_and_another_run_can_claim_only_a_third(fit_tree):
+    holder = subprocess.Popen([sys.executable, "-c", HOLDER, str(fit_tree / "fits"),
+                               FLAVOUR, "0.15", "0.18"],
+                              cwd=Path(__file__).resolve().parent.parent,
                               stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
     try:
         held = holder.stdout.readline().split()
         assert held == ["0.15", "0.18"], f"a run could not claim two bins of one flavour: {held}"
-        third = extract.Claim("tt", FLAVOUR, "0.25")
+        third = fits.Claim("tt", FLAVOUR, "0.25")
         assert third.take(), "another run could not claim a third bin of the flavour"
         third.release()
         for key in ("0.15", "0.18"):
-            assert extract.Claim("tt", FLAVOUR, key).held_elsewhere(), \
+            assert fits.Claim("tt", FLAVOUR, key).held_elsewhere(), \
                 f"another run could claim the {key} um bin that a run holds"
     finally:
         holder.stdin.close()
         holder.wait(timeout=30)
-    assert not extract.Claim("tt", FLAVOUR, "0.15").held_elsewhere()
+    assert not fits.Claim("tt", FLAVOUR, "0.15").held_elsewhere()
