@@ -2,10 +2,12 @@
 # Makefile  postcorner steps, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CORNER  ?= tt
-JOBS    ?= $(shell nproc)
-STEP     = $(PYTHON) -m postcorner
+PYTHON      ?= python3
+CORNER      ?= tt
+JOBS        ?= $(shell nproc)
+VENV         = build/venv
+INTERPRETER  = $(VENV)/bin/python
+STEP         = $(INTERPRETER) -m postcorner
 
 .PHONY: all install sweep extract cards devices characterise liberty publish signoff test clean
 
@@ -13,15 +15,18 @@ all: signoff
 
 # ---- Set-up -----------------------------------------------------------------
 
-install: build/.installed
+install: $(VENV)/.installed
 
-# Only the dependencies are installed. The steps run as python3 -m postcorner
-# from the project's root, so a copy of the tree (as in sign-off's faults)
-# runs its own sources.
-build/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.26" "pandas>=2.0" \
-	    "scipy>=1.11" "matplotlib>=3.7" "pytest>=8"
-	mkdir -p build && touch $@
+# A distribution's own python3 refuses pip (PEP 668), so the dependencies go
+# into build/venv, which is made afresh whenever requirements.txt changes. The
+# project itself is not installed, so a copy of the tree (as in sign-off's
+# faults) runs its own sources.
+$(VENV)/.installed: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(INTERPRETER) -m pip install --quiet --disable-pip-version-check \
+	    --only-binary=:all: --requirement requirements.txt
+	touch $@
 
 # ---- Steps ------------------------------------------------------------------
 
@@ -57,9 +62,9 @@ signoff: devices liberty
 test: install sweep cards
 	@if grep -q -r "pytest.mark.miss" tests/test_*.py; then \
 	    echo "==== listed misses: each stands in signoff/pending, and a miss here does not fail the run"; \
-	    $(PYTHON) -m pytest -q -m miss -p no:cacheprovider || true; \
+	    $(INTERPRETER) -m pytest -q -m miss -p no:cacheprovider || true; \
 	    echo "==== test suite"; fi
-	$(PYTHON) -m pytest -q -m "not miss"
+	$(INTERPRETER) -m pytest -q -m "not miss"
 
 clean:
 	rm -rf build

@@ -7,9 +7,9 @@ postcorner design
 postcorner extracts BSIM4 model cards for sky130 devices from ngspice sweeps
 of the kit's own models, plays the fitted cards back in the kit's standard
 cells and writes Liberty from that playback. Data flows one way through the
-steps below, each a module run as ``python3 -m postcorner STEP`` and a
-Makefile target of the same name. Every number in every output comes from the
-project's own ngspice runs.
+steps below, each a module run as ``build/venv/bin/python -m postcorner STEP``
+and a Makefile target of the same name (section 8 gives the interpreter).
+Every number in every output comes from the project's own ngspice runs.
 
 The table lists the steps of this release with what each reads and writes.
 
@@ -469,7 +469,7 @@ nfet_01v8_lvt at tt. nfet_01v8_lvt L 0.18 um missed the device gate (6.50 %
 above threshold) and stands in ``signoff/pending`` with its figures, and a
 test requires such a row for every extracted bin that is not published.
 
-The committed views are written only by ``python3 -m postcorner publish``
+The committed views are written only by ``postcorner publish``
 (``make publish``), which copies the cards, the libraries of the built sample
 corners and the regenerated reports from ``build/``. It copies nothing while
 one of them is missing or while a library or report is older than the cards,
@@ -477,7 +477,7 @@ which would mean that it was made from other cards. Sign-off's ``rebuilt``
 check compares ``cards/`` and ``lib/`` with the build.
 
 A regenerated report names its own run, so it is compared by its figures
-instead. ``python3 -m postcorner compare`` leaves out the report's own run
+instead. ``postcorner compare`` leaves out the report's own run
 name, judges each histogram bar by its count, and counts every line of
 ``build/reports/devices.md`` whose words differ from ``reports/devices.md``,
 every figure that differs by more than one step of the finer of the two last
@@ -491,7 +491,7 @@ print either way in two runs.
 For every published flavour and bin, on held-out points only, the worst
 relative error of Id above threshold must be at most 5 % and the worst error of
 log10(Id) below threshold at most 0.05 decade, where points with less than
-1 pA of kit current are not judged. ``python3 -m postcorner figures`` prints
+1 pA of kit current are not judged. ``postcorner figures`` prints
 the figures for signoff's ``[[bench]]`` named ``devices``, and one ``[[spec]]``
 row holds each (28 rows for the fourteen published bins). A test compares the
 rows of ``signoff/postcorner.toml`` with the published list, so a published
@@ -630,6 +630,16 @@ patched copy, where it must fail and print the failing test's name.
 8 Job control
 -------------
 
+Every step, test and sign-off bench runs with ``build/venv/bin/python``.
+``make install`` creates that virtual environment from the first ``python3``
+on the PATH and installs the pinned packages of ``requirements.txt`` into it,
+because a distribution's own interpreter refuses pip (PEP 668). The pins have
+wheels for Python 3.11 and 3.13, so either interpreter gets the same packages,
+and the environment is made again whenever the list changes. The sign-off
+configuration names the interpreter by a relative path, so a planted fault
+runs with the environment of the patched copy. Under ``make test`` the suite
+fails when it runs with any other interpreter.
+
 ``runner.py`` keeps a pool of threads, each owning one run folder under
 ``build/runs/PID/`` and running one single-threaded ngspice at a time. The
 worker count defaults to the core count and is set by ``-j``. Every limit is a
@@ -639,13 +649,13 @@ queued jobs and removes the folder too, and the step exits with 128 plus the
 signal number. Each ngspice run leads a process group of its own, so an
 interrupt also ends a simulator started by a wrapper script. After an error
 the folders that hold a file are kept, because the message names the deck and
-log in them. ``python3 -m postcorner STEP --help`` gives what each step reads
-and writes.
+log in them. ``build/venv/bin/python -m postcorner STEP --help`` gives what
+each step reads and writes.
 
 9 Validation playback
 ---------------------
 
-``python3 -m postcorner validate`` plays every arc of the active cells back
+``postcorner validate`` plays every arc of the active cells back
 at (V,T) points that no fit has seen, once with the published cards
 (``build/cards``) and once with the kit's library at the process corner, on
 the same kit netlist. It uses the characterisation benches, so the ramp,

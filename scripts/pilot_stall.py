@@ -19,7 +19,7 @@
 # - If one is adopted, nfet_01v8_lvt takes the pilot's stage 1 result and its
 #   later stages and longer bins are extracted again. The published nfet_01v8
 #   fit is not changed by this pilot.
-# Usage: python3 scripts/pilot_stall.py TOLERANCE [-j N] [--record FLAVOUR]
+# Usage: build/venv/bin/python scripts/pilot_stall.py TOLERANCE [-j N] [--record FLAVOUR]
 
 import argparse
 import json

@@ -11,7 +11,7 @@
 #   neighbour start ends with a lower stage 1 loss than the defaults start.
 # - The neighbour step size is the one whose worse flavour ends lower.
 # - The neighbour counts are the pilot's counts.
-# Usage: python3 scripts/pilot_start.py [-j N] [--cmaes N] [--polish N]
+# Usage: build/venv/bin/python scripts/pilot_start.py [-j N] [--cmaes N] [--polish N]
 
 import argparse
 import sys

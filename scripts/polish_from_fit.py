@@ -4,7 +4,7 @@
 # Writes a new fit file, where none exists, for one bin whose stage 1 is the
 # polish of stage 1 of an earlier fit file, keeping that stage's CMA-ES
 # figures, so that a resumed 'postcorner extract' runs stages 1b to 4 on it.
-# Usage: python3 scripts/polish_from_fit.py FLAVOUR LENGTH EARLIER_FIT [-j N]
+# Usage: build/venv/bin/python scripts/polish_from_fit.py FLAVOUR LENGTH EARLIER_FIT [-j N]
 
 import argparse
 import json

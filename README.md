@@ -4,14 +4,14 @@ postcorner extracts BSIM4 model cards for sky130 devices from ngspice sweeps of 
 
 ## 1 Use
 
-Two commands do all of the set-up. The first runs the main job on the embedded default (process corner tt, the published flavours, the characterised cells, Liberty at the CI sample corners, then sign-off). The second installs the package and passes the tests.
+Two commands do all of the set-up. The first runs the main job on the embedded default (process corner tt, the published flavours, the characterised cells, Liberty at the CI sample corners, then sign-off). The second runs the tests. Both begin with `make install`, which puts the pinned packages of `requirements.txt` into a virtual environment in `build/venv`, made from the first `python3` on the PATH, so a distribution's interpreter that refuses pip serves as well. Every step, test and sign-off bench runs with `build/venv/bin/python`.
 
 ```
 make
 make test
 ```
 
-`make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. `python3 -m postcorner validate` plays the cells back with the cards and with the kit's models at the validation points and the unseen corners. Each step also runs alone as `python3 -m postcorner STEP` with `--corner` and `-j`, and `python3 -m postcorner STEP --help` gives what it reads and writes.
+`make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. `build/venv/bin/python -m postcorner validate` plays the cells back with the cards and with the kit's models at the validation points and the unseen corners. Each step also runs alone as `build/venv/bin/python -m postcorner STEP` with `--corner` and `-j`, and `build/venv/bin/python -m postcorner STEP --help` gives what it reads and writes.
 
 A step that cannot run (ngspice missing or failing, a card that ngspice rejects, a fit, table, cache entry or configuration file that cannot be read, a process corner that is not configured) exits 1 with one line naming the file and leaves every earlier output in place. `doc/design.rst` section 10 lists the cases and their tests.
 
@@ -27,7 +27,7 @@ The table lists what the project needs on the machine. Every number comes from t
 | sky130A process kit in `$PDK_ROOT` | device models (`libs.tech/combined`), cell netlists and Liberty headers |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty, inside sign-off |
 | `signoff` | the project's sign-off command |
-| Python 3.11 with numpy, pandas, scipy and matplotlib, pytest for the tests | the package (scipy for the least-squares polish, matplotlib for the device report's plots) |
+| Python 3.11 or 3.13 with its venv module (Debian's `python3-venv`) | `build/venv`, which holds numpy, pandas, scipy and matplotlib for the package (scipy for the least-squares polish, matplotlib for the device report's plots) and pytest for the tests |
 
 scikit-learn joins the dependencies with the V-T surfaces, which this release does not build yet.
 
