@@ -4,7 +4,7 @@ postcorner extracts BSIM4 model cards for sky130 devices from ngspice sweeps of 
 
 ## 1 Use
 
-Two commands do all of the set-up. The first runs the main job on the embedded default (process corner tt, the published flavours, the characterised cells, Liberty at the CI sample corners, then sign-off). The second runs the tests. Both begin with `make install`, which puts the pinned packages of `requirements.txt` into a virtual environment in `build/venv`, made from the first `python3` on the PATH, so a distribution's interpreter that refuses pip serves as well. Every step, test and sign-off bench runs with `build/venv/bin/python`.
+Two commands do all of the set-up. The first runs the main job on the embedded default (process corner tt, the published flavours, the characterised cells, Liberty at the CI sample corners, then sign-off). The second runs the tests. Both begin with `make install`, which installs the pinned packages of `requirements.txt` into a virtual environment in `build/venv` made from the first `python3` on the PATH, because a distribution's own interpreter refuses pip (PEP 668). Every step, test and sign-off bench runs with `build/venv/bin/python`.
 
 ```
 make
