@@ -463,13 +463,18 @@ the fitted width within 1 % (WMIN, WMAX), so ngspice finds no model at any
 other geometry and stops. The header of the card says which lengths and
 width are served and names every run that made a stage of a written bin.
 
-ngspice takes a bin from LMIN up to below LMAX, compared on sizes that it has
-scaled and rounded, so a device drawn exactly on 0.99 L (``148500u``) fell
-outside the bin. Each written edge therefore lies a part in 1e7 outside its
-window, and a device on an edge is served both by ngspice and by the refusal
-of section 6. Tests in ngspice run the published cards at each swept length,
-at the fitted width and at each edge of every window, and find no model a
-tenth of a nanometre outside each edge, at L 0.30 um and at W 0.42 um.
+ngspice compares a device's size with the bin edges after scaling and
+rounding, so rounding decides a device drawn exactly on an edge. With the
+edges written at 0.99 L and 1.01 L, L 0.1485 um (``148500u``), 0.2525 um and
+1.01 um found no model while L 0.1782 um and 0.1818 um ran. Each written edge
+therefore lies a part in 1e7 outside its window, and the refusal of section 6
+compares with the 1 % window itself, so every device it serves finds its
+model. The card's subcircuit defaults L and W to zero, so a device that gives
+neither finds no model either. ngspice bins a device of several fingers on
+its finger width, and the refusal refuses such a device. Tests in ngspice run
+the published cards at each swept length, at the fitted width and at each
+edge of every window, and find no model a tenth of a nanometre outside each
+edge, at L 0.30 um and at W 0.42 um.
 
 The first cards spread each bin to the geometric midpoints between swept
 lengths and accepted every width. A second simulation of them, in decks
@@ -536,7 +541,10 @@ length must lie inside the windows of one bin of that card (section 4), and
 other device is written to no library in the same way, with a line for each
 such device that names the instance, flavour, W, L and the card's windows.
 The check reads the netlist as the decks include it, after assembly, and
-takes the windows from the same function as the card writer. ngspice stops
+takes the windows from the same function as the card writer. It reads names
+in any case and sizes with any SPICE suffix, cuts inline comments, and
+refuses a size given twice or as an expression, and an instance of a
+subcircuit that neither the netlist nor the cards define. ngspice stops
 at a device outside every window, and a stopped run is a step that cannot
 run, so a fault in the assembly must be refused here. With the nfet and pfet
 of inv_2 exchanged, the pfet card is called at W 0.65 um and the nfet card

@@ -814,10 +814,93 @@ it.
      - With LMIN written as 0.99 L, ngspice found no model for a device drawn
        exactly on it (``l=148500u`` against ``lmin=1.485e-07``), because it
        compares sizes after scaling and rounding, while the refusal served
-       that device (simulated). ngspice takes each bin from LMIN up to below
-       LMAX, with no tolerance, for models inside the card's subcircuit.
+       that device (simulated).
      - Fixed. Each written edge lies a part in 1e7 outside its 1 % window,
-       and the refusal compares with the same edges, both included. Tests
+       and the refusal compares with the window itself. Tests
        ``test_published_cards_run_at_every_swept_length_and_window_edge`` and
        ``test_published_cards_refuse_every_geometry_outside_their_windows``
        (a tenth of a nanometre outside each edge, L 0.30 um and W 0.42 um).
+
+The built change then went to a reviewer with no part in it, given the
+specification, the issue and the changed design. The reviewer simulated
+every case below in ngspice 45 with the project's ``.spiceinit`` and the
+published cards, and ran the refusal on the same text. The table gives each
+finding with its disposition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - CR-1
+     - medium
+     - The refusal matched device names in lower case only. An nfet called
+       ``SKY130_FD_PR__NFET_01V8`` at W 1.0 um passed it, and ngspice, which
+       ignores case, stopped.
+     - Fixed. Names are compared in lower case. Tests
+       ``test_device_names_are_read_in_any_case`` and
+       ``test_netlists_that_the_refusal_refuses_find_no_model_in_ngspice``.
+   * - CR-2
+     - medium
+     - A ``w=`` inside a ``$`` or ``;`` comment was read as the width, while
+       ngspice used the card's default width and stopped.
+     - Fixed. Inline comments are cut, and the card's subcircuit defaults L
+       and W to zero, outside every window. Tests
+       ``test_inline_comments_are_no_parameters`` and
+       ``test_netlist_forms_that_the_refusal_serves_run_in_ngspice``.
+   * - CR-3
+     - low
+     - A size given twice was read from its first copy.
+     - Fixed. A size, ``nf``, ``m`` or ``mult`` given twice is refused. Test
+       ``test_sizes_and_fingers_given_twice_or_garbled_are_refused``.
+   * - CR-4
+     - low
+     - The refusal compared with the written edges, and just inside LMAX
+       ngspice found no model (L 1.0100001 um and pfet W 1.010000101 um).
+     - Fixed. The refusal compares with the 1 % window, a part in 1e7 inside
+       the written edges. Test
+       ``test_a_size_is_inside_from_either_edge_included``.
+   * - CR-5
+     - low
+     - The card header said that ngspice finds no model at any other
+       geometry, but a device without W or L took the card's defaults, and
+       ngspice bins a device of two fingers on its finger width.
+     - Fixed. The defaults are zero, and the header and the README speak of
+       drawn length and finger width. The refusal refuses more than one
+       finger or a multiplier.
+   * - CR-6
+     - low
+     - The refusal refused forms that ngspice reads (``650000U``, ``w = 0.65``,
+       ``w={0.65}``, ``w='650000u'``, ``6.5e-7meg``, a continuation line with
+       leading spaces).
+     - Fixed. Suffixes are read in any case with ``meg`` and ``mil``, spaces
+       around ``=`` are closed up, braces and quotes around a plain number
+       are read, and an expression is refused. Tests
+       ``test_suffixes_in_any_case_spaces_braces_quotes_and_continuations_are_read``
+       and ``test_a_size_given_as_an_expression_is_refused``.
+   * - CR-7
+     - low
+     - An instance of a subcircuit that nothing defined
+       (``sky130_fd_sc_hd__macro_sparecell`` calls ``sky130_fd_sc_hd__conb_1``)
+       passed the refusal, and ngspice stopped.
+     - Fixed. Such an instance is refused. Tests
+       ``test_an_instance_of_a_subcircuit_that_no_file_defines_is_refused`` and
+       ``test_an_instance_of_a_subcircuit_of_the_same_netlist_is_served``.
+   * - CR-8
+     - low
+     - The design said that ngspice takes a bin from LMIN up to below LMAX.
+       With edges written at 0.99 L and 1.01 L, L 0.1782 and 0.1818 um ran
+       while L 0.1485, 0.2525 and 1.01 um did not, so rounding decides each
+       edge.
+     - Fixed in ``doc/design.rst`` section 4.
+
+The reviewer also found sound the exchanged-device fault as a refused cell
+(no ngspice started, and ``validate`` stopping on one message), the refusal
+of every cell of the kit's hd netlist against ngspice at commit aa7ebd7 (195
+of 437 served, and each of the 173 cells refused only for its windows
+stopping in ngspice; with CR-7 fixed, 194 are served),
+the window edges and forms listed in section 6 of the design, and the inv_2
+libraries rebuilt from an empty cache byte for byte equal to ``lib/``.

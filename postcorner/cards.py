@@ -18,6 +18,7 @@ INSTANCE  = ("l", "w", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "
 SINGLE    = ("nf", "m", "mult")     # instance parameters the cards were fitted at 1
 WINDOW    = 0.01                    # relative length and width a bin serves
 EDGE      = 1e-7                    # relative margin of the written edges
+EXACT     = 1e-9                    # relative margin of a size read from a netlist
 
 
 def published(corner, config=None):
@@ -28,17 +29,24 @@ def published(corner, config=None):
 
 
 def window(table, length):
-    """LMIN, LMAX, WMIN and WMAX in metres of the bin of one swept length (um):
-    the swept length and the fitted width, each within 1 %.
-
-    ngspice takes a bin from LMIN up to below LMAX, on sizes that it has scaled
-    and rounded, so each edge is written a part in 1e7 outside the window. A
-    device drawn exactly on an edge is then served, as the refusal serves it.
-    """
+    """Lengths and widths in metres that the bin of one swept length (um)
+    serves: the swept length and the fitted width, each within 1 %."""
     if not any(math.isclose(length, swept) for swept in table["lengths"]):
         raise SpiceError(f"length {length} um is not a swept length")
-    lower, upper = (1 - WINDOW) * (1 - EDGE) * 1e-6, (1 + WINDOW) * (1 + EDGE) * 1e-6
+    lower, upper = (1 - WINDOW) * 1e-6, (1 + WINDOW) * 1e-6
     return length * lower, length * upper, table["w"] * lower, table["w"] * upper
+
+
+def written(limits):
+    """LMIN, LMAX, WMIN and WMAX of a window as the card writes them.
+
+    ngspice compares sizes with the bin edges after scaling and rounding, so a
+    device drawn exactly on an edge could fall either side of it. Each edge is
+    therefore written a part in 1e7 outside the window, and a device that the
+    refusal serves always finds its model.
+    """
+    lmin, lmax, wmin, wmax = limits
+    return lmin * (1 - EDGE), lmax * (1 + EDGE), wmin * (1 - EDGE), wmax * (1 + EDGE)
 
 
 def windows(corner, config=None):
@@ -53,8 +61,9 @@ def windows(corner, config=None):
 
 
 def inside(value, lower, upper):
-    """True where a size (m) lies in a window, both edges included."""
-    return lower <= value <= upper
+    """True where a size (m) lies in a window, both edges included, with a
+    margin of parts in 1e9 for the decimal form of the netlist."""
+    return lower * (1 - EXACT) <= value <= upper * (1 + EXACT)
 
 
 def card_stages(fit, length):
@@ -122,24 +131,25 @@ def write_card(corner, flavour, lengths, config=None, folder=None):
         *[f"*   '{name}'" for name in fit_runs(fit, lengths)],
         "* Each bin serves its swept and gated length within 1 %, at the fitted width",
         f"* within 1 % (W {width}), and ngspice finds no model for any other",
-        "* geometry. LMIN, LMAX, WMIN and WMAX lie a part in 1e7 outside these",
-        "* windows, so a device drawn exactly on an edge is served. Served lengths:",
+        "* drawn length or finger width, nor for a device that gives neither. LMIN,",
+        "* LMAX, WMIN and WMAX lie a part in 1e7 outside these windows, so a device",
+        "* drawn exactly on an edge is served. Served lengths:",
         *[f"*   bin {length:.2f} um: L {lmin * 1e6:.6g} to {lmax * 1e6:.6g} um"
           for length, (lmin, lmax, _, _) in served],
         "* ----------------------------------------------------------------------------",
         "",
         f".subckt {table['subckt']} d g s b",
-        "+ " + " ".join(f"{p}={1 if p in ('l', 'w', 'nf', 'mult') else 0}" for p in INSTANCE),
+        "+ " + " ".join(f"{p}={1 if p in ('nf', 'mult') else 0}" for p in INSTANCE),
         f"m0 d g s b {model} l={{l}} w={{w}} nf={{nf}} ad={{ad}} as={{as}} pd={{pd}} ps={{ps}}",
         "+ nrd={nrd} nrs={nrs} sa={sa} sb={sb} sd={sd} m={mult}",
         "",
     ]
     # a bin keeps the number of its length in the flavour, whatever is published
-    for length, (lmin, lmax, wmin, wmax) in served:
+    for length, limits in served:
         index = 1 + next(i for i, l in enumerate(sorted(table["lengths"]))
                          if math.isclose(l, length))
         values = card_values(fit, length, fit_file)
-        extra = {"lmin": lmin, "lmax": lmax, "wmin": wmin, "wmax": wmax}
+        extra = dict(zip(("lmin", "lmax", "wmin", "wmax"), written(limits)))
         lines.append(f"* bin {index}: L {length:.2f} um")
         lines.append(bsim4.model_card(f"{model}.{index}", polarity, values, extra))
         lines.append("")
@@ -150,36 +160,53 @@ def write_card(corner, flavour, lengths, config=None, folder=None):
     return path
 
 
-_SUFFIX = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "": 1.0}
+_NUMBER   = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)")
+_SCALES   = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3),
+             ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
 
 
-def _microns(text):
-    """A netlist length (150000u with the kit's scale of 1 um) in um."""
-    match = re.fullmatch(r"([0-9.eE+-]+)([unpm]?)", text)
-    try:
-        return float(match.group(1)) * _SUFFIX[match.group(2)]
-    except (AttributeError, ValueError):
-        raise SpiceError(f"netlist length {text!r} is not a number") from None
+def _number(text):
+    """A netlist value with its SPICE scale suffix, braces or quotes around a
+    plain number allowed. With the kit's scale of 1 um a size reads in um."""
+    if len(text) > 2 and text[0] + text[-1] in ("{}", "''"):
+        text = text[1:-1].strip()
+    match = _NUMBER.fullmatch(text)
+    if not match:
+        raise SpiceError(f"netlist value {text!r} is not a number")
+    suffix = match.group(2).lower()
+    factor = next((value for name, value in _SCALES if suffix.startswith(name)), None)
+    if suffix and factor is None:
+        raise SpiceError(f"netlist value {text!r} has an unknown suffix")
+    return float(match.group(1)) * (factor or 1.0)
 
 
 def _parameter(words, name):
-    """A size of one netlist line in um, or None where it is missing or unreadable."""
-    value = next((w.split("=", 1)[1] for w in words if w.lower().startswith(f"{name}=")), None)
-    try:
-        return None if value is None else _microns(value)
-    except SpiceError:
-        return None
+    """Values of one parameter on one netlist line, None for each unreadable one."""
+    found = []
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() == name and _:
+            try:
+                found.append(_number(value))
+            except SpiceError:
+                found.append(None)
+    return found
 
 
-def _instances(text):
-    """Instance lines of a netlist text, continuation lines joined."""
+def _elements(text):
+    """Words of each line of a netlist text, with comments cut, continuation
+    lines joined and the spaces around each = closed up."""
     lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith(("*", ".")):
-            lines.append(line)
-    return [line.split() for line in lines]
+    for raw in text.splitlines():
+        line = re.split(r"[$;]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:]
+            continue
+        lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", line).split() for line in lines]
 
 
 def _spans(spans):
@@ -193,38 +220,59 @@ def refusals(corner, text, config=None):
     The text is the cell's .subckt as the decks include it. A device is served
     where its flavour is published at the corner, its W and L lie inside the
     windows of one bin of that card, and it has one finger and no multiplier.
+    Names are compared in lower case, as ngspice compares them, and a size
+    that is an expression rather than a number is refused.
     """
     config = config or sweep.load_config()
-    flavours = {table["subckt"]: name for name, table in config["flavour"].items()}
-    cards = windows(corner, config)
+    flavours = {table["subckt"].lower(): name for name, table in config["flavour"].items()}
+    cards = {subckt.lower(): bins for subckt, (_, bins) in windows(corner, config).items()}
+    elements = _elements(text)
+    defined = {words[1].lower() for words in elements
+               if words[0].lower() == ".subckt" and len(words) > 1}
     found = []
-    for words in _instances(text):
-        subckt = next((w for w in words[1:] if w.startswith("sky130_fd_pr__")), None)
-        if subckt is None:
+    for words in elements:
+        if words[0].startswith("."):
             continue
         instance = words[0]
-        flavour = flavours.get(subckt)
+        plain = [word for word in words if "=" not in word]
+        if instance[0].lower() == "x":
+            called = plain[-1] if len(plain) > 1 else ""
+        else:
+            called = next((word for word in plain[1:]
+                           if word.lower().startswith("sky130_fd_pr__")), "")
+            if not called:
+                continue
+        flavour = flavours.get(called.lower())
         if flavour is None:
-            found.append(f"{instance}: {subckt} is no flavour of config/devices.toml")
+            if called.lower().startswith("sky130_fd_pr__"):
+                found.append(f"{instance}: {called} is no flavour of config/devices.toml")
+            elif called.lower() not in defined:
+                found.append(f"{instance}: {called or 'its subcircuit'} is no subcircuit of "
+                             "the netlist or the cards")
             continue
-        width, length = _parameter(words, "w"), _parameter(words, "l")
-        if width is None or length is None:
-            found.append(f"{instance}: {flavour} gives no readable W or L")
+        widths, lengths = _parameter(words, "w"), _parameter(words, "l")
+        if len(widths) != 1 or len(lengths) != 1 or None in widths + lengths:
+            repeated = len(widths) > 1 or len(lengths) > 1
+            found.append(f"{instance}: {flavour} gives " + ("W or L more than once" if repeated
+                                                            else "no readable W or L"))
             continue
+        width, length = widths[0], lengths[0]
         device = f"{instance}: {flavour} at W {width:g} um, L {length:g} um"
-        if subckt not in cards:
+        if called.lower() not in cards:
             found.append(f"{device}: no card of {flavour} is published at {corner}")
             continue
-        bins = [limits for _, limits in cards[subckt][1]]
+        bins = [limits for _, limits in cards[called.lower()]]
         wmin, wmax = bins[0][2:]
         if not inside(width * 1e-6, wmin, wmax):
             found.append(f"{device}: the card serves W {_spans([(wmin, wmax)])}")
         if not any(inside(length * 1e-6, lmin, lmax) for lmin, lmax, _, _ in bins):
             found.append(f"{device}: the card serves L {_spans([b[:2] for b in bins])}")
         for name in SINGLE:
-            value = _parameter(words, name)
-            if value is not None and value != 1:
-                found.append(f"{device}: {name}={value:g}, and the cards were fitted with "
+            values = _parameter(words, name)
+            if len(values) > 1 or None in values:
+                found.append(f"{device}: {name} is given more than once or is no number")
+            elif values and values[0] != 1:
+                found.append(f"{device}: {name}={values[0]:g}, and the cards were fitted with "
                              "one finger and no multiplier")
     return found
 

@@ -4,13 +4,15 @@
 
 import copy
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from postcorner import bsim4, cards, fits, spice, sweep
+from postcorner import bsim4, cards, fits, kit, spice, sweep
 from postcorner.spice import SpiceError
 
+CASES       = Path(__file__).parent / "cases" / "widths.spice"
 FLAVOUR     = "nfet_01v8"
 LENGTHS     = [0.15, 0.18, 0.25, 0.50, 1.00]
 MICRON      = 1e-6
@@ -35,7 +37,6 @@ def nfet():
 
 # ---- Bin windows -------------------------------------------------------------
 
-# The written edges lie a part in 1e7 outside the 1 % windows
 #   length  LMIN (um)     LMAX (um)
 WINDOWS = [(length, 0.99 * length, 1.01 * length) for length in LENGTHS]
 
@@ -44,10 +45,17 @@ WINDOWS = [(length, 0.99 * length, 1.01 * length) for length in LENGTHS]
 def test_bin_windows_are_the_swept_length_and_fitted_width_within_one_percent(length, lower, upper):
     table = sweep.load_config()["flavour"][FLAVOUR]
     assert cards.window(table, length) == pytest.approx(
-        (lower * MICRON, upper * MICRON, 0.6435 * MICRON, 0.6565 * MICRON), rel=2e-7)
-    lmin, lmax, wmin, wmax = cards.window(table, length)
-    assert lmin < lower * MICRON and lmax > upper * MICRON
-    assert wmin < 0.6435 * MICRON and wmax > 0.6565 * MICRON
+        (lower * MICRON, upper * MICRON, 0.6435 * MICRON, 0.6565 * MICRON), rel=1e-12)
+
+
+@pytest.mark.parametrize("length, lower, upper", WINDOWS)
+def test_written_edges_lie_a_part_in_1e7_outside_the_windows(length, lower, upper):
+    limits = cards.window(sweep.load_config()["flavour"][FLAVOUR], length)
+    lmin, lmax, wmin, wmax = cards.written(limits)
+    assert lmin / limits[0] == pytest.approx(1 - 1e-7, rel=1e-12)
+    assert lmax / limits[1] == pytest.approx(1 + 1e-7, rel=1e-12)
+    assert wmin / limits[2] == pytest.approx(1 - 1e-7, rel=1e-12)
+    assert wmax / limits[3] == pytest.approx(1 + 1e-7, rel=1e-12)
 
 
 def test_lengths_are_the_configured_ones():
@@ -107,9 +115,9 @@ def test_written_card_names_its_bins_and_windows(fit_tree):
     fits.write_fit(fit_of({0.15: SHORT_VTH, 0.18: LONG_VTH}), "tt", FLAVOUR)
     text = cards.write_card("tt", FLAVOUR, [0.15, 0.18]).read_text()
     assert ".model pc_nfet_01v8.1 nmos" in text and ".model pc_nfet_01v8.2 nmos" in text
-    assert "lmin=1.484999851e-07" in text and "lmax=1.515000152e-07" in text
+    assert "lmin=1.484999852e-07" in text and "lmax=1.515000151e-07" in text
     assert "lmin=1.781999822e-07" in text and "lmax=1.818000182e-07" in text
-    assert text.count("wmin=6.434999356e-07") == 2 and text.count("wmax=6.565000657e-07") == 2
+    assert text.count("wmin=6.434999357e-07") == 2 and text.count("wmax=6.565000657e-07") == 2
     assert "* within 1 % (W 0.6435 to 0.6565 um), and ngspice finds no model for any other" in text
     assert "*   bin 0.15 um: L 0.1485 to 0.1515 um" in text
     assert "*   bin 0.18 um: L 0.1782 to 0.1818 um" in text
@@ -123,7 +131,8 @@ def test_written_card_windows_are_the_refusal_windows(fit_tree):
                          for name in ("lmin", "lmax", "wmin", "wmax"))))
     config = copy.deepcopy(sweep.load_config())
     config["publish"] = {"tt": {FLAVOUR: LENGTHS}}
-    refusal = [limits for _, limits in cards.windows("tt", config)["sky130_fd_pr__nfet_01v8"][1]]
+    refusal = [cards.written(limits)
+               for _, limits in cards.windows("tt", config)["sky130_fd_pr__nfet_01v8"][1]]
     assert len(written) == len(LENGTHS)
     assert np.array(written) == pytest.approx(np.array(refusal), rel=1e-9)
 
@@ -270,6 +279,33 @@ def test_published_cards_refuse_every_geometry_outside_their_windows(tmp_path, f
         run_devices([(flavour, w, length)], tmp_path)
     assert "could not find a valid modelname" in (tmp_path / "op.log").read_text()
     assert not served(flavour, w, length)
+
+
+def cell_currents(cell, folder):
+    """Runs one operating point of a cell of the refusal cases with the published
+    cards, every port but VGND and VNB driven high."""
+    ports, text = kit.subcircuit(cell, CASES)
+    drive = [f"v{port} {port} 0 0" if port in ("VGND", "VNB") else f"v{port} {port} 0 0.9"
+             for port in ports]
+    circuit = "\n".join([text, *drive, f"xcell {' '.join(ports)} {cell}"])
+    deck = spice.render("iv.sp", options="", models=cards.models("tt"), circuit=circuit,
+                        control="op\nwrdata op.dat i(vY)")
+    return spice.run(deck, folder, {"op.dat": None}, title="op", cache=False)["op.dat"][1]
+
+
+def test_netlist_forms_that_the_refusal_serves_run_in_ngspice(tmp_path):
+    for cell in ("case_forms", "case_comments_served"):
+        text = kit.subcircuit(cell, CASES)[1]
+        assert cards.refusals("tt", text) == [], cell
+        cell_currents(cell, tmp_path / cell)
+
+
+@pytest.mark.parametrize("cell", ["case_no_size", "case_upper_case"])
+def test_netlists_that_the_refusal_refuses_find_no_model_in_ngspice(tmp_path, cell):
+    assert cards.refusals("tt", kit.subcircuit(cell, CASES)[1]) != []
+    with pytest.raises(SpiceError, match="ngspice exited"):
+        cell_currents(cell, tmp_path)
+    assert "could not find a valid modelname" in (tmp_path / "op.log").read_text()
 
 
 # ---- Junction against the kit -------------------------------------------------

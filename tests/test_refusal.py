@@ -121,6 +121,44 @@ def test_the_six_cells_of_the_kit_are_served():
             for cell in SIX} == {cell: [] for cell in SIX}
 
 
+# ---- Netlist forms ---------------------------------------------------------------------
+
+def test_device_names_are_read_in_any_case():
+    assert refused("case_upper_case") == ["X0: nfet_01v8 at W 1 um, L 0.15 um: the card serves "
+                                          "W 0.6435 to 0.6565 um"]
+
+
+def test_inline_comments_are_no_parameters():
+    assert refused("case_comments") == ["X0: nfet_01v8 gives no readable W or L"]
+
+
+def test_sizes_and_fingers_given_twice_or_garbled_are_refused():
+    lines = refused("case_repeated")
+    assert lines[0] == "X0: nfet_01v8 gives W or L more than once"
+    assert lines[1].endswith("nf is given more than once or is no number")
+    assert lines[2].endswith("mult is given more than once or is no number")
+    assert len(lines) == 3
+
+
+def test_suffixes_in_any_case_spaces_braces_quotes_and_continuations_are_read():
+    assert refused("case_forms") == []
+
+
+def test_a_size_given_as_an_expression_is_refused():
+    assert refused("case_expression") == ["X0: nfet_01v8 gives no readable W or L"]
+
+
+def test_an_instance_of_a_subcircuit_that_no_file_defines_is_refused():
+    assert refused("case_hierarchy") == [
+        "X0: sky130_fd_sc_hd__conb_1 is no subcircuit of the netlist or the cards"]
+
+
+def test_an_instance_of_a_subcircuit_of_the_same_netlist_is_served():
+    text = kit.subcircuit("case_w_inside", CASES)[1] + "\n" + \
+        ".subckt case_top A VGND VNB VPB VPWR Y\nX0 A VGND VNB VPB VPWR Y case_w_inside\n.ends\n"
+    assert cards.refusals("tt", text, config=published_as(SHORT)) == []
+
+
 # ---- Exchanged devices ----------------------------------------------------------------
 
 def test_exchanged_devices_of_inv_2_lie_outside_both_width_windows():
@@ -180,17 +218,21 @@ def test_sample_corners_lie_inside_the_fitted_range():
 
 # ---- Windows ---------------------------------------------------------------------------
 
-NEAR        = 1e-9                  # relative
+# A size read from a netlist may differ from an edge by parts in 1e9
+PAST        = 1e-8                  # relative, just past the margin
+WITHIN      = 1e-10                 # relative, within the margin
 LOWER, UPPER = 0.1485e-6, 0.1515e-6
 
-#   size (m)                 inside
+#   size (m)                   inside
 INSIDE_CASES = [
-    (LOWER,                   True),
-    (UPPER,                   True),
-    (LOWER * (1 - NEAR),      False),
-    (UPPER * (1 + NEAR),      False),
-    (LOWER * (1 + NEAR),      True),
-    (UPPER * (1 - NEAR),      True),
+    (LOWER,                     True),
+    (UPPER,                     True),
+    (LOWER * (1 - PAST),        False),
+    (UPPER * (1 + PAST),        False),
+    (LOWER * (1 - WITHIN),      True),
+    (UPPER * (1 + WITHIN),      True),
+    (LOWER * (1 + PAST),        True),
+    (UPPER * (1 - PAST),        True),
 ]
 
 
@@ -202,7 +244,7 @@ def test_a_size_is_inside_from_either_edge_included(size, expected):
 def test_a_window_is_the_swept_length_and_fitted_width_within_one_percent():
     table = sweep.load_config()["flavour"]["pfet_01v8_hvt"]
     assert cards.window(table, 0.50) == pytest.approx((0.495e-6, 0.505e-6, 0.99e-6, 1.01e-6),
-                                                      rel=2e-7)
+                                                      rel=1e-12)
 
 
 def test_a_window_of_an_unswept_length_fails():

@@ -74,3 +74,44 @@ X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u mult=2
 X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1e+06u L=150000u M=2
 X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u nf=1 m=1 mult=1
 .ends
+
+.subckt case_upper_case A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB SKY130_FD_PR__NFET_01V8 w=1e+06u l=150000u
+X1 Y A VPWR VPB Sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt case_comments A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=150000u $ w=650000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u ; w=1e+06u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt case_repeated A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u w=1e+06u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u nf=1 nf=2
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u mult=two
+.ends
+
+.subckt case_forms A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000U l=150000U
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w = 650000u l = 150000u
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w={650000u} l='150000u'
+X3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=6.5e-7meg l=1.5e-7MEG
+X4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u
+  + l=150000u
+.ends
+
+.subckt case_expression A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w={650000u*1} l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt case_hierarchy A VGND VNB VPB VPWR Y
+X0 VGND VNB VPB VPWR Y sky130_fd_sc_hd__conb_1
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt case_comments_served A VGND VNB VPB VPWR Y
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u ; w=1e+06u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u $ l=180000u
+.ends

@@ -57,7 +57,7 @@ This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_
 | nfet_01v8_lvt | 0.50 | 2.39 % | 0.0080 decade | yes |
 | nfet_01v8_lvt | 1.00 | 3.83 % | 0.0133 decade | yes |
 
-Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model at any other geometry, because the gate judged no other. nfet_01v8_lvt L 0.18 um misses the gate, so its card has no model near that length, and the bin stands in `signoff/pending` with its figures. The nfet_01v8 L 0.15 um fit was chosen after held-out figures had been seen (stage 1 of the first extraction, polished), and every longer nfet_01v8 bin starts from it. The device report says so. nfet_01v8_lvt L 0.15 um took its stage 1 from the stall pilot, whose rule was adopted on fitting losses. A minimum-length bin costs 60 to 63 worker-minutes and a longer bin 26 to 34, against the target of 30, which stands in `signoff/pending`.
+Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model at any other drawn length or finger width, because the gate judged no other. nfet_01v8_lvt L 0.18 um misses the gate, so its card has no model near that length, and the bin stands in `signoff/pending` with its figures. The nfet_01v8 L 0.15 um fit was chosen after held-out figures had been seen (stage 1 of the first extraction, polished), and every longer nfet_01v8 bin starts from it. The device report says so. nfet_01v8_lvt L 0.15 um took its stage 1 from the stall pilot, whose rule was adopted on fitting losses. A minimum-length bin costs 60 to 63 worker-minutes and a longer bin 26 to 34, against the target of 30, which stands in `signoff/pending`.
 
 With these cards, `signoff run signoff/postcorner.toml` in the CI run of commit dcff66a ended SIGNOFF PASS. Its spec check held the 28 device gate rows of the fourteen published bins, the validation row and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps. inv_2 uses only the L 0.15 um bins, whose fits did not change, so its figures are those of the previous release: the validation playback at 1.28, 1.44 and 1.76 V at 0 C and 100 C and at tt_100C_1v80 gave a worst ratio of error to allowance of 0.666 (rise delay at tt_000C_1v28, 5 ps input slew and 0.5 fF, 1.33 ps faster than the kit), and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All thirteen planted faults of `doc/design.rst` section 7 were caught, and the rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
 
