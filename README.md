@@ -37,7 +37,7 @@ scikit-learn joins the dependencies with the V-T surfaces, which this release do
 
 ## 4 Results
 
-This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_01v8_lvt (W 0.65 um) at process corner tt in five length bins each (L 0.15, 0.18, 0.25, 0.50 and 1.00 um), and characterises sky130_fd_sc_hd__inv_2 at tt_025C_1v80 and tt_100C_1v80. Every stage of the extraction is a CMA-ES search followed by a bounded least-squares polish. The L 0.15 um bins start from ngspice's defaults and every longer bin starts stage 1 from the result of the next shorter one, as a pilot on fitting points decided (`doc/design.rst` section 3). The table gives the device gate figures on held-out points from `reports/devices.md` (run 'postcorner devices tt 2026-12-20T11:23Z at commit 793e280'). The limits are 5 % above threshold and 0.05 decade below.
+This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_01v8_lvt (W 0.65 um) at process corner tt in five length bins each (L 0.15, 0.18, 0.25, 0.50 and 1.00 um), and characterises sky130_fd_sc_hd__inv_2 at tt_025C_1v80 and tt_100C_1v80. Every stage of the extraction is a CMA-ES search followed by a bounded least-squares polish. The L 0.15 um bins start from ngspice's defaults and every longer bin starts stage 1 from the result of the next shorter one, as a pilot on fitting points decided (`doc/design.rst` section 3). The table gives the device gate figures on held-out points from `reports/devices.md` (run 'postcorner devices tt 2026-12-20T19:25Z at commit 0993661'). The limits are 5 % above threshold and 0.05 decade below.
 
 | Flavour | L (um) | Above threshold | Below threshold | Published |
 |---|---|---|---|---|
@@ -59,17 +59,17 @@ This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_
 
 Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model at any other drawn length or finger width, because the gate judged no other. nfet_01v8_lvt L 0.18 um misses the gate, so its card has no model near that length, and the bin stands in `signoff/pending` with its figures. The nfet_01v8 L 0.15 um fit was chosen after held-out figures had been seen (stage 1 of the first extraction, polished), and every longer nfet_01v8 bin starts from it. The device report says so. nfet_01v8_lvt L 0.15 um took its stage 1 from the stall pilot, whose rule was adopted on fitting losses. A minimum-length bin costs 60 to 63 worker-minutes and a longer bin 26 to 34, against the target of 30, which stands in `signoff/pending`.
 
-With these cards, `signoff run signoff/postcorner.toml` in the CI run of commit dcff66a ended SIGNOFF PASS. Its spec check held the 28 device gate rows of the fourteen published bins, the validation row and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps. inv_2 uses only the L 0.15 um bins, whose fits did not change, so its figures are those of the previous release: the validation playback at 1.28, 1.44 and 1.76 V at 0 C and 100 C and at tt_100C_1v80 gave a worst ratio of error to allowance of 0.666 (rise delay at tt_000C_1v28, 5 ps input slew and 0.5 fF, 1.33 ps faster than the kit), and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All thirteen planted faults of `doc/design.rst` section 7 were caught, and the rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
+With these cards, `signoff run signoff/postcorner.toml` in the CI runs of commit da53bf8 ended SIGNOFF PASS. Its spec check held the 28 device gate rows of the fourteen published bins, the validation row and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps. The windows left the inv_2 libraries byte for byte as they were, because its devices sit at the swept geometry, so its figures are those of the previous release: the validation playback at 1.28, 1.44 and 1.76 V at 0 C and 100 C and at tt_100C_1v80 gave a worst ratio of error to allowance of 0.666 (rise delay at tt_000C_1v28, 5 ps input slew and 0.5 fF, 1.33 ps faster than the kit), and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All thirteen planted faults of `doc/design.rst` section 7 were caught, and the rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
 
-The table gives the time of each step of `.ci/run` on a clean clone of commit dcff66a with an empty HOME on two cores (`taskset -c 0,1`), where the tests also ran two listed misses. The kit sweeps of the fifteen bins took 219 s of the tests' time and the device step 119 s of the build's. The budget is 60 minutes on two cores.
+The table gives the time of each step of `.ci/run` on clean clones of commit da53bf8 with an empty HOME on two cores each, once with Debian's Python 3.13 first on the PATH (`taskset -c 0,1`) and once with the machine's Python 3.11 (`taskset -c 2,3`), run side by side. In both the tests also ran two listed misses. The budget is 60 minutes on two cores.
 
-| Step | Two cores (s) |
-|---|---|
-| tools | 6 |
-| tests (sweeps, cards and 551 tests) | 403 |
-| build (device gate, characterisation, Liberty) | 195 |
-| signoff | 370 |
-| total | 974 |
+| Step | Python 3.13 (s) | Python 3.11 (s) |
+|---|---|---|
+| tools | 7 | 4 |
+| tests (virtual environment, sweeps, cards and 609 tests) | 397 | 386 |
+| build (device gate, characterisation, Liberty) | 143 | 141 |
+| signoff | 388 | 405 |
+| total | 935 | 936 |
 
 ## 5 Layout
 
