@@ -144,24 +144,14 @@ def _step(args):
                 print(f"{r['flavour']} L {r['length']:.2f}: above threshold {r['above_pct']:.2f} %, "
                       f"below threshold {r['below_dec']:.4f} decade, {verdict}")
         elif args.step == "characterise":
-            from . import cards, characterise, logic
+            from . import cards, characterise
             names = configuration.corner_names(args.corner, args.at)
             for name in names:
                 where = configuration.corner(name)
                 cards.check_conditions(args.corner, name, where.vdd, where.temp)
-            ready = []
-            for cell in configuration.cells(args.cell):
-                refused = cards.refusals(args.corner, logic.cell(cell).netlist)
-                if not refused:
-                    ready.append(cell)
-                    continue
-                text = (f"{cell} has devices that no published card serves:\n"
-                        + "".join(f"  {line}\n" for line in refused))
-                for name in names:
-                    characterise.leave_out(name, cell, text)
-            if ready:
-                for name in names:
-                    characterise.run(name, cards.models(args.corner), ready, pool)
+            for name in names:
+                characterise.run(name, cards.models(args.corner), configuration.cells(args.cell),
+                                 pool)
         elif args.step == "validate":
             from . import validation
             figures, capacitances = validation.run(args.corner, configuration.cells(args.cell), pool)

@@ -184,8 +184,8 @@ def _parameter(words, name):
     """Values of one parameter on one netlist line, None for each unreadable one."""
     found = []
     for word in words:
-        key, _, value = word.partition("=")
-        if key.lower() == name and _:
+        key, equals, value = word.partition("=")
+        if key.lower() == name and equals:
             try:
                 found.append(_number(value))
             except SpiceError:

@@ -11,6 +11,7 @@ import os
 import sys
 from pathlib import Path
 
+from . import cards
 from .benches import (BATCH_COPIES, PINCAP_LOAD, PINCAP_SLEW,
                       SEARCH_SLEW, SETTLE, SPAN_FLOOR, Bench, Point, expected_slew,
                       deck_count, finished, pin_capacitance, reset_counts, search_load,
@@ -197,12 +198,21 @@ def leave_out(corner_name, cell_name, text):
 def run(corner_name, models, cells, pool):
     """Characterises cells at a corner with a models text (.lib or .include
     lines) and writes build/char/CORNER/CELL.csv.gz and CELL.json, or
-    CELL.error for a cell whose transistors miss its function."""
+    CELL.error for a cell that no published card serves or whose transistors
+    miss its function."""
     where = corner(corner_name)
     levels = thresholds(where)
-    benches = [Bench(cell(name), where, models, levels) for name in cells]
-    for bench in benches:
-        table_path(corner_name, bench.cell.name).parent.mkdir(parents=True, exist_ok=True)
+    benches = []
+    for name in cells:
+        bench = Bench(cell(name), where, models, levels)
+        table_path(corner_name, name).parent.mkdir(parents=True, exist_ok=True)
+        # ngspice stops at a device outside the windows of its card, so such a
+        # cell is refused from the very netlist that its decks include
+        if refused := cards.refusals(where.process, bench.cell.netlist):
+            leave_out(corner_name, name, f"{name} has devices that no published card serves:\n"
+                      + "".join(f"  {line}\n" for line in refused))
+        else:
+            benches.append(bench)
     reset_counts(cells)
 
     # function check
