@@ -59,17 +59,17 @@ This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_
 
 Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model at any other drawn length or finger width, because the gate judged no other. nfet_01v8_lvt L 0.18 um misses the gate, so its card has no model near that length, and the bin stands in `signoff/pending` with its figures. The nfet_01v8 L 0.15 um fit was chosen after held-out figures had been seen (stage 1 of the first extraction, polished), and every longer nfet_01v8 bin starts from it. The device report says so. nfet_01v8_lvt L 0.15 um took its stage 1 from the stall pilot, whose rule was adopted on fitting losses. A minimum-length bin costs 60 to 63 worker-minutes and a longer bin 26 to 34, against the target of 30, which stands in `signoff/pending`.
 
-With these cards, `signoff run signoff/postcorner.toml` in the CI runs of commit da53bf8 ended SIGNOFF PASS. Its spec check held the 28 device gate rows of the fourteen published bins, the validation row and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps. The windows left the inv_2 libraries byte for byte as they were, because its devices sit at the swept geometry, so its figures are those of the previous release: the validation playback at 1.28, 1.44 and 1.76 V at 0 C and 100 C and at tt_100C_1v80 gave a worst ratio of error to allowance of 0.666 (rise delay at tt_000C_1v28, 5 ps input slew and 0.5 fF, 1.33 ps faster than the kit), and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All thirteen planted faults of `doc/design.rst` section 7 were caught, and the rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
+With these cards, `signoff run signoff/postcorner.toml` in the CI runs of commit 7dbb6d2 ended SIGNOFF PASS. Its spec check held the 28 device gate rows of the fourteen published bins, the validation row and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps. The windows left the inv_2 libraries byte for byte as they were, because its devices sit at the swept geometry, so its figures are those of the previous release: the validation playback at 1.28, 1.44 and 1.76 V at 0 C and 100 C and at tt_100C_1v80 gave a worst ratio of error to allowance of 0.666 (rise delay at tt_000C_1v28, 5 ps input slew and 0.5 fF, 1.33 ps faster than the kit), and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All thirteen planted faults of `doc/design.rst` section 7 were caught, and the rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
 
-The table gives the time of each step of `.ci/run` on clean clones of commit da53bf8 with an empty HOME on two cores each, once with Debian's Python 3.13 first on the PATH (`taskset -c 0,1`) and once with the machine's Python 3.11 (`taskset -c 2,3`), run side by side. In both the tests also ran two listed misses. The budget is 60 minutes on two cores.
+The table gives the time of each step of `.ci/run` on clean clones of commit 7dbb6d2 with an empty HOME on two cores each, once with Debian's Python 3.13 first on the PATH (`taskset -c 0,1`) and once with the machine's Python 3.11 (`taskset -c 2,3`), run side by side. In both the tests also ran two listed misses. The budget is 60 minutes on two cores.
 
 | Step | Python 3.13 (s) | Python 3.11 (s) |
 |---|---|---|
-| tools | 7 | 4 |
-| tests (virtual environment, sweeps, cards and 609 tests) | 397 | 386 |
-| build (device gate, characterisation, Liberty) | 143 | 141 |
-| signoff | 388 | 405 |
-| total | 935 | 936 |
+| tools | 4 | 4 |
+| tests (virtual environment, sweeps, cards and 609 tests) | 378 | 392 |
+| build (device gate, characterisation, Liberty) | 188 | 186 |
+| signoff | 400 | 384 |
+| total | 970 | 966 |
 
 ## 5 Layout
 
