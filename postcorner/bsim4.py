@@ -132,6 +132,9 @@ PARAMETERS = [
     _same("cjswgs",    "junction", 5e-10,     1e-12, 2e-9),
     _same("mjswgs",    "junction", 0.33,      0.01,  0.9),
     _same("pbswgs",    "junction", 1.0,       0.1,   1.5),
+    # forward current of the drain junction; NJD and IJTHDFWD default to these
+    _same("njs",       "junction_current", 1.0,  0.5,   3.0),
+    _same("ijthsfwd",  "junction_current", 0.1,  1e-10, 1.0),
     # temperature
     _same("ute",       "temperature", -1.5,  -3.0,   0.0),
     _same("kt1",       "temperature", -0.11, -0.6,   0.1),
@@ -156,7 +159,7 @@ TWINS = {
 }
 
 BY_NAME = {p.name: p for p in PARAMETERS}
-GROUPS  = ("iv", "gds", "gidl", "cv", "junction", "temperature")
+GROUPS  = ("iv", "gds", "gidl", "cv", "junction", "junction_current", "temperature")
 
 
 def group(name):

@@ -14,6 +14,7 @@ FIGURES     = ROOT / "build" / "devices"
 
 ABOVE_PCT   = 5.0               # worst relative error of Id above threshold
 BELOW_DEC   = 0.05              # worst absolute log10 error of Id below threshold
+BULK_DEC    = 0.05              # worst log10 error of the forward bulk current
 BINS        = (0.5, 1, 2, 3, 4, 5, 7.5, 10, 20, 50)
 
 # Moderate inversion, in volts of the 1.8 V bias plan
@@ -74,6 +75,38 @@ def point_errors(table, dev):
     decades[mask] = (np.log10(np.maximum(np.abs(card[mask]), 1e-30))
                      - np.log10(np.abs(kit[mask])))
     return relative, decades
+
+
+def bulk_errors(table):
+    """log10 error of the forward bulk current at each Ib-Vd point.
+
+    Points where the kit's current is under 1 pA, and every other curve,
+    carry nan. A card current that is not positive counts as 1e-30 A, so a
+    current of the wrong sense is a miss of many decades.
+    """
+    kit, card = table["kit"].to_numpy(), table["card"].to_numpy()
+    judged = (table.curve.to_numpy() == "ibd") & (kit >= figures.PICOAMP)
+    decades = np.full(len(table), np.nan)
+    decades[judged] = (np.log10(np.maximum(card[judged], 1e-30)) - np.log10(kit[judged]))
+    return decades
+
+
+def bulk_figures(table, decades, held):
+    """RMSPE, RMS log10 error, worst log10 error and its point, on the fitting
+    or held-out Ib-Vd points."""
+    data = "held-out" if held else "fitting"
+    use = np.isfinite(decades) & (table["held"].to_numpy() == held)
+    if not use.any():
+        raise SpiceError(f"no {data} bulk current point of at least 1 pA")
+    rows = table[use]
+    at = np.flatnonzero(use)[int(np.argmax(np.abs(decades[use])))]
+    return {
+        "rmspe":       figures.rmspe(rows["card"], rows["kit"]),
+        "rms_dec":     float(math.sqrt(np.mean(decades[use] ** 2))),
+        "worst_dec":   float(np.max(np.abs(decades[use]))),
+        "points":      int(use.sum()),
+        "worst_point": point(table.iloc[at]),
+    }
 
 
 def worst(values):
@@ -205,11 +238,16 @@ def judge(corner, flavour, length, folder):
     below = worst(decades[held])
     at = int(np.nanargmax(np.where(held, np.abs(relative), np.nan)))
     vth = figures.thresholds(table, dev)
+    decades_bulk = bulk_errors(table)
+    bulk = {"fitting": bulk_figures(table, decades_bulk, held=False),
+            "held_out": bulk_figures(table, decades_bulk, held=True)}
     return {
         "flavour": flavour, "length": length, "corner": corner,
-        "above_pct": above, "below_dec": below,
+        "above_pct": above, "below_dec": below, "bulk_dec": bulk["held_out"]["worst_dec"],
         "worst_point": point(table.iloc[at]),
-        "passed": above <= ABOVE_PCT and below <= BELOW_DEC,
+        "passed": above <= ABOVE_PCT and below <= BELOW_DEC
+                  and bulk["held_out"]["worst_dec"] <= BULK_DEC,
+        "bulk": bulk,
         "fitting": curve_rmspe(table, dev, held=False),
         "held_out": curve_rmspe(table, dev, held=True),
         "histogram": histogram(relative[held]),
@@ -260,13 +298,15 @@ def print_figures(corner):
         results = json.loads(path.read_text())
         published = [result for result in results if result["published"]]
         found = [(sweep.device(result["flavour"], result["length"]),
-                  float(result["above_pct"]), float(result["below_dec"]))
+                  float(result["above_pct"]), float(result["below_dec"]),
+                  float(result["bulk_dec"]))
                  for result in published]
     except (UnicodeDecodeError, ValueError, TypeError, KeyError) as err:
         raise SpiceError(f"{path}: unreadable ({type(err).__name__}: {err})") from None
-    for dev, above, below in found:
-        if not (math.isfinite(above) and math.isfinite(below)):
+    for dev, above, below, bulk in found:
+        if not (math.isfinite(above) and math.isfinite(below) and math.isfinite(bulk)):
             raise SpiceError(f"{path}: {dev.flavour} L {dev.l:.2f} has a figure that is "
                              "not finite")
         print(f"{figure_name(dev, 'above_pct')} = {above:.4f}")
         print(f"{figure_name(dev, 'below_dec')} = {below:.5f}")
+        print(f"{figure_name(dev, 'bulk_dec')} = {bulk:.5f}")

@@ -20,7 +20,10 @@ CONFIG = ROOT / "config" / "extract.toml"
 # Stage 1b fits the drain leakage again alone, because its few off-state points
 # carry little weight in the stage 1 loss. Stage 2 keeps the stage 1 terms in its loss, because DELTA
 # and the DIBL terms move the linear and saturated Id-Vg too, and it keeps
-# PDIBLCB, whose Id-Vd curves are all at zero body bias.
+# PDIBLCB, whose Id-Vd curves are all at zero body bias. Stage 3c sees every
+# fitting temperature, because a junction without area or perimeter keeps
+# BSIM4's fixed saturation current and its forward current changes with
+# temperature through the thermal voltage alone.
 
 STAGES = {
     #  stage  frees                        curves                                 temperatures
@@ -30,6 +33,7 @@ STAGES = {
            "keep": ("pdiblcb",)},
     "3":  {"groups": ("cv",),              "curves": ("cv",),                 "temps": (sweep.NOMINAL,)},
     "3b": {"groups": ("junction",),        "curves": ("cdd",),                "temps": (sweep.NOMINAL,)},
+    "3c": {"groups": ("junction_current",), "curves": ("ibd",),               "temps": sweep.FIT_TEMPS},
     "4":  {"groups": ("temperature",),     "curves": ("idvg", "idvd", "cdd"), "temps": sweep.FIT_TEMPS},
 }
 GDS_FLOOR   = 1e-15
@@ -84,6 +88,8 @@ class Target:
                      self._log(values, kit, below), self._gds(values)]
         elif self.stage in ("3", "3b"):
             terms = [self._relative(values, kit, np.ones(len(kit), dtype=bool))]
+        elif self.stage == "3c":
+            terms = [self._log(values, kit, judged & (curve == "ibd"))]
         else:
             terms = self._ratio(values)
         return np.concatenate([_mean_rows(t, f"{self.dev.key} stage {self.stage} term {k + 1}")

@@ -12,7 +12,7 @@ from . import spice
 from .spice import ROOT, SpiceError
 
 FITS        = ROOT / "fits"
-ORDER       = ("1", "1b", "2", "3", "3b", "4")      # stages of a bin, in the order they run
+ORDER       = ("1", "1b", "2", "3", "3b", "3c", "4")      # stages of a bin, in the order they run
 
 
 # ---- Fit files ---------------------------------------------------------------

@@ -320,6 +320,34 @@ def plot_idvd(table, dev, title, path):
         pyplot.close(figure)
 
 
+def plot_ibd(table, dev, title, path):
+    """Forward bulk current of the drain junction at every temperature, log current axis."""
+    pyplot = agg_pyplot()
+    palette = pyplot.get_cmap("coolwarm")
+    rows = table[table.curve == "ibd"]
+    temps = sorted(rows.temp.unique())
+    if not temps:
+        raise SpiceError(f"{title}: the plot data holds no Ib-Vd rows")
+    figure, axes = pyplot.subplots(1, 1, figsize=(8.0, 4.8), squeeze=False)
+    axis = axes[0][0]
+    try:
+        handles, labels = [], []
+        for index, temp in enumerate(temps):
+            curve = rows[rows.temp == temp]
+            held = bool(curve.held.all())
+            voltage, kit, card = _magnitudes(curve, dev, "vds")
+            colour = palette(index / max(len(temps) - 1, 1))
+            handles.append(_draw(axis, voltage, kit, card, colour, held, log=True))
+            labels.append(f"{temp:g} C" + (", held out" if held else ""))
+        axis.set_yscale("log")
+        _label(axis, "Ib-Vd, drain junction forward biased, Vgs 0", "forward bias (V)",
+               "|Ib| (A)", which="both")
+        _legend_beside(axis, handles, labels)
+        return _save(figure, CURVES_TITLE.format(title), path)
+    finally:
+        pyplot.close(figure)
+
+
 def plot_errors(table, dev, title, path):
     """Histograms of the gate's held-out errors above and below threshold, with its limits."""
     relative, decades = devices.point_errors(table, dev)
@@ -406,6 +434,7 @@ def write_report(corner, results, run_name, fit_runs):
         paths = [plot_history(b["histories"], title, plot_path(corner, dev, "loss")),
                  plot_idvg(table, dev, title, plot_path(corner, dev, "idvg")),
                  plot_idvd(table, dev, title, plot_path(corner, dev, "idvd")),
+                 plot_ibd(table, dev, title, plot_path(corner, dev, "ibd")),
                  plot_errors(table, dev, title, plot_path(corner, dev, "errors"))]
         plots.append(f"| {r['flavour']} | {r['length']:.2f} | "
                      + " | ".join(str(path.relative_to(ROOT)) for path in paths) + " |")
@@ -427,16 +456,19 @@ def write_report(corner, results, run_name, fit_runs):
         f"The gate judges held-out points only (every curve at {sweep.HELD_TEMP} C, Id-Vg at "
         "Vds 0.9 V and at Vbs -0.45 V, Id-Vd at Vgs 1.05 V and 1.65 V, at every temperature). "
         f"Above threshold the worst relative error of Id must be at most {devices.ABOVE_PCT:g} "
-        f"%, below it the worst error of log10(Id) at most {devices.BELOW_DEC:g} decade. Points "
-        "where the kit's current is under 1 pA are not judged. The table gives the measured "
-        "figures.",
+        f"%, below it the worst error of log10(Id) at most {devices.BELOW_DEC:g} decade. The "
+        "forward bulk current of the drain junction (Ib-Vd) is judged at "
+        f"{sweep.HELD_TEMP} C, where the worst error of its log10 must be at most "
+        f"{devices.BULK_DEC:g} decade. Points where the kit's current is under 1 pA are not "
+        "judged. The table gives the measured figures, with the worst point of the drain "
+        "current.",
         "",
-        "| Corner | Flavour | L (um) | Above threshold (%) | Below threshold (decade) | Worst point | Verdict | Published |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Corner | Flavour | L (um) | Above threshold (%) | Below threshold (decade) | Bulk current (decade) | Worst point | Verdict | Published |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for r in results:
         lines.append(f"| {r['corner']} | {r['flavour']} | {r['length']:.2f} | {r['above_pct']:.2f} | "
-                     f"{r['below_dec']:.4f} | {_where(r['worst_point'])} | "
+                     f"{r['below_dec']:.4f} | {r['bulk_dec']:.4f} | {_where(r['worst_point'])} | "
                      f"{'pass' if r['passed'] else 'miss'} | {'yes' if r['published'] else 'no'} |")
 
     # curve errors
@@ -471,6 +503,22 @@ def write_report(corner, results, run_name, fit_runs):
         cdd = r["cdd_by_temperature"]
         lines.append(f"| {r['flavour']} | {r['length']:.2f} | "
                      + " | ".join(f"{cdd[str(t)]:.3f}" for t in devices.CDD_TEMPS) + " |")
+
+    lines += ["",
+              "Stage 3c fits the forward bulk current of the drain junction, from 0 to "
+              f"{sweep.FORWARD:g} V of forward bias with the gate, source and bulk at 0 V. The "
+              "next table gives its RMSPE, the RMS and worst error of its log10, and the worst "
+              "point, on the fitting temperatures and on the held-out "
+              f"{sweep.HELD_TEMP} C, over the points where the kit's current is at least 1 pA. "
+              "The drain voltage is given as for an nfet.", "",
+              "| Flavour | L (um) | Data | RMSPE (%) | RMS (decade) | Worst (decade) | Points | Worst point |",
+              "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for data in ("fitting", "held_out"):
+            b = r["bulk"][data]
+            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {data.replace('_', '-')} | "
+                         f"{b['rmspe']:.2f} | {b['rms_dec']:.4f} | {b['worst_dec']:.4f} | "
+                         f"{b['points']} | {_where(b['worst_point'])} |")
 
     # histograms
     lines += ["", "## 3 Held-out error histograms", ""]
@@ -523,11 +571,12 @@ def write_report(corner, results, run_name, fit_runs):
               "with the polish drawn after the CMA-ES evaluations of its stage. Id-Vg, on linear "
               f"and log current axes, and Id-Vd are drawn at {temps} with the kit as lines and "
               "the card as markers, hollow where a curve is held out. Voltages and currents are "
-              "drawn as magnitudes, so that an nfet and a pfet look alike. The error histograms "
+              "drawn as magnitudes, so that an nfet and a pfet look alike. The bulk current is "
+              "drawn at every temperature. The error histograms "
               "hold the held-out points and errors of the device gate. The plots are written by "
               "the build and are not committed.", "",
-              "| Flavour | L (um) | Loss history | Id-Vg | Id-Vd | Held-out errors |",
-              "|---|---|---|---|---|---|", *plots]
+              "| Flavour | L (um) | Loss history | Id-Vg | Id-Vd | Ib-Vd | Held-out errors |",
+              "|---|---|---|---|---|---|---|", *plots]
     lines += ["", "The table gives the point each bin's first stage started from.", "",
               "| Flavour | L (um) | Start |", "|---|---|---|",
               *[f"| {b['result']['flavour']} | {b['result']['length']:.2f} | {b['start']} |"

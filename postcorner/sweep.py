@@ -33,6 +33,7 @@ HELD_VGS    = (1.05, 1.65)
 STEP_IV     = 0.025
 STEP_CV     = 0.1
 SPAN        = 1.95
+FORWARD     = 0.7           # forward bias of the drain junction, Ib-Vd
 
 
 @dataclass(frozen=True)
@@ -167,9 +168,36 @@ def ac_bench(dev, count, instance, models, temps, kind):
     return deck, outputs, plan, points
 
 
+def ibd_bench(dev, count, instance, models, temps):
+    """Bulk current with the drain junction forward biased, Vgs and Vbs 0.
+
+    The drain goes below the bulk for an nfet and above it for a pfet. Every
+    instance shares the gate, drain and source sources and has its own
+    zero-volt ammeter on the bulk, so one dc sweep serves all of them.
+    """
+    sign, scale = dev.sign, dev.scale
+    lines = ["vg g 0 0", "vd d 0 0", "vs s 0 0", "vb b 0 0"]
+    for k in range(count):
+        lines.append(f"vb{k} b b{k} 0")
+        lines.append(instance(k, "d", "g", "s", f"b{k}"))
+    meters = " ".join(f"i(vb{k})" for k in range(count))
+    swept = -grid(0.0, FORWARD, STEP_IV) * scale * sign
+    control, outputs, plan = [], {}, []
+    for temp in temps:
+        name = f"ibd_{len(plan)}.dat"
+        control += [f"option temp={temp}",
+                    f"dc vd 0 {swept[-1]:.10g} {-sign * STEP_IV * scale:.10g}",
+                    f"wrdata {name} {meters}"]
+        outputs[name] = swept.reshape(-1, 1)
+        plan.append({"file": name, "kind": "ibd", "temp": temp})
+    deck = spice.render("ibd.sp", options="", models=models,
+                        circuit="\n".join(lines), control="\n".join(control))
+    return deck, outputs, plan
+
+
 # ---- Parsing into tables ---------------------------------------------------
 
-def held_out(curve, temp, fixed, vbs):
+def held_out(curve, temp, fixed=None, vbs=None):
     if temp == HELD_TEMP:
         return True
     if curve == "idvg":
@@ -207,6 +235,15 @@ def iv_keys(dev, plan):
     return pd.concat(frames, ignore_index=True)
 
 
+def ibd_keys(plan):
+    """Ib-Vd rows, the drain voltage below the bulk in the nfet's sign."""
+    swept = -grid(0.0, FORWARD, STEP_IV)
+    return pd.concat([pd.DataFrame({"curve": "ibd", "temp": step["temp"], "vbs": 0.0,
+                                    "vgs": 0.0, "vds": swept,
+                                    "held": held_out("ibd", step["temp"])})
+                      for step in plan], ignore_index=True)
+
+
 def ac_values(results, plan, points, kind, count):
     omega = 2 * math.pi * FREQUENCY
     per = len(points)
@@ -237,8 +274,11 @@ def ac_keys(plan, points, kind):
     return pd.concat(frames, ignore_index=True)
 
 
+CURVES = ("idvg", "idvd", "cv", "cdd", "ibd")
+
+
 def measure_values(dev, models, folder, count=1, instance=None, temps=TEMPS,
-                   curves=("idvg", "idvd", "cv", "cdd"), held=True, cache=True, keys=False):
+                   curves=CURVES, held=True, cache=True, keys=False):
     """Runs the benches that the curves need; values are rows x instances.
 
     With keys, a table of curve, temperature and bias for each row is returned
@@ -260,13 +300,20 @@ def measure_values(dev, models, folder, count=1, instance=None, temps=TEMPS,
             values.append(ac_values(results, plan, points, kind, count))
             if keys:
                 tables.append(ac_keys(plan, points, kind))
+    if "ibd" in curves:
+        deck, outputs, plan = ibd_bench(dev, count, instance, models, temps)
+        results = spice.run(deck, Path(folder) / "ibd", outputs, title="ibd", cache=cache)
+        # current into the bulk terminal, in the nfet's sign
+        values.append(dev.sign * iv_values(results, plan, count))
+        if keys:
+            tables.append(ibd_keys(plan))
     values = np.concatenate(values)
     if keys:
         return values, pd.concat(tables, ignore_index=True)
     return values
 
 
-def plan_keys(dev, temps=TEMPS, curves=("idvg", "idvd", "cv", "cdd"), held=True):
+def plan_keys(dev, temps=TEMPS, curves=CURVES, held=True):
     """The key table that measure_values would return, without running anything."""
     instance = kit_instance(dev)
     tables = []
@@ -277,6 +324,8 @@ def plan_keys(dev, temps=TEMPS, curves=("idvg", "idvd", "cv", "cdd"), held=True)
         if kind in curves:
             deck, outputs, plan, points = ac_bench(dev, 1, instance, "", temps, kind)
             tables.append(ac_keys(plan, points, kind))
+    if "ibd" in curves:
+        tables.append(ibd_keys(ibd_bench(dev, 1, instance, "", temps)[2]))
     return pd.concat(tables, ignore_index=True)
 
 

@@ -13,7 +13,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from postcorner import bsim4, devices, figures, fits, publish, report, spice, sweep
+from postcorner import bsim4, cards, devices, figures, fits, publish, report, spice, sweep
 from postcorner.spice import SpiceError
 
 from benches import default_card, nfet
@@ -50,7 +50,13 @@ SPECIFIC    = 2e-6
 VT          = 0.45
 SLOPE       = 0.07
 KNEE        = 0.15
-PLOT_KINDS  = ("idvg", "idvd", "errors")
+PLOT_KINDS  = ("idvg", "idvd", "ibd", "errors")
+
+# Forward bulk current: bias of the hand calculation, card over kit of the
+# made-up rows, and the published card that the hand calculation reads
+BULK_VDS    = -0.5                  # drain below the bulk, gate and source at 0 V
+BULK_HIGH   = 1.5
+OP_DECADE   = 1e-6                  # decades, sweep row against operating point
 PNG         = b"\x89PNG\r\n\x1a\n"
 
 
@@ -135,6 +141,102 @@ def test_point_errors_leave_cv_rows_out():
                         "vds": 0.05, "kit": 1e-15, "card": 2e-15}])
     relative, decades = devices.point_errors(pd.concat([table, cv], ignore_index=True), nfet())
     assert math.isnan(relative[-1]) and math.isnan(decades[-1])
+
+
+# ---- Forward bulk current ------------------------------------------------------
+
+def bulk_table(kits, cards, temps=None):
+    """Ib-Vd rows with the given kit and card currents, held out at 100 C."""
+    temps = temps or [HELD_TEMP] * len(kits)
+    return pd.DataFrame({"curve": "ibd", "temp": temps, "vbs": 0.0, "vgs": 0.0,
+                         "vds": -0.025 * np.arange(1, len(kits) + 1),
+                         "held": [t == HELD_TEMP for t in temps],
+                         "kit": kits, "card": cards})
+
+
+def test_bulk_errors_either_side_of_a_picoamp():
+    table = bulk_table([PICOAMP * (1 + NEAR), PICOAMP * (1 - NEAR), 1e-6],
+                       [BULK_HIGH * PICOAMP, BULK_HIGH * PICOAMP, 1e-6 / BULK_HIGH])
+    decades = devices.bulk_errors(table)
+    assert decades[0] == pytest.approx(math.log10(BULK_HIGH) - math.log10(1 + NEAR), rel=1e-9)
+    assert math.isnan(decades[1])
+    assert decades[2] == pytest.approx(-math.log10(BULK_HIGH), rel=1e-9)
+
+
+def test_bulk_current_of_the_wrong_sense_is_a_miss_of_many_decades():
+    decades = devices.bulk_errors(bulk_table([1e-9], [-1e-9]))
+    assert decades[0] < -20
+
+
+def test_bulk_errors_leave_drain_current_rows_out():
+    table = pd.concat([synthetic_table(nfet()), bulk_table([1e-9], [2e-9])], ignore_index=True)
+    decades = devices.bulk_errors(table)
+    assert np.isnan(decades[:-1]).all()
+    assert decades[-1] == pytest.approx(math.log10(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("cards", [(2e-9, 1.1e-9), (1.1e-9, 2e-9)])
+def test_bulk_worst_is_the_largest_held_out_error_in_either_order(cards):
+    table = bulk_table([1e-9, 1e-9, 1e-9], [*cards, 5e-9], temps=[HELD_TEMP, HELD_TEMP, 27])
+    found = devices.bulk_figures(table, devices.bulk_errors(table), held=True)
+    assert found["worst_dec"] == pytest.approx(math.log10(2), rel=1e-9)
+    assert found["worst_point"]["vds"] == table.vds[cards.index(2e-9)]
+    assert found["points"] == 2
+    assert found["rms_dec"] == pytest.approx(math.sqrt((math.log10(2) ** 2 + math.log10(1.1) ** 2) / 2),
+                                             rel=1e-9)
+    assert found["rmspe"] == pytest.approx(100 * math.sqrt((1 + 0.01) / 2), rel=1e-9)
+
+
+def test_bulk_figures_without_a_point_of_a_picoamp_fail():
+    table = bulk_table([PICOAMP / 2, PICOAMP / 3], [PICOAMP, PICOAMP])
+    with pytest.raises(SpiceError, match="no held-out bulk current point"):
+        devices.bulk_figures(table, devices.bulk_errors(table), held=True)
+
+
+def op_bulk(models, device, folder, dev):
+    """BSIM4's operating-point ibd at the hand calculation's bias, from a deck
+    written here apart from the Ib-Vd bench."""
+    deck = "\n".join([
+        "* postcorner ibd check",
+        ".option scale=1.0u",
+        ".option gmin=1e-15",
+        models,
+        f"vd d 0 {BULK_VDS}",
+        "vb b 0 0",
+        f"xm d 0 0 b {dev.subckt} w={dev.w} l={dev.l}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"option temp={HELD_TEMP}",
+        "op",
+        f"let ibd = @{device}[ibd]",
+        "wrdata ibd.dat ibd",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    names, data = spice.run(deck, folder, {"ibd.dat": None}, title="ibd", cache=False)["ibd.dat"]
+    return float(data[0, -1])
+
+
+def test_bulk_error_matches_a_hand_calculation(tmp_path):
+    # The published nfet_01v8 card against the kit, at one held-out bias
+    dev = nfet()
+    card_file = f".include {cards.BUILT / 'tt' / f'{FLAVOUR}.spice'}"
+    options = dict(temps=(HELD_TEMP,), curves=("ibd",), cache=False)
+    kit_table = sweep.measure(dev, sweep.kit_models("tt"), tmp_path / "kit", **options)
+    card_table = sweep.measure(dev, card_file, tmp_path / "card", **options)
+    table = devices.joined(kit_table.rename(columns={"y0": "kit"}),
+                           card_table.rename(columns={"y0": "card"}))
+    decades = devices.bulk_errors(table)
+
+    kit = op_bulk(sweep.kit_models("tt"), "m.xm.msky130_fd_pr__nfet_01v8", tmp_path / "kit_op", dev)
+    card = op_bulk(card_file, "m.xm.m0", tmp_path / "card_op", dev)
+    by_hand = math.log10(card) - math.log10(kit)
+
+    row = np.flatnonzero(np.isclose(table.vds, BULK_VDS))
+    assert len(row) == 1 and table.held.iloc[row[0]]
+    assert kit > 1e-10 and card > 1e-10
+    assert decades[row[0]] == pytest.approx(by_hand, abs=OP_DECADE)
 
 
 # ---- Figure against a hand calculation ---------------------------------------
@@ -511,8 +613,13 @@ def plot_table(temps=report.PLOT_TEMPS):
             frames.append(pd.DataFrame({"curve": "idvd", "temp": temp, "vbs": 0.0, "vgs": vgs,
                                         "vds": swept,
                                         "held": sweep.held_out("idvd", temp, vgs, 0.0)}))
+        frames.append(pd.DataFrame({"curve": "ibd", "temp": temp, "vbs": 0.0, "vgs": 0.0,
+                                    "vds": -sweep.grid(0.0, sweep.FORWARD, sweep.STEP_IV),
+                                    "held": sweep.held_out("ibd", temp)}))
     table = pd.concat(frames, ignore_index=True)
     table["kit"] = plot_current(table.vgs.to_numpy(), table.vds.to_numpy())
+    diode = (table.curve == "ibd").to_numpy()
+    table.loc[diode, "kit"] = 1e-14 * np.expm1(-table.vds[diode].to_numpy() / 0.035)
     table["card"] = CARD_HIGH * table["kit"]
     return table
 
@@ -531,7 +638,7 @@ def test_plot_data_reads_back_unchanged(plot_data):
 
 @pytest.mark.parametrize("kind", PLOT_KINDS)
 def test_each_plot_kind_is_drawn(plot_data, tmp_path, kind):
-    draw = {"idvg": report.plot_idvg, "idvd": report.plot_idvd,
+    draw = {"idvg": report.plot_idvg, "idvd": report.plot_idvd, "ibd": report.plot_ibd,
             "errors": report.plot_errors}[kind]
     table = report.read_plot_data("tt", nfet())
     path = draw(table, nfet(), "case", tmp_path / "plots" / f"{kind}.png")
@@ -551,8 +658,12 @@ def case_result():
     where = {"curve": "idvg", "temp": -40, "vbs": -0.9, "vgs": 0.875, "vds": 0.9}
     curves = {"Id-Vg": 0.4, "gm-Vg": 1.0, "log(gds)": 0.1, "C-V": 2.3, "Cdd": 0.01}
     moderate = {"worst_pct": 1.52, "rms_pct": 0.36, "points": 499, "worst_point": where}
+    bulk_point = {"curve": "ibd", "temp": 100, "vbs": 0.0, "vgs": 0.0, "vds": -0.7}
+    bulk = {"rmspe": 1.9, "rms_dec": 0.0061, "worst_dec": 0.0094, "points": 20,
+            "worst_point": bulk_point}
     return {"flavour": FLAVOUR, "length": LENGTH, "corner": "tt", "above_pct": 2.1,
-            "below_dec": 0.0085, "worst_point": where, "passed": True, "published": True,
+            "below_dec": 0.0085, "bulk_dec": 0.0094, "bulk": {"fitting": bulk, "held_out": bulk},
+            "worst_point": where, "passed": True, "published": True,
             "fitting": curves, "held_out": curves, "histogram": devices.histogram(np.array([0.01])),
             "histogram_below": devices.histogram(np.array([0.01])),
             "moderate": {"fitting": moderate, "held_out": moderate},
@@ -582,13 +693,15 @@ def test_report_gives_cmaes_and_polish_of_every_stage(report_tree):
             "not run | not run | not run | CMA-ES |") in lines
     assert ("| nfet_01v8 | 0.15 | 3 | 0.0005 | 6000 | 4.79 | 47.9 | 0.0007 | 120 | 0.11 | 55.0 | "
             "failed candidate in a Jacobian deck | CMA-ES |") in lines
-    # 11.2 + 0.47 + 1.26 + 4.9 + 0.29 + 18.84 worker-minutes
-    assert "| nfet_01v8 | 0.15 | 36.96 |" in lines
+    # 11.2 + 0.47 + 1.26 + 4.9 + 0.29 + 0.14 + 18.84 worker-minutes
+    assert "| nfet_01v8 | 0.15 | 37.10 |" in lines
     plots = [f"build/plots/tt/nfet_01v8_l015_{kind}.png" for kind in ("loss",) + PLOT_KINDS]
     assert f"| nfet_01v8 | 0.15 | {' | '.join(plots)} |" in lines
     for plot in plots:
         assert (report_tree / plot).read_bytes()[:8] == PNG
     assert "| nfet_01v8 | 0.15 | 0.001 | 0.004 |" in lines
+    assert ("| nfet_01v8 | 0.15 | held-out | 1.90 | 0.0061 | 0.0094 | 20 | "
+            "ibd 100 C, Vgs 0, Vds -0.7, Vbs 0 |") in lines
     assert [line for line in lines if line.startswith("## ")] == [
         "## 1 Device gate", "## 2 Curve errors", "## 3 Held-out error histograms",
         "## 4 Extraction", "## 5 Moderate inversion"]

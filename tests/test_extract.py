@@ -182,6 +182,7 @@ SCALED_LOSSES = [
     ("1b",  math.log10(SCALE) ** 2),
     ("3",   0.01),
     ("3b",  0.01),
+    ("3c",  math.log10(SCALE) ** 2),
     ("4",   0.0),
 ]
 
@@ -264,6 +265,55 @@ def test_cv_and_junction_parameters_leave_iv_alone(probed_iv):
 def test_iv_parameter_moves_iv(probed_iv):
     assert not unchanged(probed_iv, IV_PROBE)
     assert largest_change(probed_iv, IV_PROBE) > 0.01
+
+
+# A junction without area or perimeter keeps BSIM4's fixed saturation current
+# of 1e-14 A, and under reverse or zero bias the emission coefficient moves
+# its current by less than that, a hundredth of the 1 pA floor of every loss
+# and gate. Elsewhere the drain current must agree to a part in 1e8.
+SATURATION  = 1e-14                 # A
+SAME_IV     = 1e-8                  # relative
+JUNCTION_CURRENT_MOVES = {"njs": 1.9, "ijthsfwd": 1e-6}
+
+
+@pytest.fixture(scope="module")
+def probed_junction_current(tmp_path_factory):
+    """Every curve but Ib-Vd at the coldest, nominal and hottest fitting
+    temperatures, of the default card and of one card for each stage 3c
+    parameter moved inside its bounds."""
+    dev = nfet()
+    base = bsim4.defaults(dev.type)
+    names = [p.name for p in bsim4.group("junction_current")]
+    assert sorted(names) == sorted(JUNCTION_CURRENT_MOVES)
+    cards = [bsim4.model_card("c0", dev.type, base)]
+    for k, name in enumerate(names, start=1):
+        lower, upper = bsim4.BY_NAME[name].bounds(dev.type)
+        assert lower < JUNCTION_CURRENT_MOVES[name] < upper
+        cards.append(bsim4.model_card(f"c{k}", dev.type, {**base, name: JUNCTION_CURRENT_MOVES[name]}))
+    temps = (min(sweep.FIT_TEMPS), sweep.NOMINAL, max(sweep.FIT_TEMPS))
+    folder = tmp_path_factory.mktemp("junction_current")
+    found = {}
+    for curves in (("idvg", "idvd"), ("cv", "cdd"), ("ibd",)):
+        values = sweep.measure_values(dev, "\n".join(cards), folder / curves[0], count=len(cards),
+                                      instance=extract.candidate_instance(dev), temps=temps,
+                                      curves=curves, cache=False)
+        found[curves[0]] = {name: values[:, k] for k, name in enumerate(["default"] + names)}
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(JUNCTION_CURRENT_MOVES))
+def test_junction_current_parameters_leave_iv_and_cv_alone(probed_junction_current, name):
+    iv, cv = probed_junction_current["idvg"], probed_junction_current["cv"]
+    assert np.allclose(iv[name], iv["default"], rtol=SAME_IV, atol=SATURATION)
+    assert np.allclose(cv[name], cv["default"], rtol=SAME, atol=0)
+
+
+@pytest.mark.parametrize("name", sorted(JUNCTION_CURRENT_MOVES))
+def test_junction_current_parameters_move_the_bulk_current(probed_junction_current, name):
+    ibd = probed_junction_current["ibd"]
+    flowing = ibd["default"] >= figures.PICOAMP
+    change = np.abs(np.log10(ibd[name][flowing] / ibd["default"][flowing]))
+    assert change.max() > 0.05
 
 
 # ---- Candidate evaluation --------------------------------------------------

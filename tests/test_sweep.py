@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from postcorner import bsim4, spice, sweep
+from postcorner import bsim4, extract, spice, sweep
 from postcorner.spice import SpiceError
 
 from benches import default_card, nfet
@@ -17,6 +17,7 @@ HIGH_VOLT   = ("nfet_g5v0d10v5", 0.50)
 PFET        = ("pfet_01v8_hvt", 0.15)
 PFET_VGS    = 1.05                  # magnitudes, applied negative
 PFET_VDS    = 0.9
+PFET_BULK   = 0.5                   # forward bias of the pfet's drain junction
 PLAN_TEMPS  = (27, 100)
 
 # C-V points of the product's AC benches, each checked against the charge that a
@@ -180,6 +181,35 @@ def test_pfet_current_is_reported_as_a_magnitude(tmp_path):
 
     assert len(row) == 1 and into_drain < 0
     assert row["y0"].iloc[0] == pytest.approx(-into_drain, rel=1e-9)
+
+
+def test_ibd_plan_holds_29_forward_points_held_out_only_at_100_c():
+    keys = sweep.plan_keys(nfet(), temps=sweep.TEMPS, curves=("ibd",))
+    assert len(keys) == 29 * len(sweep.TEMPS)
+    assert keys.vds.max() == 0.0 and keys.vds.min() == pytest.approx(-0.7)
+    assert (keys.held == (keys.temp == sweep.HELD_TEMP)).all()
+    assert (keys.vgs == 0).all() and (keys.vbs == 0).all()
+
+
+def test_pfet_bulk_current_is_reported_in_the_sense_of_an_nfet(tmp_path):
+    # The pfet's drain goes above its bulk, so forward current leaves the bulk.
+    # The instance gives no junction area or perimeter, as the cells do.
+    dev = sweep.device(*PFET)
+    card = bsim4.model_card("c0", dev.type, bsim4.defaults(dev.type))
+    instance = extract.candidate_instance(dev)
+    table = sweep.measure(dev, card, tmp_path / "bench", instance=instance, temps=(27,),
+                          curves=("ibd",), cache=False)
+    row = table[np.isclose(table.vds, -PFET_BULK)]
+
+    circuit = "\n".join([f"vd d 0 {PFET_BULK}", "vg g 0 0", "vs s 0 0", "vb b 0 0",
+                         "va b b0 0", instance(0, "d", "g", "s", "b0")])
+    control = "\n".join(["option temp=27", "op", "wrdata op.dat i(va)"])
+    deck = spice.render("ibd.sp", options="", models=card, circuit=circuit, control=control)
+    names, data = spice.run(deck, tmp_path / "op", {"op.dat": None}, title="op", cache=False)["op.dat"]
+    into_bulk = data[0, 1]
+
+    assert len(row) == 1 and into_bulk < -1e-12
+    assert row["y0"].iloc[0] == pytest.approx(-into_bulk, rel=1e-9)
 
 
 def test_iv_bench_of_a_5v_flavour_meets_its_grid(tmp_path):
