@@ -100,10 +100,18 @@ reversed for a pfet.
      - Vds 0.1 to 1.9 V in 0.1 V
      - Vgs 0 V
      - none
+   * - Ib-Vd
+     - Vds 0 to -0.7 V in 25 mV, bulk current
+     - Vgs 0 V, Vbs 0 V
+     - none
 
 Fitting sees -40, -10, 27, 60, 85 and 125 C. Every curve at 100 C is held out
-as well. The benches are the templates ``decks/iv.sp``, ``decks/cv.sp`` and
-``decks/cdd.sp``. One ngspice process loads the models once and loops
+as well. The benches are the templates ``decks/iv.sp``, ``decks/cv.sp``,
+``decks/cdd.sp`` and ``decks/ibd.sp``. The Ib-Vd bench forward biases the
+drain junction (the drain below the bulk for an nfet, above it for a pfet) and
+reads the current at the bulk terminal through one ammeter an instance, as a
+fast input edge does to a lightly loaded output through the gate-to-drain
+capacitance. No area or perimeter is given, as in the kit's cells. One ngspice process loads the models once and loops
 temperature and bias inside one control block. The capacitances are measured
 by small-signal AC at 1 MHz, where each bias point is its own copy of the
 device with its own sources, so that one ``ac`` run gives every point with the
@@ -132,7 +140,7 @@ folders are emptied after each deck.
 3 Extraction
 ------------
 
-Each bin runs six stages in order, each freeing one or two parameter groups
+Each bin runs seven stages in order, each freeing one or two parameter groups
 (``doc/parameter_groups.rst`` gives each parameter and bound) from ngspice's
 BSIM4 defaults or from the previous stage's result. Each stage is a CMA-ES
 search followed by a bounded least-squares polish on the same residuals. The
@@ -179,6 +187,13 @@ table gives the stages, their losses and their counts of evaluations from
      - MSPE of Cdd
      - 27 C
      - 1 000
+     - 300
+   * - 3c
+     - junction current
+     - mean squared log10 error of the forward bulk current (Ib-Vd) where
+       the kit's is 1 pA or more
+     - six
+     - 1 200
      - 300
    * - 4
      - temperature
@@ -449,6 +464,50 @@ the pilot's stage 1 result at 0.3 % (run named above), and its later stages
 and longer bins were extracted again. The published nfet_01v8 and
 pfet_01v8_hvt fits were not changed, and the rule was not piloted on
 pfet_01v8_hvt.
+
+Stage 3c was added to finished fits. Its two parameters act on nothing that
+the other stages fit (``doc/parameter_groups.rst``, section 8), so the run
+'postcorner extract tt 2026-12-20T20:21Z at commit 697831c' ran stage 3c alone
+on every bin of the three flavours, from ngspice's defaults, and left the
+other stages as they were. Its counts were written before that run, with no
+loss history, as 200 generations of the population of 6. The table gives the
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 18 17 15 15
+
+   * - Flavour
+     - NJS
+     - IJTHSFWD (uA)
+     - Loss
+     - Worker-minutes
+     - 100 C worst (decade)
+   * - nfet_01v8
+     - 1.295 to 1.296
+     - 57.9 to 58.6
+     - 5.2e-4 to 5.9e-4
+     - 0.17 to 0.18
+     - 0.0070 to 0.0145
+   * - pfet_01v8_hvt
+     - 1.258
+     - 35.7 to 35.8
+     - 6.9e-4 to 7.0e-4
+     - 0.17 to 0.20
+     - 0.0093 to 0.0109
+   * - nfet_01v8_lvt
+     - 1.295 to 1.296
+     - 57.1 to 58.2
+     - 5.4e-4 to 6.3e-4
+     - 0.17 to 0.20
+     - 0.0074 to 0.0119
+
+No value ended on a bound, and every CMA-ES run restarted once after its best
+loss stalled, well inside its count. The loss is the mean squared log10
+error over the six fitting temperatures. Its largest part lies at -40 C and
+-10 C above about 0.55 V, where the kit's current bends over through its
+drain diffusion resistance and the straight line of IJTHSFWD follows it to
+about 0.12 decade (nfet_01v8 L 0.15 um, -40 C, 0.6 V).
 
 4 Cards and publication
 -----------------------

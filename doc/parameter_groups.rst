@@ -5,7 +5,7 @@ Parameter groups
 --------
 
 A fitted card is a BSIM4 card (ngspice LEVEL 54, VERSION 4.5) for one device
-and one length bin. The fit runs in six stages, and each stage frees one or
+and one length bin. The fit runs in seven stages, and each stage frees one or
 more groups of parameters while all other values stay at the results of the
 earlier stages. A group holds the parameters that act on the curves of its
 stage and on little else, which keeps a later stage from undoing an earlier
@@ -16,8 +16,8 @@ Evolutionary Strategy Parameter Extractor for BSIM-CMG", which divides the
 BSIM-CMG parameters into I-V, gds and C-V sets and fits them in three stages.
 The BSIM4 parameters of the iv, gds and cv groups take those three roles, and
 stages 1, 2 and 3 follow the three stages of the paper. The paper has no
-leakage, junction or temperature parameters, and the gidl, junction and
-temperature groups are additions, as are stages 1b, 3b and 4. Two placements
+leakage, junction or temperature parameters, and the gidl, junction, junction
+current and temperature groups are additions, as are stages 1b, 3b, 3c and 4. Two placements
 differ from the paper. DSUB and ETA0 are gds parameters in BSIM-CMG, but in
 BSIM4 they shift the threshold voltage with drain bias, which Id-Vg at 0.05 V
 and 1.8 V shows directly, and they stay in the iv group. TOXP is a C-V
@@ -55,6 +55,10 @@ The stages run in the order of the table below.
      - junction
      - Cdd
      - 27 °C
+   * - 3c
+     - junction current
+     - Bulk current
+     - -40, -10, 27, 60, 85 and 125 °C
    * - 4
      - temperature
      - Ratios
@@ -64,7 +68,9 @@ Id-Vg is fitted at Vds 0.05 V and 1.8 V and at 0, 0.2 and 0.9 V reverse body
 bias, and Id-Vd at zero body bias and Vgs 0.6, 0.9, 1.2, 1.5 and 1.8 V. Both
 sweep 0 V to 1.95 V in 25 mV steps. Cgg and Cgd are taken by AC at 1 MHz over
 Vgs -1.95 V to 1.95 V at Vds 0.05 V and 1.8 V, and Cdd at Vgs 0 V over
-Vds 0.1 V to 1.9 V, both in 0.1 V steps. Id-Vg at Vds 0.9 V and at 0.45 V
+Vds 0.1 V to 1.9 V, both in 0.1 V steps. The bulk current is read with the
+drain junction forward biased from 0 V to 0.7 V in 25 mV steps (Ib-Vd,
+section 8). Id-Vg at Vds 0.9 V and at 0.45 V
 reverse body bias, Id-Vd at Vgs 1.05 V and 1.65 V, and every curve at 100 °C
 are held out and never fitted.
 
@@ -93,6 +99,9 @@ The loss of a stage is the sum of its terms, which the table below defines.
      - MSPE of Cgg and Cgd at every point.
    * - Cdd
      - MSPE of Cdd at every point.
+   * - Bulk current
+     - Mean squared log10 error of the bulk current on the Ib-Vd points where
+       the kit's current is 1 pA or more.
    * - Ratios
      - MSPE of Id(T)/Id(27 °C) plus MSPE of Cdd(T)/Cdd(27 °C), over every
        fitting temperature other than 27 °C.
@@ -136,7 +145,9 @@ therefore 0.53 and -0.0186.
 Stages 3 and 3b do not see a drain current. The cv and junction groups must
 therefore leave I-V unchanged, and they do, because BSIM4 reads them only in
 the charge, overlap and junction capacitance equations once DWJ is fixed
-(section 6). Stage 4 sees only ratios to 27 °C, and the temperature
+(section 6). Stage 3c does not see a drain current either, and the junction
+current group leaves it unchanged within BSIM4's fixed junction saturation
+current of 1e-14 A (section 8). Stage 4 sees only ratios to 27 °C, and the temperature
 group must leave the 27 °C curves unchanged. It does, because each temperature
 term is multiplied by T/TNOM - 1 or by T - TNOM, and TNOM is ngspice's nominal
 27 °C (the card does not set it).
@@ -464,7 +475,7 @@ The table gives the defaults, the bounds and the reasons of the iv group.
      - Saturation velocity, which sets Vdsat and the saturation current at
        short length. Silicon saturates near 100e3 m/s for electrons and
        80e3 m/s for holes, and the range extends about three times either
-       way. The lower bound also limits AT (section 9).
+       way. The lower bound also limits AT (section 10).
    * - A0
      - 1
      - 1
@@ -913,7 +924,67 @@ group.
        0.1 V. A silicon junction stays below about 1.1 V, and 1.5 V leaves
        margin.
 
-8 Temperature group
+8 Junction current group
+------------------------
+
+The junction current group sets the forward current of the drain junction.
+It is freed in stage 3c on the Ib-Vd sweep, in which the drain goes from 0 V
+to 0.7 V below the bulk (above it for a pfet) with gate, source and bulk at
+0 V, and the current is read at the bulk terminal at every fitting
+temperature. A fast input edge drives a lightly loaded output beyond the rail
+through the gate-to-drain capacitance, and this junction then conducts.
+
+The instances give no junction area or perimeter, and with AS and PS at zero
+BSIM4 takes a fixed saturation current of 1e-14 A for the junction. JSS, JSWS,
+JSWGS and their temperature exponent XTIS do not act on it, and they are not
+fitted. The forward current is Isat * (exp(V / (NJS * Vt)) - 1), which changes
+with temperature through Vt alone. The kit's current rises with the slope of
+an emission coefficient near 1.3 at low bias and bends over from a few tens of
+microamperes, where it also passes the drain diffusion resistance of the kit's
+subcircuit. NJS follows the slope and IJTHSFWD the bend, because above the
+current IJTHSFWD BSIM4 continues the diode as a straight line with the slope
+it has there. With NJS alone the design review's trial left 0.050 decade at
+100 °C, and with both 0.009 decade.
+
+The card gives only the source-side names. BSIM4 copies NJS to NJD and
+IJTHSFWD to IJTHDFWD when those are not given, as for the junction group. In
+the I-V sweeps the drain junction is under reverse or zero bias, where NJS
+moves its current by less than the saturation current of 1e-14 A, a hundredth
+of the 1 pA floor of every loss term. No capacitance depends on the group.
+
+The table gives the defaults, the bounds and the reasons of the junction
+current group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 9 9 13 13 43
+
+   * - Parameter
+     - Default n
+     - Default p
+     - Bounds n
+     - Bounds p
+     - Reason
+   * - NJS
+     - 1
+     - 1
+     - 0.5 to 3
+     - 0.5 to 3
+     - Emission coefficient, 1 for an ideal diffusion current and 2 for
+       recombination in the depletion layer. The range holds both with
+       margin on either side.
+   * - IJTHSFWD (A)
+     - 0.1
+     - 0.1
+     - 100e-12 to 1
+     - 100e-12 to 1
+     - Forward current above which the diode is continued as a straight
+       line. At 100 pA the line would cover nearly the whole sweep, and 1 A is
+       never reached, so the range spans both ends of the bend on a log
+       scale. The default of 0.1 A leaves the exponential alone over the
+       sweep.
+
+9 Temperature group
 -------------------
 
 The temperature group sets how threshold voltage, mobility, saturation
@@ -997,7 +1068,7 @@ group.
      - Fall of saturation velocity, VSAT - AT * (T/TNOM - 1). Saturation
        velocity falls with temperature, and 0 is the physical limit. The
        upper bound is about six times the default and interacts with VSAT
-       (section 9).
+       (section 10).
    * - PRT (Ω·µm)
      - 0
      - 0
@@ -1006,7 +1077,7 @@ group.
      - Temperature term of RDSW, RDSW + PRT * (T/TNOM - 1). Resistance rises
        with temperature and PRT is normally positive. The small negative
        margin covers a flat resistance, and BSIM4 sets a negative result to
-       zero (section 9).
+       zero (section 10).
    * - TCJSWG (1/K)
      - 0
      - 0
@@ -1023,17 +1094,17 @@ group.
      - Built-in potential PBSWG - TPBSWG * (T - TNOM) of source and drain. The
        built-in potential falls by about 1 mV/K to 2 mV/K, 0 is the physical
        limit and 5 mV/K leaves margin. BSIM4 clamps the result at 0.01 V
-       (section 9).
+       (section 10).
 
-9 Bounds in the search
-----------------------
+10 Bounds in the search
+-----------------------
 
 CMA-ES searches each stage in the unit box. Each parameter maps onto [0, 1]
 linearly, or logarithmically where both bounds are non-zero, have the same
 sign and differ by more than a factor of 10. The log-scaled parameters are K1,
 DVT1, DSUB, NFACTOR, U0, PCLM, PDIBLC2, DROUT, PSCBE1, PSCBE2, DELTA, AGIDL,
-BGIDL, CGIDL, CGSO, CGDO, CKAPPAS, CKAPPAD, CLC, CLE, NOFF, CJSWGS, MJSWGS and
-PBSWGS. This is one reason why several parameters whose physical limit is zero
+BGIDL, CGIDL, CGSO, CGDO, CKAPPAS, CKAPPAD, CLC, CLE, NOFF, CJSWGS, MJSWGS,
+PBSWGS and IJTHSFWD. This is one reason why several parameters whose physical limit is zero
 have a small positive lower bound instead. The start maps into the box, and a
 sample outside the box is simulated at the nearest point on its surface and
 pays a penalty that grows with the square of its distance.
