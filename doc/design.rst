@@ -572,18 +572,25 @@ print either way in two runs.
 
 For every published flavour and bin, on held-out points only, the worst
 relative error of Id above threshold must be at most 5 % and the worst error of
-log10(Id) below threshold at most 0.05 decade, where points with less than
-1 pA of kit current are not judged. ``postcorner figures`` prints
+log10(Id) below threshold at most 0.05 decade. The forward bulk current of the
+Ib-Vd sweep is judged at 100 C, where the worst error of its log10 must be at
+most 0.05 decade. Points with less than 1 pA of kit current are not judged,
+and a card current that is not positive counts as 1e-30 A, so a current of
+the wrong sense fails by many decades. ``postcorner figures`` prints
 the figures for signoff's ``[[bench]]`` named ``devices``, and one ``[[spec]]``
-row holds each (28 rows for the fourteen published bins). A test compares the
+row holds each (42 rows for the fourteen published bins). A test compares the
 rows of ``signoff/postcorner.toml`` with the published list, so a published
 bin without its rows, or a row of a bin that is not published, fails the
 tests. Every extracted bin is judged, published or not, and one that is not
 published is played back from a card of its own written apart from
 ``build/cards``. ``reports/devices.md`` gives the gate figures, RMSPE on fitting
 and held-out data, a histogram of held-out errors and the extraction figures,
-and lists the plots of each bin (loss history, Id-Vg and Id-Vd of kit against
-card, held-out error histograms).
+the bulk current figures (RMSPE, RMS and worst log10 error on fitting and
+held-out points, with the worst point), and lists the plots of each bin (loss
+history, Id-Vg, Id-Vd and Ib-Vd of kit against card, held-out error
+histograms). A test compares the gate's bulk current error at one held-out
+bias (0.5 V of forward bias at 100 C) with the operating-point ``ibd`` of the
+kit and the published nfet_01v8 card in a deck of its own, to 1e-6 decade.
 
 6 Characterisation and Liberty
 ------------------------------
@@ -707,6 +714,11 @@ must fail.
    * - VTH0 of pfet_01v8_hvt written 20 mV more negative
      - ``cards.py``
      - the validation playback row
+   * - junction current group (NJS, IJTHSFWD) of nfet_01v8 left at ngspice's
+       defaults
+     - ``cards.py``
+     - the bulk current row of nfet_01v8 L 0.15 um (2.16 decade in a patched
+       copy), and the validation row at 1.28 V and -30 C
    * - a bin's claim file named after its flavour
      - ``fits.py``
      - the test of two runs claiming bins of one flavour (section 10)

@@ -478,7 +478,11 @@ def test_liberty_into_a_folder_it_cannot_make_stops_on_one_line(build, capsys, m
     ('[{"flavour": "nfet_01v8", "length": 0.15, "publ', "unreadable"),
     ("", "unreadable"),
     ('[{"flavour": "nfet_01v8", "length": 0.15, "published": true, "above_pct": NaN, '
-     '"below_dec": 0.01}]', "not finite"),
+     '"below_dec": 0.01, "bulk_dec": 0.01}]', "not finite"),
+    ('[{"flavour": "nfet_01v8", "length": 0.15, "published": true, "above_pct": 1.0, '
+     '"below_dec": 0.01, "bulk_dec": NaN}]', "not finite"),
+    ('[{"flavour": "nfet_01v8", "length": 0.15, "published": true, "above_pct": 1.0, '
+     '"below_dec": 0.01}]', "unreadable (KeyError: 'bulk_dec')"),
 ])
 def test_figures_of_a_garbled_file_stop_on_one_line(build, capsys, monkeypatch, text, message):
     monkeypatch.setattr(devices, "FIGURES", build / "devices")

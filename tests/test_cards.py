@@ -89,9 +89,11 @@ def fit_of(bins, stages=fits.ORDER):
     return fit
 
 
-def test_card_for_a_fit_without_stage_4_fails(fit_tree):
-    fits.write_fit(fit_of({0.15: SHORT_VTH}, stages=("1", "1b", "2", "3", "3b")), "tt", FLAVOUR)
-    with pytest.raises(SpiceError, match="bin 0.15 has not finished stage 4"):
+@pytest.mark.parametrize("left_out", ["4", "3c"])
+def test_card_for_a_fit_without_a_stage_fails(fit_tree, left_out):
+    stages = tuple(stage for stage in fits.ORDER if stage != left_out)
+    fits.write_fit(fit_of({0.15: SHORT_VTH}, stages=stages), "tt", FLAVOUR)
+    with pytest.raises(SpiceError, match=f"bin 0.15 has not finished stage {left_out}$"):
         cards.write_card("tt", FLAVOUR, [0.15])
 
 

@@ -16,6 +16,7 @@ SIGNOFF     = ROOT / "signoff" / "postcorner.toml"
 KINDS = [
     ("above_pct", devices.ABOVE_PCT),
     ("below_dec", devices.BELOW_DEC),
+    ("bulk_dec",  devices.BULK_DEC),
 ]
 
 
@@ -52,7 +53,7 @@ def configuration():
         return tomllib.load(handle)
 
 
-def test_every_published_bin_has_both_gate_rows(configuration):
+def test_every_published_bin_has_its_three_gate_rows(configuration):
     assert differences(configuration, cards.published("tt")) == ([], [])
 
 
@@ -61,6 +62,13 @@ def test_a_published_bin_without_a_row_is_found(configuration):
     trimmed["spec"] = [row for row in trimmed["spec"]
                        if row.get("figure") != "devices.nfet_01v8_l015_below_dec"]
     assert differences(trimmed, cards.published("tt")) == (["nfet_01v8_l015_below_dec"], [])
+
+
+def test_a_published_bin_without_its_bulk_row_is_found(configuration):
+    trimmed = copy.deepcopy(configuration)
+    trimmed["spec"] = [row for row in trimmed["spec"]
+                       if row.get("figure") != "devices.pfet_01v8_hvt_l100_bulk_dec"]
+    assert differences(trimmed, cards.published("tt")) == (["pfet_01v8_hvt_l100_bulk_dec"], [])
 
 
 def test_a_row_of_an_unpublished_bin_is_found(configuration):
