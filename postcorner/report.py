@@ -384,6 +384,14 @@ def _where(p):
     return f"{p['curve']} {p['temp']} C, Vgs {p['vgs']:g}, Vds {p['vds']:g}, Vbs {p['vbs']:g}"
 
 
+def _data_rows(results, key, cells):
+    """Table lines of every bin on fitting and on held-out points, from the
+    figures under key and the cells that a function makes of them."""
+    return [f"| {r['flavour']} | {r['length']:.2f} | {data.replace('_', '-')} | "
+            + " | ".join(cells(r[key][data])) + " |"
+            for r in results for data in ("fitting", "held_out")]
+
+
 def _run_cells(figures):
     if figures is None:
         return [NOT_RUN] * 4
@@ -513,12 +521,9 @@ def write_report(corner, results, run_name, fit_runs):
               "The drain voltage is given as for an nfet.", "",
               "| Flavour | L (um) | Data | RMSPE (%) | RMS (decade) | Worst (decade) | Points | Worst point |",
               "|---|---|---|---|---|---|---|---|"]
-    for r in results:
-        for data in ("fitting", "held_out"):
-            b = r["bulk"][data]
-            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {data.replace('_', '-')} | "
-                         f"{b['rmspe']:.2f} | {b['rms_dec']:.4f} | {b['worst_dec']:.4f} | "
-                         f"{b['points']} | {_where(b['worst_point'])} |")
+    lines += _data_rows(results, "bulk", lambda b: [
+        f"{b['rmspe']:.2f}", f"{b['rms_dec']:.4f}", f"{b['worst_dec']:.4f}", str(b["points"]),
+        _where(b["worst_point"])])
 
     # histograms
     lines += ["", "## 3 Held-out error histograms", ""]
@@ -592,12 +597,9 @@ def write_report(corner, results, run_name, fit_runs):
               "for the 5 V pair. Points where the kit's current is under 1 pA are not judged.", "",
               "| Flavour | L (um) | Data | Worst (%) | RMS (%) | Points | Worst point |",
               "|---|---|---|---|---|---|---|"]
-    for r in results:
-        for data in ("fitting", "held_out"):
-            m = r["moderate"][data]
-            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {data.replace('_', '-')} | "
-                         f"{m['worst_pct']:.2f} | {m['rms_pct']:.2f} | {m['points']} | "
-                         f"{_where(m['worst_point'])} |")
+    lines += _data_rows(results, "moderate", lambda m: [
+        f"{m['worst_pct']:.2f}", f"{m['rms_pct']:.2f}", str(m["points"]),
+        _where(m["worst_point"])])
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
     return REPORT

@@ -12,6 +12,8 @@ import pytest
 from postcorner import bsim4, cards, fits, kit, spice, sweep
 from postcorner.spice import SpiceError
 
+from benches import operating_value
+
 CASES       = Path(__file__).parent / "cases" / "widths.spice"
 FLAVOUR     = "nfet_01v8"
 LENGTHS     = [0.15, 0.18, 0.25, 0.50, 1.00]
@@ -317,25 +319,9 @@ CAPBD_PCT   = 5.0
 
 
 def operating_capbd(models, device, folder):
-    deck = "\n".join([
-        "* postcorner capbd check",
-        ".option scale=1.0u",
-        models,
-        f"vd d 0 {CAPBD_BIAS}",
-        "vg g 0 0",
-        "vb b 0 0",
-        "xm d g 0 b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        f"let capbd = @{device}[capbd]",
-        "wrdata capbd.dat capbd",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    names, data = spice.run(deck, folder, {"capbd.dat": None}, title="capbd", cache=False)["capbd.dat"]
-    return float(data[0, -1])
+    circuit = [f"vd d 0 {CAPBD_BIAS}", "vg g 0 0", "vb b 0 0",
+               "xm d g 0 b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"]
+    return operating_value(models, device, "capbd", circuit, folder)
 
 
 def test_published_card_capbd_agrees_with_the_kit(tmp_path):

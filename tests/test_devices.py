@@ -16,7 +16,7 @@ import pytest
 from postcorner import bsim4, cards, devices, figures, fits, publish, report, spice, sweep
 from postcorner.spice import SpiceError
 
-from benches import default_card, nfet
+from benches import default_card, nfet, operating_value
 
 FLAVOUR     = "nfet_01v8"
 LENGTH      = 0.15
@@ -194,28 +194,10 @@ def test_bulk_figures_without_a_point_of_a_picoamp_fail():
 
 
 def op_bulk(models, device, folder, dev):
-    """BSIM4's operating-point ibd at the hand calculation's bias, from a deck
-    written here apart from the Ib-Vd bench."""
-    deck = "\n".join([
-        "* postcorner ibd check",
-        ".option scale=1.0u",
-        ".option gmin=1e-15",
-        models,
-        f"vd d 0 {BULK_VDS}",
-        "vb b 0 0",
-        f"xm d 0 0 b {dev.subckt} w={dev.w} l={dev.l}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"option temp={HELD_TEMP}",
-        "op",
-        f"let ibd = @{device}[ibd]",
-        "wrdata ibd.dat ibd",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    names, data = spice.run(deck, folder, {"ibd.dat": None}, title="ibd", cache=False)["ibd.dat"]
-    return float(data[0, -1])
+    """BSIM4's operating-point ibd at the hand calculation's bias."""
+    circuit = [f"vd d 0 {BULK_VDS}", "vb b 0 0", f"xm d 0 0 b {dev.subckt} w={dev.w} l={dev.l}"]
+    return operating_value(models, device, "ibd", circuit, folder, options=(".option gmin=1e-15",),
+                           temp=HELD_TEMP)
 
 
 def test_bulk_error_matches_a_hand_calculation(tmp_path):
