@@ -9,7 +9,7 @@ VENV         = build/venv
 INTERPRETER  = $(VENV)/bin/python
 STEP         = $(INTERPRETER) -m postcorner
 
-.PHONY: all install sweep extract cards devices characterise liberty publish signoff test clean
+.PHONY: all install sweep extract cards devices characterise liberty validate publish signoff test clean
 
 all: signoff
 
@@ -47,6 +47,11 @@ characterise: cards
 
 liberty: characterise
 	$(STEP) liberty --corner $(CORNER)
+
+# The whole validation set, outside CI. Its report (build/reports/validation.md)
+# is published with the next 'make publish' while it is newer than the cards.
+validate: liberty
+	$(STEP) validate --corner $(CORNER) -j $(JOBS) --whole
 
 # Only this target writes the committed views (cards/, lib/, reports/). It is
 # run by hand after an extraction or characterisation run, never by CI.

@@ -41,9 +41,11 @@ HELP = (
      "cards/CORNER, lib/, reports/"),
     ("compare", "Count stale figures of the committed device report.",
      "build/reports/devices.md, reports/devices.md", "nothing"),
-    ("validate", "Play every arc back with the cards and the kit's models at unseen points.",
-     "build/cards/CORNER, the kit's models and cell netlists, build/char, config/corners.toml",
-     "build/reports/validation.md"),
+    ("validate", "Play every arc back with the cards and the kit's models at unseen points, "
+     "CI's sample or with --whole the whole validation set.",
+     "build/cards/CORNER, the kit's models and cell netlists, build/char, config/corners.toml, "
+     "config/cells.toml",
+     "build/reports/validation_sample.md, or build/reports/validation.md with --whole"),
 )
 
 
@@ -75,6 +77,9 @@ def parser():
         if name in ("characterise", "liberty"):
             step.add_argument("--at", action="append",
                               help="sample corner names, e.g. tt_025C_1v80")
+        if name == "validate":
+            step.add_argument("--whole", action="store_true",
+                              help="play the whole validation set, not CI's sample")
     return top
 
 
@@ -122,7 +127,8 @@ def _step(args):
     if args.step == "liberty":
         from . import liberty
         for name in configuration.corner_names(args.corner, args.at):
-            print(liberty.run(name, configuration.cells(args.cell)))
+            if path := liberty.run(name, configuration.cells(args.cell)):
+                print(path)
         return 0
     with runner.Pool(args.jobs, name=args.step) as pool:
         if args.step == "sweep":
@@ -153,9 +159,12 @@ def _step(args):
                 characterise.run(name, cards.models(args.corner), configuration.cells(args.cell),
                                  pool)
         elif args.step == "validate":
-            from . import validation
-            figures, capacitances = validation.run(args.corner, configuration.cells(args.cell), pool)
-            print(validation.write_report(args.corner, figures, capacitances), file=sys.stderr)
+            from . import fits, validation
+            run_name = fits.run_name(args.corner, "validate")
+            figures, capacitances = validation.run(args.corner, configuration.cells(args.cell), pool,
+                                                   args.whole)
+            print(validation.write_report(args.corner, figures, capacitances, run_name=run_name,
+                                          whole=args.whole), file=sys.stderr)
             validation.print_figures(figures)
     return 0
 

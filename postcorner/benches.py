@@ -66,9 +66,10 @@ def deck_count(cell_name):
         return _COUNTS.get(cell_name, 0)
 
 
-def _simulate(cell_name, deck, folder, outputs, title):
+def _simulate(cell_names, deck, folder, outputs, title):
     with _COUNT_LOCK:
-        _COUNTS[cell_name] = _COUNTS.get(cell_name, 0) + 1
+        for name in cell_names:
+            _COUNTS[name] = _COUNTS.get(name, 0) + 1
     return spice.run(deck, folder, outputs, title=title)
 
 
@@ -88,10 +89,14 @@ class Bench:
     models: str
     levels: dict            # kit thresholds as fractions
 
-    def render(self, template, circuit, **values):
+    def render(self, template, circuit, netlist=None, **values):
+        netlist = netlist if netlist is not None else self.cell.netlist.strip()
         return spice.render(template, options=OPTIONS, temp=f"{self.corner.temp:g}",
-                            models=self.models, netlist=self.cell.netlist.strip(),
+                            models=self.models, netlist=netlist,
                             vdd=f"{self.corner.vdd:g}", circuit="\n".join(circuit), **values)
+
+    def shares_deck(self, other):
+        return (self.corner, self.models, self.levels) == (other.corner, other.models, other.levels)
 
     def instance(self, k, levels, moving=None):
         nodes = []
@@ -153,7 +158,7 @@ def truth(bench, folder):
         probes += [(k, pin) for pin in bench.cell.outputs]
     deck = bench.render("truth.sp", circuit, output="truth.dat",
                         vectors=" ".join(f"v({bench.output(k, pin)})" for k, pin in probes))
-    results = _simulate(bench.cell.name, deck, folder, {"truth.dat": np.array([[0.0]])}, "truth")
+    results = _simulate((bench.cell.name,), deck, folder, {"truth.dat": np.array([[0.0]])}, "truth")
     _, data = results["truth.dat"]
     return [(vectors[k], pin, float(data[0, 1 + n])) for n, (k, pin) in enumerate(probes)], deck
 
@@ -163,25 +168,42 @@ def truth(bench, folder):
 def transient(bench, points, span, folder, title="arc"):
     """(delay, slew) of every point from one deck, None for an output that
     has not finished its edge within span after the input ramp."""
-    ramps = [bench.ramp(input_edge(point.state, point.edge), point.slew) for point in points]
+    return transient_copies([(bench, point) for point in points], span, folder, title)
+
+
+def transient_copies(copies, span, folder, title="arc"):
+    """As transient, for (bench, point) copies of any cells in one deck.
+
+    The benches must share corner, models and thresholds, and each cell's
+    subcircuit is written once, in the order of its first copy.
+    """
+    first = copies[0][0]
+    if not all(bench.shares_deck(first) for bench, _ in copies):
+        raise SpiceError(f"{Path(folder) / title}.sp: copies of one deck differ in corner, "
+                         "models or thresholds")
+    cells = list(dict.fromkeys(bench.cell for bench, _ in copies))
+    ramps = [bench.ramp(input_edge(point.state, point.edge), point.slew) for bench, point in copies]
     t0 = LEAD + max(before for _, before in ramps)
     stop = t0 + max(full - before for full, before in ramps) + span
     circuit = []
-    for k, (point, (full, before)) in enumerate(zip(points, ramps)):
+    for k, ((bench, point), (full, before)) in enumerate(zip(copies, ramps)):
         levels = dict(point.state.levels)
         circuit.append(bench.source(f"vi{k}", f"i{k}", input_edge(point.state, point.edge),
                                     point.slew, t0))
         circuit.append(bench.instance(k, levels, moving=point.arc.related))
         circuit += bench.loads(k, point.arc.pin, point.load)
-    vectors = " ".join(f"v({bench.output(k, point.arc.pin)})" for k, point in enumerate(points))
-    deck = bench.render("arc.sp", circuit, output=f"{title}.dat", vectors=vectors,
-                        **_timing(stop))
-    _, data = _simulate(bench.cell.name, deck, folder, {f"{title}.dat": None}, title)[f"{title}.dat"]
-    if data.shape[1] != len(points) + 1:
+    vectors = " ".join(f"v({bench.output(k, point.arc.pin)})"
+                       for k, (bench, point) in enumerate(copies))
+    netlist = "\n".join(cell.netlist.strip() for cell in cells)
+    deck = first.render("arc.sp", circuit, netlist=netlist, output=f"{title}.dat",
+                        vectors=vectors, **_timing(stop))
+    names = [cell.name for cell in cells]
+    _, data = _simulate(names, deck, folder, {f"{title}.dat": None}, title)[f"{title}.dat"]
+    if data.shape[1] != len(copies) + 1:
         raise SpiceError(f"{Path(folder) / title}.dat: {data.shape[1] - 1} outputs, "
-                         f"expected {len(points)}")
+                         f"expected {len(copies)}")
     figures = []
-    for k, (point, (full, before)) in enumerate(zip(points, ramps)):
+    for k, ((bench, point), (full, before)) in enumerate(zip(copies, ramps)):
         try:
             figures.append(edge_figures(data[:, 0], data[:, 1 + k], t0, t0 - before,
                                         bench.corner.vdd, point.edge, bench.levels))
@@ -192,8 +214,13 @@ def transient(bench, points, span, folder, title="arc"):
 
 def finished(bench, points, span, folder, title="arc"):
     """As transient, with the run lengthened until every output has finished."""
+    return finished_copies([(bench, point) for point in points], span, folder, title)
+
+
+def finished_copies(copies, span, folder, title="arc"):
+    """As finished, for (bench, point) copies of any cells in one deck."""
     for _ in range(STOP_TRIES):
-        figures = transient(bench, points, span, folder, title)
+        figures = transient_copies(copies, span, folder, title)
         if all(figure is not None for figure in figures):
             return figures
         span *= STOP_GROWTH
@@ -223,7 +250,8 @@ def pin_capacitance(bench, folder, title="pincap"):
             vectors += [f"i(vi{k})", f"v({bench.output(k, arc.pin)})"]
         deck = bench.render("pincap.sp", circuit, output=f"{title}.dat", vectors=" ".join(vectors),
                             **_timing(stop))
-        _, data = _simulate(bench.cell.name, deck, folder, {f"{title}.dat": None}, title)[f"{title}.dat"]
+        _, data = _simulate((bench.cell.name,), deck, folder, {f"{title}.dat": None},
+                            title)[f"{title}.dat"]
         if data.shape[1] != 2 * len(cases) + 1:
             raise SpiceError(f"{Path(folder) / title}.dat: {data.shape[1] - 1} columns, "
                              f"expected {2 * len(cases)}")

@@ -129,6 +129,13 @@ def check_process(process, devices=None, corners_path=None):
     return process
 
 
+def condition_name(process, vdd, temp):
+    """Liberty-style name of a supply and temperature (tt_n40C_1v28)."""
+    degrees = f"n{-round(temp):02d}" if temp < 0 else f"{round(temp):03d}"
+    volts = f"{vdd:.2f}".replace(".", "v")
+    return f"{process}_{degrees}C_{volts}"
+
+
 def corner(name, path=None):
     path = path or CORNERS
     found = corners(path)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import configuration, grid, kit, logic, spice
+from . import configuration, grid, kit, left_out, logic, spice
 from .configuration import COLUMNS, FIGURES, POINTS
 from .logic import EDGES
 from .spice import ROOT, SpiceError
@@ -229,9 +229,10 @@ def template(name, table):
             "    }"]
 
 
-def cell_group(cell, path, rows, area):
-    """Lines of one cell group, with the names and tables of its templates."""
-    tables = {arc: Arc(path, arc, rows) for arc in cell.arcs}
+def cell_group(cell, path, rows, area, arcs=None):
+    """Lines of one cell group, with the names and tables of its templates;
+    arcs, where given, names the arcs whose timing groups are written."""
+    tables = {arc: Arc(path, arc, rows) for arc in cell.arcs if arcs is None or arc.name in arcs}
     lines = [f"    cell ({cell.name}) {{", f"        area : {_number(area)};"]
     for pin, kind, bias in PG_PINS:
         lines += [f"        pg_pin ({pin}) {{", f"            pg_type : {kind};",
@@ -250,7 +251,7 @@ def cell_group(cell, path, rows, area):
                   "            related_power_pin : VPWR;", "            related_ground_pin : VGND;",
                   "        }"]
     for pin in cell.outputs:
-        own = [arc for arc in cell.arcs if arc.pin == pin]
+        own = [arc for arc in tables if arc.pin == pin]
         heaviest = max(tables[arc].loads[-1] for arc in own) if own else None
         lines += [f"        pin ({pin}) {{", "            direction : output;",
                   f'            function : "{cell.function(pin).text}";',
@@ -261,7 +262,7 @@ def cell_group(cell, path, rows, area):
             lines += _timing(cell, arc, tables[arc])
         lines.append("        }")
     lines.append("    }")
-    templates = {template_name(cell.name, arc): tables[arc] for arc in cell.arcs}
+    templates = {template_name(cell.name, arc): tables[arc] for arc in tables}
     return lines, templates
 
 
@@ -336,10 +337,25 @@ def library_path(corner_name):
 
 def run(corner_name, cells):
     """Writes build/lib/CORNER/postcorner_CORNER.lib from every cell that
-    passed its function check; a cell with an error file is left out."""
+    passed its function check; a cell with an error file is left out, and so
+    is every cell, arc or corner that a left-out item names.
+
+    Returns the library written, or None for a corner left out, whose older
+    library is removed so that nothing publishes it.
+    """
     corner = configuration.corner(corner_name)
+    found = left_out.items()
+    if item := left_out.corner_item(found, corner_name):
+        library_path(corner_name).unlink(missing_ok=True)
+        print(f"{library_name(corner_name)} left out by {configuration.CELLS}: {item.reason()}",
+              file=sys.stderr)
+        return None
     groups, models, levels = [], [], None
     for name in cells:
+        if item := left_out.cell_item(found, name, corner_name):
+            print(f"{name} left out of {library_name(corner_name)} by {configuration.CELLS}: "
+                  f"{item.reason()}", file=sys.stderr)
+            continue
         error = configuration.error_path(corner_name, name)
         if error.is_file():
             print(f"{name} left out of {library_name(corner_name)}: {error.read_text().strip()}",
@@ -359,7 +375,15 @@ def run(corner_name, cells):
         if record["models"] not in models:
             models.append(record["models"])
         path = configuration.table_path(corner_name, name)
-        groups.append(cell_group(logic.cell(name), path, read_table(path), lef_area(name)))
+        cell = logic.cell(name)
+        arcs = []
+        for arc in cell.arcs:
+            if item := left_out.arc_item(found, name, arc.name, corner_name):
+                print(f"{name} {arc.name} left out of {library_name(corner_name)} by "
+                      f"{configuration.CELLS}: {item.reason()}", file=sys.stderr)
+            else:
+                arcs.append(arc.name)
+        groups.append(cell_group(cell, path, read_table(path), lef_area(name), arcs))
     text = library_text(corner, levels or configuration.thresholds(corner), models, groups)
     target = library_path(corner_name)
     target.parent.mkdir(parents=True, exist_ok=True)

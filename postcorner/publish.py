@@ -15,6 +15,7 @@ LIB      = ROOT / "lib"
 REPORTS  = ROOT / "reports"
 BUILT    = ROOT / "build" / "reports"
 NAMES    = ("devices.md",)          # reports that the build regenerates
+OPTIONAL = ("validation.md",)       # reports of runs outside CI, published when current
 
 # A figure is a number standing alone, so the digits of names such as
 # nfet_01v8 or l015 stay part of the text around them.
@@ -43,7 +44,11 @@ def views(corner, corner_names):
 
 def run(corner, corner_names):
     """Copies the build's cards, libraries and reports over the committed
-    views, after checking that every one of them was built from the cards."""
+    views, after checking that every one of them was built from the cards.
+
+    A report of OPTIONAL is copied only when it exists and is newer than the
+    cards, and is otherwise left as committed.
+    """
     pairs = views(corner, corner_names)
     if missing := [str(built) for built, _ in pairs if not built.is_file()]:
         raise PublishError(f"not built, so nothing was published: {', '.join(missing)}")
@@ -54,6 +59,13 @@ def run(corner, corner_names):
                  if built.suffix != ".spice" and built.stat().st_mtime < newest]:
         raise PublishError(f"older than the cards in {cards.BUILT / corner}, so nothing was "
                            f"published: {', '.join(older)}; 'make publish' builds them again")
+    for name in OPTIONAL:
+        built = BUILT / name
+        if built.is_file() and built.stat().st_mtime >= newest:
+            pairs.append((built, REPORTS / name))
+        else:
+            state = "older than the cards" if built.is_file() else "not built"
+            print(f"{built} is {state}, so {REPORTS / name} is left as it was", file=sys.stderr)
     folder = CARDS / corner
     if folder.exists():
         shutil.rmtree(folder)

@@ -6,16 +6,16 @@ import fcntl
 import math
 from dataclasses import dataclass
 
-from . import cards, configuration, liberty, logic, runner, sweep
-from .benches import BATCH_COPIES, SPAN_FLOOR, Bench, Point, finished, pin_capacitance
-from .configuration import Corner
+from . import cards, configuration, fits, left_out, liberty, logic, runner, sweep
+from .benches import SPAN_FLOOR, Bench, Point, finished_copies, pin_capacitance
+from .configuration import Corner, condition_name
 from .grid import LOAD_MIN, SLEW_MAX, SLEW_MIN, axis
 from .logic import EDGES
 from .spice import ROOT, SpiceError
 
-REPORT  = ROOT / "build" / "reports" / "validation.md"
-
-# ---- Conditions ------------------------------------------------------------
+REPORT         = ROOT / "build" / "reports" / "validation.md"
+SAMPLE_REPORT  = ROOT / "build" / "reports" / "validation_sample.md"
+WORST_COUNT    = 5            # worst points listed in the report
 
 # ---- Points ----------------------------------------------------------------
 
@@ -31,6 +31,14 @@ ALLOWED_FLOOR     = 2e-12     # s
 
 KINDS             = ("delay", "transition")
 MODEL_SETS        = ("card", "kit")
+
+# ---- Decks -----------------------------------------------------------------
+
+# Every cell of one condition shares one deck for each model set, because the
+# kit's library takes about 9 s of a kit deck to read. A deck is split by
+# count only past DECK_COPIES, because every copy is integrated on the time
+# steps of all the others and the run time a copy grows with the deck.
+DECK_COPIES       = 256
 
 
 class ValidationError(SpiceError):
@@ -118,13 +126,6 @@ def compare(cell, condition, points, measured):
 
 # ---- Conditions ------------------------------------------------------------
 
-def condition_name(process, vdd, temp):
-    """Liberty-style name of a supply and temperature (tt_n40C_1v28)."""
-    degrees = f"n{-round(temp):02d}" if temp < 0 else f"{round(temp):03d}"
-    volts = f"{vdd:.2f}".replace(".", "v")
-    return f"{process}_{degrees}C_{volts}"
-
-
 def reference_corner(process, path=None):
     """The corner whose kit thresholds serve the corners the kit lacks."""
     path = path or configuration.CORNERS
@@ -134,28 +135,64 @@ def reference_corner(process, path=None):
     return configuration.corner(found[0].reference, path)
 
 
+def _numbers(values):
+    return isinstance(values, list) and all(
+        isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        for value in values)
+
+
 def validation_points(path=None):
-    """Supplies (V) and temperatures (C) of the validation points."""
+    """Supplies (V) and temperatures (C) of the whole validation set."""
     path = path or configuration.CORNERS
     table = configuration._toml(path).get("validation")
-    try:
-        volts = [float(v) for v in table["vdd"]]
-        temps = [float(t) for t in table["temp"]]
-    except (TypeError, KeyError, ValueError):
-        raise ValidationError(f"{path}: no [validation] table with lists vdd and temp") from None
+    if not isinstance(table, dict) or not _numbers(table.get("vdd")) or not _numbers(table.get("temp")):
+        raise ValidationError(f"{path}: no [validation] table with lists vdd and temp")
+    volts = [float(v) for v in table["vdd"]]
+    temps = [float(t) for t in table["temp"]]
     if not volts or not temps:
         raise ValidationError(f"{path}: the [validation] table lists no supply or temperature")
+    for name, values in (("vdd", volts), ("temp", temps)):
+        if len(set(values)) != len(values):
+            raise ValidationError(f"{path}: [validation] {name} lists a value twice")
     return volts, temps
 
 
-def conditions(process, path=None):
-    """Validation points, then every built corner at the held-out temperature."""
+def sample_points(path=None):
+    """(V, T) points of CI's sample, each a point of the whole set."""
+    path = path or configuration.CORNERS
+    volts, temps = validation_points(path)
+    sample = configuration._toml(path)["validation"].get("sample")
+    if not isinstance(sample, list) or not sample:
+        raise ValidationError(f"{path}: the [validation] table gives no sample of [V, T] points")
+    found = []
+    for number, point in enumerate(sample, start=1):
+        if not _numbers(point) or len(point) != 2:
+            raise ValidationError(f"{path}: sample point {number} ({point!r}) is no [V, T] pair")
+        vdd = next((v for v in volts if math.isclose(v, point[0], abs_tol=1e-9)), None)
+        temp = next((t for t in temps if math.isclose(t, point[1], abs_tol=1e-9)), None)
+        if vdd is None or temp is None:
+            raise ValidationError(f"{path}: sample point {number} ({point[0]:g} V, {point[1]:g} C) "
+                                  "is no point of the whole set")
+        if (vdd, temp) in found:
+            raise ValidationError(f"{path}: sample point {number} ({vdd:g} V, {temp:g} C) "
+                                  "is given twice")
+        found.append((vdd, temp))
+    return found
+
+
+def conditions(process, path=None, whole=False):
+    """Validation points of CI's sample, or of the whole set, then every
+    built corner at the held-out temperature."""
     path = path or configuration.CORNERS
     reference = reference_corner(process, path)
-    volts, temps = validation_points(path)
+    if whole:
+        volts, temps = validation_points(path)
+        chosen = [(vdd, temp) for temp in temps for vdd in volts]
+    else:
+        chosen = sample_points(path)
     found = [Corner(condition_name(process, vdd, temp), process, vdd, temp, False, False,
                     reference.name, reference.nom_process)
-             for temp in temps for vdd in volts]
+             for vdd, temp in chosen]
     found += [entry for entry in configuration.corners(path).values()
               if entry.process == process and entry.built and entry.temp == sweep.HELD_TEMP]
     return found
@@ -178,29 +215,33 @@ def input_capacitances(found):
     return result
 
 
-def library_slews(corner_name, cell):
+def library_slews(corner_name, cell, arcs=None):
     """Slew index of each arc of a cell in the library built at a corner.
 
     Refinement adds slew indices to a table, so a built corner is played at
     its own index, read from the characterisation table the library is
-    written from.
+    written from. arcs, where given, names the arcs to read.
     """
     path = configuration.table_path(corner_name, cell.name)
     try:
         rows = liberty.read_table(path)
-        return {arc.name: liberty.Arc(path, arc, rows).slews for arc in cell.arcs}
+        return {arc.name: liberty.Arc(path, arc, rows).slews for arc in cell.arcs
+                if arcs is None or arc.name in arcs}
     except liberty.LibertyError as err:
         raise ValidationError(f"slew index of {cell.name} at {corner_name}: {err}") from None
 
 
-def points(cell, capacitances, slews=None):
+def points(cell, capacitances, slews=None, arcs=None):
     """Reference points and least-load index points of every arc, state and edge.
 
     slews maps an arc's name to its slew index; without it every arc takes
-    the starting index that every table holds.
+    the starting index that every table holds. arcs, where given, names the
+    arcs to play.
     """
     found = []
     for arc in cell.arcs:
+        if arcs is not None and arc.name not in arcs:
+            continue
         if arc.related not in capacitances:
             raise ValidationError(f"{cell.name}: no input capacitance of {arc.related}")
         reference_load = FANOUT * capacitances[arc.related]
@@ -212,9 +253,9 @@ def points(cell, capacitances, slews=None):
     return found
 
 
-def batches(found):
-    """Points in decks of at most BATCH_COPIES copies, as even as they go."""
-    count = math.ceil(len(found) / BATCH_COPIES)
+def batches(found, limit=None):
+    """Copies in decks of at most limit (DECK_COPIES) copies, as even as they go."""
+    count = math.ceil(len(found) / (limit or DECK_COPIES))
     return [found[part * len(found) // count:(part + 1) * len(found) // count]
             for part in range(count)]
 
@@ -230,19 +271,73 @@ def _pincap_job(bench, folder):
 
 
 def measure(bench, found, folder, label):
-    """(delay, slew) of each point from one transient deck."""
+    """(delay, slew) of each point of one cell from one transient deck."""
     title = _title(bench, label)
-    return finished(bench, found, SPAN, folder / title, title)
+    return finished_copies([(bench, point) for point in found], SPAN, folder / title, title)
 
 
 def _transient_job(job, folder):
-    bench, found, label = job
-    return measure(bench, found, folder, label)
+    copies, title = job
+    return finished_copies(copies, SPAN, folder / title, title)
+
+
+# ---- Plan ------------------------------------------------------------------
+
+def held_arcs(found, cells, condition):
+    """Arcs of each cell that the library holds at a condition, by cell name;
+    a cell with none is missing."""
+    arcs = {}
+    for cell in cells:
+        own = [arc.name for arc in cell.arcs
+               if left_out.arc_item(found, cell.name, arc.name, condition) is None]
+        if own:
+            arcs[cell.name] = own
+    return arcs
+
+
+def plan(where, cells, capacitances, found, slews_of=None):
+    """(cell, point) copies of each condition, every cell together, leaving
+    out what the left-out items name; a condition that holds nothing is
+    missing."""
+    slews_of = slews_of or library_slews
+    copies = {}
+    for entry in where:
+        if left_out.corner_item(found, entry.name):
+            continue
+        arcs = held_arcs(found, cells, entry.name)
+        own = []
+        for cell in cells:
+            if cell.name not in arcs:
+                continue
+            slews = slews_of(entry.name, cell, arcs[cell.name]) if entry.built else None
+            own += [(cell, point) for point in
+                    points(cell, capacitances[cell.name], slews, arcs[cell.name])]
+        if own:
+            copies[entry.name] = own
+    return copies
+
+
+def decks(where, copies, model_sets, thresholds):
+    """((condition, model set, part), (bench and point copies, title)) of each
+    transient deck: one for each condition and model set, split by count only."""
+    found = []
+    for entry in where:
+        if entry.name not in copies:
+            continue
+        for part, chosen in enumerate(batches(copies[entry.name])):
+            for name, models in model_sets.items():
+                benches = {}
+                for cell, _ in chosen:
+                    benches.setdefault(cell.name, Bench(cell, entry, models, thresholds[entry.name]))
+                found.append(((entry.name, name, part),
+                              ([(benches[cell.name], point) for cell, point in chosen],
+                               f"{entry.name}_{name}_{part}")))
+    return found
 
 
 # ---- Step ------------------------------------------------------------------
 
-def run(process, cell_names, pool):
+def run(process, cell_names, pool, whole=False):
     """Plays every arc of the cells back with the cards and the kit's models
     at every condition and returns the figures."""
     # Runs of the step take turns, because signoff starts a command without
@@ -251,16 +346,17 @@ def run(process, cell_names, pool):
     runner.RUNS.mkdir(parents=True, exist_ok=True)
     with open(runner.RUNS / f"validate_{process}.lock", "a") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        return _run(process, cell_names, pool)
+        return _run(process, cell_names, pool, whole)
 
 
-def _run(process, cell_names, pool):
+def _run(process, cell_names, pool, whole=False):
     card_models = cards.models(process)
     kit_models = sweep.kit_models(process)
     if card_models == kit_models:
         raise ValidationError("the card and kit model sets are the same text, so the bench "
                               "would compare a model set with itself")
-    where = conditions(process)
+    found = left_out.items()
+    where = conditions(process, whole=whole)
     for entry in where:
         cards.check_conditions(process, entry.name, entry.vdd, entry.temp)
     cells = [logic.cell(name) for name in cell_names]
@@ -274,34 +370,39 @@ def _run(process, cell_names, pool):
     reference_levels = configuration.thresholds(reference)
     pincaps = pool.map(_pincap_job, [Bench(cell, reference, kit_models, reference_levels)
                                      for cell in cells], progress=f"validate {process} pincap")
-    capacitances = {cell.name: input_capacitances(found) for cell, found in zip(cells, pincaps)}
+    capacitances = {cell.name: input_capacitances(pins) for cell, pins in zip(cells, pincaps)}
 
     # transient decks
-    parts = {}
-    for entry in where:
-        for cell in cells:
-            slews = library_slews(entry.name, cell) if entry.built else None
-            parts[cell.name, entry.name] = batches(points(cell, capacitances[cell.name], slews))
-    jobs, keys = [], []
-    for entry in where:
-        levels = configuration.thresholds(entry)
-        for cell in cells:
-            for part, chosen in enumerate(parts[cell.name, entry.name]):
-                for name, models in zip(MODEL_SETS, (card_models, kit_models)):
-                    jobs.append((Bench(cell, entry, models, levels), chosen, f"{name}_{part}"))
-                    keys.append((cell.name, entry.name, name, part))
-    results = dict(zip(keys, pool.map(_transient_job, jobs, progress=f"validate {process}")))
+    copies = plan(where, cells, capacitances, found)
+    if not copies:
+        raise ValidationError("the left-out items of the cell configuration leave nothing to judge")
+    thresholds = {entry.name: configuration.thresholds(entry) for entry in where
+                  if entry.name in copies}
+    jobs = decks(where, copies, dict(zip(MODEL_SETS, (card_models, kit_models))), thresholds)
+    results = dict(zip([key for key, _ in jobs],
+                       pool.map(_transient_job, [job for _, job in jobs],
+                                progress=f"validate {process}")))
 
-    # figures of each condition
+    # figures of each condition and cell
     figures = []
     for entry in where:
+        if entry.name not in copies:
+            continue
+        parts = len(batches(copies[entry.name]))
+        measured = {name: [value for part in range(parts)
+                           for value in results[(entry.name, name, part)]]
+                    for name in MODEL_SETS}
+        for name, values in measured.items():
+            if len(values) != len(copies[entry.name]):
+                raise ValidationError(f"{entry.name}: {len(values)} {name} results for "
+                                      f"{len(copies[entry.name])} copies")
         for cell in cells:
-            own = parts[cell.name, entry.name]
-            found = [point for chosen in own for point in chosen]
-            measured = {name: [value for part in range(len(own))
-                               for value in results[(cell.name, entry.name, name, part)]]
-                        for name in MODEL_SETS}
-            figures += compare(cell.name, entry.name, found, measured)
+            mine = [k for k, (own, _) in enumerate(copies[entry.name]) if own.name == cell.name]
+            if mine:
+                figures += compare(cell.name, entry.name,
+                                   [copies[entry.name][k][1] for k in mine],
+                                   {name: [values[k] for k in mine]
+                                    for name, values in measured.items()})
     return figures, capacitances
 
 
@@ -328,16 +429,34 @@ def print_figures(figures):
         print(f"worst_ratio_{condition} = {worst(own, lambda figure: figure.ratio).ratio:.4f}")
 
 
-def write_report(process, figures, capacitances, path=REPORT):
+def worst_points(figures, count=WORST_COUNT):
+    """The count figures of largest ratio, largest first, the first of equals
+    first."""
+    return sorted(figures, key=lambda figure: -figure.ratio)[:count]
+
+
+def _arc(figure):
+    state = "" if figure.when == "1" else f" when {figure.when}"
+    return f"{figure.arc}{state}"
+
+
+def write_report(process, figures, capacitances, path=None, run_name=None, whole=False):
+    path = path or (REPORT if whole else SAMPLE_REPORT)
     ratio = worst(figures, lambda figure: figure.ratio)
-    where = {entry.name: entry for entry in conditions(process)}
+    where = {entry.name: entry for entry in conditions(process, whole=whole)}
+    if unknown := sorted({figure.condition for figure in figures} - set(where)):
+        raise ValidationError(f"figures of {', '.join(unknown)}, which are no condition of the "
+                              f"{'whole set' if whole else 'sample'}")
     pins = "; ".join(f"{cell} {pin} {farads * 1e15:.3f} fF" for cell, found in capacitances.items()
                      for pin, farads in found.items())
+    played = "the whole validation set" if whole else "CI's sample of the validation set"
+    generated = f"in the run '{run_name}'" if run_name else "outside a named run"
     lines = [
         "# Validation playback",
         "",
-        "Generated by `postcorner validate`. Do not edit. Every arc is played back with the "
-        "fitted cards and with the kit's models at each condition, at the reference points "
+        f"Generated by `postcorner validate` {generated}. Do not edit. Every arc is played "
+        f"back with the fitted cards and with the kit's models at each condition of {played} "
+        "and at the built corners at the held-out temperature, at the reference points "
         f"(input slew {', '.join(f'{slew * 1e12:g}' for slew in REFERENCE_SLEWS)} ps at "
         f"{FANOUT} times the input capacitance) and over the slew index at "
         f"{INDEX_LOAD * 1e15:g} fF, the library's own index at a built corner and the "
@@ -347,7 +466,21 @@ def write_report(process, figures, capacitances, path=REPORT):
         f"{ALLOWED_FLOOR * 1e12:g} ps, the larger.",
         "",
         f"The worst ratio of error to allowance is {ratio.ratio:.3f}, at {ratio.where()}. "
-        "The table gives the worst point of each condition and figure.",
+        f"The first table gives the {WORST_COUNT} worst points.",
+        "",
+        "| Ratio | V | T (C) | Cell | Arc | Edge | Figure | Slew (ps) | Load (fF) | Kit (ps) "
+        "| Card - kit (ps) | Error (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for found in worst_points(figures):
+        entry = where[found.condition]
+        lines.append(f"| {found.ratio:.3f} | {entry.vdd:.2f} | {entry.temp:g} | {found.cell} | "
+                     f"{_arc(found)} | {found.edge} | {found.kind} | {found.slew * 1e12:.4g} | "
+                     f"{found.load * 1e15:.4g} | {found.kit * 1e12:.2f} | "
+                     f"{found.error * 1e12:+.2f} | {100 * found.relative:.2f} |")
+    lines += [
+        "",
+        "The second table gives the worst point of each condition and figure.",
         "",
         "| Condition | V | T (C) | Figure | Ratio | Kit (ps) | Card - kit (ps) | Error (%) | Point |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -357,10 +490,9 @@ def write_report(process, figures, capacitances, path=REPORT):
         for kind in KINDS:
             own = [figure for figure in figures if (figure.condition, figure.kind) == (condition, kind)]
             found = worst(own, lambda figure: figure.ratio)
-            state = "" if found.when == "1" else f" when {found.when}"
             lines.append(f"| {condition} | {entry.vdd:.2f} | {entry.temp:g} | {kind} | "
                          f"{found.ratio:.3f} | {found.kit * 1e12:.2f} | {found.error * 1e12:+.2f} | "
-                         f"{100 * found.relative:.2f} | {found.cell} {found.arc}{state} "
+                         f"{100 * found.relative:.2f} | {found.cell} {_arc(found)} "
                          f"{found.edge}, {found.slew * 1e12:.4g} ps, {found.load * 1e15:.4g} fF |")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.with_name(path.name + ".partial").write_text("\n".join(lines) + "\n")

@@ -202,3 +202,31 @@ def test_publish_of_a_view_older_than_the_cards_fails(tree, stale_view):
 def test_publish_without_cards_fails(tree):
     with pytest.raises(PublishError, match="no cards in"):
         publish.run("ff", [])
+
+
+# ---- Validation report -------------------------------------------------------
+
+VALIDATION = "# Validation playback\n\nThe worst ratio of error to allowance is 0.9.\n"
+
+
+def test_publish_copies_a_validation_report_newer_than_the_cards(tree):
+    (tree / "build" / "reports" / "validation.md").write_text(VALIDATION)
+    written = publish.run("tt", ["tt_025C_1v80"])
+    assert "reports/validation.md" in [path.relative_to(tree).as_posix() for path in written]
+    assert (tree / "reports" / "validation.md").read_text() == VALIDATION
+
+
+@pytest.mark.parametrize("state", ["missing", "older"])
+def test_publish_leaves_a_missing_or_older_validation_report_as_committed(tree, state, capsys):
+    (tree / "reports").mkdir()
+    (tree / "reports" / "validation.md").write_text("committed\n")
+    if state == "older":
+        report = tree / "build" / "reports" / "validation.md"
+        report.write_text(VALIDATION)
+        built = (tree / "build" / "cards" / "tt" / "nfet_01v8.spice").stat().st_mtime
+        os.utime(report, (built - 1, built - 1))
+    written = publish.run("tt", ["tt_025C_1v80"])
+    assert "reports/validation.md" not in [path.relative_to(tree).as_posix() for path in written]
+    assert (tree / "reports" / "validation.md").read_text() == "committed\n"
+    assert ("older than the cards" if state == "older" else "not built") in capsys.readouterr().err
+    assert (tree / "reports" / "devices.md").read_text() == REPORT

@@ -191,10 +191,21 @@ def test_compare_missing_or_garbled_results_fail(measured, message):
 def test_conditions_of_tt():
     found = validation.conditions("tt")
     assert [entry.name for entry in found] == [
-        "tt_000C_1v28", "tt_000C_1v44", "tt_000C_1v76",
-        "tt_100C_1v28", "tt_100C_1v44", "tt_100C_1v76", "tt_100C_1v80"]
-    assert [entry.threshold_source for entry in found] == ["tt_025C_1v80"] * 6 + ["tt_100C_1v80"]
+        "tt_n30C_1v05", "tt_115C_1v05", "tt_n30C_1v93", "tt_115C_1v93",
+        "tt_n30C_1v28", "tt_000C_1v28", "tt_100C_1v28", "tt_000C_1v44", "tt_100C_1v44",
+        "tt_000C_1v76", "tt_100C_1v76", "tt_100C_1v80"]
+    assert [entry.threshold_source for entry in found] == ["tt_025C_1v80"] * 11 + ["tt_100C_1v80"]
     assert validation.condition_name("tt", 1.28, -40) == "tt_n40C_1v28"
+
+
+def test_whole_set_of_tt():
+    found = validation.conditions("tt", whole=True)
+    names = [entry.name for entry in found]
+    assert len(names) == 31 and len(set(names)) == 31
+    assert names[:6] == ["tt_n30C_1v05", "tt_n30C_1v28", "tt_n30C_1v44", "tt_n30C_1v62",
+                         "tt_n30C_1v76", "tt_n30C_1v93"]
+    assert names[-2:] == ["tt_115C_1v93", "tt_100C_1v80"]
+    assert set(entry.name for entry in validation.conditions("tt")) <= set(names)
 
 
 def test_conditions_of_a_process_without_corners_fail():
@@ -238,7 +249,8 @@ def test_validation_points_come_from_the_corner_file(tmp_path):
     path.write_text("[validation]\nvdd = [1.5]\ntemp = []\n")
     with pytest.raises(ValidationError, match="lists no supply or temperature"):
         validation.validation_points(path)
-    assert validation.validation_points() == ([1.28, 1.44, 1.76], [0.0, 100.0])
+    assert validation.validation_points() == ([1.05, 1.28, 1.44, 1.62, 1.76, 1.93],
+                                              [-30.0, 0.0, 45.0, 100.0, 115.0])
 
 
 def test_input_capacitance_is_the_mean_of_the_largest_rise_and_fall():
@@ -351,3 +363,231 @@ def test_playback_matches_a_plain_deck(tmp_path, cache):
         assert slew == pytest.approx(plain[f"{edge}_slew"], rel=CHECK_MATCH), f"{edge} slew"
     # the edges differ by more than the match, so a swapped edge would fail above
     assert abs(plain["rise_delay"] / plain["fall_delay"] - 1) > 3 * CHECK_MATCH
+
+
+# ---- CI's sample -----------------------------------------------------------
+
+SAMPLE_FILE = """[validation]
+vdd  = [1.05, 1.28, 1.93]
+temp = [-30, 0, 115]
+{sample}
+"""
+
+
+def sample_file(tmp_path, sample):
+    path = tmp_path / "corners.toml"
+    path.write_text(SAMPLE_FILE.format(sample=sample))
+    return path
+
+
+def test_sample_holds_the_chosen_points():
+    # the corners of the domain, 1.28 V cold, and the first set at 0 C and 100 C
+    assert validation.sample_points() == [
+        (1.05, -30.0), (1.05, 115.0), (1.93, -30.0), (1.93, 115.0),
+        (1.28, -30.0), (1.28, 0.0), (1.28, 100.0), (1.44, 0.0), (1.44, 100.0),
+        (1.76, 0.0), (1.76, 100.0)]
+
+
+def test_sample_points_of_a_file(tmp_path):
+    path = sample_file(tmp_path, "sample = [[1.28, -30], [1.93, 115]]")
+    assert validation.sample_points(path) == [(1.28, -30.0), (1.93, 115.0)]
+
+
+@pytest.mark.parametrize("sample, message", [
+    ("", "gives no sample"),
+    ("sample = []", "gives no sample"),
+    ("sample = [[1.28]]", r"sample point 1 \(\[1.28\]\) is no \[V, T\] pair"),
+    ("sample = [[1.28, -30, 0]]", "sample point 1 .* is no \\[V, T\\] pair"),
+    ("sample = [[1.28, '-30']]", "sample point 1 .* is no \\[V, T\\] pair"),
+    ("sample = [[1.28, true]]", "sample point 1 .* is no \\[V, T\\] pair"),
+    ("sample = [1.28, -30]", "sample point 1 .* is no \\[V, T\\] pair"),
+    ("sample = [[1.28, -30], [1.44, 0]]", r"sample point 2 \(1.44 V, 0 C\) is no point of the whole set"),
+    ("sample = [[1.28, -40]]", r"sample point 1 \(1.28 V, -40 C\) is no point of the whole set"),
+    ("sample = [[1.280000002, -30]]", "is no point of the whole set"),
+    ("sample = [[1.28, -30], [1.93, 0], [1.28, -30]]", r"sample point 3 \(1.28 V, -30 C\) is given twice"),
+    ("sample = [[1.28, -30], [1.2800000005, -30]]", "sample point 2 .* is given twice"),
+])
+def test_missing_garbled_outside_or_doubled_sample_points_fail(tmp_path, sample, message):
+    with pytest.raises(ValidationError, match=message):
+        validation.sample_points(sample_file(tmp_path, sample))
+
+
+def test_a_point_just_inside_the_match_is_the_set_point(tmp_path):
+    path = sample_file(tmp_path, "sample = [[1.2800000005, -30]]")
+    assert validation.sample_points(path) == [(1.28, -30.0)]
+
+
+@pytest.mark.parametrize("table, message", [
+    ("vdd = [1.28, 1.28]\ntemp = [0]\nsample = [[1.28, 0]]", "vdd lists a value twice"),
+    ("vdd = [1.28]\ntemp = [0, 0]\nsample = [[1.28, 0]]", "temp lists a value twice"),
+    ("vdd = [1.28, 'x']\ntemp = [0]\nsample = [[1.28, 0]]", "no \\[validation\\] table"),
+])
+def test_whole_set_with_a_value_twice_or_garbled_fails(tmp_path, table, message):
+    path = tmp_path / "corners.toml"
+    path.write_text(f"[validation]\n{table}\n")
+    with pytest.raises(ValidationError, match=message):
+        validation.sample_points(path)
+
+
+# ---- Spec rows of the sample -----------------------------------------------
+
+SIGNOFF = Path(__file__).parents[1] / "signoff" / "postcorner.toml"
+
+
+def sample_row_differences(config, names):
+    """Sample conditions without their row, and validation rows of other
+    conditions or with another figure or limit."""
+    rows = {row["name"]: row for row in config.get("spec", [])
+            if row.get("name", "").startswith("validation_tt_")}
+    lacking = [name for name in names if f"validation_{name}" not in rows]
+    wrong = sorted(key for key, row in rows.items()
+                   if key.removeprefix("validation_") not in names
+                   or row.get("figure") != f"validation.worst_ratio_{key.removeprefix('validation_')}"
+                   or row.get("max") != 1)
+    return lacking, wrong
+
+
+def test_every_sample_condition_has_its_spec_row():
+    import tomllib
+    config = tomllib.loads(SIGNOFF.read_text())
+    names = [entry.name for entry in validation.conditions("tt") if not entry.built]
+    assert sample_row_differences(config, names) == ([], [])
+    assert any(row["name"] == "validation_worst_ratio" for row in config["spec"])
+
+
+def test_a_sample_condition_without_its_row_or_a_row_of_another_is_found():
+    row = {"name": "validation_tt_n30C_1v28", "figure": "validation.worst_ratio_tt_n30C_1v28", "max": 1}
+    config = {"spec": [row]}
+    assert sample_row_differences(config, ["tt_n30C_1v28", "tt_000C_1v28"]) == (["tt_000C_1v28"], [])
+    assert sample_row_differences(config, []) == ([], ["validation_tt_n30C_1v28"])
+    for key, value in (("figure", "validation.worst_ratio"), ("max", 1.01)):
+        config = {"spec": [row | {key: value}]}
+        assert sample_row_differences(config, ["tt_n30C_1v28"]) == ([], ["validation_tt_n30C_1v28"])
+
+
+# ---- Decks of a condition --------------------------------------------------
+
+NAND = "sky130_fd_sc_hd__nand3_1"
+
+
+def two_cells():
+    return [logic.cell(INVERTER), logic.cell(NAND)]
+
+
+def sample_plan(found=(), where=None):
+    where = where or [entry for entry in validation.conditions("tt") if not entry.built]
+    capacitances = {INVERTER: {"A": 4 * FF}, NAND: {pin: 2 * FF for pin in ("A", "B", "C")}}
+    return where, validation.plan(where, two_cells(), capacitances, list(found))
+
+
+def test_every_cell_of_a_condition_shares_one_deck_for_each_model_set():
+    where, copies = sample_plan()
+    per_arc = 2 * (len(validation.REFERENCE_SLEWS) + len(axis(SLEW_MIN, SLEW_MAX)))
+    for entry in where:
+        assert len(copies[entry.name]) == 4 * per_arc
+    found = validation.decks(where, copies, {"card": "* card", "kit": "* kit"},
+                             {entry.name: {} for entry in where})
+    assert len(found) == 2 * len(where)
+    assert len({title for _, (_, title) in found}) == len(found)
+    for (condition, model_set, part), (pairs, title) in found:
+        assert part == 0 and title == f"{condition}_{model_set}_0"
+        assert {bench.cell.name for bench, _ in pairs} == {INVERTER, NAND}
+        assert {bench.models for bench, _ in pairs} == {f"* {model_set}"}
+        assert {bench.corner.name for bench, _ in pairs} == {condition}
+
+
+@pytest.mark.parametrize("count, limit, sizes", [
+    (4, 4, [4]), (5, 4, [2, 3]), (9, 4, [3, 3, 3]), (1, 4, [1]), (256, 256, [256]), (257, 256, [128, 129])])
+def test_decks_split_by_count_only_just_past_the_limit(count, limit, sizes):
+    found = validation.batches(list(range(count)), limit)
+    assert [len(part) for part in found] == sizes
+    assert [k for part in found for k in part] == list(range(count))
+
+
+def test_a_condition_past_the_limit_splits_into_parts_of_both_model_sets(monkeypatch):
+    where, copies = sample_plan(where=[condition("tt_n30C_1v28")])
+    monkeypatch.setattr(validation, "DECK_COPIES", len(copies["tt_n30C_1v28"]) - 1)
+    found = validation.decks(where, copies, {"card": "* cards", "kit": "* kit"}, {"tt_n30C_1v28": {}})
+    assert [key for key, _ in found] == [("tt_n30C_1v28", "card", 0), ("tt_n30C_1v28", "kit", 0),
+                                         ("tt_n30C_1v28", "card", 1), ("tt_n30C_1v28", "kit", 1)]
+    played = [pairs for _, (pairs, _) in found]
+    assert [point for bench, point in played[0] + played[2]] == \
+        [point for _, point in copies["tt_n30C_1v28"]]
+
+
+def test_a_built_corner_plays_the_library_index_of_its_held_arcs():
+    asked = []
+
+    def slews_of(corner, cell, arcs):
+        asked.append((corner, cell.name, tuple(arcs)))
+        return {name: [5 * PS, 1500 * PS] for name in arcs}
+
+    capacitances = {INVERTER: {"A": 4 * FF}, NAND: {pin: 2 * FF for pin in ("A", "B", "C")}}
+    copies = validation.plan([condition("tt_100C_1v80")], two_cells(), capacitances, [], slews_of)
+    assert asked == [("tt_100C_1v80", INVERTER, ("A->Y",)),
+                     ("tt_100C_1v80", NAND, ("A->Y", "B->Y", "C->Y"))]
+    assert len(copies["tt_100C_1v80"]) == 4 * 2 * (len(validation.REFERENCE_SLEWS) + 2)
+
+
+def test_mixed_deck_gives_the_figures_of_one_deck_a_cell(tmp_path, cache):
+    # Both cells in one card deck against a deck of each cell alone; the
+    # shared time steps move a figure by far less than its allowance.
+    entry = condition("tt_n30C_1v28")
+    levels = configuration.thresholds(entry)
+    models = cards.models("tt")
+    benches, copies = {}, []
+    for cell in two_cells():
+        arc = cell.arcs[0]
+        benches[cell.name] = Bench(cell, entry, models, levels)
+        copies += [(benches[cell.name], Point(arc, arc.states[0], edge, CHECK_SLEW, CHECK_LOAD))
+                   for edge in logic.EDGES]
+    together = validation._transient_job((copies, "together"), tmp_path)
+    alone = []
+    for name, bench in benches.items():
+        alone += validation.measure(bench, [point for own, point in copies if own is bench],
+                                    tmp_path, "alone")
+    assert "sky130_fd_sc_hd__nand3_1" in (tmp_path / "together" / "together.sp").read_text()
+    for (delay, slew), (single_delay, single_slew) in zip(together, alone):
+        assert abs(delay - single_delay) < 0.05 * allowance(single_delay)
+        assert abs(slew - single_slew) < 0.05 * allowance(single_slew)
+
+
+# ---- Report of the whole set -----------------------------------------------
+
+def test_report_lists_the_five_worst_points_in_either_order(tmp_path):
+    #                     kit (ps)  card (ps)  condition        ratio
+    figures = [figure(100 * PS, 103 * PS, "tt_n30C_1v28"),      # 0.6
+               figure(100 * PS, 96 * PS, "tt_n30C_1v62"),       # 0.8
+               figure(20 * PS, 22.5 * PS, "tt_115C_1v93"),      # 1.25
+               figure(20 * PS, 19.8 * PS, "tt_045C_1v05"),      # 0.1
+               figure(200 * PS, 209 * PS, "tt_n30C_1v62"),      # 0.9
+               figure(20 * PS, 21 * PS, "tt_000C_1v44"),        # 0.5
+               figure(20 * PS, 20.4 * PS, "tt_100C_1v80")]      # 0.2
+    figures += [figure(50 * PS, 50.1 * PS, found.condition, kind="transition") for found in figures]
+    name = "postcorner validate tt 2000-01-01T00:00Z at commit 0000000"
+    for order in (figures, figures[::-1]):
+        path = validation.write_report("tt", order, {INVERTER: {"A": 4 * FF}},
+                                       tmp_path / "validation.md", name, whole=True)
+        text = path.read_text()
+        assert f"Generated by `postcorner validate` in the run '{name}'" in text
+        assert "the whole validation set" in text
+        assert "The worst ratio of error to allowance is 1.250" in text
+        rows = [line for line in text.splitlines() if line.startswith("| ") and line[2].isdigit()]
+        assert [row.split(" | ")[0] for row in rows] == ["| 1.250", "| 0.900", "| 0.800", "| 0.600", "| 0.500"]
+        assert rows[0] == (f"| 1.250 | 1.93 | 115 | {INVERTER} | A->Y | fall | delay | 100 | 0.5 | "
+                           "20.00 | +2.50 | 12.50 |")
+        conditions = [line for line in text.splitlines() if line.startswith("| tt_")]
+        assert len(conditions) == 2 * 6
+
+
+def test_report_of_a_condition_outside_its_set_fails(tmp_path):
+    figures = [figure(100 * PS, 103 * PS, "tt_045C_1v05")]
+    with pytest.raises(ValidationError, match="figures of tt_045C_1v05, which are no condition of "
+                                              "the sample"):
+        validation.write_report("tt", figures, {INVERTER: {"A": 4 * FF}}, tmp_path / "v.md")
+
+
+def test_worst_points_keep_the_first_of_equals():
+    first, second = figure(100 * PS, 104 * PS, "tt_000C_1v28"), figure(100 * PS, 96 * PS, "tt_100C_1v28")
+    assert validation.worst_points([first, second], 1) == [first]
+    assert validation.worst_points([second, first], 1) == [second]
