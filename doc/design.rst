@@ -594,6 +594,41 @@ capacitance is the charge drawn from the pin's source over a 1.5 ns ramp with
 the output loaded, rise and fall apart. One transient deck holds up to 64 cell
 copies.
 
+A cell, an arc or a corner that misses is left out of the library by a
+committed decision, as an unpublished bin is. Each left-out item is a
+``[[left_out]]`` table of ``config/cells.toml``, and the table gives its keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Key
+     - Value
+   * - ``cell``
+     - a cell of ``config/cells.toml``, or ``all``
+   * - ``arc``
+     - an arc of that cell (``A->Y``), or ``all``
+   * - ``corner``
+     - a sample corner of ``config/corners.toml`` or a point of the whole
+       validation set (section 9), or ``all``
+   * - ``error``
+     - the measured error, with a figure in % or ps
+   * - ``run``
+     - the run that measured it, named as the steps name their runs
+       ('postcorner validate tt STAMP at commit HASH')
+
+``liberty`` writes no left-out item. An arc item drops that arc's timing
+groups and template, a cell item drops the cell group, and an item of every
+cell at one corner drops that corner's library and removes an older one, so
+that nothing publishes it. Each item left out is printed with its error and
+run. An item of every cell at every corner is refused, as are an unknown key,
+cell, arc or corner, an error without a figure, a run that is no run name and
+an item given twice. The validation bench plays only what the library holds
+(section 9). Every item needs a row ``plan:left_out:CELL/ARC/CORNER`` in
+``signoff/pending`` that gives a measured error, and a test fails on an item
+without its row and on a row without its item. No item is left out in this
+release.
+
 7 Sign-off
 ----------
 

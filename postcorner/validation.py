@@ -34,11 +34,12 @@ MODEL_SETS        = ("card", "kit")
 
 # ---- Decks -----------------------------------------------------------------
 
-# Every cell of one condition shares one deck for each model set, because the
-# kit's library takes about 9 s of a kit deck to read. A deck is split by
-# count only past DECK_COPIES, because every copy is integrated on the time
-# steps of all the others and the run time a copy grows with the deck.
-DECK_COPIES       = 256
+# Every cell of one condition shares a deck for each model set, because the
+# kit's library takes about 9 s of each kit deck to read. Past DECK_COPIES a
+# deck is split by count only, because each copy is integrated on the time
+# steps of all the others and the run time grows faster than the copies (six
+# cells, 484 copies: 281 s in one card deck, 123 s in eight).
+DECK_COPIES       = 64
 
 
 class ValidationError(SpiceError):

@@ -468,6 +468,7 @@ def test_a_sample_condition_without_its_row_or_a_row_of_another_is_found():
 # ---- Decks of a condition --------------------------------------------------
 
 NAND = "sky130_fd_sc_hd__nand3_1"
+BUFFER = "sky130_fd_sc_hd__buf_8"
 
 
 def two_cells():
@@ -481,25 +482,27 @@ def sample_plan(found=(), where=None):
 
 
 def test_every_cell_of_a_condition_shares_one_deck_for_each_model_set():
-    where, copies = sample_plan()
+    where = [entry for entry in validation.conditions("tt") if not entry.built]
+    cells = [logic.cell(INVERTER), logic.cell(BUFFER)]
+    copies = validation.plan(where, cells, {INVERTER: {"A": 4 * FF}, BUFFER: {"A": 2 * FF}}, [])
     per_arc = 2 * (len(validation.REFERENCE_SLEWS) + len(axis(SLEW_MIN, SLEW_MAX)))
     for entry in where:
-        assert len(copies[entry.name]) == 4 * per_arc
+        assert len(copies[entry.name]) == 2 * per_arc <= validation.DECK_COPIES
     found = validation.decks(where, copies, {"card": "* card", "kit": "* kit"},
                              {entry.name: {} for entry in where})
     assert len(found) == 2 * len(where)
     assert len({title for _, (_, title) in found}) == len(found)
     for (condition, model_set, part), (pairs, title) in found:
         assert part == 0 and title == f"{condition}_{model_set}_0"
-        assert {bench.cell.name for bench, _ in pairs} == {INVERTER, NAND}
+        assert {bench.cell.name for bench, _ in pairs} == {INVERTER, BUFFER}
         assert {bench.models for bench, _ in pairs} == {f"* {model_set}"}
         assert {bench.corner.name for bench, _ in pairs} == {condition}
 
 
 @pytest.mark.parametrize("count, limit, sizes", [
-    (4, 4, [4]), (5, 4, [2, 3]), (9, 4, [3, 3, 3]), (1, 4, [1]), (256, 256, [256]), (257, 256, [128, 129])])
+    (4, 4, [4]), (5, 4, [2, 3]), (9, 4, [3, 3, 3]), (1, 4, [1]), (64, 64, [64]), (65, 64, [32, 33]), (129, 64, [43, 43, 43])])
 def test_decks_split_by_count_only_just_past_the_limit(count, limit, sizes):
-    found = validation.batches(list(range(count)), limit)
+    found = validation.batches(list(range(count)), limit if limit != validation.DECK_COPIES else None)
     assert [len(part) for part in found] == sizes
     assert [k for part in found for k in part] == list(range(count))
 
