@@ -634,7 +634,7 @@ release.
 
 ``signoff/postcorner.toml`` includes the locked limits, lists the sample
 corners and the cells, the device gate bench and its rows, the validation
-bench and its row (section 9), the report bench and
+bench and its rows (section 9), the report bench and
 its row of stale figures, the committed views that must equal the build
 (``cards/``, ``lib/``) and the planted faults. The table gives each fault, the
 patch in ``tests/faults/`` that plants it in a copy and the item or test it
@@ -725,22 +725,58 @@ at (V,T) points that no fit has seen, once with the published cards
 the same kit netlist. It uses the characterisation benches, so the ramp,
 the thresholds and the delay and slew definitions are those of section 6.
 Each condition takes the kit's thresholds of the same corner where the kit
-ships it, and those of the reference corner (tt_025C_1v80) otherwise. The
-table gives the conditions at process tt.
+ships it, and those of the reference corner (tt_025C_1v80) otherwise.
+
+The validation set spans the surface domain at conditions that no fit sees.
+It is every pairing of 1.05, 1.28, 1.44, 1.62, 1.76 and 1.93 V with -30, 0,
+45, 100 and 115 C, 30 points named tt_n30C_1v05 to tt_115C_1v93, from the
+``[validation]`` table of ``config/corners.toml``. Every built corner at the
+held-out 100 C (tt_100C_1v80) is played beside it. CI plays a sample of the
+set, which is written in the same table before a gated run and was chosen by
+measured sensitivity. The table gives the sample and the reason for each
+point.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 34 66
 
-   * - Condition
-     - Source
-     - Names
-   * - 1.28, 1.44 and 1.76 V at 0 C and 100 C
-     - ``[validation]`` of ``config/corners.toml``
-     - tt_000C_1v28 .. tt_100C_1v76
-   * - every built corner at the held-out 100 C
-     - ``config/corners.toml``
-     - tt_100C_1v80
+   * - Points
+     - Reason
+   * - 1.05 V and 1.93 V at -30 C and 115 C
+     - the four corners of the domain
+   * - 1.28 V at -30 C
+     - the unfitted junction current shows most near 1.3 V cold. With the
+       first cards the worst ratio was 1.482 there (inv_2 rise delay at 5 ps
+       and 0.5 fF, 7.4 % fast), against 0.677 at 1.05 V and -30 C, where the
+       weak pfet_01v8_hvt pull-up stretches that delay to 213 ps and the same
+       error is 3.4 %
+   * - 1.28 V at 0 C and 100 C, 1.44 V and 1.76 V at 0 C and 100 C
+     - the first validation set, which left out the cold end
+
+The sample is refused where a point is no [V, T] pair of numbers, lies
+outside the whole set or is given twice, and where the table has no sample.
+The table gives the two runs of the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Command
+     - Plays
+     - Report
+   * - ``postcorner validate --corner tt`` (signoff's bench, CI)
+     - the sample and tt_100C_1v80, 12 conditions
+     - ``build/reports/validation_sample.md``, never published
+   * - ``postcorner validate --corner tt --whole`` (``make validate``)
+     - the whole set and tt_100C_1v80, 31 conditions
+     - ``build/reports/validation.md``, published
+
+``make validate`` is run by hand outside CI. ``make publish`` copies its
+report to ``reports/validation.md`` only when it exists and is newer than the
+cards, and otherwise leaves the committed report as it was and says so. The
+report names its run, gives the worst ratio, the five worst points (ratio,
+V, T, cell, arc, edge, figure, slew, load, kit value and error) and the worst
+point of each condition and figure.
 
 Every arc, sensitising state and output edge is played at the three
 reference points of the surfaces (input slew 20, 100 and 500 ps at four times
@@ -755,12 +791,19 @@ mean of the largest rise and fall over its states as Liberty's
 16.45 fF). It is one number at every condition and for both model sets, so
 the reference points do not move with the cards or with V and T.
 
+The bench judges what the library holds. A cell, arc or corner left out by a
+``[[left_out]]`` item (section 6) is not played, and a condition at which
+every item is left out prints no figure, so its row fails until the row goes
+with the decision.
+
 The error of a delay or slew is the card's value minus the kit's. It is
 allowed 5 % of the kit's value or 2 ps, whichever is larger. The step prints
-the figures below for the ``[[bench]]`` named ``validation``, and the
-``[[spec]]`` row ``validation_worst_ratio`` holds ``worst_ratio`` to at most 1.
-It also writes the worst point of each condition and figure to
-``build/reports/validation.md``, which is not published.
+the figures below for the ``[[bench]]`` named ``validation``. The
+``[[spec]]`` row ``validation_worst_ratio`` holds ``worst_ratio`` to at most
+1, and one row for each condition of the sample, named
+``validation_CONDITION`` (``validation_tt_n30C_1v28``), holds
+``worst_ratio_CONDITION`` to at most 1. A test compares these rows with the
+sample.
 
 .. list-table::
    :header-rows: 1
@@ -792,17 +835,112 @@ pass on a comparison of one model set with itself. The planted fault
 ``pfet_threshold_shifted`` (VTH0 of pfet_01v8_hvt 20 mV more negative in the
 card writer) must fail the row.
 
-For inv_2 the step runs one transient deck a condition and model set (12
-decks of 22 copies at the validation points and 2 of 38 at tt_100C_1v80) and
-one pin capacitance deck, and every deck is cached.
-A kit deck takes about 10 s, of which 9 s is reading the kit's library, and a
-card deck 0.6 s. With an empty cache the playback took 46 s on two workers.
-The step took 32 s on three workers with only the pin capacitance deck
-cached. Both were measured on a shared machine whose load stood at 8 to 10.
-From the cache the step takes 4 s. Signoff
-starts a command without corners once for each sample corner at the same
-time, so runs of the step take turns on a lock file in ``build/runs`` and the
-later one reads the cache.
+Every cell of one condition is played in one transient deck for each model
+set, because reading the kit's library takes about 10 s of each kit deck on
+one core, while a card deck of inv_2 takes 0.7 s. Past 64 copies a deck is
+split by count only, into parts as even as they go, because every copy is
+integrated on the time steps of all the others. The table gives the run
+time of the six cells of ``config/cells.toml`` at 1.28 V and -30 C (484
+copies) with the cards on one worker, and the largest change of a figure
+against the single deck, as a share of its allowance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Decks
+     - Copies a deck
+     - Run time (s)
+     - Largest change
+   * - 1
+     - 484
+     - 281
+     - none
+   * - 2
+     - 242
+     - 235
+     - 0.026
+   * - 4
+     - 121
+     - 194
+     - 0.055
+   * - 8
+     - 60 or 61
+     - 123
+     - 0.056
+
+For inv_2 the step runs 24 transient decks of 22 copies for the sample and
+62 for the whole set (38 copies at tt_100C_1v80), and one pin capacitance
+deck, and every deck is cached. The table gives the run time on two workers
+from an empty cache, on a machine shared with other runs whose load stood at
+5 to 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Command
+     - Decks
+     - Run time (s)
+     - Worst ratio
+   * - ``postcorner validate --corner tt -j 2``
+     - 25
+     - 94
+     - 1.482
+   * - ``postcorner validate --corner tt --whole -j 2``
+     - 63
+     - 230
+     - 1.482
+
+From the cache the sample takes 5 s. Signoff starts a command without
+corners once for each sample corner at the same time, so runs of the step
+take turns on a lock file in ``build/runs`` and the later one reads the
+cache.
+
+With the cards of this release the whole set misses at two points, both
+cold. The first is the junction miss that the sample was chosen to hold
+(ratio 1.482 at 1.28 V and -30 C). The second is inv_2's fall delay at 1.5 ns
+input slew and 0.5 fF at 1.62 V and -30 C, 17.97 ps with the kit and 2.26 ps
+(12.6 %) slower with the cards, a ratio of 1.129. The table gives that delay
+with each flavour's card in turn in place of the kit's model, from the bench
+and from the same deck at a step of at most 0.1 ps with reltol 1e-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Models
+     - Bench (ps)
+     - Fine steps (ps)
+   * - kit
+     - 17.979
+     - 17.995
+   * - both cards
+     - 20.236
+     - 20.252
+   * - nfet_01v8 card, kit pfet
+     - 18.733
+     - 18.760
+   * - pfet_01v8_hvt card, kit nfet
+     - 19.470
+     - 19.489
+
+The fine steps move each delay by under 0.03 ps, so the deck and the
+measurement are not the cause. The two cards add their shares (0.75 ps and
+1.49 ps). At 0.5 fF and a slow ramp the output falls about 200 ps after the
+static transfer curve would have it, because the nfet must also remove the
+charge that the rising input couples in through the pfet's gate-drain
+capacitance, so the delay moves with that capacitance. Near the crossing
+(input 0.82 V, output 0.81 V) the pfet card's gate-drain capacitance is
+7.8 % above the kit's (0.205 fF), while the static currents of both cards
+are within 1.3 % of the kit's and the switching voltage of the cell is
+within 0.2 mV. Scaling the pfet card's overlap and fringe
+capacitance (CGDO, CGSO, CGDL, CGSL, CF) by 0.9 in a copy moved the delay
+with that card by -1.05 ps, and by 0.8 by -2.10 ps. The miss therefore
+belongs to the C-V fit of pfet_01v8_hvt, whose gate-to-node capacitance
+already stands in ``signoff/pending`` as a listed miss, with about a third
+from the nfet_01v8 card (current about 0.7 % low near threshold at -30 C).
+No fit was changed.
 
 10 Bad input
 ------------

@@ -904,3 +904,88 @@ of 437 served, and each of the 173 cells refused only for its windows
 stopping in ngspice; with CR-7 fixed, 194 are served),
 the window edges and forms listed in section 6 of the design, and the inv_2
 libraries rebuilt from an empty cache byte for byte equal to ``lib/``.
+
+12 Validation over the V-T domain
+---------------------------------
+
+The review of the V-T validation domain (Design review of the postcorner
+architecture) found that the first validation set left out the cold end, that
+its decks would not scale to the larger set, and that a miss had no
+committed way out of the library. The table gives those findings with the
+test or run that now stands for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - DR-19
+     - high
+     - The first set (1.28 to 1.76 V at 0 C and 100 C) left out the cold
+       end, where the unfitted junction current shows. With the first cards
+       the worst ratio was 1.482 at 1.28 V and -30 C (inv_2 rise delay at
+       5 ps and 0.5 fF, 7.4 % fast) but only 0.677 at 1.05 V and -30 C, where
+       the weak pfet_01v8_hvt pull-up stretches the delay to 213 ps.
+     - Fixed. The whole set spans 1.05 to 1.93 V and -30 C to 115 C, and
+       CI's sample, chosen by measured sensitivity and written in
+       ``config/corners.toml`` before a gated run, holds 1.28 V at -30 C with
+       a spec row of its own (``validation_tt_n30C_1v28``). Run: the junction
+       current fault in signoff's faults check. Tests
+       ``test_sample_holds_the_chosen_points`` and
+       ``test_every_sample_condition_has_its_spec_row``.
+   * - DR-21
+     - medium
+     - Loading the kit's models costs 10 s a deck on one core, so one deck
+       for each cell and condition would multiply the cost of the larger set
+       by the count of cells.
+     - Fixed. Every cell of one condition shares one deck for each model
+       set, split by count only past 64 copies, and the budget table is
+       restated from measured CI step times. Run: the CI step times of this
+       landing. Tests
+       ``test_every_cell_of_a_condition_shares_one_deck_for_each_model_set``,
+       ``test_decks_split_by_count_only_just_past_the_limit`` and
+       ``test_mixed_deck_gives_the_figures_of_one_deck_a_cell``.
+   * - DR-22
+     - medium
+     - A cell, arc or corner that misses had no way out of the library but
+       a pending row, which nothing tied to what the library holds.
+     - Fixed. A ``[[left_out]]`` item of ``config/cells.toml`` names it with
+       its measured error and run, ``liberty`` writes no left-out item, the
+       bench judges what the library holds, and a test requires a
+       ``signoff/pending`` row for every item and none for any other. Tests
+       ``test_an_item_without_its_row_fails_and_with_it_passes``,
+       ``test_a_row_without_its_item_fails``, ``test_garbled_item_fails``,
+       ``test_liberty_writes_no_left_out_arc`` and
+       ``test_bench_judges_only_what_the_library_holds``.
+
+The whole set was then played with the cards of this release (run
+'postcorner validate tt 2026-12-20T20:46Z at commit 8ca9c3b'). The table gives each miss it found, and each stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - VD-1
+     - high
+     - inv_2 rise delay at 5 ps and 0.5 fF at 1.28 V and -30 C is 3.07 ps
+       (7.41 %) faster with the cards than with the kit, a ratio of 1.482,
+       so ``validation_worst_ratio`` and ``validation_tt_n30C_1v28`` fail.
+     - Open. The junction current is unfitted in these cards, and the
+       junction current stage fits it. Row ``plan:vt:miss_tt_n30C_1v28``.
+   * - VD-2
+     - medium
+     - inv_2 fall delay at 1.5 ns and 0.5 fF at 1.62 V and -30 C is 2.26 ps
+       (12.57 %) slower with the cards, a ratio of 1.129. The point is not
+       in CI's sample.
+     - Open, a fit miss (postcorner design, section 9). The pfet_01v8_hvt
+       card gives two thirds of it through its gate-drain capacitance, 7.8 %
+       above the kit's at the crossing, and the nfet_01v8 card a third. No
+       fit was changed. Row ``plan:vt:miss_tt_n30C_1v62``.

@@ -181,7 +181,7 @@ def transient_copies(copies, span, folder, title="arc"):
     if not all(bench.shares_deck(first) for bench, _ in copies):
         raise SpiceError(f"{Path(folder) / title}.sp: copies of one deck differ in corner, "
                          "models or thresholds")
-    cells = list(dict.fromkeys(bench.cell for bench, _ in copies))
+    cells = list({bench.cell.name: bench.cell for bench, _ in copies}.values())
     ramps = [bench.ramp(input_edge(point.state, point.edge), point.slew) for bench, point in copies]
     t0 = LEAD + max(before for _, before in ramps)
     stop = t0 + max(full - before for full, before in ramps) + span

@@ -6,7 +6,7 @@ import fcntl
 import math
 from dataclasses import dataclass
 
-from . import cards, configuration, fits, left_out, liberty, logic, runner, sweep
+from . import cards, configuration, left_out, liberty, logic, runner, sweep
 from .benches import SPAN_FLOOR, Bench, Point, finished_copies, pin_capacitance
 from .configuration import Corner, condition_name
 from .grid import LOAD_MIN, SLEW_MAX, SLEW_MIN, axis
@@ -35,7 +35,7 @@ MODEL_SETS        = ("card", "kit")
 # ---- Decks -----------------------------------------------------------------
 
 # Every cell of one condition shares a deck for each model set, because the
-# kit's library takes about 9 s of each kit deck to read. Past DECK_COPIES a
+# kit's library takes about 10 s of each kit deck to read. Past DECK_COPIES a
 # deck is split by count only, because each copy is integrated on the time
 # steps of all the others and the run time grows faster than the copies (six
 # cells, 484 copies: 281 s in one card deck, 123 s in eight).

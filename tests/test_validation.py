@@ -594,3 +594,13 @@ def test_worst_points_keep_the_first_of_equals():
     first, second = figure(100 * PS, 104 * PS, "tt_000C_1v28"), figure(100 * PS, 96 * PS, "tt_100C_1v28")
     assert validation.worst_points([first, second], 1) == [first]
     assert validation.worst_points([second, first], 1) == [second]
+
+
+def test_copies_of_one_deck_with_other_models_or_corners_fail(tmp_path):
+    entry, other = condition("tt_n30C_1v28"), condition("tt_000C_1v28")
+    levels = configuration.thresholds(entry)
+    cell, found = inverter_points(CHECK_SLEW, CHECK_LOAD)
+    for second in (Bench(cell, entry, "* kit", levels), Bench(cell, other, "* cards", levels)):
+        copies = [(Bench(cell, entry, "* cards", levels), found[0]), (second, found[1])]
+        with pytest.raises(spice.SpiceError, match="copies of one deck differ"):
+            validation._transient_job((copies, "mixed"), tmp_path)

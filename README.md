@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. `build/venv/bin/python -m postcorner validate` plays the cells back with the cards and with the kit's models at the validation points and the unseen corners. Each step also runs alone as `build/venv/bin/python -m postcorner STEP` with `--corner` and `-j`, and `build/venv/bin/python -m postcorner STEP --help` gives what it reads and writes.
+`make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. `build/venv/bin/python -m postcorner validate` plays the cells back with the cards and with the kit's models at CI's sample of the validation points and at the unseen corners. `make validate` plays the whole validation set of 30 points over the V-T domain outside CI and writes `build/reports/validation.md`, which `make publish` copies to `reports/` while it is newer than the cards. Each step also runs alone as `build/venv/bin/python -m postcorner STEP` with `--corner` and `-j`, and `build/venv/bin/python -m postcorner STEP --help` gives what it reads and writes.
 
 A step that cannot run (ngspice missing or failing, a card that ngspice rejects, a fit, table, cache entry or configuration file that cannot be read, a process corner that is not configured) exits 1 with one line naming the file and leaves every earlier output in place. `doc/design.rst` section 10 lists the cases and their tests.
 
@@ -60,6 +60,8 @@ This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_
 Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model at any other drawn length or finger width, because the gate judged no other. nfet_01v8_lvt L 0.18 um misses the gate, so its card has no model near that length, and the bin stands in `signoff/pending` with its figures. The nfet_01v8 L 0.15 um fit was chosen after held-out figures had been seen (stage 1 of the first extraction, polished), and every longer nfet_01v8 bin starts from it. The device report says so. nfet_01v8_lvt L 0.15 um took its stage 1 from the stall pilot, whose rule was adopted on fitting losses. A minimum-length bin costs 60 to 63 worker-minutes and a longer bin 26 to 34, against the target of 30, which stands in `signoff/pending`.
 
 With these cards, `signoff run signoff/postcorner.toml` in the CI runs of commit 7dbb6d2 ended SIGNOFF PASS. Its spec check held the 28 device gate rows of the fourteen published bins, the validation row and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps. The windows left the inv_2 libraries byte for byte as they were, because its devices sit at the swept geometry, so its figures are those of the previous release: the validation playback at 1.28, 1.44 and 1.76 V at 0 C and 100 C and at tt_100C_1v80 gave a worst ratio of error to allowance of 0.666 (rise delay at tt_000C_1v28, 5 ps input slew and 0.5 fF, 1.33 ps faster than the kit), and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All thirteen planted faults of `doc/design.rst` section 7 were caught, and the rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
+
+The validation set now spans 1.05 V to 1.93 V and -30 C to 115 C, and CI plays a sample of 11 of its 30 points (postcorner design, section 9). With these cards the sample's worst ratio is 1.482 at 1.28 V and -30 C (inv_2 rise delay at 5 ps and 0.5 fF, 3.07 ps fast), where the unfitted junction current shows, so the spec check of sign-off fails its rows `validation_worst_ratio` and `validation_tt_n30C_1v28` until the cards of the junction current stage land. The whole set (run 'postcorner validate tt 2026-12-20T20:46Z at commit 8ca9c3b') also misses at 1.62 V and -30 C (ratio 1.129, inv_2 fall delay at 1.5 ns and 0.5 fF), a fit miss of the pfet_01v8_hvt gate-drain capacitance. Both misses stand in `signoff/pending`.
 
 The table gives the time of each step of `.ci/run` on clean clones of commit 7dbb6d2 with an empty HOME on two cores each, once with Debian's Python 3.13 first on the PATH (`taskset -c 0,1`) and once with the machine's Python 3.11 (`taskset -c 2,3`), run side by side. In both the tests also ran two listed misses. The budget is 60 minutes on two cores.
 
