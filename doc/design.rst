@@ -841,33 +841,52 @@ one core, while a card deck of inv_2 takes 0.7 s. Past 64 copies a deck is
 split by count only, into parts as even as they go, because every copy is
 integrated on the time steps of all the others. The table gives the run
 time of the six cells of ``config/cells.toml`` at 1.28 V and -30 C (484
-copies) with the cards on one worker, and the largest change of a figure
-against the single deck, as a share of its allowance.
+copies) on one worker, and the largest change of a figure against the first
+split of the same models, as a share of its allowance.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 20 20 20 20
 
-   * - Decks
+   * - Models
+     - Decks
      - Copies a deck
      - Run time (s)
      - Largest change
-   * - 1
+   * - cards
+     - 1
      - 484
      - 281
      - none
-   * - 2
+   * - cards
+     - 2
      - 242
      - 235
      - 0.026
-   * - 4
+   * - cards
+     - 4
      - 121
      - 194
      - 0.055
-   * - 8
+   * - cards
+     - 8
      - 60 or 61
      - 123
      - 0.056
+   * - kit
+     - 8
+     - 60 or 61
+     - 346
+     - none
+   * - kit
+     - 16
+     - 30 or 31
+     - 345
+     - 0.055
+
+At about 60 copies the time that a smaller kit deck saves is spent again on
+reading the kit's library, so the limit of 64 sits where the kit's decks
+cost least.
 
 For inv_2 the step runs 24 transient decks of 22 copies for the sample and
 62 for the whole set (38 copies at tt_100C_1v80), and one pin capacitance
