@@ -884,9 +884,10 @@ split of the same models, as a share of its allowance.
      - 345
      - 0.055
 
-At about 60 copies the time that a smaller kit deck saves is spent again on
-reading the kit's library, so the limit of 64 sits where the kit's decks
-cost least.
+The kit's decks cost the same at 30 and at 61 copies, because the time that
+the smaller decks save is spent again on reading the kit's library, so the
+limit of 64 takes the fewer decks. It was set from the card runs before the
+kit runs were made.
 
 For inv_2 the step runs 24 transient decks of 22 copies for the sample and
 62 for the whole set (38 copies at tt_100C_1v80), and one pin capacitance
