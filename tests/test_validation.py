@@ -604,3 +604,23 @@ def test_copies_of_one_deck_with_other_models_or_corners_fail(tmp_path):
         copies = [(Bench(cell, entry, "* cards", levels), found[0]), (second, found[1])]
         with pytest.raises(spice.SpiceError, match="copies of one deck differ"):
             validation._transient_job((copies, "mixed"), tmp_path)
+
+
+def test_worst_ratio_of_each_condition_in_either_order(capsys):
+    cold = [figure(100 * PS, 103 * PS, "tt_n30C_1v28"), figure(100 * PS, 94 * PS, "tt_n30C_1v28")]
+    warm = [figure(20 * PS, 22.1 * PS, "tt_115C_1v93"), figure(20 * PS, 21 * PS, "tt_115C_1v93")]
+    for order in (cold + warm, warm[::-1] + cold[::-1]):
+        validation.print_figures(order)
+        printed = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+        assert float(printed["worst_ratio_tt_n30C_1v28"]) == pytest.approx(1.2)
+        assert float(printed["worst_ratio_tt_115C_1v93"]) == pytest.approx(1.05)
+        assert float(printed["worst_ratio"]) == pytest.approx(1.2)
+
+
+def test_whole_set_step_without_cards_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cards, "BUILT", tmp_path / "cards")
+    monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
+    assert main(["validate", "--corner", "tt", "--whole", "-j", "1"]) == 1
+    printed = capsys.readouterr()
+    assert f"no cards in {tmp_path / 'cards' / 'tt'}" in printed.err
+    assert "worst_ratio" not in printed.out
