@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from postcorner import cards, configuration, logic, runner, spice, validation
+from postcorner import benches, cards, configuration, logic, runner, spice, validation
 from postcorner.__main__ import main
 from postcorner.benches import Bench, Point
 from postcorner.grid import LOAD_MIN, SLEW_MAX, SLEW_MIN, axis
@@ -538,15 +538,15 @@ def test_mixed_deck_gives_the_figures_of_one_deck_a_cell(tmp_path, cache):
     entry = condition("tt_n30C_1v28")
     levels = configuration.thresholds(entry)
     models = cards.models("tt")
-    benches, copies = {}, []
+    by_cell, copies = {}, []
     for cell in two_cells():
         arc = cell.arcs[0]
-        benches[cell.name] = Bench(cell, entry, models, levels)
-        copies += [(benches[cell.name], Point(arc, arc.states[0], edge, CHECK_SLEW, CHECK_LOAD))
+        by_cell[cell.name] = Bench(cell, entry, models, levels)
+        copies += [(by_cell[cell.name], Point(arc, arc.states[0], edge, CHECK_SLEW, CHECK_LOAD))
                    for edge in logic.EDGES]
     together = validation._transient_job((copies, "together"), tmp_path)
     alone = []
-    for name, bench in benches.items():
+    for name, bench in by_cell.items():
         alone += validation.measure(bench, [point for own, point in copies if own is bench],
                                     tmp_path, "alone")
     assert "sky130_fd_sc_hd__nand3_1" in (tmp_path / "together" / "together.sp").read_text()
@@ -624,3 +624,20 @@ def test_whole_set_step_without_cards_exits_non_zero(tmp_path, monkeypatch, caps
     printed = capsys.readouterr()
     assert f"no cards in {tmp_path / 'cards' / 'tt'}" in printed.err
     assert "worst_ratio" not in printed.out
+
+
+def test_slow_ramp_at_light_load_matches_fine_steps(tmp_path, cache, monkeypatch):
+    # At 1.5 ns and 0.5 fF the delay is a few tens of ps and the 2 ps floor
+    # governs, so the bench's steps must hold it far inside that floor.
+    entry = validation.conditions("tt", whole=True)[3]
+    assert entry.name == "tt_n30C_1v62"
+    cell, found = inverter_points(SLEW_MAX, LOAD_MIN)
+    bench = Bench(cell, entry, cards.models("tt"), configuration.thresholds(entry))
+    played = validation.measure(bench, found, tmp_path / "runs", "bench")
+    monkeypatch.setattr(benches, "OPTIONS",
+                        "klu method=gear reltol=1e-5 trtol=1 chgtol=1e-18 abstol=1e-12")
+    monkeypatch.setattr(benches, "STEPS", 40000)
+    fine = validation.measure(bench, found, tmp_path / "runs", "fine")
+    for (delay, slew), (fine_delay, fine_slew) in zip(played, fine):
+        assert abs(delay - fine_delay) < 0.05 * validation.ALLOWED_FLOOR, (delay, fine_delay)
+        assert abs(slew - fine_slew) < 0.01 * fine_slew, (slew, fine_slew)
