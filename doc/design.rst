@@ -946,7 +946,9 @@ and from the same deck at a step of at most 0.1 ps with reltol 1e-5.
      - 19.489
 
 The fine steps move each delay by under 0.03 ps, so the deck and the
-measurement are not the cause. The two cards add their shares (0.75 ps and
+measurement are not the cause, and a test holds the bench there within a
+twentieth of the 2 ps floor
+(``test_slow_ramp_at_light_load_matches_fine_steps``). The two cards add their shares (0.75 ps and
 1.49 ps). At 0.5 fF and a slow ramp the output falls about 200 ps after the
 static transfer curve would have it, because the nfet must also remove the
 charge that the rising input couples in through the pfet's gate-drain
