@@ -441,6 +441,19 @@ def _arc(figure):
     return f"{figure.arc}{state}"
 
 
+def left_out_lines(found):
+    """Report lines naming every left-out item with its measured error and
+    run, because the bench no longer plays them."""
+    if not found:
+        return ["", f"No cell, arc or corner is left out by {configuration.CELLS.name}."]
+    lines = ["", f"The bench does not play the items that {configuration.CELLS.name} leaves out "
+                 "of the library. The table gives each with the error and run that left it out.",
+             "", "| Cell | Arc | Corner | Measured error | Run |", "|---|---|---|---|---|"]
+    lines += [f"| {item.cell} | {item.arc} | {item.corner} | {item.error} | {item.run} |"
+              for item in found]
+    return lines
+
+
 def write_report(process, figures, capacitances, path=None, run_name=None, whole=False):
     path = path or (REPORT if whole else SAMPLE_REPORT)
     ratio = worst(figures, lambda figure: figure.ratio)
@@ -495,6 +508,7 @@ def write_report(process, figures, capacitances, path=None, run_name=None, whole
                          f"{found.ratio:.3f} | {found.kit * 1e12:.2f} | {found.error * 1e12:+.2f} | "
                          f"{100 * found.relative:.2f} | {found.cell} {_arc(found)} "
                          f"{found.edge}, {found.slew * 1e12:.4g} ps, {found.load * 1e15:.4g} fF |")
+    lines += left_out_lines(left_out.items())
     path.parent.mkdir(parents=True, exist_ok=True)
     path.with_name(path.name + ".partial").write_text("\n".join(lines) + "\n")
     path.with_name(path.name + ".partial").replace(path)

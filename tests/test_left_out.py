@@ -26,10 +26,15 @@ ITEM = {"cell": INVERTER, "arc": "A->Y", "corner": "tt_n30C_1v28",
         "error": "rise delay 3.07 ps (7.4 %) fast, ratio 1.48", "run": RUN}
 
 
+LEFT_OUT    = "# ---- Left-out items"
+
+
 def written(tmp_path, *entries, raw=None):
-    """A copy of config/cells.toml with the given items, and a raw top-level
-    line before its tables."""
-    lines = [raw or "", configuration.CELLS.read_text()]
+    """A copy of config/cells.toml with the given items in place of its own,
+    and a raw top-level line before its tables."""
+    cells = configuration.CELLS.read_text().split(LEFT_OUT)[0]
+    assert "[[left_out]]" not in cells
+    lines = [raw or "", cells]
     for entry in entries:
         lines.append("[[left_out]]")
         lines += [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
@@ -45,8 +50,17 @@ def test_committed_items_stand_on_the_pending_list_and_no_other_row():
     assert left_out.pending_differences(found, PENDING.read_text()) == ([], [])
 
 
-def test_nothing_is_left_out_today():
-    assert left_out.items() == []
+def test_the_committed_item_is_the_cold_fall_delay_of_inv_2():
+    assert [item.key for item in left_out.items()] == [
+        f"plan:left_out:{INVERTER}/A->Y/tt_n30C_1v62"]
+
+
+def test_report_names_every_left_out_item_and_says_when_there_is_none(tmp_path):
+    found = left_out.items(written(tmp_path, ITEM))
+    lines = validation.left_out_lines(found)
+    assert [line for line in lines if line.startswith(f"| {INVERTER} ")] == [
+        f"| {INVERTER} | A->Y | tt_n30C_1v28 | {found[0].error} | {found[0].run} |"]
+    assert validation.left_out_lines([])[-1].startswith("No cell, arc or corner is left out")
 
 
 # ---- Pending rows ----------------------------------------------------------
