@@ -148,7 +148,8 @@ def _step(args):
             for r in results:
                 verdict = "pass" if r["passed"] else "MISS"
                 print(f"{r['flavour']} L {r['length']:.2f}: above threshold {r['above_pct']:.2f} %, "
-                      f"below threshold {r['below_dec']:.4f} decade, {verdict}")
+                      f"below threshold {r['below_dec']:.4f} decade, "
+                      f"bulk current {r['bulk_dec']:.4f} decade, {verdict}")
         elif args.step == "characterise":
             from . import cards, characterise
             names = configuration.corner_names(args.corner, args.at)

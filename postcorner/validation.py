@@ -479,7 +479,8 @@ def write_report(process, figures, capacitances, path=None, run_name=None, whole
         f"it is allowed {100 * ALLOWED_SHARE:g} % of the kit's value or "
         f"{ALLOWED_FLOOR * 1e12:g} ps, the larger.",
         "",
-        f"The worst ratio of error to allowance is {ratio.ratio:.3f}, at {ratio.where()}. "
+        f"The worst ratio of error to allowance is {ratio.ratio:.3f}, at {ratio.where()}, "
+        "over what the library holds (the left-out items are listed at the end). "
         f"The first table gives the {WORST_COUNT} worst points.",
         "",
         "| Ratio | V | T (C) | Cell | Arc | Edge | Figure | Slew (ps) | Load (fF) | Kit (ps) "
