@@ -692,8 +692,8 @@ cell, arc or corner, an error without a figure, a run that is no run name and
 an item given twice. The validation bench plays only what the library holds
 (section 9). Every item needs a row ``plan:left_out:CELL/ARC/CORNER`` in
 ``signoff/pending`` that gives a measured error, and a test fails on an item
-without its row and on a row without its item. No item is left out in this
-release.
+without its row and on a row without its item. One item is left out in this
+release, inv_2's A->Y at tt_n30C_1v62 (section 9).
 
 7 Sign-off
 ----------
@@ -964,7 +964,8 @@ For inv_2 the step runs 24 transient decks of 22 copies for the sample and
 62 for the whole set (38 copies at tt_100C_1v80), and one pin capacitance
 deck, and every deck is cached. The table gives the run time on two workers
 from an empty cache, on a machine shared with other runs whose load stood at
-5 to 10.
+5 to 10, with the cards whose junction current group was still at ngspice's
+defaults.
 
 .. list-table::
    :header-rows: 1
@@ -983,16 +984,22 @@ from an empty cache, on a machine shared with other runs whose load stood at
      - 230
      - 1.482
 
+With the cards of stage 3c the worst ratio of the sample is 0.414 (inv_2
+fall delay at 1.5 ns and 0.5 fF at 1.44 V and 0 C, 2.61 ps slow), and that
+of the whole set over what the library holds is 0.875 (the same delay at
+1.62 V and 0 C, 1.75 ps slow), in the run 'postcorner validate tt
+2026-12-20T21:18Z at commit 6229860', whose report is ``reports/validation.md``.
 From the cache the sample takes 5 s. Signoff starts a command without
 corners once for each sample corner at the same time, so runs of the step
 take turns on a lock file in ``build/runs`` and the later one reads the
 cache.
 
-With the cards of this release the whole set misses at two points, both
-cold. The first is the junction miss that the sample was chosen to hold
-(ratio 1.482 at 1.28 V and -30 C). The second is inv_2's fall delay at 1.5 ns
-input slew and 0.5 fF at 1.62 V and -30 C, 17.97 ps with the kit and 2.26 ps
-(12.6 %) slower with the cards, a ratio of 1.129. The table gives that delay
+With the junction current group at ngspice's defaults the whole set missed
+at two points, both cold. The first was the junction miss that the sample was
+chosen to hold (ratio 1.482 at 1.28 V and -30 C), which stage 3c mends (0.293
+there with its cards). The second is inv_2's fall delay at 1.5 ns input slew
+and 0.5 fF at 1.62 V and -30 C, 17.97 ps with the kit and 2.26 ps (12.6 %)
+slower with the cards, a ratio of 1.129, with and without stage 3c. The table gives that delay
 with each flavour's card in turn in place of the kit's model, from the bench
 and from the same deck at a step of at most 0.1 ps with reltol 1e-5.
 
@@ -1033,7 +1040,10 @@ with that card by -1.05 ps, and by 0.8 by -2.10 ps. The miss therefore
 belongs to the C-V fit of pfet_01v8_hvt, whose gate-to-node capacitance
 already stands in ``signoff/pending`` as a listed miss, with about a third
 from the nfet_01v8 card (current about 0.7 % low near threshold at -30 C).
-No fit was changed.
+No fit was changed. inv_2's A->Y is therefore left out at tt_n30C_1v62 by
+``config/cells.toml``, with the error and run 'postcorner validate tt
+2026-12-20T21:12Z at commit 64780da', and its row stands in
+``signoff/pending`` until the gate charge is fitted again.
 
 10 Bad input
 ------------
@@ -1041,8 +1051,9 @@ No fit was changed.
 A step that cannot run exits with status 1, prints one line that names the
 file and the reason, and leaves every earlier output in place. A step never
 turns such a failure into a result. Only a cell that ran and failed its
-function check, or a cell that no published card serves, is left out of a
-library, and its reason is kept in ``build/char/CORNER/CELL.error``. A failed
+function check, a cell that no published card serves, or an item left out for
+a measured miss (section 6) is left out of a library. The reason of the
+first two is kept in ``build/char/CORNER/CELL.error``. A failed
 ngspice run is an error of the step, never a failed function check, so a
 cell's earlier tables are never deleted by it.
 

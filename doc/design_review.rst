@@ -937,7 +937,7 @@ test or run that now stands for each.
        ``test_sample_holds_the_chosen_points`` and
        ``test_every_sample_condition_has_its_spec_row``.
    * - DR-21
-     - medium
+     - high
      - Loading the kit's models costs 10 s a deck on one core, so one deck
        for each cell and condition would multiply the cost of the larger set
        by the count of cells.
@@ -961,9 +961,11 @@ test or run that now stands for each.
        ``test_liberty_writes_no_left_out_arc`` and
        ``test_bench_judges_only_what_the_library_holds``.
 
-The whole set was then played with the cards of this release (run
-'postcorner validate tt 2026-12-20T20:46Z at commit 8ca9c3b'). The table gives each miss it found, and each stands in
-``signoff/pending``.
+The whole set was first played with the cards whose junction current group
+was still at ngspice's defaults (run 'postcorner validate tt
+2026-12-20T20:46Z at commit 8ca9c3b'), and then with the cards of stage 3c
+(run 'postcorner validate tt 2026-12-20T21:12Z at commit 64780da'). The
+table gives each miss found and what became of it.
 
 .. list-table::
    :header-rows: 1
@@ -978,14 +980,25 @@ The whole set was then played with the cards of this release (run
      - inv_2 rise delay at 5 ps and 0.5 fF at 1.28 V and -30 C is 3.07 ps
        (7.41 %) faster with the cards than with the kit, a ratio of 1.482,
        so ``validation_worst_ratio`` and ``validation_tt_n30C_1v28`` fail.
-     - Open. The junction current is unfitted in these cards, and the
-       junction current stage fits it. Row ``plan:vt:miss_tt_n30C_1v28``.
+     - Fixed by stage 3c (NJS, IJTHSFWD). With its cards the worst ratio at
+       1.28 V and -30 C is 0.293 (inv_2 fall transition at 664 ps and 0.5 fF,
+       1.02 ps fast). The junction current fault, which writes the nfet_01v8
+       card without the group, must fail ``validation_tt_n30C_1v28``.
    * - VD-2
      - medium
      - inv_2 fall delay at 1.5 ns and 0.5 fF at 1.62 V and -30 C is 2.26 ps
-       (12.57 %) slower with the cards, a ratio of 1.129. The point is not
-       in CI's sample.
-     - Open, a fit miss (postcorner design, section 9). The pfet_01v8_hvt
-       card gives two thirds of it through its gate-drain capacitance, 7.8 %
-       above the kit's at the crossing, and the nfet_01v8 card a third. No
-       fit was changed. Row ``plan:vt:miss_tt_n30C_1v62``.
+       (12.57 %) slower with the cards, a ratio of 1.129, with and without
+       the junction current fitted. The point is not in CI's sample. The
+       kit's delay there is near zero, so the 2 ps floor binds, and the
+       same slow-input fall delay is 0.5 ps to 3.1 ps slow over the whole
+       set.
+     - Left out. The measurement was checked at a 0.1 ps step and reltol
+       1e-5, which moves each delay by under 0.03 ps. The pfet_01v8_hvt card
+       gives two thirds of the error through its gate-drain capacitance,
+       7.8 % above the kit's at the crossing, and the nfet_01v8 card a
+       third, while the static currents agree within 1.3 % and the switching
+       voltage within 0.2 mV. In scratch copies, 10 % less CF on the pfet
+       card moved the error from +2.26 ps to +1.66 ps and 20 % less CJSWGS
+       to -1.90 ps. The mend is a fit of the gate charge, not of this
+       method, so inv_2's A->Y is left out at tt_n30C_1v62 by
+       ``config/cells.toml``, with its row in ``signoff/pending``.
