@@ -787,6 +787,55 @@ the folders that hold a file are kept, because the message names the deck and
 log in them. ``build/venv/bin/python -m postcorner STEP --help`` gives what
 each step reads and writes.
 
+CI must finish within 60 minutes on a machine with two cores. The table gives
+the time of each step of ``.ci/run`` on clean clones of commit 3aab052 with
+an empty HOME on two cores, once with Python 3.13 and once with Python 3.11,
+beside the budget of each step. The tests step also makes the virtual
+environment, and sign-off runs its checks and then its planted faults. Run
+alone on two cores from an empty cache, the validation bench of CI's sample
+took 68 s of the checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Step
+     - Python 3.13 (s)
+     - Python 3.11 (s)
+     - Budget (min)
+   * - tools (apt)
+     - 5
+     - 5
+     - 3
+   * - tests (virtual environment, kit and card sweeps with Ib-Vd, 699
+       tests and 2 listed misses)
+     - 495
+     - 499
+     - 10
+   * - build (device gate, inv_2 at two corners, Liberty)
+     - 186
+     - 190
+     - 12
+   * - sign-off checks (liberty, logic, arcs, reference, rebuilt, and the
+       spec benches of the device gate, the validation sample and the report)
+     - 81
+     - 81
+     - 18
+   * - sign-off faults (15 planted faults)
+     - 457
+     - 436
+     - 12
+   * - total
+     - 1224
+     - 1211
+     - 60
+
+The tests grew by about 110 s over the previous landing (378 s and 392 s),
+from the Ib-Vd decks of the kit sweeps and the new tests, and sign-off by
+about 135 s (400 s and 384 s), from the larger validation sample and the two
+runs of the junction current fault. Each step stays within its budget with
+the rest of the tt sample still to be built.
+
 9 Validation playback
 ---------------------
 

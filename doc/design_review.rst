@@ -933,7 +933,9 @@ test or run that now stands for each.
        CI's sample, chosen by measured sensitivity and written in
        ``config/corners.toml`` before a gated run, holds 1.28 V at -30 C with
        a spec row of its own (``validation_tt_n30C_1v28``). Run: the junction
-       current fault in signoff's faults check. Tests
+       current fault (``junction_current_defaults_validation``) failed that
+       row in signoff's faults check in both CI runs of commit 3aab052,
+       while the row passed at 0.293 with the cards of stage 3c. Tests
        ``test_sample_holds_the_chosen_points`` and
        ``test_every_sample_condition_has_its_spec_row``.
    * - DR-21
@@ -943,8 +945,9 @@ test or run that now stands for each.
        by the count of cells.
      - Fixed. Every cell of one condition shares one deck for each model
        set, split by count only past 64 copies, and the budget table is
-       restated from measured CI step times. Run: the CI step times of this
-       landing. Tests
+       restated from measured CI step times (postcorner design, section 8).
+       Run: the CI runs of commit 3aab052 on two cores, 1224 s and 1211 s in
+       all, the validation sample 68 s alone. Tests
        ``test_every_cell_of_a_condition_shares_one_deck_for_each_model_set``,
        ``test_decks_split_by_count_only_just_past_the_limit`` and
        ``test_mixed_deck_gives_the_figures_of_one_deck_a_cell``.

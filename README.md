@@ -37,41 +37,41 @@ scikit-learn joins the dependencies with the V-T surfaces, which this release do
 
 ## 4 Results
 
-This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_01v8_lvt (W 0.65 um) at process corner tt in five length bins each (L 0.15, 0.18, 0.25, 0.50 and 1.00 um), and characterises sky130_fd_sc_hd__inv_2 at tt_025C_1v80 and tt_100C_1v80. Every stage of the extraction is a CMA-ES search followed by a bounded least-squares polish. The L 0.15 um bins start from ngspice's defaults and every longer bin starts stage 1 from the result of the next shorter one, as a pilot on fitting points decided (`doc/design.rst` section 3). The table gives the device gate figures on held-out points from `reports/devices.md` (run 'postcorner devices tt 2026-12-20T19:25Z at commit 0993661'). The limits are 5 % above threshold and 0.05 decade below.
+This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_01v8_lvt (W 0.65 um) at process corner tt in five length bins each (L 0.15, 0.18, 0.25, 0.50 and 1.00 um), and characterises sky130_fd_sc_hd__inv_2 at tt_025C_1v80 and tt_100C_1v80. Every stage of the extraction is a CMA-ES search followed by a bounded least-squares polish. The L 0.15 um bins start from ngspice's defaults and every longer bin starts stage 1 from the result of the next shorter one, as a pilot on fitting points decided (`doc/design.rst` section 3). Stage 3c fits the forward current of the drain junction (NJS and IJTHSFWD) on an Ib-Vd sweep at every fitting temperature, which a fast input edge reaches when it drives a lightly loaded output beyond the rail; it cost 0.17 to 0.20 worker-minutes a bin in the run 'postcorner extract tt 2026-12-20T20:21Z at commit 697831c'. The table gives the device gate figures on held-out points from `reports/devices.md` (run 'postcorner devices tt 2026-12-20T21:19Z at commit 6229860'). The limits are 5 % above threshold, 0.05 decade below it, and 0.05 decade for the forward bulk current at 100 C.
 
-| Flavour | L (um) | Above threshold | Below threshold | Published |
-|---|---|---|---|---|
-| nfet_01v8 | 0.15 | 1.16 % | 0.0071 decade | yes |
-| nfet_01v8 | 0.18 | 3.05 % | 0.0105 decade | yes |
-| nfet_01v8 | 0.25 | 2.61 % | 0.0070 decade | yes |
-| nfet_01v8 | 0.50 | 1.52 % | 0.0036 decade | yes |
-| nfet_01v8 | 1.00 | 1.27 % | 0.0021 decade | yes |
-| pfet_01v8_hvt | 0.15 | 1.85 % | 0.0113 decade | yes |
-| pfet_01v8_hvt | 0.18 | 1.54 % | 0.0088 decade | yes |
-| pfet_01v8_hvt | 0.25 | 0.65 % | 0.0068 decade | yes |
-| pfet_01v8_hvt | 0.50 | 0.25 % | 0.0105 decade | yes |
-| pfet_01v8_hvt | 1.00 | 0.15 % | 0.0014 decade | yes |
-| nfet_01v8_lvt | 0.15 | 4.86 % | 0.0188 decade | yes |
-| nfet_01v8_lvt | 0.18 | 6.50 % | 0.0278 decade | no, misses the gate |
-| nfet_01v8_lvt | 0.25 | 4.25 % | 0.0171 decade | yes |
-| nfet_01v8_lvt | 0.50 | 2.39 % | 0.0080 decade | yes |
-| nfet_01v8_lvt | 1.00 | 3.83 % | 0.0133 decade | yes |
+| Flavour | L (um) | Above threshold | Below threshold | Bulk current at 100 C | Published |
+|---|---|---|---|---|---|
+| nfet_01v8 | 0.15 | 1.16 % | 0.0071 decade | 0.0094 decade | yes |
+| nfet_01v8 | 0.18 | 3.05 % | 0.0105 decade | 0.0145 decade | yes |
+| nfet_01v8 | 0.25 | 2.61 % | 0.0070 decade | 0.0091 decade | yes |
+| nfet_01v8 | 0.50 | 1.52 % | 0.0036 decade | 0.0073 decade | yes |
+| nfet_01v8 | 1.00 | 1.27 % | 0.0021 decade | 0.0070 decade | yes |
+| pfet_01v8_hvt | 0.15 | 1.85 % | 0.0113 decade | 0.0093 decade | yes |
+| pfet_01v8_hvt | 0.18 | 1.54 % | 0.0088 decade | 0.0096 decade | yes |
+| pfet_01v8_hvt | 0.25 | 0.65 % | 0.0068 decade | 0.0099 decade | yes |
+| pfet_01v8_hvt | 0.50 | 0.25 % | 0.0105 decade | 0.0104 decade | yes |
+| pfet_01v8_hvt | 1.00 | 0.15 % | 0.0014 decade | 0.0108 decade | yes |
+| nfet_01v8_lvt | 0.15 | 4.86 % | 0.0188 decade | 0.0090 decade | yes |
+| nfet_01v8_lvt | 0.18 | 6.50 % | 0.0278 decade | 0.0135 decade | no, misses the gate |
+| nfet_01v8_lvt | 0.25 | 4.25 % | 0.0171 decade | 0.0119 decade | yes |
+| nfet_01v8_lvt | 0.50 | 2.39 % | 0.0080 decade | 0.0088 decade | yes |
+| nfet_01v8_lvt | 1.00 | 3.83 % | 0.0133 decade | 0.0074 decade | yes |
 
 Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model at any other drawn length or finger width, because the gate judged no other. nfet_01v8_lvt L 0.18 um misses the gate, so its card has no model near that length, and the bin stands in `signoff/pending` with its figures. The nfet_01v8 L 0.15 um fit was chosen after held-out figures had been seen (stage 1 of the first extraction, polished), and every longer nfet_01v8 bin starts from it. The device report says so. nfet_01v8_lvt L 0.15 um took its stage 1 from the stall pilot, whose rule was adopted on fitting losses. A minimum-length bin costs 60 to 63 worker-minutes and a longer bin 26 to 34, against the target of 30, which stands in `signoff/pending`.
 
-With these cards, `signoff run signoff/postcorner.toml` in the CI runs of commit 7dbb6d2 ended SIGNOFF PASS. Its spec check held the 28 device gate rows of the fourteen published bins, the validation row and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps. The windows left the inv_2 libraries byte for byte as they were, because its devices sit at the swept geometry, so its figures are those of the previous release: the validation playback at 1.28, 1.44 and 1.76 V at 0 C and 100 C and at tt_100C_1v80 gave a worst ratio of error to allowance of 0.666 (rise delay at tt_000C_1v28, 5 ps input slew and 0.5 fF, 1.33 ps faster than the kit), and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All thirteen planted faults of `doc/design.rst` section 7 were caught, and the rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
+With these cards, `signoff run signoff/postcorner.toml` in the CI runs of commit 3aab052 ended SIGNOFF PASS. Its spec check held the 42 device gate rows of the fourteen published bins, the validation rows and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps, and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All fifteen planted faults of `doc/design.rst` section 7 were caught, among them the junction current fault, which fails the nfet_01v8 L 0.15 um bulk current row and the validation row at 1.28 V and -30 C. The rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
 
-The validation set now spans 1.05 V to 1.93 V and -30 C to 115 C, and CI plays a sample of 11 of its 30 points (postcorner design, section 9). With these cards the sample's worst ratio is 1.482 at 1.28 V and -30 C (inv_2 rise delay at 5 ps and 0.5 fF, 3.07 ps fast), where the unfitted junction current shows, so the spec check of sign-off fails its rows `validation_worst_ratio` and `validation_tt_n30C_1v28` until the cards of the junction current stage land. The whole set (run 'postcorner validate tt 2026-12-20T20:46Z at commit 8ca9c3b') also misses at 1.62 V and -30 C (ratio 1.129, inv_2 fall delay at 1.5 ns and 0.5 fF), a fit miss of the pfet_01v8_hvt gate-drain capacitance. Both misses stand in `signoff/pending`.
+The validation set spans 1.05 V to 1.93 V and -30 C to 115 C in 30 points, and CI plays a sample of 11 of them beside tt_100C_1v80 (`doc/design.rst` section 9). With these cards the sample's worst ratio of error to allowance is 0.414 (inv_2 fall delay at 1.5 ns input slew and 0.5 fF at 1.44 V and 0 C, 2.61 ps slow), and at 1.28 V and -30 C, where the junction current at ngspice's defaults had given 1.482, it is 0.293. `make validate` played the whole set in the run 'postcorner validate tt 2026-12-20T21:18Z at commit 6229860', whose report is `reports/validation.md`. Its worst ratio over what the library holds is 0.875 (the same fall delay at 1.62 V and 0 C, 1.75 ps slow against a kit delay of -4.05 ps). One point misses: at 1.62 V and -30 C that fall delay is 2.26 ps (12.6 %) slow, a ratio of 1.129, two thirds of it from the pfet_01v8_hvt card's gate-drain capacitance. inv_2's A->Y is therefore left out of the library at tt_n30C_1v62 by `config/cells.toml` and stands in `signoff/pending` until the gate charge is fitted again.
 
-The table gives the time of each step of `.ci/run` on clean clones of commit 7dbb6d2 with an empty HOME on two cores each, once with Debian's Python 3.13 first on the PATH (`taskset -c 0,1`) and once with the machine's Python 3.11 (`taskset -c 2,3`), run side by side. In both the tests also ran two listed misses. The budget is 60 minutes on two cores.
+The table gives the time of each step of `.ci/run` on clean clones of commit 3aab052 with an empty HOME on two cores each, once with Debian's Python 3.13 first on the PATH (`taskset -c 0,1`) and once with the machine's Python 3.11 (`taskset -c 2,3`), run side by side. In both the tests also ran two listed misses. The budget is 60 minutes on two cores.
 
 | Step | Python 3.13 (s) | Python 3.11 (s) |
 |---|---|---|
-| tools | 4 | 4 |
-| tests (virtual environment, sweeps, cards and 609 tests) | 378 | 392 |
-| build (device gate, characterisation, Liberty) | 188 | 186 |
-| signoff | 400 | 384 |
-| total | 970 | 966 |
+| tools | 5 | 5 |
+| tests (virtual environment, sweeps, cards and 699 tests) | 495 | 499 |
+| build (device gate, characterisation, Liberty) | 186 | 190 |
+| signoff (checks, then 15 planted faults) | 538 | 517 |
+| total | 1224 | 1211 |
 
 ## 5 Layout
 
