@@ -50,6 +50,13 @@ BATCH_COPIES  = 64          # most cell copies in one transient deck
 
 # ---- Benches ---------------------------------------------------------------
 
+def even_parts(items, limit):
+    """items in consecutive parts of at most limit, as even as they go."""
+    count = math.ceil(len(items) / limit)
+    return [items[part * len(items) // count:(part + 1) * len(items) // count]
+            for part in range(count)]
+
+
 _COUNT_LOCK = threading.Lock()
 _COUNTS = {}
 

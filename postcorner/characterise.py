@@ -14,7 +14,7 @@ from pathlib import Path
 from . import cards
 from .benches import (BATCH_COPIES, PINCAP_LOAD, PINCAP_SLEW,
                       SEARCH_SLEW, SETTLE, SPAN_FLOOR, Bench, Point, expected_slew,
-                      deck_count, finished, pin_capacitance, reset_counts, search_load,
+                      deck_count, even_parts, finished, pin_capacitance, reset_counts, search_load,
                       transient, truth)
 from .configuration import (COLUMNS, CharacteriseError, corner, error_path,
                             record_path, table_path, thresholds)
@@ -95,9 +95,7 @@ def batches(plans):
     for bench in dict.fromkeys(plan.bench for plan in plans):
         needed = [(plan, key) for plan in plans if plan.bench is bench for key in plan.needed()]
         needed.sort(key=lambda pair: (pair[1][3], pair[1][2], pair[0].arc.name, pair[1][0], pair[1][1]))
-        count = math.ceil(len(needed) / BATCH_COPIES)
-        for part in range(count):
-            found.append((bench, needed[part * len(needed) // count:(part + 1) * len(needed) // count]))
+        found += [(bench, part) for part in even_parts(needed, BATCH_COPIES)]
     return found
 
 

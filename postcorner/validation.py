@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass
 
 from . import cards, configuration, left_out, liberty, logic, runner, sweep
-from .benches import SPAN_FLOOR, Bench, Point, finished_copies, pin_capacitance
+from .benches import SPAN_FLOOR, Bench, Point, even_parts, finished_copies, pin_capacitance
 from .configuration import Corner, condition_name
 from .grid import LOAD_MIN, SLEW_MAX, SLEW_MIN, axis
 from .logic import EDGES
@@ -256,9 +256,7 @@ def points(cell, capacitances, slews=None, arcs=None):
 
 def batches(found, limit=None):
     """Copies in decks of at most limit (DECK_COPIES) copies, as even as they go."""
-    count = math.ceil(len(found) / (limit or DECK_COPIES))
-    return [found[part * len(found) // count:(part + 1) * len(found) // count]
-            for part in range(count)]
+    return even_parts(found, limit or DECK_COPIES)
 
 
 # ---- Pool jobs -------------------------------------------------------------
