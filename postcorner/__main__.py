@@ -7,7 +7,7 @@ import signal
 import sys
 import time
 
-from . import configuration, kit, runner
+from . import configuration, kit, runner, spice
 from .spice import SpiceError
 
 # ---- Steps and their files --------------------------------------------------
@@ -32,7 +32,8 @@ HELP = (
     ("characterise", "Play the kit's cells back with the published cards.",
      "build/cards/CORNER, the kit's cell netlists and Liberty headers, config/cells.toml, "
      "config/corners.toml, config/devices.toml",
-     "build/char/NAME/CELL.csv.gz and CELL.json, or CELL.error for a cell left out"),
+     "build/char/NAME/CELL.csv.gz and CELL.json, or CELL.error beside the earlier tables for a "
+     "cell that it cannot characterise, which stops the step"),
     ("liberty", "Write one Liberty library for each sample corner.",
      "build/char/NAME, the kit's LEF, config/cells.toml, config/corners.toml",
      "build/lib/NAME/postcorner_NAME.lib"),
@@ -90,6 +91,9 @@ def main(argv=None):
     try:
         kit.check_corner(args.corner)
         configuration.check_process(args.corner)
+        args.jobs = _jobs(args)
+        for folder in _outputs(args):
+            spice.make_folder(folder)
         code = _step(args)
     except (SpiceError, kit.KitError, OSError) as err:
         print(f"postcorner {args.step}: {err}", file=sys.stderr)
@@ -103,6 +107,41 @@ def main(argv=None):
         signal.signal(signal.SIGTERM, previous)
     print(f"postcorner {args.step}: done in {time.monotonic() - start:.1f} s", file=sys.stderr)
     return code
+
+
+def _jobs(args):
+    """The worker count of -j, said where the cores cut it."""
+    count = runner.workers(args.jobs)
+    if args.jobs is not None and count != args.jobs:
+        print(f"postcorner {args.step}: -j {args.jobs} is more than the {count} cores this "
+              f"process may use, so {count} workers run", file=sys.stderr)
+    return count
+
+
+def _outputs(args):
+    """Folders that a step writes, checked before its first deck runs."""
+    from . import cards, devices, fits, liberty, publish, report, sweep, validation
+
+    pooled = [runner.RUNS, spice.CACHE]
+    if args.step == "sweep":
+        return pooled + [sweep.SWEEPS / args.corner]
+    if args.step == "extract":
+        return pooled + [fits.FITS / args.corner]
+    if args.step == "cards":
+        return [cards.BUILT]
+    if args.step == "devices":
+        return pooled + [devices.FIGURES, report.REPORT.parent, report.PLOTS / args.corner]
+    if args.step == "characterise":
+        return pooled + [configuration.CHAR / name
+                         for name in configuration.corner_names(args.corner, args.at)]
+    if args.step == "liberty":
+        return [liberty.library_path(name).parent
+                for name in configuration.corner_names(args.corner, args.at)]
+    if args.step == "publish":
+        return [publish.CARDS / args.corner, publish.LIB, publish.REPORTS]
+    if args.step == "validate":
+        return pooled + [validation.REPORT.parent, validation.SAMPLE_REPORT.parent]
+    return []
 
 
 def _step(args):

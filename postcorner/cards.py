@@ -335,8 +335,16 @@ def run(corner):
     finally:
         shutil.rmtree(partial, ignore_errors=True)
         if folder.is_dir():
-            shutil.rmtree(old, ignore_errors=True)
+            _remove(old)
     return [folder / name for name in written]
+
+
+def _remove(path):
+    # the old set may have been a plain file or a link where the folder belongs
+    if path.is_dir() and not path.is_symlink():
+        shutil.rmtree(path, ignore_errors=True)
+    elif path.exists() or path.is_symlink():
+        path.unlink()
 
 
 def _replace(folder, partial, old):
@@ -344,12 +352,12 @@ def _replace(folder, partial, old):
     # no set at all, so SIGINT and SIGTERM wait until both are done.
     held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
     try:
-        if folder.exists():
+        if folder.exists() or folder.is_symlink():
             folder.rename(old)
         try:
             partial.rename(folder)
         except OSError:
-            if old.exists():
+            if old.exists() or old.is_symlink():
                 old.rename(folder)
             raise
     finally:

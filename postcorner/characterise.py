@@ -8,10 +8,9 @@ import itertools
 import json
 import math
 import os
-import sys
 from pathlib import Path
 
-from . import cards
+from . import cards, configuration, spice
 from .benches import (BATCH_COPIES, PINCAP_LOAD, PINCAP_SLEW,
                       SEARCH_SLEW, SETTLE, SPAN_FLOOR, Bench, Point, expected_slew,
                       deck_count, even_parts, finished, pin_capacitance, reset_counts, search_load,
@@ -168,7 +167,7 @@ def table_rows(plans, capacitances):
 def write_table(path, rows):
     """Long table of measured figures, one row each, in SI units."""
     path = Path(path)
-    partial = path.with_name(path.name + ".partial")
+    partial = spice.partial_path(path)
     with gzip.open(partial, "wt", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
@@ -177,66 +176,75 @@ def write_table(path, rows):
     partial.replace(path)
 
 
-def _forget(corner_name, cell_name, *paths):
-    for path in paths:
-        path(corner_name, cell_name).unlink(missing_ok=True)
-
-
-def leave_out(corner_name, cell_name, text):
-    """Keeps a cell out of the corner's library with the reason in CELL.error."""
+def keep_error(corner_name, cell_name, text):
+    """Writes why a cell cannot be characterised to CELL.error, beside its
+    earlier tables, which liberty then refuses to use."""
     path = error_path(corner_name, cell_name)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    spice.make_folder(path.parent)
     path.write_text(text)
-    _forget(corner_name, cell_name, table_path, record_path)
-    print(text.rstrip(), file=sys.stderr)
+    return path
+
+
+def stop(corner_name, failures):
+    """Stops the step on the cells that cannot be characterised, each with
+    its reason on one line; failures maps a cell to (line, full text)."""
+    for name, (line, text) in failures.items():
+        keep_error(corner_name, name, f"{line}\n\n{text}")
+    raise CharacteriseError("; ".join(line for line, _ in failures.values()))
 
 
 # ---- Step ------------------------------------------------------------------
 
 def run(corner_name, models, cells, pool):
     """Characterises cells at a corner with a models text (.lib or .include
-    lines) and writes build/char/CORNER/CELL.csv.gz and CELL.json, or
-    CELL.error for a cell that no published card serves or whose transistors
-    miss its function."""
+    lines) and writes build/char/CORNER/CELL.csv.gz and CELL.json.
+
+    A cell that no published card serves, or whose transistors miss its
+    function, stops the step with CELL.error written beside its earlier
+    tables, which stay in place.
+    """
     where = corner(corner_name)
     levels = thresholds(where)
-    benches = []
-    for name in cells:
-        bench = Bench(cell(name), where, models, levels)
-        table_path(corner_name, name).parent.mkdir(parents=True, exist_ok=True)
-        # ngspice stops at a device outside the windows of its card, so such a
-        # cell is refused from the very netlist that its decks include
+    spice.make_folder(configuration.CHAR / corner_name)
+    benches = [Bench(cell(name), where, models, levels) for name in cells]
+
+    # refusal: ngspice stops at a device outside the windows of its card, so
+    # such a cell is refused from the very netlist that its decks include
+    refusals = {}
+    for bench in benches:
         if refused := cards.refusals(where.process, bench.cell.netlist):
-            leave_out(corner_name, name, f"{name} has devices that no published card serves:\n"
-                      + "".join(f"  {line}\n" for line in refused))
-        else:
-            benches.append(bench)
+            name = bench.cell.name
+            head = f"{name} at {corner_name} has devices that no published card serves"
+            refusals[name] = (f"{head}: {'; '.join(refused)}",
+                              f"{head}:\n" + "".join(f"  {line}\n" for line in refused))
+    if refusals:
+        stop(corner_name, refusals)
     reset_counts(cells)
 
     # function check
     checks = pool.map(_truth_job, benches, progress=f"truth {corner_name}")
-    working, truths = [], {}
+    failures, truths = {}, {}
     for bench, (rows, deck, errors) in zip(benches, checks):
         name = bench.cell.name
+        truths[name] = rows
         if errors:
-            text = f"{name} at {corner_name} fails its function check:\n" + "\n".join(errors) + "\n"
             kept = error_path(corner_name, name).with_suffix(".truth.sp")
             kept.write_text(deck)
-            text += f"deck {kept}\n"
-            leave_out(corner_name, name, text)
-            continue
-        _forget(corner_name, name, error_path)
-        working.append(bench)
-        truths[name] = rows
+            head = f"{name} at {corner_name} fails its function check"
+            failures[name] = (f"{head}: {errors[0]}"
+                              + (f" (and {len(errors) - 1} more vectors)" if len(errors) > 1 else ""),
+                              f"{head}:\n" + "\n".join(errors) + f"\ndeck {kept}\n")
+    if failures:
+        stop(corner_name, failures)
 
     # pin capacitance and load axis
-    jobs = [("pincap", bench) for bench in working]
-    jobs += [("search", bench, pin, edge) for bench in working
+    jobs = [("pincap", bench) for bench in benches]
+    jobs += [("search", bench, pin, edge) for bench in benches
              for pin in bench.cell.outputs if any(arc.pin == pin for arc in bench.cell.arcs)
              for edge in EDGES]
     found = dict(zip(map(_job_key, jobs), pool.map(_stage_job, jobs, progress=f"search {corner_name}")))
     plans, axes = [], {}
-    for bench in working:
+    for bench in benches:
         for arc in bench.cell.arcs:
             seen = {edge: found[("search", bench.cell.name, arc.pin, edge)][1] for edge in EDGES}
             heaviest = min(found[("search", bench.cell.name, arc.pin, edge)][0] for edge in EDGES)
@@ -266,7 +274,7 @@ def run(corner_name, models, cells, pool):
             break
 
     # output files
-    for bench in working:
+    for bench in benches:
         name = bench.cell.name
         own = [plan for plan in plans if plan.bench is bench]
         capacitances = found[("pincap", name)]
@@ -275,7 +283,9 @@ def run(corner_name, models, cells, pool):
             "cell": name, "corner": corner_name, "vdd": where.vdd, "temp": where.temp,
             "nom_process": where.nom_process, "models": shown_models(models),
             "thresholds": levels, "thresholds_from": where.threshold_source,
-            "function": {"result": "pass", "vectors": [
+            "function": {"result": "pass",
+                         "text": {pin: function.text for pin, function in bench.cell.functions},
+                         "vectors": [
                 {"inputs": inputs, "pin": pin, "volts": volts} for inputs, pin, volts in truths[name]]},
             "load_axis": {pin: axes[(name, pin)] for pin in bench.cell.outputs if (name, pin) in axes},
             "refinement": {plan.arc.name: {
@@ -286,8 +296,10 @@ def run(corner_name, models, cells, pool):
             "decks": deck_count(name),
         }
         path = record_path(corner_name, name)
-        path.with_name(path.name + ".partial").write_text(json.dumps(record, indent=1) + "\n")
-        path.with_name(path.name + ".partial").replace(path)
+        partial = spice.partial_path(path)
+        partial.write_text(json.dumps(record, indent=1) + "\n")
+        partial.replace(path)
+        error_path(corner_name, name).unlink(missing_ok=True)
         pins = []
         for pin in bench.cell.inputs:
             rise, fall = (max(farads for other, _, _, edge, farads in capacitances
@@ -295,7 +307,7 @@ def run(corner_name, models, cells, pool):
             pins.append(f"{pin} rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF")
         print(f"{name} {corner_name}: " + "; ".join(plan.summary() for plan in own)
               + "; " + "; ".join(pins) + f"; {deck_count(name)} ngspice runs")
-    return [bench.cell.name for bench in working]
+    return [bench.cell.name for bench in benches]
 
 
 def _job_key(job):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# configuration.py  Corners, cells, thresholds and characterisation file names
+# configuration.py  Corners, cells, validation points and file names
 # ----------------------------------------------------------------------------
 
 import math
@@ -18,8 +18,17 @@ COLUMNS   = ("figure", "pin", "related_pin", "state", "edge", "slew", "load", "v
 FIGURES   = ("delay", "transition", "capacitance")
 POINTS    = ("grid", "centre")     # a table point, or a midpoint checked against it
 
+# ---- Temperatures of the extraction -------------------------------------------
+
+FIT_TEMPS   = (-40, -10, 27, 60, 85, 125)       # C, seen by the fitting stages
+HELD_TEMP   = 100                               # C, seen by no fit
+
 
 class CharacteriseError(SpiceError):
+    pass
+
+
+class ValidationError(SpiceError):
     pass
 
 
@@ -183,6 +192,103 @@ def thresholds(corner, path=None):
                                     f"{stated['nom_temperature']:g} C, and {CORNERS} gives "
                                     f"{corner.vdd:g} V, {corner.temp:g} C for {corner.name}")
     return kit.thresholds(path)
+
+
+# ---- Validation points ------------------------------------------------------
+
+def reference_corner(process, path=None):
+    """The corner whose kit thresholds serve the corners the kit lacks."""
+    path = path or CORNERS
+    found = [entry for entry in corners(path).values() if entry.process == process]
+    if not found:
+        raise ValidationError(f"{path}: no corner of process {process}")
+    return corner(found[0].reference, path)
+
+
+def _numbers(values):
+    return isinstance(values, list) and all(
+        isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        for value in values)
+
+
+def _same(a, b):
+    return math.isclose(a, b, rel_tol=0, abs_tol=1e-9)
+
+
+def validation_points(path=None):
+    """Supplies (V) and temperatures (C) of the whole validation set.
+
+    The report calls every point unseen, so a temperature that a fitting
+    stage sees, and a point that is a sample corner of config/corners.toml,
+    are refused by name. A supply alone is no seen point, because the device
+    sweeps span every supply at every fitting temperature.
+    """
+    path = path or CORNERS
+    table = _toml(path).get("validation")
+    if not isinstance(table, dict) or not _numbers(table.get("vdd")) or not _numbers(table.get("temp")):
+        raise ValidationError(f"{path}: no [validation] table with lists vdd and temp")
+    volts = [float(v) for v in table["vdd"]]
+    temps = [float(t) for t in table["temp"]]
+    if not volts or not temps:
+        raise ValidationError(f"{path}: the [validation] table lists no supply or temperature")
+    for name, values in (("vdd", volts), ("temp", temps)):
+        if len(set(values)) != len(values):
+            raise ValidationError(f"{path}: [validation] {name} lists a value twice")
+    for temp in temps:
+        if any(_same(temp, fitted) for fitted in FIT_TEMPS):
+            raise ValidationError(f"{path}: [validation] temp {temp:g} C is a fitting temperature "
+                                  f"({', '.join(f'{t:g}' for t in FIT_TEMPS)} C), so no point "
+                                  "at it is unseen")
+    for entry in corners(path).values():
+        if any(_same(entry.vdd, v) for v in volts) and any(_same(entry.temp, t) for t in temps):
+            raise ValidationError(f"{path}: [validation] point {entry.vdd:g} V, {entry.temp:g} C "
+                                  f"is the sample corner {entry.name}, so it is no unseen point")
+    return volts, temps
+
+
+def sample_points(path=None):
+    """(V, T) points of CI's sample, each a point of the whole set."""
+    path = path or CORNERS
+    volts, temps = validation_points(path)
+    sample = _toml(path)["validation"].get("sample")
+    if not isinstance(sample, list) or not sample:
+        raise ValidationError(f"{path}: the [validation] table gives no sample of [V, T] points")
+    found = []
+    for number, point in enumerate(sample, start=1):
+        if not _numbers(point) or len(point) != 2:
+            raise ValidationError(f"{path}: sample point {number} ({point!r}) is no [V, T] pair")
+        vdd = next((v for v in volts if _same(v, point[0])), None)
+        temp = next((t for t in temps if _same(t, point[1])), None)
+        if vdd is None or temp is None:
+            raise ValidationError(f"{path}: sample point {number} ({point[0]:g} V, {point[1]:g} C) "
+                                  "is no point of the whole set")
+        if (vdd, temp) in found:
+            raise ValidationError(f"{path}: sample point {number} ({vdd:g} V, {temp:g} C) "
+                                  "is given twice")
+        found.append((vdd, temp))
+    return found
+
+
+def conditions(process, path=None, whole=False):
+    """Validation points of CI's sample, or of the whole set, then every
+    built corner at the held-out temperature."""
+    path = path or CORNERS
+    reference = reference_corner(process, path)
+    if whole:
+        volts, temps = validation_points(path)
+        chosen = [(vdd, temp) for temp in temps for vdd in volts]
+    else:
+        chosen = sample_points(path)
+    found = [Corner(condition_name(process, vdd, temp), process, vdd, temp, False, False,
+                    reference.name, reference.nom_process)
+             for vdd, temp in chosen]
+    found += [entry for entry in corners(path).values()
+              if entry.process == process and entry.built and entry.temp == HELD_TEMP]
+    names = [entry.name for entry in found]
+    if twice := sorted({name for name in names if names.count(name) > 1}):
+        raise ValidationError(f"{path}: [validation] gives two points the name "
+                              f"{', '.join(twice)}")
+    return found
 
 
 # ---- Characterisation files ------------------------------------------------

@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from . import cards, figures, fits, sweep
+from . import cards, figures, fits, spice, sweep
 from .spice import ROOT, SpiceError
 
 FIGURES     = ROOT / "build" / "devices"
@@ -284,7 +284,7 @@ def write_figures(corner, results):
     leaves the figures of the last whole run."""
     path = FIGURES / f"{corner}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
+    partial = spice.partial_path(path)
     partial.write_text(json.dumps(results, indent=1) + "\n")
     partial.replace(path)
     return path

@@ -43,13 +43,11 @@ class Item:
 def known_corners(corners_path=None):
     """Every corner an item may name: the sample corners of corners.toml and
     the whole validation set of each process."""
-    from . import validation
-
     corners_path = corners_path or configuration.CORNERS
     found = configuration.corners(corners_path)
     names = set(found)
     for process in {entry.process for entry in found.values()}:
-        names |= {entry.name for entry in validation.conditions(process, corners_path, whole=True)}
+        names |= {entry.name for entry in configuration.conditions(process, corners_path, whole=True)}
     return names
 
 

@@ -134,6 +134,19 @@ def check_conditions(path, record, corner):
                            f"for {corner.name}; run 'postcorner characterise' again")
 
 
+def check_function(path, record, cell):
+    """Refuses tables checked against another function text than the cell's
+    in config/cells.toml."""
+    wanted = {pin: function.text for pin, function in cell.functions}
+    checked = record["function"].get("text")
+    if checked != wanted:
+        shown = ", ".join(f"{pin} = {text}" for pin, text in checked.items()) \
+            if isinstance(checked, dict) and checked else "no function text"
+        raise LibertyError(f"{path} was checked against {shown}, and {configuration.CELLS} gives "
+                           f"{', '.join(f'{pin} = {text}' for pin, text in wanted.items())} "
+                           "for the cell; run 'postcorner characterise' again")
+
+
 # ---- Tables ----------------------------------------------------------------
 
 class Arc:
@@ -336,9 +349,12 @@ def library_path(corner_name):
 # ---- Step ------------------------------------------------------------------
 
 def run(corner_name, cells):
-    """Writes build/lib/CORNER/postcorner_CORNER.lib from every cell that
-    passed its function check; a cell with an error file is left out, and so
-    is every cell, arc or corner that a left-out item names.
+    """Writes build/lib/CORNER/postcorner_CORNER.lib from the tables of every
+    cell, leaving out every cell, arc or corner that a left-out item names.
+
+    A cell without tables, with an error file from a later characterisation,
+    or with tables checked against another function stops the step, unless
+    an item leaves the whole cell or the whole corner out.
 
     Returns the library written, or None for a corner left out, whose older
     library is removed so that nothing publishes it.
@@ -356,11 +372,14 @@ def run(corner_name, cells):
             print(f"{name} left out of {library_name(corner_name)} by {configuration.CELLS}: "
                   f"{item.reason()}", file=sys.stderr)
             continue
+        # characterise keeps the earlier tables beside the error of a later run
         error = configuration.error_path(corner_name, name)
         if error.is_file():
-            print(f"{name} left out of {library_name(corner_name)}: {error.read_text().strip()}",
-                  file=sys.stderr)
-            continue
+            reason = next((line.strip() for line in
+                           spice.read_text(error, LibertyError).splitlines() if line.strip()),
+                          "no reason given")
+            raise LibertyError(f"{error}: {reason}; characterise the cell again, or leave it out "
+                               f"by an item of {configuration.CELLS}")
         record_file = configuration.record_path(corner_name, name)
         record = read_record(record_file)
         if (record.get("cell"), record.get("corner")) != (name, corner_name):
@@ -368,6 +387,8 @@ def run(corner_name, cells):
         if record.get("function", {}).get("result") != "pass":
             raise LibertyError(f"{record_file}: the function check did not pass")
         check_conditions(record_file, record, corner)
+        cell = logic.cell(name)
+        check_function(record_file, record, cell)
         if levels is None:
             levels = record["thresholds"]
         elif record["thresholds"] != levels:
@@ -375,7 +396,6 @@ def run(corner_name, cells):
         if record["models"] not in models:
             models.append(record["models"])
         path = configuration.table_path(corner_name, name)
-        cell = logic.cell(name)
         arcs = []
         for arc in cell.arcs:
             if item := left_out.arc_item(found, name, arc.name, corner_name):
@@ -386,8 +406,8 @@ def run(corner_name, cells):
         groups.append(cell_group(cell, path, read_table(path), lef_area(name), arcs))
     text = library_text(corner, levels or configuration.thresholds(corner), models, groups)
     target = library_path(corner_name)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    partial = target.with_name(target.name + ".partial")
+    spice.make_folder(target.parent)
+    partial = spice.partial_path(target)
     partial.write_text(text)
     partial.replace(target)
     return target

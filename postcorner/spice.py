@@ -74,6 +74,30 @@ def read_config(path, error=None):
         raise error(f"{path}:{line}:{column}: {reason[: place.start()]}") from None
 
 
+# ---- Output folders ----------------------------------------------------------
+
+def make_folder(path):
+    """Makes an output folder and its parents; a file or a link to nothing
+    where any of them should be stops the step with that path named."""
+    path = Path(path)
+    for part in (*reversed(path.parents), path):
+        if part.is_symlink() and not part.exists():
+            raise SpiceError(f"{part} is a link to nothing where the folder {path} should be; "
+                             "remove it")
+        if part.exists() and not part.is_dir():
+            raise SpiceError(f"{part} is a file where the folder {path} should be; remove it")
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def partial_path(path):
+    """A name beside path for its new content, written whole and then renamed
+    over it; each process and thread gets its own, because two runs of a step
+    may write the same output at once."""
+    path = Path(path)
+    return path.with_name(f"{path.name}.partial{os.getpid()}.{threading.get_ident()}")
+
+
 # ---- Decks -----------------------------------------------------------------
 
 def render(name, **values):

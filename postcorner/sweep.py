@@ -10,13 +10,12 @@ import numpy as np
 import pandas as pd
 
 from . import configuration, kit, spice
+from .configuration import FIT_TEMPS, HELD_TEMP
 from .spice import ROOT, SpiceError
 
 CONFIG   = configuration.DEVICES
 SWEEPS   = ROOT / "build" / "sweeps"
 
-FIT_TEMPS   = (-40, -10, 27, 60, 85, 125)
-HELD_TEMP   = 100
 TEMPS       = (-40, -10, 27, 60, 85, 100, 125)
 NOMINAL     = 27
 FREQUENCY   = 1e6

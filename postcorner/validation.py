@@ -6,12 +6,12 @@ import fcntl
 import math
 from dataclasses import dataclass
 
-from . import cards, configuration, left_out, liberty, logic, runner, sweep
+from . import cards, configuration, left_out, liberty, logic, runner, spice, sweep
 from .benches import SPAN_FLOOR, Bench, Point, even_parts, finished_copies, pin_capacitance
-from .configuration import Corner, condition_name
+from .configuration import ValidationError, conditions, reference_corner
 from .grid import LOAD_MIN, SLEW_MAX, SLEW_MIN, axis
 from .logic import EDGES
-from .spice import ROOT, SpiceError
+from .spice import ROOT
 
 REPORT         = ROOT / "build" / "reports" / "validation.md"
 SAMPLE_REPORT  = ROOT / "build" / "reports" / "validation_sample.md"
@@ -40,10 +40,6 @@ MODEL_SETS        = ("card", "kit")
 # steps of all the others and the run time grows faster than the copies (six
 # cells, 484 copies: 281 s in one card deck, 123 s in eight).
 DECK_COPIES       = 64
-
-
-class ValidationError(SpiceError):
-    pass
 
 
 # ---- Errors and allowance --------------------------------------------------
@@ -123,80 +119,6 @@ def compare(cell, condition, points, measured):
             figures.append(Figure(cell, condition, point.arc.name, point.state.when, point.edge,
                                   kind, point.slew, point.load, float(kit[k]), float(card[k])))
     return figures
-
-
-# ---- Conditions ------------------------------------------------------------
-
-def reference_corner(process, path=None):
-    """The corner whose kit thresholds serve the corners the kit lacks."""
-    path = path or configuration.CORNERS
-    found = [entry for entry in configuration.corners(path).values() if entry.process == process]
-    if not found:
-        raise ValidationError(f"{path}: no corner of process {process}")
-    return configuration.corner(found[0].reference, path)
-
-
-def _numbers(values):
-    return isinstance(values, list) and all(
-        isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-        for value in values)
-
-
-def validation_points(path=None):
-    """Supplies (V) and temperatures (C) of the whole validation set."""
-    path = path or configuration.CORNERS
-    table = configuration._toml(path).get("validation")
-    if not isinstance(table, dict) or not _numbers(table.get("vdd")) or not _numbers(table.get("temp")):
-        raise ValidationError(f"{path}: no [validation] table with lists vdd and temp")
-    volts = [float(v) for v in table["vdd"]]
-    temps = [float(t) for t in table["temp"]]
-    if not volts or not temps:
-        raise ValidationError(f"{path}: the [validation] table lists no supply or temperature")
-    for name, values in (("vdd", volts), ("temp", temps)):
-        if len(set(values)) != len(values):
-            raise ValidationError(f"{path}: [validation] {name} lists a value twice")
-    return volts, temps
-
-
-def sample_points(path=None):
-    """(V, T) points of CI's sample, each a point of the whole set."""
-    path = path or configuration.CORNERS
-    volts, temps = validation_points(path)
-    sample = configuration._toml(path)["validation"].get("sample")
-    if not isinstance(sample, list) or not sample:
-        raise ValidationError(f"{path}: the [validation] table gives no sample of [V, T] points")
-    found = []
-    for number, point in enumerate(sample, start=1):
-        if not _numbers(point) or len(point) != 2:
-            raise ValidationError(f"{path}: sample point {number} ({point!r}) is no [V, T] pair")
-        vdd = next((v for v in volts if math.isclose(v, point[0], abs_tol=1e-9)), None)
-        temp = next((t for t in temps if math.isclose(t, point[1], abs_tol=1e-9)), None)
-        if vdd is None or temp is None:
-            raise ValidationError(f"{path}: sample point {number} ({point[0]:g} V, {point[1]:g} C) "
-                                  "is no point of the whole set")
-        if (vdd, temp) in found:
-            raise ValidationError(f"{path}: sample point {number} ({vdd:g} V, {temp:g} C) "
-                                  "is given twice")
-        found.append((vdd, temp))
-    return found
-
-
-def conditions(process, path=None, whole=False):
-    """Validation points of CI's sample, or of the whole set, then every
-    built corner at the held-out temperature."""
-    path = path or configuration.CORNERS
-    reference = reference_corner(process, path)
-    if whole:
-        volts, temps = validation_points(path)
-        chosen = [(vdd, temp) for temp in temps for vdd in volts]
-    else:
-        chosen = sample_points(path)
-    found = [Corner(condition_name(process, vdd, temp), process, vdd, temp, False, False,
-                    reference.name, reference.nom_process)
-             for vdd, temp in chosen]
-    found += [entry for entry in configuration.corners(path).values()
-              if entry.process == process and entry.built and entry.temp == sweep.HELD_TEMP]
-    return found
 
 
 # ---- Points ----------------------------------------------------------------
@@ -342,7 +264,7 @@ def run(process, cell_names, pool, whole=False):
     # Runs of the step take turns, because signoff starts a command without
     # corners once for each corner at the same time, and two runs of one deck
     # would write the same cache entry at once. The later run reads the cache.
-    runner.RUNS.mkdir(parents=True, exist_ok=True)
+    spice.make_folder(runner.RUNS)
     with open(runner.RUNS / f"validate_{process}.lock", "a") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         return _run(process, cell_names, pool, whole)
@@ -508,7 +430,8 @@ def write_report(process, figures, capacitances, path=None, run_name=None, whole
                          f"{100 * found.relative:.2f} | {found.cell} {_arc(found)} "
                          f"{found.edge}, {found.slew * 1e12:.4g} ps, {found.load * 1e15:.4g} fF |")
     lines += left_out_lines(left_out.items())
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.with_name(path.name + ".partial").write_text("\n".join(lines) + "\n")
-    path.with_name(path.name + ".partial").replace(path)
+    spice.make_folder(path.parent)
+    partial = spice.partial_path(path)
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
     return path

@@ -65,7 +65,7 @@ def fits_copy(tmp_path, monkeypatch):
 def record_of(drop=(), **changes):
     """A characterisation record of inv_2 at tt_025C_1v80 with every field liberty reads."""
     record = {"cell": INVERTER, "corner": CORNER, "vdd": 1.8, "temp": 25,
-              "function": {"result": "pass"}, "models": ".include card.spice",
+              "function": {"result": "pass", "text": {"Y": "(!A)"}}, "models": ".include card.spice",
               "thresholds": {key: 0.5 for key in liberty.kit.THRESHOLDS}}
     record.update(changes)
     return json.dumps({key: value for key, value in record.items() if key not in drop})
@@ -121,6 +121,14 @@ def test_characterise_with_a_card_that_ngspice_rejects_stops_and_keeps_the_table
     assert snapshot(build / "char") == before
     log = re.search(r"see (\S+truth\.log)", err)
     assert log and Path(log.group(1)).is_file(), "the log that the message names was removed"
+    assert Path(log.group(1)).is_relative_to(build / "failed" / "characterise"), err
+
+    # the next step removes the dead run folders, never the failed step's
+    with runner.Pool(1, name="sweep"):
+        pass
+    assert main(["cards"]) == 0
+    assert Path(log.group(1)).is_file(), "the next step removed the log that the message names"
+    assert list((build / "runs").iterdir()) == []
 
 
 def test_liberty_with_an_unreadable_table_keeps_the_earlier_library(build, capsys):
@@ -133,6 +141,72 @@ def test_liberty_with_an_unreadable_table_keeps_the_earlier_library(build, capsy
     err = capsys.readouterr().err
     assert f"{INVERTER}.csv.gz: unreadable" in err
     assert target.read_text() == "earlier library\n"
+
+
+# ---- A cell that cannot be characterised ------------------------------------------
+
+# With "1" the cell has no arc, so liberty refuses the left-out item of its
+# A->Y arc before it reaches the error file.
+@pytest.mark.parametrize("function, vector, reason", [
+    ("(A)", "Y is 1.800 V (reads 1) at A=0, the function gives 0", "fails its function check"),
+    ("1", "Y is 0.000 V (reads 0) at A=1, the function gives 1", "has no arc 'A->Y'")])
+def test_wrong_function_stops_characterise_and_liberty_and_keeps_tables_and_libraries(
+        build, capsys, monkeypatch, function, vector, reason):
+    cells = build / "cells.toml"
+    cells.write_text(configuration.CELLS.read_text().replace('{ Y = "(!A)" }', f'{{ Y = "{function}" }}', 1))
+    monkeypatch.setattr(configuration, "CELLS", cells)
+    for name in (CORNER, "tt_100C_1v80"):
+        library = liberty.library_path(name)
+        library.parent.mkdir(parents=True)
+        library.write_text(f"earlier library of {name}\n")
+    tables, libraries = snapshot(build / "char"), snapshot(build / "lib")
+
+    assert main(["characterise", "--cell", INVERTER, "-j", "1"]) == 1
+    line = capsys.readouterr().err.strip().splitlines()[-1]
+    assert re.fullmatch(rf"postcorner characterise: {INVERTER} at {CORNER} fails its function "
+                        rf"check: {re.escape(vector)}( \(and \d+ more vectors\))?", line), line
+    error = configuration.error_path(CORNER, INVERTER)
+    assert error.read_text().splitlines()[0] == line.removeprefix("postcorner characterise: ")
+    assert {path: data for path, data in snapshot(build / "char").items()
+            if path.name.endswith(TABLES)} == tables
+
+    assert main(["liberty"]) == 1
+    assert reason in one_line(capsys.readouterr().err)
+    assert snapshot(build / "lib") == libraries
+    assert {path: data for path, data in snapshot(build / "char").items()
+            if path.name.endswith(TABLES)} == tables
+
+
+# ---- Worker count -------------------------------------------------------------------
+
+@pytest.mark.parametrize("jobs", ["0", "-3"])
+def test_a_worker_count_below_one_stops_the_step(build, capsys, jobs):
+    before = snapshot(build)
+    assert main(["cards", "-j", jobs]) == 1
+    assert one_line(capsys.readouterr().err) == (
+        f"postcorner cards: -j {jobs}: the worker count must be a whole number of at least 1")
+    assert snapshot(build) == before
+
+
+def test_one_worker_passes_without_a_word(build, capsys):
+    assert main(["cards", "-j", "1"]) == 0
+    assert "-j" not in capsys.readouterr().err
+
+
+def test_more_workers_than_cores_say_how_many_run(build, capsys, monkeypatch):
+    monkeypatch.setattr(runner, "cores", lambda: 2)
+    assert main(["cards", "-j", "3"]) == 0
+    assert ("postcorner cards: -j 3 is more than the 2 cores this process may use, so 2 workers "
+            "run") in capsys.readouterr().err
+    assert main(["cards", "-j", "2"]) == 0
+    assert "cores" not in capsys.readouterr().err
+
+
+def test_a_worker_count_that_is_no_number_is_refused(capsys):
+    with pytest.raises(SystemExit) as done:
+        main(["cards", "-j", "two"])
+    assert done.value.code == 2
+    assert "invalid int value: 'two'" in capsys.readouterr().err
 
 
 # ---- Cards --------------------------------------------------------------------
@@ -175,6 +249,50 @@ def test_cards_replace_the_old_set_whole(build, capsys, monkeypatch):
     names = sorted(path.name for path in (build / "cards" / "tt").iterdir())
     assert names == sorted(f"{flavour}.spice" for flavour in cards.published("tt"))
     assert sorted(path.name for path in (build / "cards").iterdir()) == ["tt"]
+
+
+@pytest.mark.parametrize("kind", ["file", "link"])
+def test_cards_over_a_file_where_the_set_belongs_leave_no_stray(build, capsys, kind):
+    shutil.rmtree(build / "cards" / "tt")
+    if kind == "file":
+        (build / "cards" / "tt").write_text("a file where the card set belongs\n")
+    else:
+        (build / "cards" / "tt").symlink_to(build / "nowhere")
+    assert main(["cards"]) == 0
+    capsys.readouterr()
+    assert [path.name for path in (build / "cards").iterdir()] == ["tt"]
+    assert len(list((build / "cards" / "tt").glob("*.spice"))) == len(cards.published("tt"))
+
+
+# ---- Output folders in the way --------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["file", "link"])
+def test_validate_with_a_file_where_its_report_folder_belongs_stops_before_any_deck(
+        build, capsys, monkeypatch, kind):
+    from postcorner import validation
+    blocked = build / "reports"
+    if kind == "file":
+        blocked.write_text("a file where the report folder belongs\n")
+    else:
+        blocked.symlink_to(build / "nowhere")
+    monkeypatch.setattr(validation, "REPORT", blocked / "validation.md")
+    monkeypatch.setattr(validation, "SAMPLE_REPORT", blocked / "validation_sample.md")
+    monkeypatch.setattr(spice, "_ngspice", lambda *args, **kwargs: pytest.fail("ngspice was started"))
+    assert main(["validate", "-j", "1"]) == 1
+    what = "a file" if kind == "file" else "a link to nothing"
+    assert one_line(capsys.readouterr().err) == (
+        f"postcorner validate: {blocked} is {what} where the folder {blocked} should be; remove it")
+
+
+def test_liberty_with_a_file_where_its_corner_folder_belongs_stops_on_one_line(build, capsys):
+    blocked = liberty.library_path(CORNER).parent
+    blocked.parent.mkdir(parents=True)
+    blocked.write_text("a file where the corner folder belongs\n")
+    configuration.record_path(CORNER, INVERTER).write_text(record_of())
+    assert main(["liberty", "--at", CORNER]) == 1
+    assert one_line(capsys.readouterr().err) == (
+        f"postcorner liberty: {blocked} is a file where the folder {blocked} should be; remove it")
+    assert blocked.read_text() == "a file where the corner folder belongs\n"
 
 
 # ---- Liberty at another supply or temperature --------------------------------
@@ -380,8 +498,14 @@ def test_interrupt_between_the_two_renames_waits_until_the_set_is_whole(build, m
         return original(self, target)
 
     monkeypatch.setattr(Path, "rename", rename)
-    with pytest.raises(KeyboardInterrupt):
-        cards.run("tt")
+    # a background job of a non-interactive shell starts with SIGINT ignored,
+    # so the test sets Python's own handler and restores the one it found
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            cards.run("tt")
+    finally:
+        signal.signal(signal.SIGINT, previous)
     assert len(renames) == 2
     names = sorted(path.name for path in (build / "cards").iterdir())
     assert names == ["tt"]

@@ -345,8 +345,8 @@ def test_evaluator_leaves_no_run_files_and_no_cache_entry(kit_table, tmp_path, m
         evaluate = extract.Evaluator(dev, "3b", target, fixed, names, pool, messages.append,
                                      deck_size=2)
         losses = evaluate(candidates)
-        own = runs / str(os.getpid())
-        assert sorted(p.name for p in own.iterdir()) == ["w0", "w1"]
+        own = runs / f"{runner.HOST}-{os.getpid()}"
+        assert sorted(p.name for p in own.iterdir()) == [runner.OWNER, "w0", "w1"]
         assert [list((own / w).iterdir()) for w in ("w0", "w1")] == [[], []]
 
     assert not own.exists()

@@ -168,7 +168,9 @@ def characterised(tmp_path, monkeypatch, cells):
     for name in cells:
         write_table(configuration.table_path(CORNER, name), rows_of(logic.cell(name)))
         configuration.record_path(CORNER, name).write_text(json.dumps({
-            "cell": name, "corner": CORNER, "vdd": 1.8, "temp": 25, "function": {"result": "pass"},
+            "cell": name, "corner": CORNER, "vdd": 1.8, "temp": 25, "function": {
+                "result": "pass", "text": {pin: function.text
+                                           for pin, function in logic.cell(name).functions}},
             "thresholds": levels, "models": ".include cards"}))
 
 
@@ -212,7 +214,7 @@ def test_liberty_writes_no_left_out_cell_or_corner(tmp_path, monkeypatch, capsys
 
 def test_bench_judges_only_what_the_library_holds():
     cells = [logic.cell(INVERTER), logic.cell(NAND)]
-    where = [entry for entry in validation.conditions("tt") if entry.name in
+    where = [entry for entry in configuration.conditions("tt") if entry.name in
              ("tt_n30C_1v28", "tt_000C_1v28", "tt_100C_1v44")]
     capacitances = {INVERTER: {"A": 4 * FF}, NAND: {pin: 2 * FF for pin in ("A", "B", "C")}}
     found = [Item(NAND, "B->Y", "tt_n30C_1v28", "1 ps", RUN),

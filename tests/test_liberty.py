@@ -4,12 +4,13 @@
 
 import gzip
 import itertools
+import json
 import re
 
 import numpy as np
 import pytest
 
-from postcorner import configuration, liberty
+from postcorner import configuration, liberty, logic
 from postcorner.characterise import write_table
 from postcorner.configuration import COLUMNS
 from postcorner.liberty import LibertyError
@@ -74,15 +75,99 @@ def test_run_without_characterisation_fails(tmp_path, monkeypatch):
         liberty.run(CORNER, [INVERTER])
 
 
-def test_cell_with_error_is_left_out(tmp_path, monkeypatch, capsys):
+# ---- Cells that characterise could not serve ---------------------------------
+
+def characterised(tmp_path, monkeypatch, function=None, error=None):
+    """Made-up tables and record of inv_2 at CORNER, with its error file where
+    given, and an earlier library; returns the library path."""
     monkeypatch.setattr(configuration, "CHAR", tmp_path / "char")
     monkeypatch.setattr(liberty, "LIB", tmp_path / "lib")
-    monkeypatch.setattr(configuration, "thresholds", lambda corner: {key: 0.5 for key in liberty.kit.THRESHOLDS})
+    levels = {key: 0.5 for key in liberty.kit.THRESHOLDS}
+    monkeypatch.setattr(configuration, "thresholds", lambda corner: levels)
     (tmp_path / "char" / CORNER).mkdir(parents=True)
-    configuration.error_path(CORNER, INVERTER).write_text("Y is 0.9 V (mid-rail) at A=1\n")
-    path = liberty.run(CORNER, [INVERTER])
-    assert "cell (" not in path.read_text()
-    assert "mid-rail" in capsys.readouterr().err
+    write_table(configuration.table_path(CORNER, INVERTER), rows_of(logic.cell(INVERTER)))
+    checked = {"result": "pass", "text": {"Y": "(!A)"}} if function is None else function
+    configuration.record_path(CORNER, INVERTER).write_text(json.dumps({
+        "cell": INVERTER, "corner": CORNER, "vdd": 1.8, "temp": 25, "function": checked,
+        "thresholds": levels, "models": ".include cards"}))
+    if error:
+        configuration.error_path(CORNER, INVERTER).write_text(error)
+    library = liberty.library_path(CORNER)
+    library.parent.mkdir(parents=True)
+    library.write_text("earlier library\n")
+    return library
+
+
+def test_tables_checked_against_the_cell_function_are_written(tmp_path, monkeypatch):
+    library = characterised(tmp_path, monkeypatch)
+    assert liberty.run(CORNER, [INVERTER]) == library
+    assert f"cell ({INVERTER})" in library.read_text()
+
+
+def test_cell_with_an_error_file_stops_and_keeps_the_library(tmp_path, monkeypatch):
+    library = characterised(tmp_path, monkeypatch, error=(
+        f"{INVERTER} at {CORNER} fails its function check: Y is 0.900 V (mid-rail) at A=1\n"))
+    with pytest.raises(LibertyError, match=r"inv_2\.error: .* fails its function check: Y is "
+                                           r"0\.900 V \(mid-rail\) at A=1; characterise the cell"):
+        liberty.run(CORNER, [INVERTER])
+    assert library.read_text() == "earlier library\n"
+
+
+def test_cell_with_an_empty_error_file_stops(tmp_path, monkeypatch):
+    characterised(tmp_path, monkeypatch, error="\n")
+    with pytest.raises(LibertyError, match="inv_2.error: no reason given"):
+        liberty.run(CORNER, [INVERTER])
+
+
+def left_out_file(tmp_path, arc, corner):
+    text = configuration.CELLS.read_text().split("# ---- Left-out items")[0]
+    path = tmp_path / "cells.toml"
+    path.write_text(text + f'''[[left_out]]
+cell   = "{INVERTER}"
+arc    = "{arc}"
+corner = "{corner}"
+error  = "rise delay 3.07 ps (7.4 %) fast"
+run    = "postcorner validate tt 2000-01-01T00:00Z at commit 0000000"
+''')
+    return path
+
+
+@pytest.mark.parametrize("arc, corner", [("all", CORNER), ("all", "all")])
+def test_cell_with_an_error_file_left_out_whole_is_not_written(tmp_path, monkeypatch, arc,
+                                                                 corner):
+    library = characterised(tmp_path, monkeypatch, error="fails its function check\n")
+    monkeypatch.setattr(configuration, "CELLS", left_out_file(tmp_path, arc, corner))
+    assert liberty.run(CORNER, [INVERTER]) == library
+    assert "cell (" not in library.read_text()
+
+
+def test_an_arc_item_excuses_no_error_file_and_no_missing_table(tmp_path, monkeypatch):
+    characterised(tmp_path, monkeypatch, error="fails its function check\n")
+    monkeypatch.setattr(configuration, "CELLS", left_out_file(tmp_path, "A->Y", CORNER))
+    with pytest.raises(LibertyError, match="inv_2.error"):
+        liberty.run(CORNER, [INVERTER])
+    configuration.error_path(CORNER, INVERTER).unlink()
+    configuration.table_path(CORNER, INVERTER).unlink()
+    configuration.record_path(CORNER, INVERTER).unlink()
+    with pytest.raises(LibertyError, match="inv_2.json does not exist"):
+        liberty.run(CORNER, [INVERTER])
+
+
+@pytest.mark.parametrize("function, shown", [
+    ({"result": "pass", "text": {"Y": "(A)"}}, "checked against Y = \\(A\\)"),
+    ({"result": "pass", "text": {"Y": "1"}}, "checked against Y = 1,"),
+    ({"result": "pass", "text": {"Y": "!A"}}, "checked against Y = !A,"),
+    ({"result": "pass", "text": {"Y": "(!A)", "Z": "(A)"}}, "checked against Y = \\(!A\\), Z"),
+    ({"result": "pass"}, "checked against no function text"),
+    ({"result": "pass", "text": "(!A)"}, "checked against no function text"),
+    ({"result": "pass", "text": {}}, "checked against no function text"),
+])
+def test_tables_checked_against_another_function_are_refused(tmp_path, monkeypatch, function,
+                                                             shown):
+    library = characterised(tmp_path, monkeypatch, function=function)
+    with pytest.raises(LibertyError, match=f"inv_2.json was {shown}.* gives Y = \\(!A\\)"):
+        liberty.run(CORNER, [INVERTER])
+    assert library.read_text() == "earlier library\n"
 
 
 @pytest.mark.parametrize("line, message", [

@@ -183,12 +183,20 @@ def test_characterise_refuses_a_cell_from_its_assembled_netlist(tmp_path, monkey
     monkeypatch.setattr(configuration, "CHAR", tmp_path / "char")
     monkeypatch.setattr(liberty, "LIB", tmp_path / "lib")
     monkeypatch.setattr(spice, "_ngspice", lambda *args, **kwargs: pytest.fail("ngspice was started"))
+    earlier = configuration.table_path("tt_025C_1v80", INVERTER)
+    earlier.parent.mkdir(parents=True)
+    earlier.write_bytes(b"earlier tables\n")
+
     code = main(["characterise", "--cell", INVERTER, "--at", "tt_025C_1v80", "-j", "1"])
+    lines = [line for line in capsys.readouterr().err.splitlines() if line.strip()]
     error = configuration.error_path("tt_025C_1v80", INVERTER)
-    assert code == 0 and error.is_file()
+    assert code == 1 and error.is_file()
+    assert len(lines) == 1 and lines[0].startswith(
+        f"postcorner characterise: {INVERTER} at tt_025C_1v80 has devices that no published card "
+        "serves: X0: pfet_01v8_hvt at W 0.65 um"), lines
     assert "X1: nfet_01v8 at W 1 um, L 0.15 um: the card serves W 0.6435 to 0.6565 um" in \
         error.read_text()
-    assert not configuration.table_path("tt_025C_1v80", INVERTER).exists()
+    assert earlier.read_bytes() == b"earlier tables\n"
 
 
 # ---- Corner conditions ------------------------------------------------------------

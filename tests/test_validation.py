@@ -42,7 +42,7 @@ def figure(kit, card, condition="tt_000C_1v28", slew=100 * PS, kind="delay"):
 
 
 def condition(name):
-    found = {entry.name: entry for entry in validation.conditions("tt")}
+    found = {entry.name: entry for entry in configuration.conditions("tt")}
     return found[name]
 
 
@@ -189,28 +189,28 @@ def test_compare_missing_or_garbled_results_fail(measured, message):
 # ---- Conditions and points -------------------------------------------------
 
 def test_conditions_of_tt():
-    found = validation.conditions("tt")
+    found = configuration.conditions("tt")
     assert [entry.name for entry in found] == [
         "tt_n30C_1v05", "tt_115C_1v05", "tt_n30C_1v93", "tt_115C_1v93",
         "tt_n30C_1v28", "tt_000C_1v28", "tt_100C_1v28", "tt_000C_1v44", "tt_100C_1v44",
         "tt_000C_1v76", "tt_100C_1v76", "tt_100C_1v80"]
     assert [entry.threshold_source for entry in found] == ["tt_025C_1v80"] * 11 + ["tt_100C_1v80"]
-    assert validation.condition_name("tt", 1.28, -40) == "tt_n40C_1v28"
+    assert configuration.condition_name("tt", 1.28, -40) == "tt_n40C_1v28"
 
 
 def test_whole_set_of_tt():
-    found = validation.conditions("tt", whole=True)
+    found = configuration.conditions("tt", whole=True)
     names = [entry.name for entry in found]
     assert len(names) == 31 and len(set(names)) == 31
     assert names[:6] == ["tt_n30C_1v05", "tt_n30C_1v28", "tt_n30C_1v44", "tt_n30C_1v62",
                          "tt_n30C_1v76", "tt_n30C_1v93"]
     assert names[-2:] == ["tt_115C_1v93", "tt_100C_1v80"]
-    assert set(entry.name for entry in validation.conditions("tt")) <= set(names)
+    assert set(entry.name for entry in configuration.conditions("tt")) <= set(names)
 
 
 def test_conditions_of_a_process_without_corners_fail():
     with pytest.raises(ValidationError, match="corners.toml: no corner of process ss"):
-        validation.conditions("ss")
+        configuration.conditions("ss")
 
 
 def test_points_of_the_inverter():
@@ -245,11 +245,11 @@ def test_validation_points_come_from_the_corner_file(tmp_path):
     path = tmp_path / "corners.toml"
     path.write_text("[validation]\nvdd = [1.5]\n")
     with pytest.raises(ValidationError, match="no \\[validation\\] table"):
-        validation.validation_points(path)
+        configuration.validation_points(path)
     path.write_text("[validation]\nvdd = [1.5]\ntemp = []\n")
     with pytest.raises(ValidationError, match="lists no supply or temperature"):
-        validation.validation_points(path)
-    assert validation.validation_points() == ([1.05, 1.28, 1.44, 1.62, 1.76, 1.93],
+        configuration.validation_points(path)
+    assert configuration.validation_points() == ([1.05, 1.28, 1.44, 1.62, 1.76, 1.93],
                                               [-30.0, 0.0, 45.0, 100.0, 115.0])
 
 
@@ -382,7 +382,7 @@ def sample_file(tmp_path, sample):
 
 def test_sample_holds_the_chosen_points():
     # the corners of the domain, 1.28 V cold, and the first set at 0 C and 100 C
-    assert validation.sample_points() == [
+    assert configuration.sample_points() == [
         (1.05, -30.0), (1.05, 115.0), (1.93, -30.0), (1.93, 115.0),
         (1.28, -30.0), (1.28, 0.0), (1.28, 100.0), (1.44, 0.0), (1.44, 100.0),
         (1.76, 0.0), (1.76, 100.0)]
@@ -390,7 +390,7 @@ def test_sample_holds_the_chosen_points():
 
 def test_sample_points_of_a_file(tmp_path):
     path = sample_file(tmp_path, "sample = [[1.28, -30], [1.93, 115]]")
-    assert validation.sample_points(path) == [(1.28, -30.0), (1.93, 115.0)]
+    assert configuration.sample_points(path) == [(1.28, -30.0), (1.93, 115.0)]
 
 
 @pytest.mark.parametrize("sample, message", [
@@ -409,12 +409,12 @@ def test_sample_points_of_a_file(tmp_path):
 ])
 def test_missing_garbled_outside_or_doubled_sample_points_fail(tmp_path, sample, message):
     with pytest.raises(ValidationError, match=message):
-        validation.sample_points(sample_file(tmp_path, sample))
+        configuration.sample_points(sample_file(tmp_path, sample))
 
 
 def test_a_point_just_inside_the_match_is_the_set_point(tmp_path):
     path = sample_file(tmp_path, "sample = [[1.2800000005, -30]]")
-    assert validation.sample_points(path) == [(1.28, -30.0)]
+    assert configuration.sample_points(path) == [(1.28, -30.0)]
 
 
 @pytest.mark.parametrize("table, message", [
@@ -426,7 +426,75 @@ def test_whole_set_with_a_value_twice_or_garbled_fails(tmp_path, table, message)
     path = tmp_path / "corners.toml"
     path.write_text(f"[validation]\n{table}\n")
     with pytest.raises(ValidationError, match=message):
-        validation.sample_points(path)
+        configuration.sample_points(path)
+
+
+# ---- Points that a fit or a corner has seen -------------------------------------
+
+CORNER_FILE = configuration.CORNERS.read_text().split("[validation]")[0]
+
+
+def validation_file(tmp_path, vdd, temp, sample):
+    """The sample corners of config/corners.toml with a validation table of its own."""
+    path = tmp_path / "corners.toml"
+    path.write_text(CORNER_FILE + f"[validation]\nvdd = {vdd}\ntemp = {temp}\nsample = {sample}\n")
+    return path
+
+
+@pytest.mark.parametrize("temp", ["-40", "-10", "27", "27.0", "60", "85", "125"])
+def test_a_fitting_temperature_is_refused_by_name(tmp_path, temp):
+    path = validation_file(tmp_path, "[1.62]", f"[-30, {temp}]", "[[1.62, -30]]")
+    with pytest.raises(ValidationError, match=rf"temp {float(temp):g} C is a fitting temperature"):
+        configuration.sample_points(path)
+
+
+@pytest.mark.parametrize("temp", [26.5, 27.5, -39.5, 124.5])
+def test_a_temperature_half_a_degree_from_a_fitting_one_passes(tmp_path, temp):
+    path = validation_file(tmp_path, "[1.62]", f"[{temp}]", f"[[1.62, {temp}]]")
+    assert configuration.sample_points(path) == [(1.62, temp)]
+
+
+def test_the_held_out_device_temperature_is_allowed(tmp_path):
+    path = validation_file(tmp_path, "[1.62]", "[100]", "[[1.62, 100]]")
+    assert configuration.sample_points(path) == [(1.62, 100.0)]
+
+
+@pytest.mark.parametrize("vdd, temp, corner", [
+    ("[1.62, 1.80]", "[-30, 100]", "tt_100C_1v80"),
+    ("[1.80]", "[25]", "tt_025C_1v80"),
+    ("[1.40]", "[100]", "tt_100C_1v40"),
+])
+def test_a_point_equal_to_a_sample_corner_is_refused_by_name(tmp_path, vdd, temp, corner):
+    path = validation_file(tmp_path, vdd, temp, "[[" + vdd[1:-1].split(",")[0] + ", "
+                           + temp[1:-1].split(",")[0] + "]]")
+    with pytest.raises(ValidationError, match=f"is the sample corner {corner}"):
+        configuration.sample_points(path)
+
+
+@pytest.mark.parametrize("vdd, temp", [("[1.80]", "[0]"), ("[1.80]", "[100.5]"), ("[1.81]", "[100]")])
+def test_the_supply_of_a_corner_at_another_temperature_passes(tmp_path, vdd, temp):
+    path = validation_file(tmp_path, vdd, temp, f"[[{vdd[1:-1]}, {temp[1:-1]}]]")
+    assert len(configuration.sample_points(path)) == 1
+
+
+def test_two_points_of_one_name_are_refused(tmp_path):
+    path = validation_file(tmp_path, "[1.62]", "[0, 0.4]", "[[1.62, 0]]")
+    with pytest.raises(ValidationError, match="two points the name tt_000C_1v62"):
+        configuration.conditions("tt", path, whole=True)
+
+
+def test_validate_of_a_point_that_a_fit_has_seen_stops_before_any_deck(tmp_path, monkeypatch,
+                                                                      capsys):
+    # the case of the review: 27 C is a fitting temperature
+    path = validation_file(tmp_path, "[1.62, 1.80]", "[-30, 27]", "[[1.8, 27]]")
+    monkeypatch.setattr(configuration, "CORNERS", path)
+    monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(spice, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(spice, "_ngspice", lambda *args, **kwargs: pytest.fail("ngspice was started"))
+    assert main(["validate", "-j", "1"]) == 1
+    err = capsys.readouterr().err
+    assert "Traceback" not in err
+    assert "temp 27 C is a fitting temperature" in err.strip().splitlines()[-1], err
 
 
 # ---- Spec rows of the sample -----------------------------------------------
@@ -450,7 +518,7 @@ def sample_row_differences(config, names):
 def test_every_sample_condition_has_its_spec_row():
     import tomllib
     config = tomllib.loads(SIGNOFF.read_text())
-    names = [entry.name for entry in validation.conditions("tt") if not entry.built]
+    names = [entry.name for entry in configuration.conditions("tt") if not entry.built]
     assert sample_row_differences(config, names) == ([], [])
     assert any(row["name"] == "validation_worst_ratio" for row in config["spec"])
 
@@ -476,13 +544,13 @@ def two_cells():
 
 
 def sample_plan(found=(), where=None):
-    where = where or [entry for entry in validation.conditions("tt") if not entry.built]
+    where = where or [entry for entry in configuration.conditions("tt") if not entry.built]
     capacitances = {INVERTER: {"A": 4 * FF}, NAND: {pin: 2 * FF for pin in ("A", "B", "C")}}
     return where, validation.plan(where, two_cells(), capacitances, list(found))
 
 
 def test_every_cell_of_a_condition_shares_one_deck_for_each_model_set():
-    where = [entry for entry in validation.conditions("tt") if not entry.built]
+    where = [entry for entry in configuration.conditions("tt") if not entry.built]
     cells = [logic.cell(INVERTER), logic.cell(BUFFER)]
     copies = validation.plan(where, cells, {INVERTER: {"A": 4 * FF}, BUFFER: {"A": 2 * FF}}, [])
     per_arc = 2 * (len(validation.REFERENCE_SLEWS) + len(axis(SLEW_MIN, SLEW_MAX)))
@@ -629,7 +697,7 @@ def test_whole_set_step_without_cards_exits_non_zero(tmp_path, monkeypatch, caps
 def test_slow_ramp_at_light_load_matches_fine_steps(tmp_path, cache, monkeypatch):
     # At 1.5 ns and 0.5 fF the delay is a few tens of ps and the 2 ps floor
     # governs, so the bench's steps must hold it far inside that floor.
-    entry = validation.conditions("tt", whole=True)[3]
+    entry = configuration.conditions("tt", whole=True)[3]
     assert entry.name == "tt_n30C_1v62"
     cell, found = inverter_points(SLEW_MAX, LOAD_MIN)
     bench = Bench(cell, entry, cards.models("tt"), configuration.thresholds(entry))
