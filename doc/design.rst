@@ -597,15 +597,28 @@ kit and the published nfet_01v8 card in a deck of its own, to 1e-6 decade.
 
 The cells are played back from the kit's SPICE netlists with the published
 cards included in place of the kit's library. Before any timing run the cell's
-function is checked against a DC truth table. A cell that fails is written to
-no library, and its error is kept in ``build/char/CORNER/CELL.error``.
+function is checked against a DC truth table. An active cell that fails the
+check stops the step with exit 1 and one line that names the cell and the
+first input vector with the expected and simulated output. The whole error is
+kept in ``build/char/CORNER/CELL.error`` beside the cell's earlier tables,
+which stay in place with the libraries, and the error file is removed when
+the cell's next tables are written. ``liberty`` stops with exit 1 when an
+active cell has no tables or has an error file at a corner, unless a
+committed item leaves that whole cell, or the whole corner, out there (an
+item for one arc does not). Each record holds the function text that its
+truth table was checked against, and ``liberty`` refuses a record whose text
+differs from ``config/cells.toml``, because after a failed run the earlier
+tables stay beside the error. Before this, a wrong function such as
+``Y = "(A)"`` for inv_2 deleted its tables, and ``liberty`` then wrote both
+libraries without a cell, each step with exit 0.
 
-Before that, each device of the cell's netlist must be served by a published
-card. Its flavour must be published at the process corner, its width and
+Before the truth table, each device of the cell's netlist must be served by a
+published card. Its flavour must be published at the process corner, its width and
 length must lie inside the windows of one bin of that card (section 4), and
 ``nf``, ``m`` and ``mult`` must be 1 where they are given. A cell with any
-other device is written to no library in the same way, with a line for each
-such device that names the instance, flavour, W, L and the card's windows.
+other device stops the step in the same way, and its error file gives a line
+for each such device that names the instance, flavour, W, L and the card's
+windows.
 The check reads the netlist as the decks include it, after assembly, and
 takes the windows from the same function as the card writer. It reads names
 in any case and sizes with any SPICE suffix, cuts inline comments, and
@@ -614,7 +627,7 @@ subcircuit that neither the netlist nor the cards define. ngspice stops
 at a device outside every window, and a stopped run is a step that cannot
 run, so a fault in the assembly must be refused here. With the nfet and pfet
 of inv_2 exchanged, the pfet card is called at W 0.65 um and the nfet card
-at W 1.00 um, and the cell is refused.
+at W 1.00 um, and the cell is refused before any ngspice starts.
 
 A characterisation corner must lie inside the supply and temperature that
 the cards published at its process were fitted over. The supply runs from the
@@ -635,8 +648,9 @@ The table gives the modules of characterisation, from the bottom up.
    * - Module
      - Holds
    * - ``configuration.py``
-     - sample corners and their thresholds, the active cells, the paths and
-       columns of the characterisation files
+     - sample corners and their thresholds, the active cells, the validation
+       points and their refusals, the paths and columns of the
+       characterisation files
    * - ``logic.py``
      - Liberty functions, the cells' kit netlists, arcs and their
        sensitising states
@@ -722,7 +736,9 @@ must fail.
      - arcs at tt_025C_1v80
    * - nfet and pfet exchanged in inv_2
      - ``logic.py`` netlist assembly
-     - liberty, the present item of inv_2
+     - a ``command`` and ``says`` entry: ``characterise --cell`` of inv_2 at
+       tt_025C_1v80 stops with the refusal line, which the clean copy never
+       prints
    * - VTH0 of nfet_01v8 written 1 mV high
      - ``cards.py``
      - rebuilt, the item of ``cards/tt/nfet_01v8.spice``
@@ -759,8 +775,11 @@ must fail.
      - the test of two runs claiming bins of one flavour (section 10)
 
 The gmin, stage merge, weights and cache key faults are the survivors of a
-draw of 8 from 32 single-point bugs, each caught by a test written for it. A fault with a test runs that test in the
-patched copy, where it must fail and print the failing test's name.
+draw of 8 from 32 single-point bugs, each caught by a test written for it. A
+fault with a test runs that test in the patched copy, where it must fail and
+print the failing test's name. The exchanged-device fault runs the
+characterisation step in the same way, because a refused cell stops the step
+and signoff counts a build that stops as no catch.
 
 8 Job control
 -------------
@@ -776,16 +795,36 @@ runs with the environment of the patched copy. The suite fails when it runs
 with any other interpreter.
 
 ``runner.py`` keeps a pool of threads, each owning one run folder under
-``build/runs/PID/`` and running one single-threaded ngspice at a time. The
-worker count defaults to the core count and is set by ``-j``. Every limit is a
-count, never a time. The pool removes ``build/runs/PID`` when its step ends.
-An interrupt (SIGINT or SIGTERM) ends the running ngspice processes, drops the
-queued jobs and removes the folder too, and the step exits with 128 plus the
-signal number. Each ngspice run leads a process group of its own, so an
-interrupt also ends a simulator started by a wrapper script. After an error
-the folders that hold a file are kept, because the message names the deck and
-log in them. ``build/venv/bin/python -m postcorner STEP --help`` gives what
-each step reads and writes.
+``build/runs/HOST-PID/`` and running one single-threaded ngspice at a time.
+The worker count defaults to the cores that the process may use and is set by
+``-j``. A count below 1 stops every step with a message, and a count above
+those cores is cut to them with a line that says how many workers run. Every
+limit is a count, never a time.
+
+The owner of a run folder holds an exclusive lock (``fcntl.flock``) on the
+file ``owner.lock`` in it for its whole life. The folder is made under a
+hidden name with the lock already held and then renamed, so no other step
+sees it unlocked. Every step that starts a pool first removes the folders of
+its own host whose lock it can take without waiting. A folder of another
+host, or of a run that still holds its lock, is kept, because a bare PID
+cannot tell a dead run from a live one on another host or in another PID
+namespace, and a reused PID would otherwise keep a dead folder for good. The
+kernel releases the lock of a killed process, so a folder that SIGKILL left
+behind goes at the next step.
+
+The pool removes its folder when its step ends. An interrupt (SIGINT or
+SIGTERM) ends the running ngspice processes, drops the queued jobs and removes
+the folder too, and the step exits with 128 plus the signal number. Each
+ngspice run leads a process group of its own, so an interrupt also ends a
+simulator started by a wrapper script. After an error the folders that the
+message names move to ``build/failed/STEP``, replacing that step's earlier
+failure, and the message is rewritten to point there, so the next step cannot
+remove the log that it names. Files written whole and renamed into place
+(tables, records, libraries, reports) take a partial name of their own
+process and thread, so two runs of one step on one build never write into
+one file. ``build/venv/bin/python -m postcorner STEP --help`` gives what each
+step reads and writes, and every step checks the folders it writes before
+its first deck runs.
 
 CI must finish within 60 minutes on a machine with two cores. The table gives
 the time of each step of ``.ci/run`` on clean clones of commit 3aab052 with
@@ -875,6 +914,22 @@ point.
 
 The sample is refused where a point is no [V, T] pair of numbers, lies
 outside the whole set or is given twice, and where the table has no sample.
+
+The report calls every validation point unseen, so the set is refused by name
+where a temperature equals a fitting temperature of the extraction (-40,
+-10, 27, 60, 85 and 125 C), where a point equals a sample corner of
+``config/corners.toml`` (built or not, because a corner built later would turn
+the point into a Liberty corner without a word), and where two points take
+one name. The held-out device temperature of 100 C is allowed, because no fit
+sees it, and so is 0.5 C from a fitting temperature. A supply equal to a
+corner's is allowed at any other temperature. The device sweeps span every
+supply from 0 to 1.95 V at every fitting temperature, so no supply is unseen
+on its own, and what no fit sees is the temperature. A rule on the supply
+would also refuse 1.28 V, which is tt_n40C_1v28's supply and the sample's
+most sensitive point at -30 C. The refusal stops ``validate`` before any deck
+runs, as the case of the review did not (``vdd = [1.62, 1.80]``,
+``temp = [-30, 27]`` and ``sample = [[1.8, 27]]`` were played and reported as
+validation with exit 0).
 The table gives the two runs of the step.
 
 .. list-table::
@@ -1099,12 +1154,13 @@ No fit was changed. inv_2's A->Y is therefore left out at tt_n30C_1v62 by
 
 A step that cannot run exits with status 1, prints one line that names the
 file and the reason, and leaves every earlier output in place. A step never
-turns such a failure into a result. Only a cell that ran and failed its
-function check, a cell that no published card serves, or an item left out for
-a measured miss (section 6) is left out of a library. The reason of the
-first two is kept in ``build/char/CORNER/CELL.error``. A failed
-ngspice run is an error of the step, never a failed function check, so a
-cell's earlier tables are never deleted by it.
+turns such a failure into a result. An active cell that fails its function
+check, or that no published card serves, is such a failure: ``characterise``
+stops with its reason in ``build/char/CORNER/CELL.error`` beside the earlier
+tables, and ``liberty`` stops on that file (section 6). Only an item left out
+for a measured miss by ``config/cells.toml`` is left out of a library that is
+written. A failed ngspice run is an error of the step, never a failed function
+check, so a cell's earlier tables are never deleted by it.
 
 The card writer writes the whole set to a folder of its own and replaces
 ``build/cards/CORNER`` only when every card is written. A fit value that is
@@ -1259,6 +1315,90 @@ choosing. The table gives what it found and what each now gives.
      - empty run folders were left behind
      - only run folders that hold a file are kept after an error
      - ``test_bad_input.py::test_characterise_without_ngspice_stops_and_keeps_the_tables``
+
+The fourth review ran the project's own steps on copies of a clean build,
+as a new user would. The table gives each input it found, what the steps gave
+before the repair and what they give now, with the test that feeds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 28 22
+
+   * - Input
+     - Before
+     - Now
+     - Test
+   * - ``Y = "(A)"`` or ``"1"`` for inv_2 in ``config/cells.toml``
+     - ``characterise`` deleted the tables and wrote ``inv_2.error``, and
+       ``liberty`` wrote both libraries without a cell, each with exit 0
+     - both exit 1 on one line naming the cell and the failing vector (or,
+       for ``"1"``, the left-out item of an arc that no longer exists); the
+       tables and both libraries byte-equal
+     - ``test_bad_input.py::test_wrong_function_stops_characterise_and_liberty_and_keeps_tables_and_libraries``
+   * - an error file beside a cell's tables, with or without an item that
+       leaves the cell, the corner or one arc out
+     - the cell was left out of the library with exit 0
+     - exit 1 naming the error file, the library in place; an item of the
+       whole cell or corner writes the library without it, an arc item
+       excuses neither the error file nor missing tables
+     - ``test_liberty.py::test_cell_with_an_error_file_stops_and_keeps_the_library``,
+       ``test_cell_with_an_error_file_left_out_whole_is_not_written``,
+       ``test_an_arc_item_excuses_no_error_file_and_no_missing_table``
+   * - a record checked against another function text, or none
+     - written under the new function with the old tables
+     - exit 1 naming both texts
+     - ``test_liberty.py::test_tables_checked_against_another_function_are_refused``
+   * - inv_2's nfet and pfet exchanged in the assembled netlist
+     - a refused cell, written to no library, exit 0
+     - ``characterise`` exits 1 on the refusal line, no ngspice started,
+       the earlier tables in place; signoff's fault ``devices_exchanged``
+       runs that step and reads the line
+     - ``test_refusal.py::test_characterise_refuses_a_cell_from_its_assembled_netlist``
+   * - a validation temperature equal to a fitting temperature, a point
+       equal to a sample corner, two points of one name
+     - played and reported as unseen, exit 0
+     - exit 1 naming the temperature, corner or name, before any deck;
+       0.5 C from a fitting temperature, 100 C and a corner's supply at
+       another temperature pass
+     - ``test_validation.py::test_a_fitting_temperature_is_refused_by_name``
+       and the five tests after it
+   * - ``-j 0`` and ``-j -3``; ``-j`` above the cores
+     - one worker a core, or one worker, with no word
+     - exit 1 with a message, nothing written; the count cut to the cores
+       with a line that says how many run; ``-j 1`` passes without a word
+     - ``test_bad_input.py::test_a_worker_count_below_one_stops_the_step``
+       and the three tests after it, ``test_run_folders.py::test_a_worker_count_is_cut_to_the_cores``
+   * - a step ended by SIGKILL; two runs at once on one build; the log that
+       a failed step names
+     - ``build/runs/PID`` left for good (1.7 MB after one characterise)
+     - the next step removes a dead folder of its own host and keeps a live
+       one or another host's; two runs agree and keep their folders; the
+       named folders move to ``build/failed/STEP`` and outlive the next step
+     - ``test_run_folders.py::test_the_folder_of_a_killed_step_is_removed_by_the_next``,
+       ``test_a_dead_run_folder_is_removed_and_a_live_one_kept``,
+       ``test_two_runs_at_once_keep_their_folders_and_agree``,
+       ``test_a_failed_step_keeps_the_folders_its_error_names``,
+       ``test_bad_input.py::test_characterise_with_a_card_that_ngspice_rejects_stops_and_keeps_the_tables``
+   * - ``build/cards/tt`` a plain file or a link to nothing
+     - ``build/cards/tt.oldPID`` left behind, or a rename error
+     - the new set replaces it and nothing else stays
+     - ``test_bad_input.py::test_cards_over_a_file_where_the_set_belongs_leave_no_stray``
+   * - a file or a link to nothing at ``build/reports`` or
+       ``build/lib/CORNER``
+     - ``[Errno 17] File exists``, after ``validate`` had run every deck
+     - exit 1 before any deck, naming the path in the way
+     - ``test_bad_input.py::test_validate_with_a_file_where_its_report_folder_belongs_stops_before_any_deck``,
+       ``test_liberty_with_a_file_where_its_corner_folder_belongs_stops_on_one_line``
+   * - the suite started with SIGINT ignored (``make test &`` in a script)
+     - the interrupt test failed, because ``raise_signal`` raised nothing
+     - the test sets Python's own handler and restores the one it found
+     - ``test_bad_input.py::test_the_interrupt_test_passes_with_sigint_ignored``
+   * - ``left_out.py`` importing ``validation.py`` inside a function
+     - a circle of imports among ``left_out``, ``validation`` and
+       ``liberty``
+     - the validation conditions live in ``configuration.py``, below all
+       three, and no module of the package imports in a circle
+     - ``test_imports.py::test_the_package_imports_in_no_circle``
 
 The planted fault ``claim_by_flavour`` (the claim file named after the
 flavour instead of the bin) must fail the claim test. ``make test`` prints the

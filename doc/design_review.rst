@@ -1005,3 +1005,77 @@ table gives each miss found and what became of it.
        to -1.90 ps. The mend is a fit of the gate charge, not of this
        method, so inv_2's A->Y is left out at tt_n30C_1v62 by
        ``config/cells.toml``, with its row in ``signoff/pending``.
+
+13 Repairs of the fourth review
+-------------------------------
+
+The fourth review ran the project's own steps on copies of a clean build, as
+a new user would, and the review of its failure handling change (Design
+review of the postcorner architecture, section 5) found DR-27 to DR-31. The
+table gives each finding with the test that now stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - DR-27
+     - high
+     - With inv_2's function written as ``(A)``, ``characterise`` stopped
+       but kept the earlier table and record beside the new error file, and
+       a guard on missing tables alone let ``liberty`` either drop the cell
+       or write the old inverter tables under the new function.
+     - Fixed. ``liberty`` stops when an active cell has an error file at a
+       corner, and each record holds the function text its truth table was
+       checked against, which ``liberty`` compares with
+       ``config/cells.toml``. Tests
+       ``test_wrong_function_stops_characterise_and_liberty_and_keeps_tables_and_libraries``
+       (both steps exit 1, the tables and both libraries byte-equal),
+       ``test_cell_with_an_error_file_stops_and_keeps_the_library`` and
+       ``test_tables_checked_against_another_function_are_refused``.
+   * - DR-28
+     - high
+     - Once a refused cell stops the step, the exchanged-device fault's
+       build ``characterise && liberty`` fails, and signoff counts a failed
+       build as no catch.
+     - Fixed. The fault is a ``command`` and ``says`` entry on the refusal
+       line of ``characterise --cell sky130_fd_sc_hd__inv_2 --at
+       tt_025C_1v80``, which the clean copy never prints. Test
+       ``test_characterise_refuses_a_cell_from_its_assembled_netlist``; run:
+       signoff's faults check.
+   * - DR-29
+     - medium
+     - A run folder named by a bare PID belongs to no host, so a step on
+       another host or in another PID namespace would delete a live run's
+       folder, while a reused PID would keep a dead one for good.
+     - Fixed. Folders are ``build/runs/HOST-PID``, made under a hidden name
+       with the owner's lock on ``owner.lock`` already held, and a step
+       removes only folders of its own host whose lock it can take without
+       waiting. Tests ``test_a_dead_run_folder_is_removed_and_a_live_one_kept``,
+       ``test_the_folder_of_a_killed_step_is_removed_by_the_next`` and
+       ``test_two_runs_at_once_keep_their_folders_and_agree``.
+   * - DR-30
+     - low
+     - An item for one arc would have let a whole cell without tables vanish
+       from the library.
+     - Fixed. Only an item of the whole cell or the whole corner excuses an
+       error file or missing tables. Test
+       ``test_an_arc_item_excuses_no_error_file_and_no_missing_table``.
+   * - DR-31
+     - low
+     - A failed step keeps the folders its error names, and the next step
+       of any kind would remove them first.
+     - Fixed. They move to ``build/failed/STEP``, replacing that step's
+       earlier failure, and the message is rewritten to point there. Tests
+       ``test_a_failed_step_keeps_the_folders_its_error_names`` and
+       ``test_characterise_with_a_card_that_ngspice_rejects_stops_and_keeps_the_tables``,
+       in which the log outlives a later pool and a ``cards`` step.
+
+The other cases of the fourth review (validation points that a fit has seen,
+worker counts, output folders in the way, the suite with SIGINT ignored and
+the circle of imports) are listed with their tests in section 10 of the
+postcorner design.
+

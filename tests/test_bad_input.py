@@ -512,6 +512,17 @@ def test_interrupt_between_the_two_renames_waits_until_the_set_is_whole(build, m
     assert len(list((build / "cards" / "tt").glob("*.spice"))) == len(cards.published("tt"))
 
 
+def test_the_interrupt_test_passes_with_sigint_ignored(tmp_path):
+    # as for a background job that a non-interactive shell starts
+    name = "tests/test_bad_input.py::test_interrupt_between_the_two_renames_waits_until_the_set_is_whole"
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "--basetemp", str(tmp_path / "base"), name], cwd=ROOT,
+                          capture_output=True, text=True,
+                          preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_IGN))
+    assert done.returncode == 0, done.stdout[-2000:]
+    assert signal.getsignal(signal.SIGINT) is not signal.SIG_IGN
+
+
 # ---- Configuration that parses but is wrong --------------------------------------
 
 def without_width(text):

@@ -13,7 +13,7 @@ make test
 
 `make extract` reruns the extraction, which is not part of CI because its output (`fits/`) is committed. `build/venv/bin/python -m postcorner validate` plays the cells back with the cards and with the kit's models at CI's sample of the validation points and at the unseen corners. `make validate` plays the whole validation set of 30 points over the V-T domain outside CI and writes `build/reports/validation.md`, which `make publish` copies to `reports/` while it is newer than the cards. Each step also runs alone as `build/venv/bin/python -m postcorner STEP` with `--corner` and `-j`, and `build/venv/bin/python -m postcorner STEP --help` gives what it reads and writes.
 
-A step that cannot run (ngspice missing or failing, a card that ngspice rejects, a fit, table, cache entry or configuration file that cannot be read, a process corner that is not configured) exits 1 with one line naming the file and leaves every earlier output in place. `doc/design.rst` section 10 lists the cases and their tests.
+A step that cannot run (ngspice missing or failing, a card that ngspice rejects, a fit, table, cache entry or configuration file that cannot be read, a process corner that is not configured, a cell whose transistors miss its function or that no published card serves, a worker count below 1, a file where an output folder belongs) exits 1 with one line naming the file and leaves every earlier output in place. Each step runs its decks in `build/runs/HOST-PID`, and a failed step moves the folders that its message names to `build/failed/STEP`, where the message points. `doc/design.rst` section 10 lists the cases and their tests.
 
 Every step writes under `build/` only. The committed views (`cards/`, `lib/` and `reports/`) are written by `make publish`, which is run by hand after an extraction or characterisation run and copies them from the build. Sign-off then compares the committed views with a build that could not overwrite them.
 
