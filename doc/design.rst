@@ -798,31 +798,41 @@ with any other interpreter.
 ``build/runs/HOST-PID/`` and running one single-threaded ngspice at a time.
 The worker count defaults to the cores that the process may use and is set by
 ``-j``. A count below 1 stops every step with a message, and a count above
-those cores is cut to them with a line that says how many workers run. Every
+those cores is cut to them, with a line that says how many workers run for a
+step that runs workers. Every
 limit is a count, never a time.
 
 The owner of a run folder holds an exclusive lock (``fcntl.flock``) on the
-file ``owner.lock`` in it for its whole life. The folder is made under a
-hidden name with the lock already held and then renamed, so no other step
-sees it unlocked. Every step that starts a pool first removes the folders of
-its own host whose lock it can take without waiting. A folder of another
+file ``owner.lock`` in it for its whole life. Every step that starts a pool
+first removes the folders of its own host whose lock it can take without
+waiting, and then makes its own and takes its lock. Both happen under a
+second lock, on ``build/runs/.claims``, so no step sees another's folder
+before its owner holds the lock in it, and a folder of this host without its
+lock file is one whose run ended before it took the lock. A folder of another
 host, or of a run that still holds its lock, is kept, because a bare PID
 cannot tell a dead run from a live one on another host or in another PID
 namespace, and a reused PID would otherwise keep a dead folder for good. The
 kernel releases the lock of a killed process, so a folder that SIGKILL left
-behind goes at the next step.
+behind goes at the next step. A folder of the earlier form
+``build/runs/PID`` is kept for the same reason, and every step names such
+folders in a note until they are removed by hand.
 
 The pool removes its folder when its step ends. An interrupt (SIGINT or
 SIGTERM) ends the running ngspice processes, drops the queued jobs and removes
 the folder too, and the step exits with 128 plus the signal number. Each
 ngspice run leads a process group of its own, so an interrupt also ends a
 simulator started by a wrapper script. After an error the folders that the
-message names move to ``build/failed/STEP``, replacing that step's earlier
-failure, and the message is rewritten to point there, so the next step cannot
-remove the log that it names. Files written whole and renamed into place
-(tables, records, libraries, reports) take a partial name of their own
-process and thread, so two runs of one step on one build never write into
-one file. ``build/venv/bin/python -m postcorner STEP --help`` gives what each
+message names move to ``build/failed/STEP/HOST-PID``, and the message is
+rewritten to point there, so the next step cannot remove the log that it
+names. The move replaces that step's earlier failures but not one that a run
+of the same step kept after this run began, because signoff starts one
+command for each corner at once. Where the folders cannot be kept (a file in
+the way of ``build/failed``), the message stays as it was with the reason
+added. Files written whole and renamed into place (tables, records,
+libraries, reports) take a partial name of their own process and thread, so
+two runs of one step on one build never write into one file. ``cards`` runs
+take turns on a lock of ``build/cards`` and remove a partial or old set that
+a killed run left. ``build/venv/bin/python -m postcorner STEP --help`` gives what each
 step reads and writes, and every step checks the folders it writes before
 its first deck runs.
 
@@ -919,8 +929,10 @@ The report calls every validation point unseen, so the set is refused by name
 where a temperature equals a fitting temperature of the extraction (-40,
 -10, 27, 60, 85 and 125 C), where a point equals a sample corner of
 ``config/corners.toml`` (built or not, because a corner built later would turn
-the point into a Liberty corner without a word), and where two points take
-one name. The held-out device temperature of 100 C is allowed, because no fit
+the point into a Liberty corner without a word), and where a point takes the
+name of another or of a corner. A name keeps the digits of a temperature off
+a whole degree or a supply off a hundredth of a volt (tt_027p5C_1v62), so a
+point never reads as the fitting temperature or the corner it lies next to. The held-out device temperature of 100 C is allowed, because no fit
 sees it, and so is 0.5 C from a fitting temperature. A supply equal to a
 corner's is allowed at any other temperature. The device sweeps span every
 supply from 0 to 1.95 V at every fitting temperature, so no supply is unseen
@@ -1379,10 +1391,13 @@ before the repair and what they give now, with the test that feeds it.
        ``test_two_runs_at_once_keep_their_folders_and_agree``,
        ``test_a_failed_step_keeps_the_folders_its_error_names``,
        ``test_bad_input.py::test_characterise_with_a_card_that_ngspice_rejects_stops_and_keeps_the_tables``
-   * - ``build/cards/tt`` a plain file or a link to nothing
-     - ``build/cards/tt.oldPID`` left behind, or a rename error
+   * - ``build/cards/tt`` a plain file or a link to nothing; a ``cards``
+       run killed mid-way
+     - ``build/cards/tt.oldPID`` or ``tt.partialPID`` left behind for good,
+       or a rename error
      - the new set replaces it and nothing else stays
-     - ``test_bad_input.py::test_cards_over_a_file_where_the_set_belongs_leave_no_stray``
+     - ``test_bad_input.py::test_cards_over_a_file_where_the_set_belongs_leave_no_stray``,
+       ``test_cards_remove_the_partial_and_old_sets_of_a_killed_run``
    * - a file or a link to nothing at ``build/reports`` or
        ``build/lib/CORNER``
      - ``[Errno 17] File exists``, after ``validate`` had run every deck

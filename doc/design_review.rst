@@ -1079,3 +1079,89 @@ worker counts, output folders in the way, the suite with SIGINT ignored and
 the circle of imports) are listed with their tests in section 10 of the
 postcorner design.
 
+The change was then reviewed by one reviewer with no part in it, given the
+specification and the plan, who worked cases through the steps on a scratch
+copy of a clean build at commit 7cc9d96. The table gives each fault found and
+what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - RR-1
+     - medium
+     - Four processes each claiming a run folder 300 times and dropping it
+       as a killed run would: 35 of 1200 claims failed, 11 with a raw
+       ``BlockingIOError`` and 24 with a false "still holds its lock". A
+       step removing dead folders took the lock file of a folder that
+       another step was still making.
+     - Fixed. Removing dead folders and making a new one happen under one
+       lock on ``build/runs/.claims``, and the hidden name is gone. Test
+       ``test_claims_at_once_never_take_each_other_down`` (four processes,
+       100 claims each; the earlier claim failed 1 of 400 there).
+   * - RR-2
+     - medium
+     - Two failed runs of ``characterise`` at once, one for each corner: the
+       second removed ``build/failed/characterise`` as a whole, and the first
+       run's message named a log that no longer existed.
+     - Fixed. Each run keeps its folders under
+       ``build/failed/STEP/HOST-PID`` and removes only the failures that
+       were kept before it began. Test
+       ``test_a_failure_kept_by_a_run_of_the_same_step_meanwhile_stays``.
+   * - RR-3
+     - medium
+     - A file or a link to nothing at ``build/failed`` turned a failed
+       ngspice run into a raw ``[Errno 20]`` or ``[Errno 17]``, and the run
+       folder was left behind.
+     - Fixed. Every step that runs workers checks ``build/failed`` before
+       its first deck, and a folder that cannot be kept leaves the message
+       as it was with the reason added. Test
+       ``test_a_failure_that_cannot_be_kept_keeps_its_own_message``.
+   * - RR-4
+     - low
+     - A validation point at 1.80 V and 24.6 C, or at 1.799 V and 25 C, was
+       named ``tt_025C_1v80``, the name of a sample corner, so an item that
+       leaves that corner out would act on the point too. Two points named
+       alike passed in CI's sample and were refused only with ``--whole``.
+     - Fixed. A name keeps the digits of a temperature off a whole degree
+       or a supply off a hundredth of a volt, and the whole set is refused
+       in either mode where a point takes the name of another or of a
+       corner. Tests
+       ``test_a_point_off_the_whole_degree_or_hundredth_keeps_its_digits``
+       and ``test_two_points_of_one_name_are_refused_in_either_set``.
+   * - RR-5
+     - low
+     - A ``cards`` run killed with SIGKILL left ``build/cards/tt.partialPID``
+       after the next clean run.
+     - Fixed. Runs of ``cards`` take turns on a lock of ``build/cards`` and
+       remove the partial and old sets of a killed run. Test
+       ``test_cards_remove_the_partial_and_old_sets_of_a_killed_run``.
+   * - RR-6
+     - low
+     - A folder of this host without its lock file, a hidden folder being
+       made, and a folder of the earlier form ``build/runs/PID`` were never
+       removed.
+     - Fixed for the first two, which the claims lock shows to be dead.
+       A ``PID`` folder is kept, because nothing shows whether its run has
+       ended, and each step names such folders in a note. Test
+       ``test_a_dead_run_folder_is_removed_and_a_live_one_kept``.
+   * - RR-7
+     - low
+     - With ``Y = "1"`` for inv_2, ``liberty`` stopped on the committed
+       item of the A->Y arc, which that function no longer has, before it
+       reached the error file. Exit status and outputs were as specified.
+     - Not changed. Both refusals are true of the input, and the first one
+       that ``liberty`` reads is the item. The test of the wrong function
+       expects that line for ``"1"``.
+
+The reviewer also noted three smaller points. A kept truth deck
+(``CELL.truth.sp``) now goes with the error file when the cell's next tables
+are written. ``-j`` above the cores is now said only by a step that runs
+workers. A temperature that rounds onto a fitting temperature (27.0001 C) is
+still allowed, because only an equal one is refused, and its name now shows
+its digits.
+

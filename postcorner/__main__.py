@@ -109,10 +109,14 @@ def main(argv=None):
     return code
 
 
+POOLED = ("sweep", "extract", "devices", "characterise", "validate")
+
+
 def _jobs(args):
-    """The worker count of -j, said where the cores cut it."""
+    """The worker count of -j, said where the cores cut it for a step that
+    runs workers."""
     count = runner.workers(args.jobs)
-    if args.jobs is not None and count != args.jobs:
+    if args.jobs is not None and count != args.jobs and args.step in POOLED:
         print(f"postcorner {args.step}: -j {args.jobs} is more than the {count} cores this "
               f"process may use, so {count} workers run", file=sys.stderr)
     return count
@@ -122,7 +126,7 @@ def _outputs(args):
     """Folders that a step writes, checked before its first deck runs."""
     from . import cards, devices, fits, liberty, publish, report, sweep, validation
 
-    pooled = [runner.RUNS, spice.CACHE]
+    pooled = [runner.RUNS, spice.CACHE, runner.failed_folder(args.step).parent]
     if args.step == "sweep":
         return pooled + [sweep.SWEEPS / args.corner]
     if args.step == "extract":

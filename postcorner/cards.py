@@ -2,6 +2,7 @@
 # cards.py  Binned model cards in the kit's subcircuit form
 # ----------------------------------------------------------------------------
 
+import fcntl
 import math
 import os
 import re
@@ -327,15 +328,24 @@ def run(corner):
     folder = BUILT / corner
     partial = folder.with_name(f"{corner}.partial{os.getpid()}")
     old = folder.with_name(f"{corner}.old{os.getpid()}")
-    shutil.rmtree(partial, ignore_errors=True)
+    BUILT.mkdir(parents=True, exist_ok=True)
+    # Runs of the step take turns on a lock of the card folder, so a partial
+    # or old set found here belongs to a run that was killed.
+    held = os.open(BUILT, os.O_RDONLY)
     try:
-        written = [write_card(corner, flavour, lengths, config, partial).name
-                   for flavour, lengths in flavours.items()]
-        _replace(folder, partial, old)
+        fcntl.flock(held, fcntl.LOCK_EX)
+        for stray in (*BUILT.glob(f"{corner}.partial*"), *BUILT.glob(f"{corner}.old*")):
+            _remove(stray)
+        try:
+            written = [write_card(corner, flavour, lengths, config, partial).name
+                       for flavour, lengths in flavours.items()]
+            _replace(folder, partial, old)
+        finally:
+            shutil.rmtree(partial, ignore_errors=True)
+            if folder.is_dir():
+                _remove(old)
     finally:
-        shutil.rmtree(partial, ignore_errors=True)
-        if folder.is_dir():
-            _remove(old)
+        os.close(held)
     return [folder / name for name in written]
 
 

@@ -300,6 +300,7 @@ def run(corner_name, models, cells, pool):
         partial.write_text(json.dumps(record, indent=1) + "\n")
         partial.replace(path)
         error_path(corner_name, name).unlink(missing_ok=True)
+        error_path(corner_name, name).with_suffix(".truth.sp").unlink(missing_ok=True)
         pins = []
         for pin in bench.cell.inputs:
             rise, fall = (max(farads for other, _, _, edge, farads in capacitances

@@ -139,10 +139,18 @@ def check_process(process, devices=None, corners_path=None):
 
 
 def condition_name(process, vdd, temp):
-    """Liberty-style name of a supply and temperature (tt_n40C_1v28)."""
-    degrees = f"n{-round(temp):02d}" if temp < 0 else f"{round(temp):03d}"
-    volts = f"{vdd:.2f}".replace(".", "v")
-    return f"{process}_{degrees}C_{volts}"
+    """Liberty-style name of a supply and temperature (tt_n40C_1v28); a
+    temperature off a whole degree or a supply off a hundredth of a volt
+    keeps its other digits (tt_027p5C_1v0501), so no two points share one."""
+    whole = round(abs(temp))
+    degrees = f"{whole:02d}" if temp < 0 else f"{whole:03d}"
+    if not math.isclose(abs(temp), whole, rel_tol=0, abs_tol=1e-9):
+        degrees = f"{int(abs(temp)):02d}" if temp < 0 else f"{int(abs(temp)):03d}"
+        degrees += "p" + f"{abs(temp):.9f}".rstrip("0").partition(".")[2]
+    volts = f"{vdd:.2f}"
+    if not math.isclose(vdd, round(vdd, 2), rel_tol=0, abs_tol=1e-9):
+        volts = f"{vdd:.9f}".rstrip("0")
+    return f"{process}_{'n' if temp < 0 else ''}{degrees}C_{volts.replace('.', 'v')}"
 
 
 def corner(name, path=None):
@@ -239,10 +247,22 @@ def validation_points(path=None):
             raise ValidationError(f"{path}: [validation] temp {temp:g} C is a fitting temperature "
                                   f"({', '.join(f'{t:g}' for t in FIT_TEMPS)} C), so no point "
                                   "at it is unseen")
-    for entry in corners(path).values():
+    found = corners(path)
+    for entry in found.values():
         if any(_same(entry.vdd, v) for v in volts) and any(_same(entry.temp, t) for t in temps):
             raise ValidationError(f"{path}: [validation] point {entry.vdd:g} V, {entry.temp:g} C "
                                   f"is the sample corner {entry.name}, so it is no unseen point")
+    named = {}
+    for process in sorted({entry.process for entry in found.values()}) or [""]:
+        for vdd in volts:
+            for temp in temps:
+                name = condition_name(process, vdd, temp)
+                if name in found or name in named:
+                    raise ValidationError(f"{path}: [validation] point {vdd:g} V, {temp:g} C "
+                                          f"takes the name {name} of "
+                                          + (f"the sample corner {name}" if name in found else
+                                             f"the point {named[name][0]:g} V, {named[name][1]:g} C"))
+                named[name] = (vdd, temp)
     return volts, temps
 
 
@@ -284,10 +304,6 @@ def conditions(process, path=None, whole=False):
              for vdd, temp in chosen]
     found += [entry for entry in corners(path).values()
               if entry.process == process and entry.built and entry.temp == HELD_TEMP]
-    names = [entry.name for entry in found]
-    if twice := sorted({name for name in names if names.count(name) > 1}):
-        raise ValidationError(f"{path}: [validation] gives two points the name "
-                              f"{', '.join(twice)}")
     return found
 
 

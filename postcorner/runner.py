@@ -55,65 +55,100 @@ def _owner(name):
     return (host, int(pid)) if host and pid.isdigit() else None
 
 
+class _Claims:
+    """Lock on build/runs/.claims, held while a step removes dead folders
+    and makes its own, so that no step sees another's folder before its
+    owner holds the lock in it."""
+
+    def __init__(self, runs):
+        self.path = Path(runs) / ".claims"
+
+    def __enter__(self):
+        self.handle = open(self.path, "a")
+        fcntl.flock(self.handle, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        self.handle.close()
+
+
+def _sweep(runs):
+    removed = []
+    for folder in sorted(runs.iterdir()):
+        owner = _owner(folder.name)
+        if owner is None or owner[0] != HOST or folder.is_symlink() or not folder.is_dir():
+            continue
+        # under the claims lock a folder without its lock file is no folder
+        # being made, so its run ended before it held the lock
+        try:
+            handle = open(folder / OWNER, "r+")
+        except FileNotFoundError:
+            handle = None
+        except OSError:
+            continue
+        try:
+            if handle is not None:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        shutil.rmtree(folder, ignore_errors=True)
+        removed.append(folder)
+        if handle is not None:
+            handle.close()
+    return removed
+
+
 def remove_dead(runs=None):
     """Removes the run folders of this host whose owner no longer holds the
     lock on its file in them, and returns their paths.
 
     A folder of another host, or one whose lock is held, is kept, because
     neither a PID nor its absence tells whether a run on another host or in
-    another PID namespace still lives.
+    another PID namespace still lives. A folder of the earlier form PID is
+    kept for the same reason, and a note names them.
     """
     runs = Path(runs or RUNS)
-    removed = []
     if not runs.is_dir():
-        return removed
-    for folder in sorted(runs.iterdir()):
-        owner = _owner(folder.name)
-        if owner is None or owner[0] != HOST or folder.is_symlink() or not folder.is_dir():
-            continue
-        try:
-            handle = open(folder / OWNER, "r+")
-        except OSError:
-            continue
-        with handle:
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                continue
-            shutil.rmtree(folder, ignore_errors=True)
-            removed.append(folder)
+        return []
+    with _Claims(runs):
+        removed = _sweep(runs)
+    earlier = sorted(folder.name for folder in runs.iterdir()
+                     if folder.name.isdigit() and folder.is_dir())
+    if earlier:
+        print(f"note: {runs} holds run folders of the earlier form PID ({', '.join(earlier)}), "
+              "which no step removes; remove them when no run of an earlier version is going",
+              file=sys.stderr)
     return removed
 
 
 def claim(runs=None):
     """A new run folder build/runs/HOST-PID and the open file whose lock its
-    owner holds for as long as it runs.
-
-    The folder is made under a hidden name with its lock already held and
-    then renamed, so no other step ever sees it unlocked.
-    """
+    owner holds for as long as it runs."""
     runs = Path(runs or RUNS)
     runs.mkdir(parents=True, exist_ok=True)
-    remove_dead(runs)
-    name = f"{HOST}-{os.getpid()}"
-    folder, making = runs / name, runs / f".{name}.new"
-    shutil.rmtree(making, ignore_errors=True)
-    making.mkdir()
-    handle = open(making / OWNER, "w")
-    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    try:
-        making.rename(folder)
-    except OSError:
-        handle.close()
-        shutil.rmtree(making, ignore_errors=True)
-        raise RunnerError(f"run folder {folder} belongs to a run that still holds its lock") from None
+    folder = runs / f"{HOST}-{os.getpid()}"
+    with _Claims(runs):
+        _sweep(runs)
+        try:
+            folder.mkdir()
+        except FileExistsError:
+            raise RunnerError(f"run folder {folder} belongs to a run that still holds "
+                              "its lock") from None
+        handle = open(folder / OWNER, "w")
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
     return folder, handle
 
 
-def keep_named(error, root, step):
+def keep_named(error, root, step, started):
     """Moves the folders under root that an error's message names to
-    build/failed/STEP, replacing that step's earlier failure, and rewrites the
-    message to point there."""
+    build/failed/STEP/HOST-PID, and rewrites the message to point there.
+
+    The step's earlier failures go, but not one that a run started after
+    this one has kept meanwhile, since signoff starts runs of one step at
+    once. A folder that cannot be kept leaves the message as it was, with
+    the reason added.
+    """
     if not error.args or not isinstance(error.args[0], str):
         return None
     text = error.args[0]
@@ -121,18 +156,27 @@ def keep_named(error, root, step):
     for found in re.findall(re.escape(str(root)) + r"/[^\s:'\"]+", text):
         path = Path(found)
         folder = path if path.is_dir() else path.parent
-        if folder != root and folder.is_dir():
+        if folder != root and folder.is_dir() and folder.is_relative_to(root):
             named.add(folder.relative_to(root))
     if not named:
         return None
-    target = failed_folder(step)
-    shutil.rmtree(target, ignore_errors=True)
-    for relative in sorted(named, key=lambda part: len(part.parts)):
-        source = root / relative
-        if not source.is_dir():
-            continue
-        (target / relative).parent.mkdir(parents=True, exist_ok=True)
-        shutil.move(str(source), str(target / relative))
+    step_folder = failed_folder(step)
+    target = step_folder / root.name
+    try:
+        if step_folder.is_dir():
+            for earlier in step_folder.iterdir():
+                if earlier.name != root.name and earlier.lstat().st_mtime < started:
+                    shutil.rmtree(earlier, ignore_errors=True)
+        shutil.rmtree(target, ignore_errors=True)
+        for relative in sorted(named, key=lambda part: len(part.parts)):
+            source = root / relative
+            if source.is_dir():
+                (target / relative).parent.mkdir(parents=True, exist_ok=True)
+                shutil.move(str(source), str(target / relative))
+    except OSError as reason:
+        error.args = (f"{text} (its run folder could not be kept in {step_folder}: {reason})",
+                      *error.args[1:])
+        return None
     error.args = (text.replace(str(root), str(target)), *error.args[1:])
     return target
 
@@ -152,6 +196,7 @@ class Pool:
         os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
         self.size = workers(jobs)
         self.name = name
+        self.started = time.time()
         self.root, self.owner = claim()
         self.folders = queue.Queue()
         for index in range(self.size):
@@ -186,15 +231,15 @@ class Pool:
 
         After an interrupt the running ngspice processes are ended first and
         queued jobs are dropped. After an error the queued jobs are dropped and
-        the folders that its message names move to build/failed/STEP, because
-        the next step would remove them with the rest.
+        the folders that its message names move to build/failed/STEP/HOST-PID,
+        because the next step would remove them with the rest.
         """
         if failed is not None and not isinstance(failed, Exception):
             spice.stop_runs()
         self.executor.shutdown(wait=True, cancel_futures=failed is not None)
         try:
             if isinstance(failed, Exception):
-                keep_named(failed, self.root, self.name)
+                keep_named(failed, self.root, self.name, self.started)
             shutil.rmtree(self.root, ignore_errors=True)
         finally:
             self.owner.close()

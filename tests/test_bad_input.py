@@ -92,7 +92,8 @@ def test_characterise_without_ngspice_stops_and_keeps_the_tables(build, capsys, 
     assert "ngspice is not on PATH" in err
     assert "function check" not in err
     assert snapshot(build / "char") == before
-    assert list((build / "runs").iterdir()) == [], "empty run folders were left behind"
+    assert [path.name for path in (build / "runs").iterdir()] == [".claims"], \
+        "empty run folders were left behind"
 
 
 def lmin_above_lmax(text):
@@ -128,7 +129,7 @@ def test_characterise_with_a_card_that_ngspice_rejects_stops_and_keeps_the_table
         pass
     assert main(["cards"]) == 0
     assert Path(log.group(1)).is_file(), "the next step removed the log that the message names"
-    assert list((build / "runs").iterdir()) == []
+    assert [path.name for path in (build / "runs").iterdir()] == [".claims"]
 
 
 def test_liberty_with_an_unreadable_table_keeps_the_earlier_library(build, capsys):
@@ -194,11 +195,23 @@ def test_one_worker_passes_without_a_word(build, capsys):
 
 
 def test_more_workers_than_cores_say_how_many_run(build, capsys, monkeypatch):
+    # characterise stops on the missing ngspice after the count is said
     monkeypatch.setattr(runner, "cores", lambda: 2)
-    assert main(["cards", "-j", "3"]) == 0
-    assert ("postcorner cards: -j 3 is more than the 2 cores this process may use, so 2 workers "
-            "run") in capsys.readouterr().err
-    assert main(["cards", "-j", "2"]) == 0
+    monkeypatch.setenv("PATH", str(build / "no_tools"))
+    spice.ngspice_version.cache_clear()
+    try:
+        assert main(["characterise", "--cell", INVERTER, "-j", "3"]) == 1
+        assert ("postcorner characterise: -j 3 is more than the 2 cores this process may use, so "
+                "2 workers run") in capsys.readouterr().err
+        assert main(["characterise", "--cell", INVERTER, "-j", "2"]) == 1
+        assert "cores" not in capsys.readouterr().err
+    finally:
+        spice.ngspice_version.cache_clear()
+
+
+def test_a_step_that_runs_no_workers_says_nothing_of_them(build, capsys, monkeypatch):
+    monkeypatch.setattr(runner, "cores", lambda: 2)
+    assert main(["cards", "-j", "64"]) == 0
     assert "cores" not in capsys.readouterr().err
 
 
@@ -262,6 +275,16 @@ def test_cards_over_a_file_where_the_set_belongs_leave_no_stray(build, capsys, k
     capsys.readouterr()
     assert [path.name for path in (build / "cards").iterdir()] == ["tt"]
     assert len(list((build / "cards" / "tt").glob("*.spice"))) == len(cards.published("tt"))
+
+
+def test_cards_remove_the_partial_and_old_sets_of_a_killed_run(build, capsys):
+    for name in ("tt.partial99999", "tt.old99998"):
+        (build / "cards" / name).mkdir()
+        (build / "cards" / name / "nfet_01v8.spice").write_text("* a set of a killed run\n")
+    (build / "cards" / "tt.old99997").write_text("a plain file of a killed run\n")
+    assert main(["cards"]) == 0
+    capsys.readouterr()
+    assert [path.name for path in (build / "cards").iterdir()] == ["tt"]
 
 
 # ---- Output folders in the way --------------------------------------------------------
@@ -702,7 +725,7 @@ def test_interrupted_step_removes_its_run_folder_and_its_ngspice(tmp_path, step,
     assert process.returncode == 128 + number, err
     assert f"interrupted by {signal.Signals(number).name}" in err
     assert "Traceback" not in err and "Exception in thread" not in err, err
-    assert list((tmp_path / "runs").iterdir()) == []
+    assert [path.name for path in (tmp_path / "runs").iterdir()] == [".claims"]
     for _ in range(100):
         if not Path(f"/proc/{child}").exists():
             break

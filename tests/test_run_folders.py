@@ -82,7 +82,7 @@ def environment():
 
 # ---- Owners -------------------------------------------------------------------
 
-def test_a_dead_run_folder_is_removed_and_a_live_one_kept(tmp_path, monkeypatch):
+def test_a_dead_run_folder_is_removed_and_a_live_one_kept(tmp_path, monkeypatch, capsys):
     runs = tmp_path / "runs"
     monkeypatch.setattr(runner, "RUNS", runs)
     dead = folder_of(runs, f"{runner.HOST}-999999")
@@ -98,9 +98,10 @@ def test_a_dead_run_folder_is_removed_and_a_live_one_kept(tmp_path, monkeypatch)
         assert holder.stdout.readline() == "held\n"
         with runner.Pool(1, name="test") as pool:
             assert pool.root == runs / f"{runner.HOST}-{os.getpid()}"
-            assert not dead.exists() and not making.exists()
+            for removed in (dead, making, unlocked):
+                assert not removed.exists(), f"{removed.name} was kept"
             assert live.is_dir(), "a folder whose owner holds its lock was removed"
-            for kept in (unlocked, other_host, bare, runs / "validate_tt.lock"):
+            for kept in (other_host, bare, runs / "validate_tt.lock"):
                 assert kept.exists(), f"{kept.name} was removed"
         assert not pool.root.exists()
     finally:
@@ -110,7 +111,8 @@ def test_a_dead_run_folder_is_removed_and_a_live_one_kept(tmp_path, monkeypatch)
     # once its owner has ended, the folder is dead too
     assert runner.remove_dead(runs) == [live]
     assert sorted(path.name for path in runs.iterdir()) == sorted(
-        [unlocked.name, other_host.name, bare.name, "validate_tt.lock"])
+        [".claims", other_host.name, bare.name, "validate_tt.lock"])
+    assert f"holds run folders of the earlier form PID (12345)" in capsys.readouterr().err
 
 
 def test_the_folder_of_a_killed_step_is_removed_by_the_next(tmp_path):
@@ -143,27 +145,88 @@ def test_two_runs_at_once_keep_their_folders_and_agree(tmp_path):
     assert first == second and "0.6" not in first and "1.2" in first
     roots = {(tmp_path / f"{name}.ready").read_text() for name in ("first", "second")}
     assert len(roots) == 2
-    assert list((tmp_path / "runs").iterdir()) == []
+    assert [path.name for path in (tmp_path / "runs").iterdir()] == [".claims"]
+
+
+# Claims that each leave their folder as a killed run would, four processes at once.
+CLAIMS = """
+import sys
+from pathlib import Path
+from postcorner import runner
+failures = []
+for number in range(int(sys.argv[2])):
+    try:
+        folder, handle = runner.claim(Path(sys.argv[1]))
+        handle.close()
+    except Exception as error:
+        failures.append(repr(error))
+print(len(failures), failures[:3])
+"""
+
+
+def test_claims_at_once_never_take_each_other_down(tmp_path):
+    runs = [subprocess.Popen([sys.executable, "-c", CLAIMS, str(tmp_path / "runs"), "100"],
+                             env=environment(), stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                             text=True) for _ in range(4)]
+    for run in runs:
+        out, err = run.communicate(timeout=120)
+        assert run.returncode == 0, err
+        assert out.startswith("0 "), out
 
 
 # ---- Failed steps ---------------------------------------------------------------
 
+def failed_run(pool, name="idvg"):
+    named = pool.root / "w0" / name
+    named.mkdir()
+    (named / f"{name}.log").write_text("ngspice log\n")
+    (pool.root / "w1" / "other.log").write_text("a log the error does not name\n")
+    raise spice.SpiceError(f"{named / f'{name}.sp'}: ngspice exited 1, see {named / f'{name}.log'}")
+
+
 def test_a_failed_step_keeps_the_folders_its_error_names(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
-    earlier = tmp_path / "failed" / "sweep" / "w1"
+    earlier = tmp_path / "failed" / "sweep" / "otherhost-7" / "w1"
     earlier.mkdir(parents=True)
+    os.utime(earlier.parent, (1, 1))
     with pytest.raises(spice.SpiceError) as raised:
         with runner.Pool(2, name="sweep") as pool:
-            named = pool.root / "w0" / "idvg"
-            named.mkdir()
-            (named / "idvg.log").write_text("ngspice log\n")
-            (pool.root / "w1" / "other.log").write_text("a log the error does not name\n")
-            raise spice.SpiceError(f"{named / 'idvg.sp'}: ngspice exited 1, see {named / 'idvg.log'}")
-    kept = tmp_path / "failed" / "sweep" / "w0" / "idvg"
+            failed_run(pool)
+    kept = tmp_path / "failed" / "sweep" / pool.root.name / "w0" / "idvg"
     assert str(raised.value) == f"{kept / 'idvg.sp'}: ngspice exited 1, see {kept / 'idvg.log'}"
     assert (kept / "idvg.log").read_text() == "ngspice log\n"
+    assert not (kept.parent.parent / "w1").exists()
     assert not earlier.exists(), "the step's earlier failure was not replaced"
-    assert list((tmp_path / "runs").iterdir()) == []
+    assert [path.name for path in (tmp_path / "runs").iterdir()] == [".claims"]
+
+
+def test_a_failure_kept_by_a_run_of_the_same_step_meanwhile_stays(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
+    with pytest.raises(spice.SpiceError) as raised:
+        with runner.Pool(2, name="characterise") as pool:
+            # a run that started at once kept its failure after this one began
+            meanwhile = tmp_path / "failed" / "characterise" / "otherhost-8" / "w0"
+            meanwhile.mkdir(parents=True)
+            (meanwhile / "truth.log").write_text("the other run's log\n")
+            failed_run(pool, "truth")
+    assert (meanwhile / "truth.log").is_file(), "a failure kept meanwhile was removed"
+    assert "failed/characterise/" in str(raised.value)
+
+
+@pytest.mark.parametrize("kind", ["file", "link"])
+def test_a_failure_that_cannot_be_kept_keeps_its_own_message(tmp_path, monkeypatch, kind):
+    monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
+    if kind == "file":
+        (tmp_path / "failed").write_text("a file where the failed folders belong\n")
+    else:
+        (tmp_path / "failed").symlink_to(tmp_path / "nowhere")
+    with pytest.raises(spice.SpiceError) as raised:
+        with runner.Pool(2, name="sweep") as pool:
+            failed_run(pool)
+    text = str(raised.value)
+    assert text.startswith(f"{pool.root}/w0/idvg/idvg.sp: ngspice exited 1, see "
+                           f"{pool.root}/w0/idvg/idvg.log (its run folder could not be kept in "
+                           f"{tmp_path / 'failed' / 'sweep'}: "), text
 
 
 def test_a_failed_step_whose_error_names_no_folder_keeps_nothing(tmp_path, monkeypatch):
@@ -173,7 +236,7 @@ def test_a_failed_step_whose_error_names_no_folder_keeps_nothing(tmp_path, monke
             (pool.root / "w0" / "deck.log").write_text("log\n")
             raise spice.SpiceError("ngspice is not on PATH")
     assert not (tmp_path / "failed").exists()
-    assert list((tmp_path / "runs").iterdir()) == []
+    assert [path.name for path in (tmp_path / "runs").iterdir()] == [".claims"]
 
 
 # ---- Worker count -------------------------------------------------------------
@@ -212,7 +275,7 @@ def test_a_run_folder_of_a_live_run_of_the_same_name_is_refused(tmp_path, monkey
         with pytest.raises(RunnerError, match="belongs to a run that still holds its lock"):
             runner.claim(runs)
         assert (own / "w0" / "deck.log").is_file()
-        assert [path.name for path in runs.iterdir()] == [own.name]
+        assert sorted(path.name for path in runs.iterdir()) == [".claims", own.name]
     finally:
         holder.stdin.close()
         holder.wait(timeout=30)

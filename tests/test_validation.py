@@ -477,10 +477,26 @@ def test_the_supply_of_a_corner_at_another_temperature_passes(tmp_path, vdd, tem
     assert len(configuration.sample_points(path)) == 1
 
 
-def test_two_points_of_one_name_are_refused(tmp_path):
-    path = validation_file(tmp_path, "[1.62]", "[0, 0.4]", "[[1.62, 0]]")
-    with pytest.raises(ValidationError, match="two points the name tt_000C_1v62"):
-        configuration.conditions("tt", path, whole=True)
+@pytest.mark.parametrize("vdd, temp, name", [
+    (1.28, -40, "tt_n40C_1v28"), (1.93, 115, "tt_115C_1v93"), (1.8, 0, "tt_000C_1v80"),
+    (1.62, 27.5, "tt_027p5C_1v62"), (1.62, -39.5, "tt_n39p5C_1v62"), (1.62, -0.5, "tt_n00p5C_1v62"),
+    (1.0501, 0.4, "tt_000p4C_1v0501"), (1.62, 27.0001, "tt_027p0001C_1v62")])
+def test_a_point_off_the_whole_degree_or_hundredth_keeps_its_digits(vdd, temp, name):
+    assert configuration.condition_name("tt", vdd, temp) == name
+
+
+@pytest.mark.parametrize("whole", [False, True])
+def test_two_points_of_one_name_are_refused_in_either_set(tmp_path, whole):
+    path = validation_file(tmp_path, "[1.62, 1.6200000001]", "[0]", "[[1.62, 0]]")
+    with pytest.raises(ValidationError, match="1.62 V, 0 C takes the name tt_000C_1v62 of the "
+                                              "point 1.62 V, 0 C"):
+        configuration.conditions("tt", path, whole=whole)
+
+
+def test_points_half_a_degree_apart_take_names_of_their_own(tmp_path):
+    path = validation_file(tmp_path, "[1.62]", "[0, 0.5, -39.5]", "[[1.62, 0]]")
+    assert [entry.name for entry in configuration.conditions("tt", path, whole=True)] == [
+        "tt_000C_1v62", "tt_000p5C_1v62", "tt_n39p5C_1v62", "tt_100C_1v80"]
 
 
 def test_validate_of_a_point_that_a_fit_has_seen_stops_before_any_deck(tmp_path, monkeypatch,
