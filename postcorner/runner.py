@@ -113,13 +113,17 @@ def remove_dead(runs=None):
         return []
     with _Claims(runs):
         removed = _sweep(runs)
+    _name_earlier(runs)
+    return removed
+
+
+def _name_earlier(runs):
     earlier = sorted(folder.name for folder in runs.iterdir()
                      if folder.name.isdigit() and folder.is_dir())
     if earlier:
         print(f"note: {runs} holds run folders of the earlier form PID ({', '.join(earlier)}), "
               "which no step removes; remove them when no run of an earlier version is going",
               file=sys.stderr)
-    return removed
 
 
 def claim(runs=None):
@@ -137,6 +141,7 @@ def claim(runs=None):
                               "its lock") from None
         handle = open(folder / OWNER, "w")
         fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    _name_earlier(runs)
     return folder, handle
 
 

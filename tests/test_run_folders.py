@@ -97,6 +97,7 @@ def test_a_dead_run_folder_is_removed_and_a_live_one_kept(tmp_path, monkeypatch,
     try:
         assert holder.stdout.readline() == "held\n"
         with runner.Pool(1, name="test") as pool:
+            assert "earlier form PID (12345)" in capsys.readouterr().err
             assert pool.root == runs / f"{runner.HOST}-{os.getpid()}"
             for removed in (dead, making, unlocked):
                 assert not removed.exists(), f"{removed.name} was kept"
