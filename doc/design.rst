@@ -837,53 +837,55 @@ step reads and writes, and every step checks the folders it writes before
 its first deck runs.
 
 CI must finish within 60 minutes on a machine with two cores. The table gives
-the time of each step of ``.ci/run`` on clean clones of commit 3aab052 with
-an empty HOME on two cores, once with Python 3.13 and once with Python 3.11,
-beside the budget of each step. The tests step also makes the virtual
-environment, and sign-off runs its checks and then its planted faults. Run
-alone on two cores from an empty cache, the validation bench of CI's sample
-took 68 s of the checks.
+the time of each step of ``.ci/run`` on clean clones of commit d0543a7 with
+an empty HOME on two cores, once with Python 3.11 alone on the machine and
+once with Python 3.13 first on the PATH while two other CI runs shared the
+machine, beside the budget of each step. The tests step also makes the
+virtual environment, and sign-off runs its checks and then its planted
+faults. Run alone on two cores from an empty cache, the validation bench of
+CI's sample took 68 s of the checks at commit 3aab052.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
    * - Step
-     - Python 3.13 (s)
-     - Python 3.11 (s)
+     - Python 3.11 alone (s)
+     - Python 3.13 shared (s)
      - Budget (min)
    * - tools (apt)
-     - 5
+     - 4
      - 5
      - 3
-   * - tests (virtual environment, kit and card sweeps with Ib-Vd, 699
+   * - tests (virtual environment, kit and card sweeps with Ib-Vd, 784
        tests and 2 listed misses)
-     - 495
-     - 499
+     - 519
+     - 609
      - 10
    * - build (device gate, inv_2 at two corners, Liberty)
-     - 186
-     - 190
+     - 207
+     - 258
      - 12
    * - sign-off checks (liberty, logic, arcs, reference, rebuilt, and the
        spec benches of the device gate, the validation sample and the report)
-     - 81
-     - 81
+     - 77
+     - 87
      - 18
    * - sign-off faults (15 planted faults)
-     - 457
-     - 436
+     - 537
+     - 509
      - 12
    * - total
-     - 1224
-     - 1211
+     - 1344
+     - 1468
      - 60
 
-The tests grew by about 110 s over the previous landing (378 s and 392 s),
-from the Ib-Vd decks of the kit sweeps and the new tests, and sign-off by
-about 135 s (400 s and 384 s), from the larger validation sample and the two
-runs of the junction current fault. Each step stays within its budget with
-the rest of the tt sample still to be built.
+The parent commit 7176b7b, run the same way beside other work, took 1485 s
+with 605 s of tests, so the shared column shows the load of the machine
+rather than the change, which added 85 short test cases. Run alone, every step
+stays within its budget with the rest of the tt sample still to be built.
+The faults took 436 to 457 s at commit 3aab052 and 594 s at commit 7176b7b,
+and the cause of that spread was not looked into.
 
 9 Validation playback
 ---------------------

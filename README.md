@@ -59,19 +59,19 @@ This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_
 
 Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model at any other drawn length or finger width, because the gate judged no other. nfet_01v8_lvt L 0.18 um misses the gate, so its card has no model near that length, and the bin stands in `signoff/pending` with its figures. The nfet_01v8 L 0.15 um fit was chosen after held-out figures had been seen (stage 1 of the first extraction, polished), and every longer nfet_01v8 bin starts from it. The device report says so. nfet_01v8_lvt L 0.15 um took its stage 1 from the stall pilot, whose rule was adopted on fitting losses. A minimum-length bin costs 60 to 63 worker-minutes and a longer bin 26 to 34, against the target of 30, which stands in `signoff/pending`.
 
-With these cards, `signoff run signoff/postcorner.toml` in the CI runs of commit 3aab052 ended SIGNOFF PASS. Its spec check held the 42 device gate rows of the fourteen published bins, the validation rows and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps, and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All fifteen planted faults of `doc/design.rst` section 7 were caught, among them the junction current fault, which fails the nfet_01v8 L 0.15 um bulk current row and the validation row at 1.28 V and -30 C. The rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
+With these cards, `signoff run signoff/postcorner.toml` in the CI runs of commit d0543a7 ended SIGNOFF PASS. Its spec check held the 42 device gate rows of the fourteen published bins, the validation rows and the report row. Every arc of inv_2 at both corners lay within signoff's 5 % or 2 ps, and the median error against the kit's shipped tables was 5.7 % at tt_025C_1v80 and 5.8 % at tt_100C_1v80. All fifteen planted faults of `doc/design.rst` section 7 were caught, among them the exchanged-device fault, on the refusal line of the characterisation step, and the junction current fault, which fails the nfet_01v8 L 0.15 um bulk current row and the validation row at 1.28 V and -30 C. The rebuilt device report differed from the committed one in no figure. Everything of the design not built or not met yet stands in `signoff/pending`.
 
 The validation set spans 1.05 V to 1.93 V and -30 C to 115 C in 30 points, and CI plays a sample of 11 of them beside tt_100C_1v80 (`doc/design.rst` section 9). With these cards the sample's worst ratio of error to allowance is 0.414 (inv_2 fall delay at 1.5 ns input slew and 0.5 fF at 1.44 V and 0 C, 2.61 ps slow), and at 1.28 V and -30 C, where the junction current at ngspice's defaults had given 1.482, it is 0.293. `make validate` played the whole set in the run 'postcorner validate tt 2026-12-20T21:18Z at commit 6229860', whose report is `reports/validation.md`. Its worst ratio over what the library holds is 0.875 (the same fall delay at 1.62 V and 0 C, 1.75 ps slow against a kit delay of -4.05 ps). One point misses: at 1.62 V and -30 C that fall delay is 2.26 ps (12.6 %) slow, a ratio of 1.129, two thirds of it from the pfet_01v8_hvt card's gate-drain capacitance. inv_2's A->Y is therefore left out of the library at tt_n30C_1v62 by `config/cells.toml` and stands in `signoff/pending` until the gate charge is fitted again.
 
-The table gives the time of each step of `.ci/run` on clean clones of commit 3aab052 with an empty HOME on two cores each, once with Debian's Python 3.13 first on the PATH (`taskset -c 0,1`) and once with the machine's Python 3.11 (`taskset -c 2,3`), run side by side. In both the tests also ran two listed misses. The budget is 60 minutes on two cores.
+The table gives the time of each step of `.ci/run` on clean clones of commit d0543a7 with an empty HOME on two cores each, once with the machine's Python 3.11 alone on the machine (`taskset -c 0,1`) and once with Debian's Python 3.13 first on the PATH (`taskset -c 6,7`) while two other CI runs shared the machine. In both the tests also ran two listed misses. The budget is 60 minutes on two cores.
 
-| Step | Python 3.13 (s) | Python 3.11 (s) |
+| Step | Python 3.11 alone (s) | Python 3.13 shared (s) |
 |---|---|---|
-| tools | 5 | 5 |
-| tests (virtual environment, sweeps, cards and 699 tests) | 495 | 499 |
-| build (device gate, characterisation, Liberty) | 186 | 190 |
-| signoff (checks, then 15 planted faults) | 538 | 517 |
-| total | 1224 | 1211 |
+| tools | 4 | 5 |
+| tests (virtual environment, sweeps, cards and 784 tests) | 519 | 609 |
+| build (device gate, characterisation, Liberty) | 207 | 258 |
+| signoff (checks, then 15 planted faults) | 614 | 596 |
+| total | 1344 | 1468 |
 
 ## 5 Layout
 
