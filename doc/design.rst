@@ -884,7 +884,7 @@ The parent commit 7176b7b, run the same way beside other work, took 1485 s
 with 605 s of tests, so the shared column shows the load of the machine
 rather than the change, which added 85 short test cases. A second run alone,
 of commit bc229c9, which changes only documents, took 1625 s: tests 603,
-build 262, sign-off 755 (faults 650). Over the five runs of this landing the
+build 262, sign-off 755 (faults 650). Over the six runs of this landing the
 tests took 519 to 619 s, past their 10 minutes in four, so their budget is
 restated at 12 minutes from these rows, and the step budgets add up to 57 of
 the 60 minutes. Every other step stays within its budget with the rest of
