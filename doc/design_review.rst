@@ -1145,9 +1145,11 @@ what became of it.
      - A folder of this host without its lock file, a hidden folder being
        made, and a folder of the earlier form ``build/runs/PID`` were never
        removed.
-     - Fixed for the first two, which the claims lock shows to be dead.
-       A ``PID`` folder is kept, because nothing shows whether its run has
-       ended, and each step names such folders in a note. Test
+     - Fixed for the first, which the claims lock shows to be dead. Folders
+       are no longer made under a hidden name, which only the first version
+       of this change did and which never landed. A ``PID`` folder is kept,
+       because nothing shows whether its run has ended, and each step names
+       such folders in a note. Test
        ``test_a_dead_run_folder_is_removed_and_a_live_one_kept``.
    * - RR-7
      - low

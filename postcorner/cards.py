@@ -10,7 +10,7 @@ import shutil
 import signal
 from pathlib import Path
 
-from . import bsim4, fits, sweep
+from . import bsim4, fits, spice, sweep
 from .spice import ROOT, SpiceError
 
 BUILT     = ROOT / "build" / "cards"
@@ -335,7 +335,7 @@ def run(corner):
     try:
         fcntl.flock(held, fcntl.LOCK_EX)
         for stray in (*BUILT.glob(f"{corner}.partial*"), *BUILT.glob(f"{corner}.old*")):
-            _remove(stray)
+            spice.remove(stray)
         try:
             written = [write_card(corner, flavour, lengths, config, partial).name
                        for flavour, lengths in flavours.items()]
@@ -343,18 +343,10 @@ def run(corner):
         finally:
             shutil.rmtree(partial, ignore_errors=True)
             if folder.is_dir():
-                _remove(old)
+                spice.remove(old)
     finally:
         os.close(held)
     return [folder / name for name in written]
-
-
-def _remove(path):
-    # the old set may have been a plain file or a link where the folder belongs
-    if path.is_dir() and not path.is_symlink():
-        shutil.rmtree(path, ignore_errors=True)
-    elif path.exists() or path.is_symlink():
-        path.unlink()
 
 
 def _replace(folder, partial, old):

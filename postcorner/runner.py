@@ -51,7 +51,7 @@ def failed_folder(step):
 
 def _owner(name):
     """(host, pid) of a run folder's name HOST-PID, or None."""
-    host, _, pid = name.removeprefix(".").removesuffix(".new").rpartition("-")
+    host, _, pid = name.rpartition("-")
     return (host, int(pid)) if host and pid.isdigit() else None
 
 

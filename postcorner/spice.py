@@ -334,11 +334,13 @@ def _entry_sound(key, entry, outputs):
     return True
 
 
-def _discard(entry):
-    if entry.is_dir() and not entry.is_symlink():
-        shutil.rmtree(entry, ignore_errors=True)
+def remove(path):
+    """Removes a folder, a file or a link, whichever stands at path."""
+    path = Path(path)
+    if path.is_dir() and not path.is_symlink():
+        shutil.rmtree(path, ignore_errors=True)
     else:
-        entry.unlink(missing_ok=True)
+        path.unlink(missing_ok=True)
 
 
 def _cache_read(key, outputs):
@@ -346,12 +348,12 @@ def _cache_read(key, outputs):
     if not entry.exists() and not entry.is_symlink():
         return None
     if not entry.is_dir() or not _entry_sound(key, entry, outputs):
-        _discard(entry)
+        remove(entry)
         return None
     try:
         return _outputs(entry, outputs)
     except SpiceError:
-        _discard(entry)
+        remove(entry)
         return None
 
 
@@ -372,5 +374,5 @@ def _cache_write(key, folder, outputs):
         if entry.is_dir() and (entry / "digest").is_file():
             shutil.rmtree(partial)
             return
-        _discard(entry)
+        remove(entry)
         partial.rename(entry)

@@ -86,7 +86,6 @@ def test_a_dead_run_folder_is_removed_and_a_live_one_kept(tmp_path, monkeypatch,
     runs = tmp_path / "runs"
     monkeypatch.setattr(runner, "RUNS", runs)
     dead = folder_of(runs, f"{runner.HOST}-999999")
-    making = folder_of(runs, f".{runner.HOST}-999998.new")
     unlocked = folder_of(runs, f"{runner.HOST}-999997", lock=False)
     other_host = folder_of(runs, "otherhost-12")
     bare = folder_of(runs, "12345")
@@ -99,7 +98,7 @@ def test_a_dead_run_folder_is_removed_and_a_live_one_kept(tmp_path, monkeypatch,
         with runner.Pool(1, name="test") as pool:
             assert "earlier form PID (12345)" in capsys.readouterr().err
             assert pool.root == runs / f"{runner.HOST}-{os.getpid()}"
-            for removed in (dead, making, unlocked):
+            for removed in (dead, unlocked):
                 assert not removed.exists(), f"{removed.name} was kept"
             assert live.is_dir(), "a folder whose owner holds its lock was removed"
             for kept in (other_host, bare, runs / "validate_tt.lock"):
@@ -261,7 +260,6 @@ def test_the_cores_are_those_this_process_may_use():
 
 def test_owner_of_a_folder_name():
     assert runner._owner("build-node-7-1234") == ("build-node-7", 1234)
-    assert runner._owner(".node-55.new") == ("node", 55)
     for name in ("1234", "node-", "node-12a", "-12"):
         assert runner._owner(name) is None
 
