@@ -1109,8 +1109,10 @@ what became of it.
        second removed ``build/failed/characterise`` as a whole, and the first
        run's message named a log that no longer existed.
      - Fixed. Each run keeps its folders under
-       ``build/failed/STEP/HOST-PID`` and removes only the failures that
-       were kept before it began. Test
+       ``build/failed/STEP/HOST-PID`` and removes only the failures whose
+       names it found when it began. A first version compared modification
+       times with the clock at the start, and the file system's coarser
+       times made its test fail once in a CI run of commit 0e6ac5a. Test
        ``test_a_failure_kept_by_a_run_of_the_same_step_meanwhile_stays``.
    * - RR-3
      - medium

@@ -145,14 +145,20 @@ def claim(runs=None):
     return folder, handle
 
 
-def keep_named(error, root, step, started):
+def kept_failures(step):
+    """Names of the failures of a step kept in build/failed/STEP now."""
+    folder = failed_folder(step)
+    return {entry.name for entry in folder.iterdir()} if folder.is_dir() else set()
+
+
+def keep_named(error, root, step, earlier):
     """Moves the folders under root that an error's message names to
     build/failed/STEP/HOST-PID, and rewrites the message to point there.
 
-    The step's earlier failures go, but not one that a run started after
-    this one has kept meanwhile, since signoff starts runs of one step at
-    once. A folder that cannot be kept leaves the message as it was, with
-    the reason added.
+    The step's earlier failures (the names in earlier, kept before this run
+    began) go, but not one that another run of the step has kept meanwhile,
+    since signoff starts runs of one step at once. A folder that cannot be
+    kept leaves the message as it was, with the reason added.
     """
     if not error.args or not isinstance(error.args[0], str):
         return None
@@ -168,10 +174,8 @@ def keep_named(error, root, step, started):
     step_folder = failed_folder(step)
     target = step_folder / root.name
     try:
-        if step_folder.is_dir():
-            for earlier in step_folder.iterdir():
-                if earlier.name != root.name and earlier.lstat().st_mtime < started:
-                    shutil.rmtree(earlier, ignore_errors=True)
+        for name in earlier - {root.name}:
+            spice.remove(step_folder / name)
         shutil.rmtree(target, ignore_errors=True)
         for relative in sorted(named, key=lambda part: len(part.parts)):
             source = root / relative
@@ -201,7 +205,7 @@ class Pool:
         os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
         self.size = workers(jobs)
         self.name = name
-        self.started = time.time()
+        self.earlier = kept_failures(name)
         self.root, self.owner = claim()
         self.folders = queue.Queue()
         for index in range(self.size):
@@ -244,7 +248,7 @@ class Pool:
         self.executor.shutdown(wait=True, cancel_futures=failed is not None)
         try:
             if isinstance(failed, Exception):
-                keep_named(failed, self.root, self.name, self.started)
+                keep_named(failed, self.root, self.name, self.earlier)
             shutil.rmtree(self.root, ignore_errors=True)
         finally:
             self.owner.close()

@@ -188,7 +188,6 @@ def test_a_failed_step_keeps_the_folders_its_error_names(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
     earlier = tmp_path / "failed" / "sweep" / "otherhost-7" / "w1"
     earlier.mkdir(parents=True)
-    os.utime(earlier.parent, (1, 1))
     with pytest.raises(spice.SpiceError) as raised:
         with runner.Pool(2, name="sweep") as pool:
             failed_run(pool)
