@@ -47,10 +47,22 @@ class Parameter:
     def default(self, polarity):
         return self.default_n if polarity == "n" else self.default_p
 
-    def bounds(self, polarity):
+    def bounds(self, polarity, oxide):
+        if oxide not in OXIDE_BOUNDS:
+            raise KeyError(f"unknown oxide class {oxide!r}")
+        if self.name == "toxe":
+            return OXIDE_BOUNDS[oxide]
         if polarity == "n":
             return self.lower_n, self.upper_n
         return self.lower_p, self.upper_p
+
+
+# TOXE bounds of each oxide class, in metres. The 5 V pair's 5 V gate rating
+# needs about 10 nm of oxide at a field of 5 MV/cm.
+OXIDE_BOUNDS = {
+    "1v8":  (2e-9,  8e-9),
+    "5v0":  (8e-9,  16e-9),
+}
 
 
 def _same(name, group, default, lower, upper):
@@ -81,7 +93,7 @@ PARAMETERS = [
     _same("nfactor",   "iv",  1.0,            0.1,   5.0),
     _same("voff",      "iv",  -0.08,         -0.4,   0.1),
     _same("voffl",     "iv",  0.0,           -2e-8,  2e-8),
-    _same("toxe",      "iv",  3e-9,           2e-9,  8e-9),
+    _same("toxe",      "iv",  3e-9,           *OXIDE_BOUNDS["1v8"]),
     _same("lint",      "iv",  0.0,           -2e-8,  4e-8),
     # mobility and series resistance
     Parameter("u0",    "iv",  0.067,  0.025,  5e-3,  0.1,   2e-3,  0.05),
@@ -172,7 +184,7 @@ def defaults(polarity, groups=GROUPS):
     return {p.name: p.default(polarity) for g in groups for p in group(g)}
 
 
-def on_bound(values, polarity, share=1e-3):
+def on_bound(values, polarity, oxide, share=1e-3):
     """Names of fitted values within share of their search range from a bound.
 
     The range is the one the search sees, logarithmic where the bounds span
@@ -180,7 +192,7 @@ def on_bound(values, polarity, share=1e-3):
     """
     from .cmaes import Bounds
     names = list(values)
-    lower, upper = zip(*(BY_NAME[n].bounds(polarity) for n in names))
+    lower, upper = zip(*(BY_NAME[n].bounds(polarity, oxide) for n in names))
     unit = Bounds(lower, upper).to_unit(np.array([values[n] for n in names], dtype=float))
     return [n for n, u in zip(names, unit) if u <= share or u >= 1.0 - share]
 

@@ -82,6 +82,10 @@ def _number(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and value > 0
 
 
+# Oxide classes of the flavours, each with its own TOXE bounds in bsim4.py
+OXIDES = ("1v8", "5v0")
+
+
 def device_config(path=None):
     """config/devices.toml, each flavour and every listed bin checked."""
     path = Path(path) if path else DEVICES
@@ -93,11 +97,13 @@ def device_config(path=None):
         where = f"{path}: [flavour.{name}]"
         if not isinstance(table, dict):
             raise SpiceError(f"{where} is no table")
-        for key in ("subckt", "type", "w", "lengths", "vmax"):
+        for key in ("subckt", "type", "w", "lengths", "vmax", "oxide"):
             if key not in table:
                 raise SpiceError(f"{where} gives no {key}")
         if not isinstance(table["subckt"], str) or table["type"] not in ("n", "p"):
             raise SpiceError(f"{where}: subckt must be a name and type n or p")
+        if table["oxide"] not in OXIDES:
+            raise SpiceError(f"{where}: oxide must be one of {', '.join(OXIDES)}")
         lengths = table["lengths"]
         if (not isinstance(lengths, list) or not lengths
                 or not all(_number(length) for length in lengths)):

@@ -20,14 +20,19 @@ CONFIG = ROOT / "config" / "extract.toml"
 # Stage 1b fits the drain leakage again alone, because its few off-state points
 # carry little weight in the stage 1 loss. Stage 2 keeps the stage 1 terms in its loss, because DELTA
 # and the DIBL terms move the linear and saturated Id-Vg too, and it keeps
-# PDIBLCB, whose Id-Vd curves are all at zero body bias. Stage 3c sees every
+# PDIBLCB, whose Id-Vd curves are all at zero body bias. Stage 1 frees the
+# C-V group as well, because its Cgg points carry the overlap and fringe
+# charge, which would otherwise stay at ngspice's defaults (two to four times
+# the kit's whole Cgg) and push TOXE to a bound; stage 3 fits the group again
+# on the whole C-V sweep with the I-V groups fixed. Stage 3c sees every
 # fitting temperature, because a junction without area or perimeter keeps
 # BSIM4's fixed saturation current and its forward current changes with
 # temperature through the thermal voltage alone.
 
 STAGES = {
     #  stage  frees                        curves                                 temperatures
-    "1":  {"groups": ("iv", "gds", "gidl"), "curves": ("idvg", "idvd"),       "temps": (sweep.NOMINAL,)},
+    "1":  {"groups": ("iv", "gds", "gidl", "cv"), "curves": ("idvg", "idvd", "cgg"),
+           "temps": (sweep.NOMINAL,)},
     "1b": {"groups": ("gidl",),            "curves": ("idvg", "idvd"),        "temps": (sweep.NOMINAL,)},
     "2":  {"groups": ("gds",),             "curves": ("idvg", "idvd"),        "temps": (sweep.NOMINAL,),
            "keep": ("pdiblcb",)},
@@ -45,14 +50,33 @@ def load_config(path=CONFIG):
 
 # ---- Targets -----------------------------------------------------------------
 
+def cgg_subset(config):
+    """Gate voltages (1.8 V scale, the nfet's sign) and weight of stage 1's
+    Cgg points."""
+    table = config.get("stage1_cgg")
+    if not isinstance(table, dict):
+        raise SpiceError(f"{CONFIG}: no [stage1_cgg] table")
+    vgs, weight = table.get("vgs"), table.get("weight")
+    if not isinstance(vgs, list) or not vgs:
+        raise SpiceError(f"{CONFIG}: [stage1_cgg] gives no list of gate voltages")
+    if isinstance(weight, bool) or not isinstance(weight, (int, float)) or not weight > 0:
+        raise SpiceError(f"{CONFIG}: [stage1_cgg] gives weight no positive value")
+    sweep.cgg_points(vgs)
+    return tuple(float(v) for v in vgs), float(weight)
+
+
 class Target:
     """The kit's curves of one stage and the stage's loss over candidates."""
 
-    def __init__(self, table, dev, stage):
+    def __init__(self, table, dev, stage, cgg=None):
         spec = STAGES[stage]
         self.dev, self.stage = dev, stage
+        if cgg is None:
+            cgg = cgg_subset(load_config()) if "cgg" in spec["curves"] else ((), 1.0)
+        self.cgg_vgs, self.cgg_weight = cgg
         vth = figures.thresholds(table, dev)
-        keys = sweep.plan_keys(dev, spec["temps"], spec["curves"], held=False)
+        keys = sweep.plan_keys(dev, spec["temps"], spec["curves"], held=False,
+                               cgg_vgs=self.cgg_vgs)
         rows = figures.align(table, keys)
         self.rows = rows
         self.kit = rows["kit"].to_numpy()
@@ -79,8 +103,9 @@ class Target:
         judged = np.abs(self.kit) > figures.PICOAMP
         below = judged & ~self.above & np.isin(curve, ["idvg", "idvd"])
         if self.stage == "1":
+            gate = self._relative(values, kit, curve == "cgg") * math.sqrt(self.cgg_weight)
             terms = [self._relative(values, kit, judged & self.above), self._gm(values),
-                     self._log(values, kit, below)]
+                     self._log(values, kit, below), gate]
         elif self.stage == "1b":
             terms = [self._log(values, kit, below)]
         elif self.stage == "2":
@@ -206,7 +231,8 @@ class Evaluator:
             values = sweep.measure_values(self.dev, self._models(block), folder,
                                           count=len(block), instance=candidate_instance(self.dev),
                                           temps=spec["temps"], curves=spec["curves"],
-                                          held=False, cache=False)
+                                          held=False, cache=False,
+                                          cgg_vgs=self.target.cgg_vgs)
             return self.target.residuals(values)
         finally:
             self.busy += time.monotonic() - start
@@ -322,8 +348,9 @@ def stage_setup(dev, table, stage, bin_fit, pool, log, config):
              **{n: fixed[n] for n in names if n in fixed}}
     for name in names:
         fixed.pop(name, None)
-    lower, upper = zip(*(p.bounds(dev.type) for p in frees))
-    evaluate = Evaluator(dev, stage, Target(table, dev, stage), fixed, names, pool, log,
+    lower, upper = zip(*(p.bounds(dev.type, dev.oxide) for p in frees))
+    cgg = cgg_subset(config) if "cgg" in spec["curves"] else None
+    evaluate = Evaluator(dev, stage, Target(table, dev, stage, cgg), fixed, names, pool, log,
                          deck_size(config, stage))
     return names, np.array([start[n] for n in names]), cmaes.Bounds(lower, upper), evaluate
 
@@ -366,10 +393,43 @@ def neighbour_settings(config):
     return found
 
 
-def stall_rule(config, stage, shorter):
+def restart_settings(config, flavour):
+    """Step size and stage 1 counts of a bin started from its earlier fit: the
+    [restart] table, with the values of a [restart.FLAVOUR] table where it
+    gives them."""
+    table = config.get("restart", {})
+    own = table.get(flavour, {})
+    if not isinstance(own, dict):
+        raise SpiceError(f"{CONFIG}: [restart] {flavour} is no table")
+    found = {}
+    for name in ("sigma0", "budget_1", "polish_1"):
+        value = own.get(name, table.get(name))
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise SpiceError(f"{CONFIG}: [restart] gives {name} no positive value")
+        found[name] = value
+    return found
+
+
+def restart_start(bin_fit, names, key):
+    """Stage 1's start from the values that an earlier fit of this bin left
+    in its fit file (start_values), or None where it left none."""
+    values = bin_fit.get("start_values")
+    if values is None:
+        return None
+    if not isinstance(values, dict):
+        raise SpiceError(f"bin {key}: start_values is no table of values")
+    missing = [n for n in names if isinstance(values.get(n), bool)
+               or not isinstance(values.get(n), (int, float))]
+    if missing:
+        raise SpiceError(f"bin {key}: start_values give no value of {', '.join(missing[:5])}")
+    return np.array([float(values[n]) for n in names])
+
+
+def stall_rule(config, stage, shorter, restarted=False):
     """Tolerance and patience of the CMA-ES stall rule of one stage."""
     table = config.get("stall", {})
-    name = "first_bin_tolerance" if stage == "1" and shorter is None else "tolerance"
+    first = stage == "1" and shorter is None and not restarted
+    name = "first_bin_tolerance" if first else "tolerance"
     tolerance, patience = table.get(name), table.get("patience")
     if isinstance(tolerance, bool) or not isinstance(tolerance, float) or not tolerance > 0:
         raise SpiceError(f"{CONFIG}: [stall] gives {name} no positive value")
@@ -382,7 +442,8 @@ def search_stage(dev, corner, stage, names, start, bounds, evaluate, config, bud
                  polish_count, sigma0, tolerance, patience, seed, run, log):
     """CMA-ES and then the polish of one stage; returns the fit file's record."""
     spec = STAGES[stage]
-    decks = ", ".join(sorted({"iv.sp" if c in ("idvg", "idvd") else f"{c}.sp"
+    decks = ", ".join(sorted({"iv.sp" if c in ("idvg", "idvd") else
+                              "cv.sp" if c == "cgg" else f"{c}.sp"
                               for c in spec["curves"]}))
     try:
         result = cmaes.minimise(evaluate, start, bounds, budget, seed, sigma0=sigma0,
@@ -418,7 +479,7 @@ def search_stage(dev, corner, stage, names, start, bounds, evaluate, config, bud
         f"{polish_ms:.1f} ms an evaluation")
 
     values = dict(zip(names, (float(v) for v in x)))
-    bound = bsim4.on_bound(values, dev.type)
+    bound = bsim4.on_bound(values, dev.type, dev.oxide)
     record = {
         "values": values,
         "loss": float(loss),
@@ -458,7 +519,7 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
     with lock:
         fit = fits.read_fit(corner, flavour)
         bin_fit = fit["bins"].setdefault(key, {"stages": {}})
-        if "1" not in bin_fit["stages"]:
+        if "1" not in bin_fit["stages"] and "start_values" not in bin_fit:
             bin_fit["start"] = start_line(shorter)
     for stage in fits.ORDER:
         if stage in bin_fit["stages"]:
@@ -467,14 +528,21 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
         names, start, bounds, evaluate = stage_setup(dev, table, stage, bin_fit, pool, log,
                                                      config)
         budget, polish_count, step_size = budgets[stage], polishes[stage], sigma0
-        if stage == "1" and shorter is not None:
+        earlier = restart_start(bin_fit, names, key) if stage == "1" else None
+        if earlier is not None:
+            settings = restart_settings(config, flavour)
+            start = earlier
+            budget, polish_count = int(settings["budget_1"]), int(settings["polish_1"])
+            step_size = float(settings["sigma0"])
+            log(f"stage 1 starts from this bin's earlier fit ({bin_fit['start']})")
+        elif stage == "1" and shorter is not None:
             settings = neighbour_settings(config)
             values = fits.wait_for_stage(corner, flavour, f"{shorter:.2f}", "1", lock, stop, log)
             start = np.array([values[n] for n in names])
             budget, polish_count = int(settings["budget_1"]), int(settings["polish_1"])
             step_size = float(settings["sigma0"])
             log(f"stage 1 starts from the L {shorter:.2f} um bin's result")
-        tolerance, patience = stall_rule(config, stage, shorter)
+        tolerance, patience = stall_rule(config, stage, shorter, earlier is not None)
         seed = cmaes.seed_for(base_seed, flavour, corner, key, stage)
         record = search_stage(dev, corner, stage, names, start, bounds, evaluate, config,
                               budget, polish_count, step_size, tolerance, patience, seed,
@@ -483,6 +551,8 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
             fit = fits.read_fit(corner, flavour)
             fit["bins"].setdefault(key, {"stages": {}})
             fit["bins"][key]["start"] = bin_fit["start"]
+            if "start_values" in bin_fit:
+                fit["bins"][key]["start_values"] = bin_fit["start_values"]
             fit["bins"][key]["stages"][stage] = record
             fit["run"] = run
             fits.write_fit(fit, corner, flavour)

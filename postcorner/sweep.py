@@ -26,6 +26,7 @@ IDVG_VDS    = (0.05, 0.9, 1.8)
 IDVG_VBS    = (0.0, -0.2, -0.45, -0.9)
 IDVD_VGS    = (0.6, 0.9, 1.05, 1.2, 1.5, 1.65, 1.8)
 CV_VDS      = (0.05, 1.8)
+CGG_VDS     = 0.05          # drain voltage of the stage 1 gate charge points
 HELD_VDS    = (0.9,)
 HELD_VBS    = (-0.45,)
 HELD_VGS    = (1.05, 1.65)
@@ -43,6 +44,7 @@ class Device:
     w: float
     l: float
     vmax: float
+    oxide: str
 
     @property
     def sign(self):
@@ -68,7 +70,8 @@ def device(flavour, length, config=None):
         raise SpiceError(f"unknown flavour {flavour!r}")
     if not any(math.isclose(length, l) for l in table["lengths"]):
         raise SpiceError(f"{flavour}: length {length} is not a swept length")
-    return Device(flavour, table["subckt"], table["type"], table["w"], length, table["vmax"])
+    return Device(flavour, table["subckt"], table["type"], table["w"], length, table["vmax"],
+                  table["oxide"])
 
 
 def kit_models(corner):
@@ -130,12 +133,30 @@ def iv_bench(dev, count, instance, models, temps, kinds=("idvg", "idvd"), held=T
     return deck, outputs, plan
 
 
-def ac_bench(dev, count, instance, models, temps, kind):
+def cgg_points(cgg_vgs):
+    """Bias points of the Cgg subset; every gate voltage must lie on the C-V grid."""
+    swept = grid(-SPAN, SPAN, STEP_CV)
+    points = []
+    for vgs in cgg_vgs:
+        if isinstance(vgs, bool) or not isinstance(vgs, (int, float)) \
+                or not np.any(np.isclose(swept, vgs, atol=1e-9)):
+            raise SpiceError(f"Cgg subset: gate voltage {vgs!r} is not a point of the C-V sweep")
+        points.append((float(np.round(vgs, 9)), CGG_VDS))
+    if not points:
+        raise SpiceError("Cgg subset: no gate voltages")
+    if len(set(points)) != len(points):
+        raise SpiceError("Cgg subset: a gate voltage is given twice")
+    return points
+
+
+def ac_bench(dev, count, instance, models, temps, kind, cgg_vgs=()):
     """Cgg and Cgd (kind cv) or Cdd (kind cdd): one device copy for each bias point.
 
     Each copy has its own sources, so one ac run gives every bias point with
     the kit's subcircuit and a card alike.
     """
+    if kind == "cgg":
+        return cgg_bench(dev, count, instance, models, temps, cgg_vgs)
     sign, scale = dev.sign, dev.scale
     if kind == "cv":
         points = [(vgs, vds) for vds in CV_VDS for vgs in grid(-SPAN, SPAN, STEP_CV)]
@@ -163,6 +184,35 @@ def ac_bench(dev, count, instance, models, temps, kind):
         outputs[name] = np.array([[FREQUENCY]])
         plan.append({"file": name, "temp": temp})
     deck = spice.render(f"{kind}.sp", options="", models=models,
+                        circuit="\n".join(lines), control="\n".join(control))
+    return deck, outputs, plan, points
+
+
+def cgg_bench(dev, count, instance, models, temps, cgg_vgs):
+    """Cgg at a subset of gate voltages, Vds 0.05 V: one copy an instance.
+
+    The copies share the dc gate and drain sources, and each has its own
+    zero-volt gate source that carries the ac drive and measures its gate
+    current. The gate voltage steps by alter, one ac run a point, because one
+    copy for every point costs more than linearly in copies.
+    """
+    sign, scale = dev.sign, dev.scale
+    points = cgg_points(cgg_vgs)
+    lines = ["vgdc g 0 0", f"vd d 0 {sign * CGG_VDS * scale:.10g}", "vs s 0 0", "vb b 0 0"]
+    for k in range(count):
+        lines.append(f"vg{k} g g{k} dc 0 ac 1")
+        lines.append(instance(k, "d", f"g{k}", "s", "b"))
+    meters = " ".join(f"i(vg{k})" for k in range(count))
+    control, outputs, plan = [], {}, []
+    for temp in temps:
+        control.append(f"option temp={temp}")
+        for vgs, _ in points:
+            name = f"cgg_{len(plan)}.dat"
+            control += [f"alter vgdc dc={sign * vgs * scale:.10g}",
+                        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"wrdata {name} {meters}"]
+            outputs[name] = np.array([[FREQUENCY]])
+            plan.append({"file": name, "temp": temp, "vgs": vgs})
+    deck = spice.render("cv.sp", options="", models=models,
                         circuit="\n".join(lines), control="\n".join(control))
     return deck, outputs, plan, points
 
@@ -245,6 +295,8 @@ def ibd_keys(plan):
 
 def ac_values(results, plan, points, kind, count):
     omega = 2 * math.pi * FREQUENCY
+    if kind == "cgg":
+        return cgg_values(results, plan, count, omega)
     per = len(points)
     width = 4 if kind == "cv" else 2
     blocks = []
@@ -262,7 +314,28 @@ def ac_values(results, plan, points, kind, count):
     return np.concatenate(blocks)
 
 
+def cgg_values(results, plan, count, omega):
+    """Cgg rows of the subset bench in plan order, one column an instance.
+
+    ngspice gives a source's current from its positive node through the
+    source, so with the shared gate node positive the current into the gate
+    is -i(vg), as in the C-V bench.
+    """
+    rows = []
+    for step in plan:
+        names, data = results[step["file"]]
+        values = data[0, 1:]
+        if values.size != 2 * count:
+            raise SpiceError(f"{step['file']}: {values.size} values, expected {2 * count}")
+        rows.append(-values.reshape(count, 2)[:, 1] / omega)
+    return np.array(rows)
+
+
 def ac_keys(plan, points, kind):
+    if kind == "cgg":
+        return pd.DataFrame({"curve": "cgg", "temp": [s["temp"] for s in plan], "vbs": 0.0,
+                             "vgs": [s["vgs"] for s in plan], "vds": CGG_VDS,
+                             "held": [s["temp"] == HELD_TEMP for s in plan]})
     frames = []
     for step in plan:
         frame = pd.DataFrame({"temp": step["temp"], "vbs": 0.0,
@@ -277,11 +350,11 @@ CURVES = ("idvg", "idvd", "cv", "cdd", "ibd")
 
 
 def measure_values(dev, models, folder, count=1, instance=None, temps=TEMPS,
-                   curves=CURVES, held=True, cache=True, keys=False):
+                   curves=CURVES, held=True, cache=True, keys=False, cgg_vgs=()):
     """Runs the benches that the curves need; values are rows x instances.
 
     With keys, a table of curve, temperature and bias for each row is returned
-    too, in the same order.
+    too, in the same order. Curve cgg is Cgg at the gate voltages cgg_vgs only.
     """
     instance = instance or kit_instance(dev)
     values, tables = [], []
@@ -292,9 +365,10 @@ def measure_values(dev, models, folder, count=1, instance=None, temps=TEMPS,
         values.append(dev.sign * iv_values(results, plan, count))
         if keys:
             tables.append(iv_keys(dev, plan))
-    for kind in ("cv", "cdd"):
+    for kind in ("cv", "cgg", "cdd"):
         if kind in curves:
-            deck, outputs, plan, points = ac_bench(dev, count, instance, models, temps, kind)
+            deck, outputs, plan, points = ac_bench(dev, count, instance, models, temps, kind,
+                                                   cgg_vgs)
             results = spice.run(deck, Path(folder) / kind, outputs, title=kind, cache=cache)
             values.append(ac_values(results, plan, points, kind, count))
             if keys:
@@ -312,16 +386,16 @@ def measure_values(dev, models, folder, count=1, instance=None, temps=TEMPS,
     return values
 
 
-def plan_keys(dev, temps=TEMPS, curves=CURVES, held=True):
+def plan_keys(dev, temps=TEMPS, curves=CURVES, held=True, cgg_vgs=()):
     """The key table that measure_values would return, without running anything."""
     instance = kit_instance(dev)
     tables = []
     iv = tuple(c for c in curves if c in ("idvg", "idvd"))
     if iv:
         tables.append(iv_keys(dev, iv_bench(dev, 1, instance, "", temps, iv, held)[2]))
-    for kind in ("cv", "cdd"):
+    for kind in ("cv", "cgg", "cdd"):
         if kind in curves:
-            deck, outputs, plan, points = ac_bench(dev, 1, instance, "", temps, kind)
+            deck, outputs, plan, points = ac_bench(dev, 1, instance, "", temps, kind, cgg_vgs)
             tables.append(ac_keys(plan, points, kind))
     if "ibd" in curves:
         tables.append(ibd_keys(ibd_bench(dev, 1, instance, "", temps)[2]))

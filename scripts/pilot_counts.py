@@ -47,7 +47,7 @@ def pilot(flavour, length, pool, config, options, rows, lock):
             if mark <= finish.evaluations and seen:
                 marks.append(f"{mark // 1000}k {seen[-1]:.3g}")
         values = dict(zip(names, bounds.from_unit(finish.u)))
-        bound = " ".join(bsim4.on_bound(values, dev.type)) or "none"
+        bound = " ".join(bsim4.on_bound(values, dev.type, dev.oxide)) or "none"
         with lock:
             rows.append((dev.key, evaluations, scale, best, finish.start_loss, finish.loss,
                          finish.evaluations, finish.jacobians, finish.ended, 0.0, polish_ms,

@@ -39,7 +39,9 @@ def main():
     with runner.Pool(options.jobs, name="polish") as pool:
         names, _, bounds, evaluate = extract.stage_setup(dev, table, "1", {"stages": {}}, pool,
                                                          log, config)
-        start = [searched["values"][name] for name in names]
+        # stage 1 now frees the C-V group too, which the earlier bin fitted in stage 3
+        earlier_values = {**fits.fitted_values(earlier["bins"][key]), **searched["values"]}
+        start = [earlier_values[name] for name in names]
         finish = polish.polish(lambda U: evaluate.residuals(bounds.from_unit(U)),
                                bounds.to_unit(start),
                                extract.counts(config, "polish", options.flavour)["1"],
@@ -58,7 +60,7 @@ def main():
         "restarts": searched["restarts"],
         "failed": searched["failed"] + evaluate.failed,
         "core_minutes": round(searched["core_minutes"] + minutes, 2),
-        "on_bound": bsim4.on_bound(values, dev.type),
+        "on_bound": bsim4.on_bound(values, dev.type, dev.oxide),
         "history": searched["history"],
         "cmaes": {"loss": searched["loss"], "evaluations": searched["evaluations"],
                   "core_minutes": searched["core_minutes"],

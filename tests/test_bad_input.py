@@ -561,6 +561,16 @@ def length_as_text(text):
     return head + "[publish.tt]" + tail.replace("[0.15, 0.18, 0.25, 0.50, 1.00]", '["x"]', 1)
 
 
+def without_oxide(text):
+    head, _, tail = text.partition("[flavour.nfet_01v8]")
+    return head + "[flavour.nfet_01v8]" + tail.replace('oxide   = "1v8"\n', "", 1)
+
+
+def unknown_oxide(text):
+    head, _, tail = text.partition("[flavour.pfet_01v8_hvt]")
+    return head + "[flavour.pfet_01v8_hvt]" + tail.replace('oxide   = "1v8"', 'oxide   = "3v3"', 1)
+
+
 def unswept_length(text):
     head, _, tail = text.partition("[publish.tt]")
     return head + "[publish.tt]" + tail.replace("0.15, 0.25", "0.15, 0.30", 1)
@@ -568,6 +578,8 @@ def unswept_length(text):
 
 @pytest.mark.parametrize("edit, message", [
     (without_width, "[flavour.nfet_01v8] gives no w"),
+    (without_oxide, "[flavour.nfet_01v8] gives no oxide"),
+    (unknown_oxide, "[flavour.pfet_01v8_hvt]: oxide must be one of 1v8, 5v0"),
     (unknown_published_flavour, "[publish.tt] nfet_99v9: no such flavour"),
     (length_as_text, "[publish.tt] nfet_01v8: lengths must be a list of lengths in um"),
     (unswept_length, "[publish.tt] nfet_01v8_lvt: length 0.3 is not a swept length"),

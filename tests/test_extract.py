@@ -172,13 +172,47 @@ def test_stage_1_mspe_of_a_10_percent_candidate(kit_table):
     mask = (np.abs(target.kit) > figures.PICOAMP) & target.above
     errors = target._relative(values, target.kit[:, None], mask)
     assert np.mean(errors[:, 0] ** 2) == pytest.approx(0.01, rel=1e-9)
-    # MSPE 0.1^2, gm 0.1^2 and the log term log10(1.1)^2 below threshold
-    assert target.loss(values)[0] == pytest.approx(0.01 + 0.01 + math.log10(SCALE) ** 2, rel=1e-9)
+    # MSPE 0.1^2, gm 0.1^2, the log term log10(1.1)^2 below threshold and
+    # the Cgg MSPE 0.1^2 at weight 1
+    assert target.loss(values)[0] == pytest.approx(0.01 + 0.01 + math.log10(SCALE) ** 2 + 0.01,
+                                                   rel=1e-9)
+
+
+@pytest.mark.parametrize("weight", [0.25, 4.0])
+def test_stage_1_cgg_term_scales_with_its_weight(kit_table, weight):
+    vgs, _ = extract.cgg_subset(extract.load_config())
+    plain = extract.Target(kit_table, nfet(), "1", (vgs, 1.0))
+    weighted = extract.Target(kit_table, nfet(), "1", (vgs, weight))
+    cgg = (plain.rows["curve"] == "cgg").to_numpy()
+    values = plain.kit[:, None].copy()
+    values[cgg] *= SCALE
+    assert cgg.sum() == len(vgs)
+    assert plain.loss(values)[0] == pytest.approx(0.01, rel=1e-9)
+    assert weighted.loss(values)[0] == pytest.approx(0.01 * weight, rel=1e-9)
+
+
+def test_stage_1_sees_cgg_at_vds_005_and_27c_only(kit_table):
+    target = extract.Target(kit_table, nfet(), "1")
+    rows = target.rows[target.rows["curve"] == "cgg"]
+    assert set(rows["vds"]) == {0.05} and set(rows["temp"]) == {27}
+    assert rows["vgs"].min() < -1.0 < 1.0 < rows["vgs"].max()
+
+
+@pytest.mark.parametrize("table, message", [
+    ({},                                          "no \\[stage1_cgg\\] table"),
+    ({"stage1_cgg": {"vgs": [], "weight": 1.0}},   "no list of gate voltages"),
+    ({"stage1_cgg": {"vgs": [0.05], "weight": 0}}, "no positive value"),
+    ({"stage1_cgg": {"vgs": [0.05]}},              "no positive value"),
+    ({"stage1_cgg": {"vgs": [0.1], "weight": 1}},  "not a point of the C-V sweep"),
+])
+def test_stage_1_cgg_table_missing_or_garbled_fails(table, message):
+    with pytest.raises(SpiceError, match=message):
+        extract.cgg_subset(table)
 
 
 #   stage  loss of every value 10 % high
 SCALED_LOSSES = [
-    ("1",   0.01 + 0.01 + math.log10(SCALE) ** 2),
+    ("1",   0.01 + 0.01 + math.log10(SCALE) ** 2 + 0.01),
     ("1b",  math.log10(SCALE) ** 2),
     ("3",   0.01),
     ("3b",  0.01),
@@ -224,7 +258,7 @@ def test_kit_table_missing_a_point_fails(kit_table):
 # ---- Stage independence ----------------------------------------------------
 
 def moved(parameter, polarity):
-    lower, upper = parameter.bounds(polarity)
+    lower, upper = parameter.bounds(polarity, "1v8")
     default = parameter.default(polarity)
     step = INSIDE * (upper - lower)
     return default + step if default + step <= upper else default - step
@@ -287,7 +321,7 @@ def probed_junction_current(tmp_path_factory):
     assert sorted(names) == sorted(JUNCTION_CURRENT_MOVES)
     cards = [bsim4.model_card("c0", dev.type, base)]
     for k, name in enumerate(names, start=1):
-        lower, upper = bsim4.BY_NAME[name].bounds(dev.type)
+        lower, upper = bsim4.BY_NAME[name].bounds(dev.type, dev.oxide)
         assert lower < JUNCTION_CURRENT_MOVES[name] < upper
         cards.append(bsim4.model_card(f"c{k}", dev.type, {**base, name: JUNCTION_CURRENT_MOVES[name]}))
     temps = (min(sweep.FIT_TEMPS), sweep.NOMINAL, max(sweep.FIT_TEMPS))

@@ -129,7 +129,7 @@ def nfet_table():
 
 def stage_one_candidates(dev):
     names = [p.name for g in extract.STAGES["1"]["groups"] for p in bsim4.group(g)]
-    lower, upper = zip(*(bsim4.BY_NAME[n].bounds(dev.type) for n in names))
+    lower, upper = zip(*(bsim4.BY_NAME[n].bounds(dev.type, dev.oxide) for n in names))
     bounds = extract.cmaes.Bounds(lower, upper)
     start = bounds.to_unit([bsim4.BY_NAME[n].default(dev.type) for n in names])
     rng = np.random.default_rng(14)
@@ -141,7 +141,7 @@ def test_one_generation_as_one_deck_and_as_single_decks_gives_equal_losses(nfet_
                                                                             monkeypatch):
     monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")
     dev, table = nfet_table
-    config = {"deck_size": GENERATION}
+    config = {"deck_size": GENERATION, "stage1_cgg": extract.load_config()["stage1_cgg"]}
     X = stage_one_candidates(dev)
     losses = {}
     with runner.Pool(2) as pool:

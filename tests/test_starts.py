@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from postcorner import extract, fits
+from postcorner import bsim4, extract, fits, sweep
 from postcorner.spice import SpiceError
 
 FLAVOUR     = "nfet_01v8"
@@ -201,3 +201,77 @@ def test_a_run_holds_two_bins_and_another_run_can_claim_only_a_third(fit_tree):
         holder.stdin.close()
         holder.wait(timeout=30)
     assert not fits.Claim("tt", FLAVOUR, "0.15").held_elsewhere()
+
+
+# ---- Start from a bin's earlier fit -------------------------------------------
+
+RESTART = {"restart": {"sigma0": 0.03, "budget_1": 30000, "polish_1": 20000,
+                       "pfet_01v8_hvt": {"sigma0": 0.1, "budget_1": 60000}}}
+
+
+def test_restart_settings_take_a_flavour_table_over_the_common_one():
+    assert extract.restart_settings(RESTART, "nfet_01v8") == \
+        {"sigma0": 0.03, "budget_1": 30000, "polish_1": 20000}
+    assert extract.restart_settings(RESTART, "pfet_01v8_hvt") == \
+        {"sigma0": 0.1, "budget_1": 60000, "polish_1": 20000}
+
+
+@pytest.mark.parametrize("config, message", [
+    ({},                                                          "gives sigma0 no positive"),
+    ({"restart": {"sigma0": 0.1, "budget_1": 0, "polish_1": 1}},  "gives budget_1 no positive"),
+    ({"restart": {"sigma0": 0.1, "budget_1": 1, "polish_1": True}}, "gives polish_1 no positive"),
+    ({"restart": {"sigma0": 0.1, "budget_1": 1, "polish_1": 1, "nfet_01v8": 3}}, "is no table"),
+])
+def test_restart_settings_missing_or_garbled_fail(config, message):
+    with pytest.raises(SpiceError, match=message):
+        extract.restart_settings(config, "nfet_01v8")
+
+
+def test_restart_start_takes_the_values_in_the_order_of_the_names():
+    start = extract.restart_start({"start_values": {"vth0": 0.4, "k1": 0.5}}, ["k1", "vth0"], "0.15")
+    assert list(start) == [0.5, 0.4]
+    assert extract.restart_start({"stages": {}}, ["k1"], "0.15") is None
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"vth0": 0.4},                 "give no value of k1"),
+    ({"vth0": 0.4, "k1": "0.5"},    "give no value of k1"),
+    ({"vth0": 0.4, "k1": True},     "give no value of k1"),
+    ([0.4, 0.5],                    "is no table of values"),
+])
+def test_restart_start_missing_or_garbled_fails(values, message):
+    with pytest.raises(SpiceError, match=message):
+        extract.restart_start({"start_values": values}, ["vth0", "k1"], "0.15")
+
+
+def test_restart_stage_1_keeps_the_stall_tolerance_of_a_later_stage():
+    config = {"stall": {"tolerance": 1e-4, "patience": 100, "first_bin_tolerance": 3e-3}}
+    assert extract.stall_rule(config, "1", None) == (3e-3, 100)
+    assert extract.stall_rule(config, "1", None, restarted=True) == (1e-4, 100)
+
+
+# ---- Oxide bounds -------------------------------------------------------------
+
+@pytest.mark.parametrize("oxide, bounds", [("1v8", (2e-9, 8e-9)), ("5v0", (8e-9, 16e-9))])
+def test_toxe_bounds_follow_the_oxide_class(oxide, bounds):
+    assert bsim4.BY_NAME["toxe"].bounds("n", oxide) == bounds
+    assert bsim4.BY_NAME["toxe"].bounds("p", oxide) == bounds
+    assert bsim4.BY_NAME["vth0"].bounds("n", oxide) == bsim4.BY_NAME["vth0"].bounds("n", "1v8")
+
+
+def test_toxe_on_a_bound_is_judged_in_its_own_class():
+    assert bsim4.on_bound({"toxe": 8e-9}, "n", "1v8") == ["toxe"]
+    assert bsim4.on_bound({"toxe": 8e-9}, "n", "5v0") == ["toxe"]
+    assert bsim4.on_bound({"toxe": 10e-9}, "n", "5v0") == []
+    assert bsim4.on_bound({"toxe": 4e-9}, "n", "1v8") == []
+
+
+def test_unknown_oxide_class_fails():
+    with pytest.raises(KeyError, match="nokit"):
+        bsim4.BY_NAME["toxe"].bounds("n", "nokit")
+
+
+def test_every_flavour_has_an_oxide_class_of_its_rating():
+    config = sweep.load_config()
+    for name, table in config["flavour"].items():
+        assert table["oxide"] == ("5v0" if table["vmax"] > 2 else "1v8"), name

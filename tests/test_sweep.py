@@ -120,6 +120,67 @@ def test_iv_bench_without_held_points_leaves_them_out():
     assert len(keys) == 79 * (6 + 5)
 
 
+# ---- Cgg subset of stage 1 -------------------------------------------------
+
+CGG_SUBSET  = (-1.95, -0.45, 0.05, 0.95, 1.95)
+CGG_MATCH   = 1e-6                  # relative, two benches of one card
+
+
+def two_cards(dev):
+    """Two unequal cards c0 and c1 for the candidate instance."""
+    values = bsim4.defaults(dev.type)
+    return "\n".join([bsim4.model_card("c0", dev.type, values),
+                      bsim4.model_card("c1", dev.type, {**values, "toxe": 4e-9, "cgdo": 3e-10})])
+
+
+@pytest.mark.parametrize("flavour, length", [(FLAVOUR, LENGTH), PFET])
+def test_cgg_subset_bench_matches_the_cv_bench_point_for_point(tmp_path, flavour, length):
+    dev = sweep.device(flavour, length)
+    instance = extract.candidate_instance(dev)
+    subset, keys = sweep.measure_values(dev, two_cards(dev), tmp_path / "subset", count=2,
+                                        instance=instance, temps=(27,), curves=("cgg",),
+                                        cache=False, keys=True, cgg_vgs=CGG_SUBSET)
+    whole, whole_keys = sweep.measure_values(dev, two_cards(dev), tmp_path / "whole", count=2,
+                                             instance=instance, temps=(27,), curves=("cv",),
+                                             cache=False, keys=True)
+    rows = figures_rows(whole_keys, keys)
+    assert list(keys.vgs) == list(CGG_SUBSET)
+    assert np.all(subset > 0)
+    assert not np.allclose(subset[:, 0], subset[:, 1], rtol=0.01, atol=0)
+    np.testing.assert_allclose(subset, whole[rows], rtol=CGG_MATCH)
+
+
+def figures_rows(whole_keys, keys):
+    """Row of the whole C-V table for each row of the subset's keys."""
+    index = {(c, round(g, 6), round(d, 6)): k for k, (c, g, d) in
+             enumerate(whole_keys[["curve", "vgs", "vds"]].itertuples(index=False))}
+    return [index[(c, round(g, 6), round(d, 6))]
+            for c, g, d in keys[["curve", "vgs", "vds"]].itertuples(index=False)]
+
+
+def test_cgg_plan_keys_match_measure_row_for_row(tmp_path):
+    dev = nfet()
+    table = sweep.measure(dev, default_card(dev), tmp_path, temps=PLAN_TEMPS, curves=("cgg",),
+                          cache=False, cgg_vgs=CGG_SUBSET)
+    keys = sweep.plan_keys(dev, temps=PLAN_TEMPS, curves=("cgg",), cgg_vgs=CGG_SUBSET)
+    pd.testing.assert_frame_equal(table[keys.columns], keys)
+    assert list(keys.held) == [False] * len(CGG_SUBSET) + [True] * len(CGG_SUBSET)
+
+
+@pytest.mark.parametrize("vgs, message", [
+    ((0.0,),          "not a point of the C-V sweep"),
+    ((0.06,),         "not a point of the C-V sweep"),
+    ((2.05,),         "not a point of the C-V sweep"),
+    (("0.05",),       "not a point of the C-V sweep"),
+    ((True,),         "not a point of the C-V sweep"),
+    ((),              "no gate voltages"),
+    ((0.05, 0.05),    "given twice"),
+])
+def test_cgg_subset_off_the_cv_grid_fails(vgs, message):
+    with pytest.raises(SpiceError, match=message):
+        sweep.cgg_points(vgs)
+
+
 def test_cv_of_the_kit_matches_ramp_charge(tmp_path):
     dev = nfet()
     table = sweep.measure(dev, sweep.kit_models("tt"), tmp_path / "ac", temps=(27,),
