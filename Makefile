@@ -9,7 +9,7 @@ VENV         = build/venv
 INTERPRETER  = $(VENV)/bin/python
 STEP         = $(INTERPRETER) -m postcorner
 
-.PHONY: all install sweep extract cards devices characterise liberty validate publish signoff test clean
+.PHONY: all install sweep extract cards fo4 devices characterise liberty validate capacitance publish signoff test clean
 
 all: signoff
 
@@ -39,7 +39,11 @@ extract: sweep
 cards: install
 	$(STEP) cards --corner $(CORNER)
 
-devices: sweep cards
+# The device report carries the fo4 crossover of inv_2, so fo4 runs first.
+fo4: cards
+	$(STEP) fo4 --corner $(CORNER) -j $(JOBS)
+
+devices: sweep cards fo4
 	$(STEP) devices --corner $(CORNER) -j $(JOBS)
 
 characterise: cards
@@ -52,6 +56,9 @@ liberty: characterise
 # is published with the next 'make publish' while it is newer than the cards.
 validate: liberty
 	$(STEP) validate --corner $(CORNER) -j $(JOBS) --whole
+
+capacitance: cards
+	$(STEP) capacitance --corner $(CORNER) -j $(JOBS)
 
 # Only this target writes the committed views (cards/, lib/, reports/). It is
 # run by hand after an extraction or characterisation run, never by CI.

@@ -47,6 +47,15 @@ HELP = (
      "build/cards/CORNER, the kit's models and cell netlists, build/char, config/corners.toml, "
      "config/cells.toml",
      "build/reports/validation_sample.md, or build/reports/validation.md with --whole"),
+    ("capacitance", "Judge the input pin capacitance of every active cell with the cards "
+     "against the kit's at four supplies, each at -40 C and 125 C.",
+     "build/cards/CORNER, the kit's models, cell netlists and reference corner's Liberty "
+     "header, config/cells.toml, config/corners.toml, config/devices.toml",
+     "build/capacitance/CORNER.csv, build/reports/capacitance.md"),
+    ("fo4", "Find the supply at which inv_2 into four copies of itself is as fast at -40 C "
+     "as at 125 C, with the cards and with the kit's models.",
+     "build/cards/CORNER, the kit's models and cell netlist, config/devices.toml",
+     "build/fo4/CORNER.json"),
 )
 
 
@@ -109,7 +118,7 @@ def main(argv=None):
     return code
 
 
-POOLED = ("sweep", "extract", "devices", "characterise", "validate")
+POOLED = ("sweep", "extract", "devices", "characterise", "validate", "capacitance", "fo4")
 
 
 def _jobs(args):
@@ -124,7 +133,8 @@ def _jobs(args):
 
 def _outputs(args):
     """Folders that a step writes, checked before its first deck runs."""
-    from . import cards, devices, fits, liberty, publish, report, sweep, validation
+    from . import (capacitance, cards, crossover, devices, fits, liberty, publish, report, sweep,
+                   validation)
 
     pooled = [runner.RUNS, spice.CACHE, runner.failed_folder(args.step).parent]
     if args.step == "sweep":
@@ -145,6 +155,10 @@ def _outputs(args):
         return [publish.CARDS / args.corner, publish.LIB, publish.REPORTS]
     if args.step == "validate":
         return pooled + [validation.REPORT.parent, validation.SAMPLE_REPORT.parent]
+    if args.step == "capacitance":
+        return pooled + [capacitance.REPORT.parent, capacitance.TABLES]
+    if args.step == "fo4":
+        return pooled + [crossover.FOLDER]
     return []
 
 
@@ -210,6 +224,21 @@ def _step(args):
             print(validation.write_report(args.corner, figures, capacitances, run_name=run_name,
                                           whole=args.whole), file=sys.stderr)
             validation.print_figures(figures)
+        elif args.step == "capacitance":
+            from . import capacitance, fits
+            run_name = fits.run_name(args.corner, "capacitance")
+            figures = capacitance.run(args.corner, configuration.cells(), pool)
+            verdict = capacitance.judge(figures)
+            capacitance.write_table(capacitance.table_path(args.corner), figures, run_name)
+            print(capacitance.write_report(figures, verdict, run_name), file=sys.stderr)
+            capacitance.print_figures(verdict)
+        elif args.step == "fo4":
+            from . import crossover, fits
+            run_name = fits.run_name(args.corner, "fo4")
+            found = crossover.run(args.corner, pool)
+            for line in crossover.lines(found):
+                print(line)
+            print(crossover.write(args.corner, found, run_name))
     return 0
 
 

@@ -240,30 +240,47 @@ def finished_copies(copies, span, folder, title="arc"):
 
 def pin_capacitance(bench, folder, title="pincap"):
     """[(pin, output, state, input edge, farads)] of every sensitised state."""
+    return pin_capacitances([bench], folder, title)[0]
+
+
+def pin_capacitances(benches, folder, title="pincap"):
+    """As pin_capacitance, for the benches of several cells in one deck, a
+    list for each bench.
+
+    The benches must share corner, models and thresholds, and each cell's
+    subcircuit is written once, in the order of its first bench.
+    """
+    first = benches[0]
+    if not all(bench.shares_deck(first) for bench in benches):
+        raise SpiceError(f"{Path(folder) / title}.sp: benches of one deck differ in corner, "
+                         "models or thresholds")
+    cells = list({bench.cell.name: bench.cell for bench in benches}.values())
     cases = []
-    for arc in bench.cell.arcs:
-        for state in arc.states:
-            cases += [(arc, state, edge) for edge in EDGES]
-    ramp = [bench.ramp(edge, PINCAP_SLEW) for edge in EDGES]
+    for number, bench in enumerate(benches):
+        for arc in bench.cell.arcs:
+            for state in arc.states:
+                cases += [(number, bench, arc, state, edge) for edge in EDGES]
+    ramp = [first.ramp(edge, PINCAP_SLEW) for edge in EDGES]
     t0 = LEAD + max(before for _, before in ramp)
     span = SETTLE * PINCAP_SLEW
+    netlist = "\n".join(cell.netlist.strip() for cell in cells)
     for _ in range(STOP_TRIES):
         stop = t0 + max(full - before for full, before in ramp) + span
         circuit, vectors = [], []
-        for k, (arc, state, edge) in enumerate(cases):
+        for k, (_, bench, arc, state, edge) in enumerate(cases):
             circuit.append(bench.source(f"vi{k}", f"i{k}", edge, PINCAP_SLEW, t0))
             circuit.append(bench.instance(k, dict(state.levels), moving=arc.related))
             circuit += bench.loads(k, arc.pin, PINCAP_LOAD)
             vectors += [f"i(vi{k})", f"v({bench.output(k, arc.pin)})"]
-        deck = bench.render("pincap.sp", circuit, output=f"{title}.dat", vectors=" ".join(vectors),
-                            **_timing(stop))
-        _, data = _simulate((bench.cell.name,), deck, folder, {f"{title}.dat": None},
-                            title)[f"{title}.dat"]
+        deck = first.render("pincap.sp", circuit, netlist=netlist, output=f"{title}.dat",
+                            vectors=" ".join(vectors), **_timing(stop))
+        _, data = _simulate(tuple(cell.name for cell in cells), deck, folder,
+                            {f"{title}.dat": None}, title)[f"{title}.dat"]
         if data.shape[1] != 2 * len(cases) + 1:
             raise SpiceError(f"{Path(folder) / title}.dat: {data.shape[1] - 1} columns, "
                              f"expected {2 * len(cases)}")
         time, settled = data[:, 0], True
-        for k, (arc, state, edge) in enumerate(cases):
+        for k, (_, bench, arc, state, edge) in enumerate(cases):
             out_edge = input_edge(state, edge)
             final = data[-1, 2 + 2 * k]
             high = final >= HIGH_SHARE * bench.corner.vdd
@@ -275,11 +292,11 @@ def pin_capacitance(bench, folder, title="pincap"):
     else:
         raise CharacteriseError(f"{Path(folder) / title}.sp: outputs had not settled "
                                 f"{span / STOP_GROWTH * 1e9:.4g} ns after the pin ramp")
-    found = []
-    for k, (arc, state, edge) in enumerate(cases):
+    found = [[] for _ in benches]
+    for k, (number, bench, arc, state, edge) in enumerate(cases):
         _, before = bench.ramp(edge, PINCAP_SLEW)
         farads = abs(charge(time, data[:, 1 + 2 * k], t0 - before)) / bench.corner.vdd
-        found.append((arc.related, arc.pin, state, edge, farads))
+        found[number].append((arc.related, arc.pin, state, edge, farads))
     return found
 
 

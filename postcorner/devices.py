@@ -26,6 +26,19 @@ CDD_TEMPS   = (min(sweep.FIT_TEMPS), max(sweep.FIT_TEMPS))
 # Joined table kept for the report's plots
 PLOT_DATA   = figures.KEYS + ["held", "kit", "card"]
 
+# Gate-to-node capacitance of the cells' bins, in volts of the 1.8 V flavours.
+# Each point has the AC node above the other diffusion terminal, because at
+# Vds 0 BSIM4's charge partition depends on which terminal carries the AC
+# drive. Where the channel is inverted at the node the figure is mostly
+# intrinsic charge, so the points judged against the kit have a gate-to-node
+# voltage of at most 0.3 V, where overlap and fringing set it.
+NODE_BINS   = (("nfet_01v8", 0.15), ("pfet_01v8_hvt", 0.15))
+NODE_GATE   = (0.0, 0.6, 1.2, 1.8)
+NODE_VOLTS  = (0.45, 0.9, 1.8)
+NODE_OFF    = 0.3
+NODE_SIDES  = ("drain", "source")
+NODE_POINTS = [(g, n) for g in NODE_GATE for n in NODE_VOLTS]
+
 
 # ---- Comparison --------------------------------------------------------------
 
@@ -258,6 +271,77 @@ def judge(corner, flavour, length, folder):
     }
 
 
+# ---- Gate-to-node capacitance ---------------------------------------------------
+
+def node_copies(dev, points, node_ac, meter):
+    """Device copies with the drain, then the source, on a node of their own,
+    and a current meter of each (source vg or vn)."""
+    lines, meters = [], []
+    for node in NODE_SIDES:
+        for k, (vg, vn) in enumerate(points):
+            tag = f"{node[0]}{k}"
+            lines.append(f"vg{tag} g{tag} 0 dc {dev.sign * vg:.6g}")
+            lines.append(f"vn{tag} n{tag} 0 dc {dev.sign * vn:.6g}{node_ac}")
+            d, s = (f"n{tag}", "0") if node == "drain" else ("0", f"n{tag}")
+            lines.append(f"x{tag} {d} g{tag} {s} 0 {dev.subckt} w={dev.w} l={dev.l}")
+            meters.append(f"i({meter}{tag})")
+    return lines, meters
+
+
+def gate_to_node(models, dev, folder, cache=True):
+    """Gate-to-node capacitance (F) with the drain and with the source on the
+    AC node, one array a side, at every point of NODE_POINTS.
+
+    The other diffusion terminal and the bulk sit at 0 V, and each bias point
+    of each side is a copy with its own sources, so one AC run gives them all.
+    """
+    lines, meters = node_copies(dev, NODE_POINTS, " ac 1", "vg")
+    deck = "\n".join([
+        "* postcorner gate-to-node capacitance",
+        ".option scale=1.0u",
+        models,
+        *lines,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"ac lin 1 {sweep.FREQUENCY:g} {sweep.FREQUENCY:g}",
+        "wrdata cap.dat " + " ".join(meters),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    names, data = spice.run(deck, folder, {"cap.dat": None}, title="cap", cache=cache)["cap.dat"]
+    imaginary = data[0, 2::2]
+    if imaginary.size != len(meters):
+        raise SpiceError(f"{folder}: {imaginary.size} capacitances for {len(meters)} bias points")
+    farads = np.abs(imaginary) / (2 * math.pi * sweep.FREQUENCY)
+    return dict(zip(NODE_SIDES, farads.reshape(len(NODE_SIDES), len(NODE_POINTS))))
+
+
+def node_figures(card, kit):
+    """Worst error of the card's gate-to-node capacitance against the kit's on
+    each side, over the points whose gate-to-node voltage is at most NODE_OFF."""
+    judged = np.array([g - n <= NODE_OFF + 1e-9 for g, n in NODE_POINTS])
+    found = {}
+    for side in NODE_SIDES:
+        if not (np.all(np.isfinite(kit[side])) and np.all(kit[side] > 0)
+                and np.all(np.isfinite(card[side]))):
+            raise SpiceError(f"gate-to-node capacitance of the {side} side is not positive "
+                             "and finite")
+        errors = np.where(judged, card[side] / kit[side] - 1, np.nan)
+        at = int(np.nanargmax(np.abs(errors)))
+        found[side] = {"worst_pct": 100.0 * float(errors[at]),
+                       "gate": NODE_POINTS[at][0], "node": NODE_POINTS[at][1],
+                       "kit_ff": 1e15 * float(kit[side][at]),
+                       "card_ff": 1e15 * float(card[side][at])}
+    return found
+
+
+def node_job(corner, dev, folder):
+    card = gate_to_node(card_models(corner, dev), dev, folder / "card")
+    kit = gate_to_node(sweep.kit_models(corner), dev, folder / "kit")
+    return node_figures(card, kit)
+
+
 def fit_runs(corner):
     """Names of the runs that made every stage of the extracted bins; an
     unfinished bin or a stage without its run stops the step."""
@@ -276,6 +360,14 @@ def run(corner, pool):
                        progress=f"devices {corner}")
     for result in results:
         result["published"] = result["length"] in published.get(result["flavour"], [])
+    chosen = [(flavour, length) for flavour, length in NODE_BINS
+              if length in published.get(flavour, [])]
+    nodes = pool.map(lambda job, folder: node_job(corner, sweep.device(*job), folder), chosen,
+                     progress=f"gate-to-node {corner}")
+    for (flavour, length), found in zip(chosen, nodes):
+        for result in results:
+            if result["flavour"] == flavour and math.isclose(result["length"], length):
+                result["gate_to_node"] = found
     return results
 
 

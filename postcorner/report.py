@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import atexit
+import json
 import math
 import os
 import shutil
@@ -12,7 +13,7 @@ import zlib
 import numpy as np
 import pandas as pd
 
-from . import devices, extract, fits, sweep
+from . import bsim4, crossover, devices, extract, fits, sweep
 from .spice import ROOT, SpiceError
 
 REPORT      = ROOT / "build" / "reports" / "devices.md"
@@ -600,6 +601,85 @@ def write_report(corner, results, run_name, fit_runs):
     lines += _data_rows(results, "moderate", lambda m: [
         f"{m['worst_pct']:.2f}", f"{m['rms_pct']:.2f}", str(m["points"]),
         _where(m["worst_point"])])
+    lines += gate_charge(corner, results)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines) + "\n")
     return REPORT
+
+
+def gate_charge(corner, results):
+    """Section 6: the fitted oxide, C-V RMSPE and gate-to-node capacitance."""
+    lines = ["", "## 6 Gate charge", "",
+             "Stage 1 fits Cgg at Vds 0.05 V and 27 C together with the drain current, so "
+             "that the flat band comes from the long-channel threshold terms. The table gives "
+             "each bin's fitted TOXE, the bounds of its oxide class, and its C-V RMSPE "
+             "(Cgg and Cgd) beside the reference paper's "
+             f"{PAPER['C-V']} %, which judges another model and is a comparison only.", "",
+             "| Flavour | L (um) | TOXE (nm) | Bounds (nm) | On a bound | C-V fitting (%) "
+             "| C-V held-out (%) | Reference paper (%) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        dev = sweep.device(r["flavour"], r["length"])
+        fit = fits.read_fit(corner, r["flavour"])
+        _, bin_fit, _ = stage_records(fit, corner, r["flavour"], r["length"])
+        toxe = fits.fitted_values(bin_fit).get("toxe")
+        if isinstance(toxe, bool) or not isinstance(toxe, (int, float)):
+            raise SpiceError(f"{fits.fit_path(corner, r['flavour'])}: bin {r['length']:.2f} "
+                             "has no fitted TOXE")
+        lower, upper = bsim4.BY_NAME["toxe"].bounds(dev.type, dev.oxide)
+        bound = "yes" if bsim4.on_bound({"toxe": toxe}, dev.type, dev.oxide) else "no"
+        lines.append(f"| {r['flavour']} | {r['length']:.2f} | {toxe * 1e9:.3f} | "
+                     f"{lower * 1e9:g} to {upper * 1e9:g} | {bound} | "
+                     f"{r['fitting']['C-V']:.2f} | {r['held_out']['C-V']:.2f} | {PAPER['C-V']} |")
+    nodes = [r for r in results if "gate_to_node" in r]
+    lines += ["",
+              "The next table gives the worst error of the card's gate-to-node capacitance "
+              "against the kit's, with the drain and with the source on the AC node, over the "
+              f"points whose gate-to-node voltage is at most {devices.NODE_OFF:g} V, where "
+              "overlap and fringing set it (gate at "
+              + ", ".join(f"{v:g}" for v in devices.NODE_GATE) + " V, node at "
+              + ", ".join(f"{v:g}" for v in devices.NODE_VOLTS) + " V, signs reversed for a "
+              "pfet, 1 MHz).", "",
+              "| Flavour | L (um) | Side | Worst (%) | Gate (V) | Node (V) | Kit (fF) | Card (fF) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for r in nodes:
+        for side in devices.NODE_SIDES:
+            n = r["gate_to_node"][side]
+            lines.append(f"| {r['flavour']} | {r['length']:.2f} | {side} | {n['worst_pct']:+.2f} | "
+                         f"{n['gate']:g} | {n['node']:g} | {n['kit_ff']:.4f} | {n['card_ff']:.4f} |")
+    return lines + fanout_crossover(corner)
+
+
+def fanout_crossover(corner):
+    """The crossover of inv_2 into four copies of itself, from build/fo4."""
+    path = crossover.FOLDER / f"{corner}.json"
+    if not path.is_file():
+        raise SpiceError(f"{path} does not exist; run 'postcorner fo4' first")
+    try:
+        found = json.loads(path.read_text())
+        sets = {name: found["model_sets"][name] for name in crossover.MODEL_SETS}
+        run_name, shift = found["run"], found["difference_mv"]
+        rows = []
+        for name, side in sets.items():
+            supply = side["crossover_v"]
+            where = ("none in the range" if supply is None else
+                     f"{supply:.4f} | {side['bracket_v'][0]:.4f} to {side['bracket_v'][1]:.4f}")
+            if supply is None:
+                where += " | none"
+            rows.append(f"| {'cards' if name == 'card' else 'kit models'} | {where} | "
+                        f"{side['ratio_low']:+.4f} | {side['ratio_high']:+.4f} | {side['decks']} |")
+    except (UnicodeDecodeError, ValueError, TypeError, KeyError, IndexError) as err:
+        raise SpiceError(f"{path}: unreadable ({type(err).__name__}: {err})") from None
+    return ["",
+            "The crossover of sky130_fd_sc_hd__inv_2 driving four copies of itself is the "
+            "supply at which its falling output edge, driven by an ideal 100 ps ramp, is as "
+            f"fast at {crossover.COLD} C as at {crossover.HOT} C. It is found by a scan in "
+            f"{crossover.GRID * 1e3:g} mV steps from {crossover.LOW:.2f} V to "
+            f"{crossover.HIGH:.2f} V and a bisection to {crossover.WIDTH * 1e3:g} mV, with the "
+            "cards and with the kit's models, as a second simulation ahead of the crossover "
+            f"gate. Generated by `postcorner fo4` in the run '{run_name}'. The table gives "
+            "r = ln(delay(-40 C)/delay(125 C)) at the range ends.", "",
+            "| Models | Crossover (V) | Bracket (V) | r at 1.00 V | r at 1.95 V | Decks |",
+            "|---|---|---|---|---|---|", *rows, "",
+            "Cards less kit: " + ("none, a model set does not cross in the range."
+                                  if shift is None else f"{shift:+.1f} mV.")]

@@ -13,7 +13,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from postcorner import bsim4, cards, devices, figures, fits, publish, report, spice, sweep
+from postcorner import bsim4, cards, crossover, devices, figures, fits, publish, report, spice, sweep
 from postcorner.spice import SpiceError
 
 from benches import default_card, nfet, operating_value
@@ -43,6 +43,7 @@ EDGE        = 1e-6
 ON          = 1e-5                  # kit current of a row in the window
 
 CASE_FIT    = Path(__file__).parent / "cases" / "fit_polish.json"
+FO4_CASE    = Path(__file__).parent / "cases" / "fo4_case.json"
 
 # Made-up joined table of the plot tests: a drain current of the form
 # SPECIFIC x ln(1 + exp((Vgs - VT) / SLOPE))^2, saturating over KNEE in Vds
@@ -662,6 +663,9 @@ def report_tree(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "REPORT", tmp_path / "build" / "reports" / "devices.md")
     monkeypatch.setattr(report, "PLOTS", tmp_path / "build" / "plots")
     monkeypatch.setattr(devices, "FIGURES", tmp_path / "build" / "devices")
+    monkeypatch.setattr(crossover, "FOLDER", tmp_path / "build" / "fo4")
+    (tmp_path / "build" / "fo4").mkdir(parents=True)
+    shutil.copyfile(FO4_CASE, tmp_path / "build" / "fo4" / "tt.json")
     devices.write_plot_data("tt", nfet(), plot_table())
     return tmp_path
 
@@ -686,7 +690,11 @@ def test_report_gives_cmaes_and_polish_of_every_stage(report_tree):
             "ibd 100 C, Vgs 0, Vds -0.7, Vbs 0 |") in lines
     assert [line for line in lines if line.startswith("## ")] == [
         "## 1 Device gate", "## 2 Curve errors", "## 3 Held-out error histograms",
-        "## 4 Extraction", "## 5 Moderate inversion"]
+        "## 4 Extraction", "## 5 Moderate inversion", "## 6 Gate charge"]
+    assert "| nfet_01v8 | 0.15 | 4.150 | 2 to 8 | no | 2.30 | 2.30 | 2.95 |" in lines
+    assert "| cards | 1.0230 | 1.0226 to 1.0234 | +0.0285 | -0.1807 | 7 |" in lines
+    assert "| kit models | none in the range | none | -0.0499 | -0.1651 | 2 |" in lines
+    assert "Cards less kit: none, a model set does not cross in the range." in lines
     text = path.read_text()
     assert publish.stale(text, text) == []
 
@@ -726,6 +734,47 @@ def test_report_without_readable_plot_data_fails_and_writes_nothing(report_tree,
 
 
 
+def test_report_gives_the_gate_to_node_figures_of_a_bin_that_has_them(report_tree):
+    result = case_result()
+    result["gate_to_node"] = {side: {"worst_pct": -9.8, "gate": 0.6, "node": 0.45,
+                                     "kit_ff": 0.5, "card_ff": 0.451}
+                              for side in devices.NODE_SIDES}
+    lines = report.write_report("tt", [result], "case run", ["case"]).read_text().splitlines()
+    assert "| nfet_01v8 | 0.15 | drain | -9.80 | 0.6 | 0.45 | 0.5000 | 0.4510 |" in lines
+    assert "| nfet_01v8 | 0.15 | source | -9.80 | 0.6 | 0.45 | 0.5000 | 0.4510 |" in lines
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing",  "does not exist; run 'postcorner fo4' first"),
+    ("garbled",  "unreadable"),
+    ("no kit",   "unreadable"),
+])
+def test_report_without_a_readable_fo4_crossover_fails_and_writes_nothing(report_tree, damage,
+                                                                          message):
+    path = report_tree / "build" / "fo4" / "tt.json"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text("{ not json")
+    else:
+        found = json.loads(path.read_text())
+        del found["model_sets"]["kit"]
+        path.write_text(json.dumps(found))
+    with pytest.raises(SpiceError, match=message):
+        report.write_report("tt", [case_result()], "case run", ["case of the fits"])
+    assert not report.REPORT.exists()
+
+
+def test_report_of_a_bin_without_a_fitted_toxe_fails(report_tree):
+    fit_file = report_tree / "fits" / "tt" / f"{FLAVOUR}.json"
+    fit = json.loads(fit_file.read_text())
+    del fit["bins"]["0.15"]["stages"]["1"]["values"]["toxe"]
+    fit_file.write_text(json.dumps(fit))
+    with pytest.raises(SpiceError, match="has no fitted TOXE"):
+        report.write_report("tt", [case_result()], "case run", ["case of the fits"])
+    assert not report.REPORT.exists()
+
+
 # ---- Fits chosen after held-out figures ------------------------------------------
 
 def test_fit_chosen_after_held_out_figures_is_named_in_the_report():
@@ -739,3 +788,47 @@ def test_fit_chosen_after_held_out_figures_is_named_in_the_report():
 def test_fit_chosen_after_held_out_figures_without_a_reason_fails(reason):
     with pytest.raises(SpiceError, match="gives nfet_01v8 no reason"):
         report.chosen_after_held_out({"chosen_after_held_out": {"nfet_01v8": reason}})
+
+
+# ---- Gate-to-node capacitance ---------------------------------------------------
+
+def node_sides(values):
+    """Both sides of a gate-to-node table from one list of femtofarads."""
+    farads = np.array(values, dtype=float) * 1e-15
+    return {"drain": farads.copy(), "source": farads.copy()}
+
+
+def node_points_judged():
+    return [k for k, (g, n) in enumerate(devices.NODE_POINTS) if g - n <= devices.NODE_OFF]
+
+
+@pytest.mark.parametrize("first, second", [(1.03, 0.95), (0.95, 1.03)])
+def test_node_figures_pick_the_larger_error_in_either_order(first, second):
+    judged = node_points_judged()
+    kit = node_sides([1.0] * len(devices.NODE_POINTS))
+    card = node_sides([1.0] * len(devices.NODE_POINTS))
+    for side in devices.NODE_SIDES:
+        card[side][judged[0]] *= first
+        card[side][judged[-1]] *= second
+    found = devices.node_figures(card, kit)
+    for side in devices.NODE_SIDES:
+        assert found[side]["worst_pct"] == pytest.approx(-5.0, rel=1e-9)
+        at = judged[-1] if second == 0.95 else judged[0]
+        assert (found[side]["gate"], found[side]["node"]) == devices.NODE_POINTS[at]
+
+
+def test_node_figures_leave_out_points_deep_in_inversion_at_the_node():
+    unjudged = [k for k in range(len(devices.NODE_POINTS)) if k not in node_points_judged()]
+    kit = node_sides([1.0] * len(devices.NODE_POINTS))
+    card = node_sides([1.0] * len(devices.NODE_POINTS))
+    for side in devices.NODE_SIDES:
+        card[side][unjudged] *= 1.5
+    assert devices.node_figures(card, kit)["drain"]["worst_pct"] == 0.0
+
+
+@pytest.mark.parametrize("broken", [0.0, float("nan"), -1.0])
+def test_node_figures_of_a_kit_value_not_positive_and_finite_fail(broken):
+    kit = node_sides([1.0] * len(devices.NODE_POINTS))
+    kit["source"][3] = broken
+    with pytest.raises(SpiceError, match="source side is not positive and finite"):
+        devices.node_figures(node_sides([1.0] * len(devices.NODE_POINTS)), kit)

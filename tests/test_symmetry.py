@@ -2,75 +2,22 @@
 # test_symmetry.py  Source and drain overlap of the written cards by AC
 # ----------------------------------------------------------------------------
 
-import math
-
 import numpy as np
 import pytest
 
-from postcorner import bsim4, cards, spice, sweep
+from postcorner import bsim4, cards, devices, spice, sweep
 
-FREQUENCY   = 1e6
-GATE_VOLTS  = (0.0, 0.6, 1.2, 1.8)
-NODE_VOLTS  = (0.45, 0.9, 1.8)
 TWIN_PCT    = 1.0               # source side against drain side
 KIT_PCT     = 5.0               # card against kit, either side
-OFF_SIDE    = 0.3               # most gate-to-node voltage judged against the kit
 FLAVOURS    = ("nfet_01v8", "pfet_01v8_hvt")
-NODES       = ("drain", "source")
-POINTS      = [(g, n) for g in GATE_VOLTS for n in NODE_VOLTS]
-
-# At Vds 0 the AC terminal's role in BSIM4's channel charge partition depends
-# on which terminal carries it, even in the kit, so every point has the node
-# above the other terminal. Where the channel is inverted at the node the
-# figure is mostly intrinsic charge, which the C-V stage fits at Vds 0.05 V and
-# 1.8 V only, so the kit comparison takes the points whose gate-to-node voltage
-# is at most 0.3 V, where overlap and fringing set it.
-JUDGED      = np.array([g - n <= OFF_SIDE for g, n in POINTS])
-
-
-def both_sides(dev, points, node_ac, meter):
-    """Device copies with the drain, then the source, on a node of their own,
-    and a current meter of each (source vg or vn)."""
-    lines, meters = [], []
-    for node in NODES:
-        for k, (vg, vn) in enumerate(points):
-            tag = f"{node[0]}{k}"
-            lines.append(f"vg{tag} g{tag} 0 dc {dev.sign * vg:.6g}")
-            lines.append(f"vn{tag} n{tag} 0 dc {dev.sign * vn:.6g}{node_ac}")
-            d, s = (f"n{tag}", "0") if node == "drain" else ("0", f"n{tag}")
-            lines.append(f"x{tag} {d} g{tag} {s} 0 {dev.subckt} w={dev.w} l={dev.l}")
-            meters.append(f"i({meter}{tag})")
-    return lines, meters
+NODES       = devices.NODE_SIDES
+POINTS      = devices.NODE_POINTS
+JUDGED      = np.array([g - n <= devices.NODE_OFF for g, n in POINTS])
+both_sides  = devices.node_copies
 
 
 def gate_to_node(models, dev, folder):
-    """Gate-to-node capacitance (F) with the drain and with the source on the
-    AC node, one array each.
-
-    The other diffusion terminal and the bulk sit at 0 V. Each bias point of
-    each side is a copy of the device with its own sources, so one AC run
-    gives them all.
-    """
-    lines, meters = both_sides(dev, POINTS, " ac 1", "vg")
-    deck = "\n".join([
-        "* postcorner gate-to-node capacitance",
-        ".option scale=1.0u",
-        models,
-        *lines,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-        "wrdata cap.dat " + " ".join(meters),
-        ".endc",
-        ".end",
-    ]) + "\n"
-    names, data = spice.run(deck, folder, {"cap.dat": None}, title="cap")["cap.dat"]
-    imaginary = data[0, 2::2]
-    if imaginary.size != len(meters):
-        raise AssertionError(f"{imaginary.size} capacitances for {len(meters)} bias points")
-    farads = np.abs(imaginary) / (2 * math.pi * FREQUENCY)
-    return dict(zip(NODES, farads.reshape(len(NODES), len(POINTS))))
+    return devices.gate_to_node(models, dev, folder, cache=False)
 
 
 @pytest.fixture(scope="module")
