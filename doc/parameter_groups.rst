@@ -158,8 +158,10 @@ saturation term Weff * VSAT * COXE of Vdsat, the subthreshold factor n, and
 the effective vertical field (Vgsteff + 2 Vth) / TOXE of the mobility. TOXP and
 TOXM default to the card's TOXE, and the inversion charge and K1ox follow it as
 well, as does the GIDL field of section 5. A TOXE fitted to C-V alone would
-move all the currents of stage 1. Note that TOXE also scales the intrinsic
-gate capacitance, and stage 3 works with the value stage 1 chose.
+move all the currents of stage 1. TOXE also scales the intrinsic gate
+capacitance, so stage 1 fits Cgg at Vds 0.05 V together with the currents
+and frees the C-V group for it, and stage 3 works with the TOXE that stage 1
+chose.
 
 Each bin is fitted at one length, and at one length some parameters act only
 in a fixed combination. The data then fix the combination and not its
@@ -399,9 +401,13 @@ The table gives the defaults, the bounds and the reasons of the iv group.
      - 2e-9 to 8e-9
      - 2e-9 to 8e-9
      - Electrical oxide thickness, which sets COXE in the drain current
-       (section 1). A 1.8 V gate oxide is about 3 to 4.5 nm thick
-       electrically. At 2 nm, 1.8 V would put 9 MV/cm across the oxide, and
-       8 nm is well above any 1.8 V oxide.
+       (section 1). The bounds are those of the 1.8 V oxide class. A 1.8 V
+       gate oxide is about 3 to 4.5 nm thick electrically. At 2 nm, 1.8 V
+       would put 9 MV/cm across the oxide, and 8 nm is well above any 1.8 V
+       oxide. The 5 V oxide class (nfet_g5v0d10v5 and pfet_g5v0d10v5) is
+       bounded at 8e-9 to 16e-9, because a 5 V gate rating needs about
+       10 nm at a field of 5 MV/cm, and a trial fit of the 5 V nfet's gate
+       charge sat on 8 nm with 25 % rms error.
    * - LINT (m)
      - 0
      - 0

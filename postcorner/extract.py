@@ -21,10 +21,13 @@ CONFIG = ROOT / "config" / "extract.toml"
 # carry little weight in the stage 1 loss. Stage 2 keeps the stage 1 terms in its loss, because DELTA
 # and the DIBL terms move the linear and saturated Id-Vg too, and it keeps
 # PDIBLCB, whose Id-Vd curves are all at zero body bias. Stage 1 frees the
-# C-V group as well, because its Cgg points carry the overlap and fringe
-# charge, which would otherwise stay at ngspice's defaults (two to four times
-# the kit's whole Cgg) and push TOXE to a bound; stage 3 fits the group again
-# on the whole C-V sweep with the I-V groups fixed. Stage 3c sees every
+# overlap, fringe and effective-size terms of the C-V group, because its Cgg
+# points carry that charge, which at ngspice's defaults is two to four times
+# the kit's whole Cgg and would push TOXE to a bound. It keeps the terms that
+# shape the accumulation and inversion edges (CGDL, CKAPPAD, NOFF, VOFFCV,
+# ACDE, MOIN) at their start, because with them free the fit matched three
+# quarters of the Cgg loss without moving the flat band. Stage 3 fits the
+# whole group again on the C-V sweep with the I-V groups fixed. Stage 3c sees every
 # fitting temperature, because a junction without area or perimeter keeps
 # BSIM4's fixed saturation current and its forward current changes with
 # temperature through the thermal voltage alone.
@@ -32,7 +35,8 @@ CONFIG = ROOT / "config" / "extract.toml"
 STAGES = {
     #  stage  frees                        curves                                 temperatures
     "1":  {"groups": ("iv", "gds", "gidl", "cv"), "curves": ("idvg", "idvd", "cgg"),
-           "temps": (sweep.NOMINAL,)},
+           "temps": (sweep.NOMINAL,),
+           "keep": ("cgdl", "ckappad", "noff", "voffcv", "acde", "moin")},
     "1b": {"groups": ("gidl",),            "curves": ("idvg", "idvd"),        "temps": (sweep.NOMINAL,)},
     "2":  {"groups": ("gds",),             "curves": ("idvg", "idvd"),        "temps": (sweep.NOMINAL,),
            "keep": ("pdiblcb",)},
@@ -343,7 +347,7 @@ def stage_setup(dev, table, stage, bin_fit, pool, log, config):
     frees = [p for g in spec["groups"] for p in bsim4.group(g)
              if p.name not in spec.get("keep", ())]
     names = [p.name for p in frees]
-    fixed = fits.fitted_values(bin_fit)
+    fixed = {**held_values(bin_fit, stage, spec), **fits.fitted_values(bin_fit)}
     start = {**bsim4.defaults(dev.type, spec["groups"]),
              **{n: fixed[n] for n in names if n in fixed}}
     for name in names:
@@ -353,6 +357,19 @@ def stage_setup(dev, table, stage, bin_fit, pool, log, config):
     evaluate = Evaluator(dev, stage, Target(table, dev, stage, cgg), fixed, names, pool, log,
                          deck_size(config, stage))
     return names, np.array([start[n] for n in names]), cmaes.Bounds(lower, upper), evaluate
+
+
+def held_values(bin_fit, stage, spec):
+    """Values that a stage keeps at its start without freeing them: in stage 1
+    of a bin started from its earlier fit, the kept C-V terms at that fit's
+    values; and in a later stage, every value an earlier stage held."""
+    held = {}
+    for record in bin_fit.get("stages", {}).values():
+        held.update(record.get("held", {}))
+    if stage == "1" and isinstance(bin_fit.get("start_values"), dict):
+        held.update({n: bin_fit["start_values"][n] for n in spec.get("keep", ())
+                     if n in bin_fit["start_values"]})
+    return held
 
 
 # ---- Starts -------------------------------------------------------------------
@@ -423,6 +440,51 @@ def restart_start(bin_fit, names, key):
     if missing:
         raise SpiceError(f"bin {key}: start_values give no value of {', '.join(missing[:5])}")
     return np.array([float(values[n]) for n in names])
+
+
+def seed_settings(config):
+    """Parameters and polish count of the seed of a restarted stage 1."""
+    table = config.get("restart", {})
+    names, count = table.get("seed"), table.get("seed_polish")
+    if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
+        raise SpiceError(f"{CONFIG}: [restart] gives seed no list of parameter names")
+    if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
+        raise SpiceError(f"{CONFIG}: [restart] gives seed_polish no positive count")
+    return names, count
+
+
+def seed(names, start, bounds, evaluate, config, log):
+    """Bounded least squares over the seed parameters alone, every other one at
+    its start; returns the new start and the record of the seed."""
+    chosen, count = seed_settings(config)
+    missing = [n for n in chosen if n not in names]
+    if missing:
+        raise SpiceError(f"the seed parameters {', '.join(missing)} are not freed in stage 1")
+    columns = [names.index(n) for n in chosen]
+    base = bounds.to_unit(start)
+
+    def residuals(U):
+        full = np.tile(base, (len(U), 1))
+        full[:, columns] = U
+        return evaluate.residuals(bounds.from_unit(full))
+
+    busy, counted = evaluate.busy, evaluate.evaluations
+    finish = polish.polish(residuals, base[columns], count, step=float(config["polish_step"]),
+                           log=log, scale=_scale(config["polish_scale"]))
+    if finish.kept != "polish":
+        raise SpiceError(f"the seed of stage 1 ended on a failed candidate: {finish.ended}")
+    unit = base.copy()
+    unit[columns] = finish.u
+    seeded = bounds.from_unit(unit)
+    record = {"names": chosen,
+              "start": {n: float(start[k]) for n, k in zip(chosen, columns)},
+              "values": {n: float(seeded[k]) for n, k in zip(chosen, columns)},
+              **polish_record(finish, (evaluate.busy - busy) / 60.0,
+                              1000.0 * (evaluate.busy - busy)
+                              / max(evaluate.evaluations - counted, 1))}
+    log(f"stage 1 seed over {' '.join(chosen)}: loss {finish.loss:.4g} from "
+        f"{finish.start_loss:.4g} after {finish.evaluations} evaluations")
+    return seeded, record
 
 
 def stall_rule(config, stage, shorter, restarted=False):
@@ -529,12 +591,13 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
                                                      config)
         budget, polish_count, step_size = budgets[stage], polishes[stage], sigma0
         earlier = restart_start(bin_fit, names, key) if stage == "1" else None
+        seeded = None
         if earlier is not None:
             settings = restart_settings(config, flavour)
-            start = earlier
             budget, polish_count = int(settings["budget_1"]), int(settings["polish_1"])
             step_size = float(settings["sigma0"])
             log(f"stage 1 starts from this bin's earlier fit ({bin_fit['start']})")
+            start, seeded = seed(names, earlier, bounds, evaluate, config, log)
         elif stage == "1" and shorter is not None:
             settings = neighbour_settings(config)
             values = fits.wait_for_stage(corner, flavour, f"{shorter:.2f}", "1", lock, stop, log)
@@ -543,10 +606,14 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
             step_size = float(settings["sigma0"])
             log(f"stage 1 starts from the L {shorter:.2f} um bin's result")
         tolerance, patience = stall_rule(config, stage, shorter, earlier is not None)
-        seed = cmaes.seed_for(base_seed, flavour, corner, key, stage)
+        seed_number = cmaes.seed_for(base_seed, flavour, corner, key, stage)
         record = search_stage(dev, corner, stage, names, start, bounds, evaluate, config,
-                              budget, polish_count, step_size, tolerance, patience, seed,
+                              budget, polish_count, step_size, tolerance, patience, seed_number,
                               run, log)
+        if seeded is not None:
+            record["seed"] = seeded
+            record["held"] = {n: float(evaluate.fixed[n]) for n in STAGES["1"]["keep"]
+                              if n in evaluate.fixed}
         with lock:
             fit = fits.read_fit(corner, flavour)
             fit["bins"].setdefault(key, {"stages": {}})

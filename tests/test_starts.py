@@ -7,9 +7,10 @@ import sys
 import threading
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from postcorner import bsim4, extract, fits, sweep
+from postcorner import bsim4, cmaes, extract, fits, sweep
 from postcorner.spice import SpiceError
 
 FLAVOUR     = "nfet_01v8"
@@ -275,3 +276,77 @@ def test_every_flavour_has_an_oxide_class_of_its_rating():
     config = sweep.load_config()
     for name, table in config["flavour"].items():
         assert table["oxide"] == ("5v0" if table["vmax"] > 2 else "1v8"), name
+
+
+# ---- Seed and held values of a restarted stage 1 -------------------------------
+
+class Quadratic:
+    """A stand-in evaluator whose residuals are the distance of three
+    parameters from a target, counted like the product's."""
+
+    def __init__(self, target):
+        self.target = np.asarray(target, dtype=float)
+        self.busy, self.evaluations = 0.0, 0
+
+    def residuals(self, X):
+        self.evaluations += len(X)
+        return (np.asarray(X)[:, :3] - self.target[None, :]).T
+
+
+SEED_CONFIG = {"restart": {"seed": ["vth0", "k1", "k2"], "seed_polish": 400},
+               "polish_step": 1e-4, "polish_scale": 1}
+
+
+def test_seed_moves_its_parameters_alone_to_the_least_loss():
+    names = ["vth0", "k1", "k2", "u0"]
+    bounds = cmaes.Bounds([-1.3, 0.1, -0.3, 2e-3], [-0.2, 1.5, 0.3, 0.05])
+    start = np.array([-0.54, 0.40, -0.016, 0.011])
+    seeded, record = extract.seed(names, start, bounds, Quadratic([-0.33, 0.72, -0.156]),
+                                  SEED_CONFIG, lambda line: None)
+    np.testing.assert_allclose(seeded[:3], [-0.33, 0.72, -0.156], atol=1e-6)
+    assert seeded[3] == pytest.approx(0.011, rel=1e-12)
+    assert record["names"] == ["vth0", "k1", "k2"]
+    assert record["start"]["k1"] == pytest.approx(0.40)
+    assert record["values"]["k1"] == pytest.approx(0.72, abs=1e-6)
+
+
+def test_seed_of_a_parameter_that_stage_1_does_not_free_fails():
+    with pytest.raises(SpiceError, match="seed parameters k2 are not freed"):
+        extract.seed(["vth0", "k1"], np.array([-0.5, 0.4]),
+                     cmaes.Bounds([-1.3, 0.1], [-0.2, 1.5]), Quadratic([0, 0, 0]),
+                     SEED_CONFIG, lambda line: None)
+
+
+@pytest.mark.parametrize("table, message", [
+    ({},                                          "gives seed no list"),
+    ({"seed": [], "seed_polish": 400},            "gives seed no list"),
+    ({"seed": ["vth0", 3], "seed_polish": 400},   "gives seed no list"),
+    ({"seed": ["vth0"], "seed_polish": 0},        "gives seed_polish no positive count"),
+    ({"seed": ["vth0"], "seed_polish": 4.5},      "gives seed_polish no positive count"),
+])
+def test_seed_settings_missing_or_garbled_fail(table, message):
+    with pytest.raises(SpiceError, match=message):
+        extract.seed_settings({"restart": table})
+
+
+KEPT = extract.STAGES["1"]["keep"]
+
+
+def test_restarted_stage_1_holds_the_kept_cv_terms_at_the_earlier_fit():
+    values = {n: 0.5 for n in KEPT}
+    held = extract.held_values({"stages": {}, "start_values": {**values, "vth0": 0.4}}, "1",
+                               extract.STAGES["1"])
+    assert held == values
+
+
+def test_a_later_stage_takes_a_held_value_only_where_no_stage_fitted_it():
+    bin_fit = {"stages": {"1": {"values": {"vth0": 0.4}, "held": {"cgdl": 1e-10, "noff": 2.0}},
+                          "3": {"values": {"cgdl": 3e-10}}}}
+    held = extract.held_values(bin_fit, "3b", extract.STAGES["3b"])
+    assert held == {"cgdl": 1e-10, "noff": 2.0}
+    fixed = {**held, **fits.fitted_values(bin_fit)}
+    assert fixed["cgdl"] == 3e-10 and fixed["noff"] == 2.0
+
+
+def test_stage_1_from_defaults_holds_nothing():
+    assert extract.held_values({"stages": {}}, "1", extract.STAGES["1"]) == {}
