@@ -128,7 +128,8 @@ def nfet_table():
 
 
 def stage_one_candidates(dev):
-    names = [p.name for g in extract.STAGES["1"]["groups"] for p in bsim4.group(g)]
+    names = [p.name for g in extract.STAGES["1"]["groups"] for p in bsim4.group(g)
+             if p.name not in extract.STAGES["1"].get("keep", ())]
     lower, upper = zip(*(bsim4.BY_NAME[n].bounds(dev.type, dev.oxide) for n in names))
     bounds = extract.cmaes.Bounds(lower, upper)
     start = bounds.to_unit([bsim4.BY_NAME[n].default(dev.type) for n in names])
