@@ -501,7 +501,7 @@ def stall_rule(config, stage, shorter, restarted=False):
 
 
 def search_stage(dev, corner, stage, names, start, bounds, evaluate, config, budget,
-                 polish_count, sigma0, tolerance, patience, seed, run, log):
+                 polish_count, sigma0, tolerance, patience, seed, run, log, keep_start=False):
     """CMA-ES and then the polish of one stage; returns the fit file's record."""
     spec = STAGES[stage]
     decks = ", ".join(sorted({"iv.sp" if c in ("idvg", "idvd") else
@@ -519,10 +519,22 @@ def search_stage(dev, corner, stage, names, start, bounds, evaluate, config, bud
     log(f"stage {stage}: CMA-ES loss {result.loss:.4g} after {result.evaluations} "
         f"evaluations, {search_minutes:.2f} worker-minutes, {search_ms:.1f} ms an evaluation")
 
-    # polish from the CMA-ES best, in the unit box
+    # polish from the better of the CMA-ES best and the stage's start, because
+    # CMA-ES never scores its start, and a start that a seed or an earlier fit
+    # left near the least loss can lie below every sample of a wide search
+    begin = result.x
+    if keep_start:
+        start_inside = bounds.from_unit(bounds.to_unit(np.asarray(start, dtype=float)))
+        start_loss = float(evaluate(start_inside[None, :])[0])
+        searched["start_loss"] = _number(start_loss)
+        if math.isfinite(start_loss) and start_loss < result.loss:
+            begin = start_inside
+            searched["polish_from"] = "start"
+            log(f"stage {stage}: the polish starts from the stage's start, loss "
+                f"{start_loss:.4g} against the CMA-ES best {result.loss:.4g}")
     busy, counted = evaluate.busy, evaluate.evaluations
     finish = polish.polish(lambda U: evaluate.residuals(bounds.from_unit(U)),
-                           bounds.to_unit(result.x), polish_count,
+                           bounds.to_unit(begin), polish_count,
                            step=float(config["polish_step"]), log=log,
                            scale=_scale(config["polish_scale"]))
     polish_minutes = (evaluate.busy - busy) / 60.0
@@ -530,9 +542,9 @@ def search_stage(dev, corner, stage, names, start, bounds, evaluate, config, bud
     if finish.kept == "polish":
         x, loss = bounds.from_unit(finish.u), finish.loss
     else:
-        # result.x is the clipped point, whose loss without the penalty is
+        # begin is the clipped point, whose loss without the penalty is
         # the polish's start loss when its run did not fail
-        x = result.x
+        x = begin
         loss = finish.start_loss if math.isfinite(finish.start_loss) else result.loss
         log(f"stage {stage}: the polish ended on a failed candidate, the CMA-ES result is kept")
     polished = polish_record(finish, polish_minutes, polish_ms)
@@ -609,7 +621,7 @@ def extract_bin(corner, flavour, length, pool, config, run, lock, stop=None):
         seed_number = cmaes.seed_for(base_seed, flavour, corner, key, stage)
         record = search_stage(dev, corner, stage, names, start, bounds, evaluate, config,
                               budget, polish_count, step_size, tolerance, patience, seed_number,
-                              run, log)
+                              run, log, keep_start=seeded is not None)
         if seeded is not None:
             record["seed"] = seeded
             record["held"] = {n: float(evaluate.fixed[n]) for n in STAGES["1"]["keep"]

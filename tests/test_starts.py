@@ -350,3 +350,48 @@ def test_a_later_stage_takes_a_held_value_only_where_no_stage_fitted_it():
 
 def test_stage_1_from_defaults_holds_nothing():
     assert extract.held_values({"stages": {}}, "1", extract.STAGES["1"]) == {}
+
+
+# ---- Polish start of a seeded stage -------------------------------------------
+
+class Bowl:
+    """A stand-in evaluator of the product's interface: the distance of every
+    parameter from a target, counted and timed like the product's."""
+
+    def __init__(self, target):
+        self.target = np.asarray(target, dtype=float)
+        self.busy, self.evaluations, self.failed = 0.0, 0, 0
+
+    def residuals(self, X):
+        self.evaluations += len(X)
+        return (np.asarray(X) - self.target[None, :]).T
+
+    def __call__(self, X):
+        return np.sum(self.residuals(X) ** 2, axis=0)
+
+    def cost(self):
+        return 0.0, 0.0
+
+
+STAGE_CONFIG = {"polish_step": 1e-4, "polish_scale": 1}
+
+
+@pytest.mark.parametrize("keep_start, source", [(True, "start"), (False, None)])
+def test_a_seeded_stage_polishes_from_its_start_when_no_sample_is_better(keep_start, source):
+    names = ["vth0", "k1", "k2", "u0"]
+    bounds = cmaes.Bounds([0.2, 0.1, -0.3, 5e-3], [1.1, 1.5, 0.3, 0.1])
+    target = np.array([0.45, 0.6, 0.02, 0.03])
+    record = extract.search_stage(nfet_device(), "tt", "1", names, target.copy(),
+                                  bounds, Bowl(target), STAGE_CONFIG, 40, 6, 0.3, 1e-4, 100, 7,
+                                  "case run", lambda line: None, keep_start=keep_start)
+    assert record["cmaes"].get("polish_from") == source
+    if keep_start:
+        assert record["cmaes"]["start_loss"] < 1e-30
+        assert record["loss"] < 1e-30
+    else:
+        assert "start_loss" not in record["cmaes"]
+        assert record["loss"] > 1e-12
+
+
+def nfet_device():
+    return sweep.device("nfet_01v8", 0.15)
