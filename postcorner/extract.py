@@ -54,13 +54,17 @@ def load_config(path=CONFIG):
 
 # ---- Targets -----------------------------------------------------------------
 
-def cgg_subset(config):
+def cgg_subset(config, flavour=None):
     """Gate voltages (1.8 V scale, the nfet's sign) and weight of stage 1's
-    Cgg points."""
+    Cgg points: the [stage1_cgg] table, with the weight of a
+    [stage1_cgg.FLAVOUR] table where it gives one."""
     table = config.get("stage1_cgg")
     if not isinstance(table, dict):
         raise SpiceError(f"{CONFIG}: no [stage1_cgg] table")
-    vgs, weight = table.get("vgs"), table.get("weight")
+    own = table.get(flavour, {}) if flavour else {}
+    if not isinstance(own, dict):
+        raise SpiceError(f"{CONFIG}: [stage1_cgg] {flavour} is no table")
+    vgs, weight = table.get("vgs"), own.get("weight", table.get("weight"))
     if not isinstance(vgs, list) or not vgs:
         raise SpiceError(f"{CONFIG}: [stage1_cgg] gives no list of gate voltages")
     if isinstance(weight, bool) or not isinstance(weight, (int, float)) or not weight > 0:
@@ -76,7 +80,7 @@ class Target:
         spec = STAGES[stage]
         self.dev, self.stage = dev, stage
         if cgg is None:
-            cgg = cgg_subset(load_config()) if "cgg" in spec["curves"] else ((), 1.0)
+            cgg = cgg_subset(load_config(), dev.flavour) if "cgg" in spec["curves"] else ((), 1.0)
         self.cgg_vgs, self.cgg_weight = cgg
         vth = figures.thresholds(table, dev)
         keys = sweep.plan_keys(dev, spec["temps"], spec["curves"], held=False,
@@ -353,7 +357,7 @@ def stage_setup(dev, table, stage, bin_fit, pool, log, config):
     for name in names:
         fixed.pop(name, None)
     lower, upper = zip(*(p.bounds(dev.type, dev.oxide) for p in frees))
-    cgg = cgg_subset(config) if "cgg" in spec["curves"] else None
+    cgg = cgg_subset(config, dev.flavour) if "cgg" in spec["curves"] else None
     evaluate = Evaluator(dev, stage, Target(table, dev, stage, cgg), fixed, names, pool, log,
                          deck_size(config, stage))
     return names, np.array([start[n] for n in names]), cmaes.Bounds(lower, upper), evaluate

@@ -198,6 +198,15 @@ def test_stage_1_sees_cgg_at_vds_005_and_27c_only(kit_table):
     assert rows["vgs"].min() < -1.0 < 1.0 < rows["vgs"].max()
 
 
+def test_stage_1_cgg_weight_of_a_flavour_table_over_the_common_one():
+    table = {"stage1_cgg": {"vgs": [0.05], "weight": 1.0, "pfet_01v8_hvt": {"weight": 0.2}}}
+    assert extract.cgg_subset(table, "pfet_01v8_hvt") == ((0.05,), 0.2)
+    assert extract.cgg_subset(table, "nfet_01v8") == ((0.05,), 1.0)
+    with pytest.raises(SpiceError, match="nfet_01v8 is no table"):
+        extract.cgg_subset({"stage1_cgg": {"vgs": [0.05], "weight": 1.0, "nfet_01v8": 2}},
+                           "nfet_01v8")
+
+
 @pytest.mark.parametrize("table, message", [
     ({},                                          "no \\[stage1_cgg\\] table"),
     ({"stage1_cgg": {"vgs": [], "weight": 1.0}},   "no list of gate voltages"),
