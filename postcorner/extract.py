@@ -30,7 +30,10 @@ CONFIG = ROOT / "config" / "extract.toml"
 # whole group again on the C-V sweep with the I-V groups fixed. Stage 3c sees every
 # fitting temperature, because a junction without area or perimeter keeps
 # BSIM4's fixed saturation current and its forward current changes with
-# temperature through the thermal voltage alone.
+# temperature through the thermal voltage alone. Stage 4 sees the ratio
+# Cgg(T)/Cgg(27 C) at stage 1's Cgg points, because KT1 moves the gate
+# charge's inversion edge with temperature, and an error that differs between
+# -40 C and 125 C moves the crossover.
 
 STAGES = {
     #  stage  frees                        curves                                 temperatures
@@ -43,7 +46,8 @@ STAGES = {
     "3":  {"groups": ("cv",),              "curves": ("cv",),                 "temps": (sweep.NOMINAL,)},
     "3b": {"groups": ("junction",),        "curves": ("cdd",),                "temps": (sweep.NOMINAL,)},
     "3c": {"groups": ("junction_current",), "curves": ("ibd",),               "temps": sweep.FIT_TEMPS},
-    "4":  {"groups": ("temperature",),     "curves": ("idvg", "idvd", "cdd"), "temps": sweep.FIT_TEMPS},
+    "4":  {"groups": ("temperature",),     "curves": ("idvg", "idvd", "cdd", "cgg"),
+           "temps": sweep.FIT_TEMPS},
 }
 GDS_FLOOR   = 1e-15
 
@@ -158,10 +162,12 @@ class Target:
         return (np.log(np.maximum(card[use], GDS_FLOOR)) - kit_log) / kit_log
 
     def _ratio(self, values):
-        """Errors of Id(T)/Id(27 C) and of Cdd(T)/Cdd(27 C) at every fitting temperature."""
+        """Errors of Id(T)/Id(27 C), of Cdd(T)/Cdd(27 C) and of Cgg(T)/Cgg(27 C)
+        at every fitting temperature."""
         rows = self.rows
         terms = []
-        for curves in (("idvg", "idvd"), ("cdd",)):
+        groups = [("idvg", "idvd"), ("cdd",)] + ([("cgg",)] if "cgg" in set(rows.curve) else [])
+        for curves in groups:
             mask = rows.curve.isin(curves).to_numpy()
             temps = rows.temp.to_numpy()[mask]
             kit, card = self.kit[mask], values[mask]

@@ -219,6 +219,21 @@ def test_stage_1_cgg_table_missing_or_garbled_fails(table, message):
         extract.cgg_subset(table)
 
 
+def test_stage_4_judges_cgg_against_its_own_27c_value(kit_table):
+    target = extract.Target(kit_table, nfet(), "4")
+    rows = target.rows
+    cgg = (rows["curve"] == "cgg").to_numpy()
+    cold = cgg & (rows["temp"] == -40).to_numpy()
+    assert set(rows[cgg]["temp"]) == set(sweep.FIT_TEMPS)
+    values = target.kit[:, None].copy()
+    values[cold] *= SCALE
+    # one temperature of five 10 % off, every other ratio exact
+    assert target.loss(values)[0] == pytest.approx(0.01 / (len(sweep.FIT_TEMPS) - 1), rel=1e-9)
+    values = target.kit[:, None].copy()
+    values[cgg] *= SCALE
+    assert target.loss(values)[0] == pytest.approx(0.0, abs=1e-20)
+
+
 #   stage  loss of every value 10 % high
 SCALED_LOSSES = [
     ("1",   0.01 + 0.01 + math.log10(SCALE) ** 2 + 0.01),
