@@ -30,7 +30,11 @@ CONFIG = ROOT / "config" / "extract.toml"
 # whole group again on the C-V sweep with the I-V groups fixed. Stage 3c sees every
 # fitting temperature, because a junction without area or perimeter keeps
 # BSIM4's fixed saturation current and its forward current changes with
-# temperature through the thermal voltage alone. Stage 4 sees the ratio
+# temperature through the thermal voltage alone. Stage 3 sees Cgg at stage
+# 1's points at -40 C and 125 C beside the whole C-V sweep at 27 C, because
+# the C-V edge terms (NOFF through the thermal voltage) set how the inversion
+# edge of the gate charge moves with temperature, which the capacitance gate
+# judges between those two temperatures. Stage 4 sees the ratio
 # Cgg(T)/Cgg(27 C) at stage 1's Cgg points, because KT1 moves the gate
 # charge's inversion edge with temperature, and an error that differs between
 # -40 C and 125 C moves the crossover.
@@ -43,7 +47,8 @@ STAGES = {
     "1b": {"groups": ("gidl",),            "curves": ("idvg", "idvd"),        "temps": (sweep.NOMINAL,)},
     "2":  {"groups": ("gds",),             "curves": ("idvg", "idvd"),        "temps": (sweep.NOMINAL,),
            "keep": ("pdiblcb",)},
-    "3":  {"groups": ("cv",),              "curves": ("cv",),                 "temps": (sweep.NOMINAL,)},
+    "3":  {"groups": ("cv",),              "curves": ("cv", "cgg"),           "temps": (sweep.NOMINAL,),
+           "cgg_temps": (min(sweep.FIT_TEMPS), max(sweep.FIT_TEMPS))},
     "3b": {"groups": ("junction",),        "curves": ("cdd",),                "temps": (sweep.NOMINAL,)},
     "3c": {"groups": ("junction_current",), "curves": ("ibd",),               "temps": sweep.FIT_TEMPS},
     "4":  {"groups": ("temperature",),     "curves": ("idvg", "idvd", "cdd", "cgg"),
@@ -88,7 +93,7 @@ class Target:
         self.cgg_vgs, self.cgg_weight = cgg
         vth = figures.thresholds(table, dev)
         keys = sweep.plan_keys(dev, spec["temps"], spec["curves"], held=False,
-                               cgg_vgs=self.cgg_vgs)
+                               cgg_vgs=self.cgg_vgs, cgg_temps=spec.get("cgg_temps"))
         rows = figures.align(table, keys)
         self.rows = rows
         self.kit = rows["kit"].to_numpy()
@@ -123,7 +128,11 @@ class Target:
         elif self.stage == "2":
             terms = [self._relative(values, kit, judged & self.above), self._gm(values),
                      self._log(values, kit, below), self._gds(values)]
-        elif self.stage in ("3", "3b"):
+        elif self.stage == "3":
+            # the whole C-V sweep at 27 C, and Cgg at stage 1's points cold and hot
+            nominal = self.rows["temp"].to_numpy() == sweep.NOMINAL
+            terms = [self._relative(values, kit, nominal), self._relative(values, kit, ~nominal)]
+        elif self.stage == "3b":
             terms = [self._relative(values, kit, np.ones(len(kit), dtype=bool))]
         elif self.stage == "3c":
             terms = [self._log(values, kit, judged & (curve == "ibd"))]
@@ -246,7 +255,8 @@ class Evaluator:
                                           count=len(block), instance=candidate_instance(self.dev),
                                           temps=spec["temps"], curves=spec["curves"],
                                           held=False, cache=False,
-                                          cgg_vgs=self.target.cgg_vgs)
+                                          cgg_vgs=self.target.cgg_vgs,
+                                          cgg_temps=spec.get("cgg_temps"))
             return self.target.residuals(values)
         finally:
             self.busy += time.monotonic() - start

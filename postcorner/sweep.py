@@ -350,11 +350,13 @@ CURVES = ("idvg", "idvd", "cv", "cdd", "ibd")
 
 
 def measure_values(dev, models, folder, count=1, instance=None, temps=TEMPS,
-                   curves=CURVES, held=True, cache=True, keys=False, cgg_vgs=()):
+                   curves=CURVES, held=True, cache=True, keys=False, cgg_vgs=(),
+                   cgg_temps=None):
     """Runs the benches that the curves need; values are rows x instances.
 
     With keys, a table of curve, temperature and bias for each row is returned
-    too, in the same order. Curve cgg is Cgg at the gate voltages cgg_vgs only.
+    too, in the same order. Curve cgg is Cgg at the gate voltages cgg_vgs only,
+    at cgg_temps where given and otherwise at temps.
     """
     instance = instance or kit_instance(dev)
     values, tables = [], []
@@ -367,7 +369,8 @@ def measure_values(dev, models, folder, count=1, instance=None, temps=TEMPS,
             tables.append(iv_keys(dev, plan))
     for kind in ("cv", "cgg", "cdd"):
         if kind in curves:
-            deck, outputs, plan, points = ac_bench(dev, count, instance, models, temps, kind,
+            own = cgg_temps if kind == "cgg" and cgg_temps else temps
+            deck, outputs, plan, points = ac_bench(dev, count, instance, models, own, kind,
                                                    cgg_vgs)
             results = spice.run(deck, Path(folder) / kind, outputs, title=kind, cache=cache)
             values.append(ac_values(results, plan, points, kind, count))
@@ -386,7 +389,7 @@ def measure_values(dev, models, folder, count=1, instance=None, temps=TEMPS,
     return values
 
 
-def plan_keys(dev, temps=TEMPS, curves=CURVES, held=True, cgg_vgs=()):
+def plan_keys(dev, temps=TEMPS, curves=CURVES, held=True, cgg_vgs=(), cgg_temps=None):
     """The key table that measure_values would return, without running anything."""
     instance = kit_instance(dev)
     tables = []
@@ -395,7 +398,8 @@ def plan_keys(dev, temps=TEMPS, curves=CURVES, held=True, cgg_vgs=()):
         tables.append(iv_keys(dev, iv_bench(dev, 1, instance, "", temps, iv, held)[2]))
     for kind in ("cv", "cgg", "cdd"):
         if kind in curves:
-            deck, outputs, plan, points = ac_bench(dev, 1, instance, "", temps, kind, cgg_vgs)
+            own = cgg_temps if kind == "cgg" and cgg_temps else temps
+            deck, outputs, plan, points = ac_bench(dev, 1, instance, "", own, kind, cgg_vgs)
             tables.append(ac_keys(plan, points, kind))
     if "ibd" in curves:
         tables.append(ibd_keys(ibd_bench(dev, 1, instance, "", temps)[2]))

@@ -234,11 +234,23 @@ def test_stage_4_judges_cgg_against_its_own_27c_value(kit_table):
     assert target.loss(values)[0] == pytest.approx(0.0, abs=1e-20)
 
 
+def test_stage_3_weighs_the_27c_sweep_and_the_cold_and_hot_cgg_alike(kit_table):
+    target = extract.Target(kit_table, nfet(), "3")
+    rows = target.rows
+    nominal = (rows["temp"] == 27).to_numpy()
+    assert set(rows[~nominal]["temp"]) == {-40, 125} and set(rows[~nominal]["curve"]) == {"cgg"}
+    assert {"cgg", "cgd"} <= set(rows[nominal]["curve"])
+    for chosen in (nominal, ~nominal):
+        values = target.kit[:, None].copy()
+        values[chosen] *= SCALE
+        assert target.loss(values)[0] == pytest.approx(0.01, rel=1e-9)
+
+
 #   stage  loss of every value 10 % high
 SCALED_LOSSES = [
     ("1",   0.01 + 0.01 + math.log10(SCALE) ** 2 + 0.01),
     ("1b",  math.log10(SCALE) ** 2),
-    ("3",   0.01),
+    ("3",   0.01 + 0.01),
     ("3b",  0.01),
     ("3c",  math.log10(SCALE) ** 2),
     ("4",   0.0),
