@@ -817,14 +817,10 @@ The table gives the defaults, the bounds and the reasons of the cv group.
    * - NOFF
      - 1
      - 1
-     - 0.1 to 8
-     - 0.1 to 8
+     - 0.1 to 4
+     - 0.1 to 4
      - Subthreshold factor of the C-V Vgsteff, read under CAPMOD 1 and 2.
-       It scales the thermal voltage in the width of the inversion edge, so
-       it sets how far that edge spreads with temperature. BSIM4 warns below
-       0.1. The upper bound was 4, four times the default, until stage 3
-       fitted Cgg at -40 C and 125 C and NOFF sat on 4 in both L 0.15 um
-       bins; ngspice runs without a warning at 5 and 6.
+       BSIM4 warns below 0.1, and the upper bound is four times the default.
    * - VOFFCV (V)
      - 0
      - 0

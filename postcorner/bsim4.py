@@ -136,7 +136,7 @@ PARAMETERS = [
     _same("cle",       "cv",  0.6,            0.01,  2.0),
     _same("dlc",       "cv",  0.0,           -3e-8,  5e-8),
     _same("dwc",       "cv",  0.0,           -5e-8,  5e-8),
-    _same("noff",      "cv",  1.0,            0.1,   8.0),
+    _same("noff",      "cv",  1.0,            0.1,   4.0),
     _same("voffcv",    "cv",  0.0,           -0.5,   0.5),
     _same("acde",      "cv",  1.0,            0.2,   2.0),
     _same("moin",      "cv",  15.0,           5.0,   25.0),
