@@ -158,9 +158,10 @@ table gives the stages, their losses and their counts of evaluations from
      - CMA-ES
      - Polish
    * - 1
-     - iv, gds, gidl
+     - iv, gds, gidl, cv (edge terms held)
      - MSPE of Id above threshold (Id-Vg and Id-Vd), MSPE of gm, mean
-       squared log10 error of Id below threshold
+       squared log10 error of Id below threshold, MSPE of Cgg at Vds 0.05 V
+       at 26 gate voltages
      - 27 C
      - 160 000
      - 20 000
@@ -178,8 +179,9 @@ table gives the stages, their losses and their counts of evaluations from
      - 800
    * - 3
      - cv
-     - MSPE of Cgg and Cgd
-     - 27 C
+     - MSPE of Cgg and Cgd over the C-V sweep, plus MSPE of Cgg at stage
+       1's points at -40 C and 125 C
+     - 27 C, -40 C and 125 C
      - 6 000
      - 1 000
    * - 3b
@@ -197,7 +199,8 @@ table gives the stages, their losses and their counts of evaluations from
      - 300
    * - 4
      - temperature
-     - MSPE of Id(T)/Id(27 C) and of Cdd(T)/Cdd(27 C)
+     - MSPE of Id(T)/Id(27 C), of Cdd(T)/Cdd(27 C) and of Cgg(T)/Cgg(27 C)
+       at stage 1's Cgg points
      - six
      - 4 000
      - 1 000
@@ -212,6 +215,73 @@ the few points of the off-state floor carry little weight in the stage 1
 loss. The log(gds) term is the percentage error of the logarithm, as the
 reference paper ("A Covariance Matrix Adaptation Evolutionary Strategy
 Parameter Extractor for BSIM-CMG", section III) judges it.
+
+Stage 1 sees the gate charge because the current alone cannot tell the
+long-channel threshold terms from the short-channel ones, while the gate
+charge can. The first pfet_01v8_hvt L 0.15 card (VTH0 -0.54 V, K1 0.40,
+LPE0 370 nm) left accumulation at +0.33 V against the kit's +0.67 V, so its
+Cgg at Vds 0.05 V was 16 % to 21 % low between Vgs -0.05 V and -0.45 V and
+18 % to 33 % high between +0.25 V and +0.65 V. In ngspice's BSIM4 with
+CAPMOD 2, LPE0 moves the flat band as VTH0 does, and K1 sets the separation
+between the accumulation and inversion edges (1.11 V on that card against
+the kit's 1.48 V), with K2 taking up the body effect. The Cgg points are
+-1.95, -1.45, -1.15, every 0.1 V step of the C-V sweep from -0.95 to 0.95,
+1.15, 1.45 and 1.95 V (nfet sign, reversed for a pfet), at weight 1.
+
+Stage 1 frees the overlap, fringe and effective-size terms of the C-V group
+(CGDO, CGBO, CF, CLC, CLE, DLC, DWC), because at ngspice's defaults that
+charge alone is two to four times the kit's whole Cgg at L 0.15 um and would
+push TOXE to a bound. It holds the terms that shape the edges (CGDL,
+CKAPPAD, NOFF, VOFFCV, ACDE, MOIN), because in the change review, with them
+free, the pfet_01v8_hvt fit took three quarters of the Cgg loss away without
+moving the flat band. Stage 3 fits the whole group again on the whole C-V
+sweep with the I-V groups fixed.
+
+The candidates' Cgg comes from a bench of its own, one device a candidate
+with its own zero-volt gate source carrying the AC drive and shared DC gate
+and drain sources stepped by ``alter``, one AC run a point. A generation of
+16 candidates costs 59 ms there for 20 points against 230 ms as one copy a
+point, and 190 ms for its Id-V curves. A test holds the bench equal to the
+kit sweep's C-V bench within 1e-6 for two unequal cards of each polarity.
+
+TOXE is bounded by oxide class, which ``config/devices.toml`` gives each
+flavour: 2 to 8 nm for the 1.8 V flavours and 8 to 16 nm for the 5 V pair,
+whose 5 V gate rating needs about 10 nm at 5 MV/cm.
+
+The fits of the gate charge work were not started from ngspice's defaults.
+Each bin's stage 1 started from the values of its earlier fit, kept in the
+fit file as ``start_values`` by ``scripts/restart_fits.py``, with the edge
+terms held at them. A seed fits VTH0, K1 and K2 alone first, by bounded
+least squares on the stage 1 loss with at most 400 evaluations, because the
+change review found the pfet_01v8_hvt start trapped near its old flat band.
+CMA-ES then runs from the seed with the counts and step size of the
+``[restart]`` table of ``config/extract.toml`` (30 000 evaluations at step
+size 0.03), and the polish (20 000) starts from the better of the seed and
+the CMA-ES best, because CMA-ES never scores its own start and in a first
+run no sample came below the seed's loss. The step size comes from a pilot
+of stage 1 without the seed (``scripts/pilot_cgg.py``, fitting points only),
+whose losses the configuration file gives. The seed was not piloted. Each
+later stage starts as in the table above.
+
+Stages 3 and 4 see Cgg away from 27 C, because with Cgg at 27 C alone the
+first fits of the change held inv_2's pin capacitance within 1.86 % but its
+cold-to-hot difference was 2.43 points at 1.05 V against the capacitance
+gate's 1 point. The card's inversion edge moved more with temperature than
+the kit's. Stage 4 fits Cgg(T)/Cgg(27 C) at stage 1's points, which moved
+the difference by 0.05 point only, because KT1 is held by the current
+ratios. Stage 3 fits Cgg at those points at -40 C and 125 C, where NOFF,
+which scales the thermal voltage in the width of the edge, can take part of
+it up. NOFF then sat on its bound of 4 in both L 0.15 um bins. A run with
+the bound at 8 ended with NOFF at 4.53 and the pfet_01v8_hvt stage 3 loss
+ten times higher (1.2e-2 against 1.2e-3), so the bound stayed at 4. In this
+release stage 3 over temperature ran on the two L 0.15 um bins after their
+stage 4, and stages 3b, 3c and 4 ran again after it. The difference still
+exceeds 1 point at the lower supplies (section 7), a conflict between KT1,
+which the current ratios hold, and the C-V edge, which the second review
+of the change traced (``doc/design_review.rst`` section 14). In a fresh extraction it would run before stage 4 with the
+temperature group at ngspice's defaults, which the second review of the
+change found wrong (``doc/design_review.rst`` section 14), so a step after
+stage 4 stands in ``signoff/pending``.
 
 The C-V bench drives only the drain, so the C-V stage fits the drain-side
 overlap parameters (CGDO, CGDL, CKAPPAD) and every card is written with
@@ -240,7 +310,7 @@ than linearly in them (52 ms an evaluation alone, 74 ms at three a deck and
 generation on one worker. A deck that fails is run again one candidate at a
 time, and a candidate that still fails ranks after every finite loss. The
 package sets one BLAS and OpenMP thread before numpy is first imported,
-because a threaded eigendecomposition of the 44 x 44 covariance costs more
+because a threaded eigendecomposition of the 51 x 51 covariance costs more
 than a generation's Python work.
 
 The polish is ``scipy.optimize.least_squares`` (trust region reflective) in
@@ -592,6 +662,25 @@ histograms). A test compares the gate's bulk current error at one held-out
 bias (0.5 V of forward bias at 100 C) with the operating-point ``ibd`` of the
 kit and the published nfet_01v8 card in a deck of its own, to 1e-6 decade.
 
+Section 6 of the device report covers the gate charge. It gives each bin's
+fitted TOXE with the bounds of its oxide class and whether it sits on one,
+its C-V RMSPE beside the reference paper's 2.95 %, and the gate-to-node
+capacitance of the cells' bins (nfet_01v8 and pfet_01v8_hvt at L 0.15 um)
+against the kit's, with the drain and with the source on the AC node, where
+the gate-to-node voltage is at most 0.3 V. It ends with the fo4 crossover of
+inv_2 from ``postcorner fo4``, which ``make devices`` runs first. inv_2
+drives four copies of itself from an ideal 100 ps ramp, and the crossover is
+the supply at which its falling output edge is as fast at -40 C as at
+125 C. A scan in 50 mV steps from 1.00 V to 1.95 V (one deck, every supply a
+copy with its own supply source, both temperatures looped in the control
+block) brackets the sign change of r = ln(delay(-40 C)/delay(125 C)), and
+bisection narrows the bracket to 1 mV, with the cards and with the kit's
+models. More than one sign change in the scan is undecided and fails. Runs
+take at most a 0.5 ps step, which keeps r within 1e-4 of a 0.1 ps run. With
+the first cards it gave 1.0230 V against the kit's 1.0441 V, 21.1 mV apart
+(run 'postcorner fo4 tt 2026-12-21T04:46Z at commit 0e838e5 with uncommitted
+changes'), as the design review had found with decks of its own.
+
 6 Characterisation and Liberty
 ------------------------------
 
@@ -707,14 +796,16 @@ an item given twice. The validation bench plays only what the library holds
 (section 9). Every item needs a row ``plan:left_out:CELL/ARC/CORNER`` in
 ``signoff/pending`` that gives a measured error, and a test fails on an item
 without its row and on a row without its item. One item is left out in this
-release, inv_2's A->Y at tt_n30C_1v62 (section 9).
+release. inv_2's A->Y at tt_n30C_1v62 was left out until the gate charge
+was fitted again (section 9).
 
 7 Sign-off
 ----------
 
 ``signoff/postcorner.toml`` includes the locked limits, lists the sample
 corners and the cells, the device gate bench and its rows, the validation
-bench and its rows (section 9), the report bench and
+bench and its rows (section 9), the capacitance gate and its two rows, the
+report bench and
 its row of stale figures, the committed views that must equal the build
 (``cards/``, ``lib/``) and the planted faults. The table gives each fault, the
 patch in ``tests/faults/`` that plants it in a copy and the item or test it
@@ -773,6 +864,28 @@ must fail.
    * - a bin's claim file named after its flavour
      - ``fits.py``
      - the test of two runs claiming bins of one flavour (section 10)
+   * - TOXE of pfet_01v8_hvt written 10 % thin in every bin
+     - ``cards.py``
+     - the capacitance gate's row of the worst error
+
+The capacitance gate measures the input capacitance of every pin of every
+active cell in every sensitising state, rise and fall apart, as charge over
+swing with the least load on the output, with the cards and with the kit's
+models on the same kit netlist, at 1.05, 1.28, 1.55 and 1.80 V, each at
+-40 C and 125 C. ``postcorner capacitance`` prints the worst error
+e = card/kit - 1 (row ``capacitance_worst``, at most 2 %) and the worst
+cold-to-hot difference e(-40 C) - e(125 C) at any supply (row
+``capacitance_cold_hot``, at most 1 point), and writes every figure to
+``build/reports/capacitance.md``. Every cell of one condition shares a deck
+for each model set. The bound of 2 % is the cell gate's share, since a
+stage's delay moves about one for one with its load, and the bound of 1
+point is the crossover gate's, since an error common to both temperatures
+cancels in the delay ratio. The first cards gave 5.57 % and 2.74 points,
+both at inv_2's A pin rising at 1.05 V, and a test holds those figures
+(``tests/cases/capacitance_first_cards.csv``) failing both rows. A hand
+integral of the input source's current over one edge (inv_2, 1.05 V,
+-40 C, kit's models, a deck written in the test) gave 3.25201 fF against
+the step's 3.25219 fF.
 
 The gmin, stage merge, weights and cache key faults are the survivors of a
 draw of 8 from 32 single-point bugs, each caught by a test written for it. A
@@ -1163,10 +1276,13 @@ with that card by -1.05 ps, and by 0.8 by -2.10 ps. The miss therefore
 belongs to the C-V fit of pfet_01v8_hvt, whose gate-to-node capacitance
 already stands in ``signoff/pending`` as a listed miss, with about a third
 from the nfet_01v8 card (current about 0.7 % low near threshold at -30 C).
-No fit was changed. inv_2's A->Y is therefore left out at tt_n30C_1v62 by
+No fit was changed then, and inv_2's A->Y was left out at tt_n30C_1v62 by
 ``config/cells.toml``, with the error and run 'postcorner validate tt
-2026-12-20T21:12Z at commit 64780da', and its row stands in
-``signoff/pending`` until the gate charge is fitted again.
+2026-12-20T21:12Z at commit 64780da'. With the cards of the gate charge
+work the whole set played that point at a ratio of 0.785 (run of
+``make validate`` at commit 095a189 with that item taken out), so the item
+and its pending row are gone, and the worst ratio of the whole set is
+0.790 (tt_115C_1v76).
 
 10 Bad input
 ------------

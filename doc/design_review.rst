@@ -1169,3 +1169,221 @@ workers. A temperature that rounds onto a fitting temperature (27.0001 C) is
 still allowed, because only an equal one is refused, and its name now shows
 its digits.
 
+
+14 Gate charge
+--------------
+
+The gate charge review (Design review of the postcorner architecture,
+section 3) found DR-23 to DR-26 in a plan that had an oxide stage and a 1 %
+capacitance bound. The table gives each finding with the test or run that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Test or run
+   * - DR-23
+     - high
+     - An oxide stage on Cgg at two lengths could not find the oxide. With
+       TOXE alone free the start overlap (1.35 fF) exceeded the kit's whole
+       Cgg at L 0.15 um (0.98 fF), and TOXE ran to its 8 nm bound in all
+       three flavours.
+     - No oxide stage. TOXE stays in stage 1, whose loss now holds Cgg at
+       Vds 0.05 V, and the device report gives each bin's fitted TOXE and
+       whether it sits on a bound (run GATE_RUN_DEVICES).
+   * - DR-24
+     - high
+     - The first pfet_01v8_hvt card left accumulation at +0.33 V against the
+       kit's +0.67 V, so its Cgg was 14 % to 22 % low from Vgs -0.1 V to
+       -0.7 V and inv_2's input capacitance 5.4 % low at 1.00 V and -40 C
+       from that card alone.
+     - Stage 1 fits Cgg at 26 gate voltages with the drain current (tests
+       ``test_stage_1_sees_cgg_at_vds_005_and_27c_only`` and
+       ``test_cgg_subset_bench_matches_the_cv_bench_point_for_point``), and
+       the capacitance gate's rows judge inv_2's pin at 1.05 V and -40 C
+       (run GATE_RUN_CAPACITANCE).
+   * - DR-25
+     - high
+     - A 1 % bound on the capacitance error passed -1 % cold and +1 % hot,
+       which moves the delay ratio by 2 %, and 2.96 points of cold-to-hot
+       difference moved the fo4 crossover by about 21 mV.
+     - Two rows, ``capacitance_worst`` (2 %) and ``capacitance_cold_hot``
+       (1 point). Test ``test_first_cards_fail_both_rows`` reads the
+       figures of the first cards (5.57 % and 2.74 points at 1.05 V), and
+       cases just past each bound fail in both orders. The fo4 crossover of
+       inv_2 with both model sets is in the device report.
+   * - DR-26
+     - medium
+     - TOXE bounded at 2 to 8 nm left a trial fit of nfet_g5v0d10v5's gate
+       charge on the 8 nm bound with 25 % rms error.
+     - TOXE bounds by oxide class in ``config/devices.toml`` (8 to 16 nm
+       for the 5 V pair). Tests ``test_toxe_bounds_follow_the_oxide_class``
+       and ``test_toxe_on_a_bound_is_judged_in_its_own_class``. The 5 V
+       pair is not extracted yet.
+
+The plan of the change (Cgg in stage 1, the C-V group freed with it, the
+subset bench, oxide classes and a start of every bin from its earlier fit)
+went to a reviewer with no part in it, given the specification and the plan.
+The reviewer simulated with ngspice 45, the kit's tt models and the first
+cards, one process at a time, and read no code. The extraction had been
+started on the plan and was stopped after 12 minutes, when the report came,
+and a second run with the seed was stopped after 10 minutes (GR-1).
+The table gives each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - GR-1
+     - high
+     - The restart of pfet_01v8_hvt L 0.15 stays at the old flat band.
+       Freeing the C-V group alone takes its Cgg loss from 2.3e-2 to
+       5.8e-3, the pilot's plateau at every step size, while moving VTH0
+       (-0.537 to -0.331), K1 (0.40 to 0.72) and K2 (-0.016 to -0.156)
+       alone takes it to 2.3e-3 and a C-V fit after that to 1.7e-4
+       (simulated).
+     - Fixed. A seed fits VTH0, K1 and K2 alone by bounded least squares
+       before CMA-ES. On that bin it ended at VTH0 -0.330, K1 0.718 and K2
+       -0.156, stage 1 loss 2.8e-3 from 2.1e-2. In the first run with the
+       seed no CMA-ES sample came below the seed's loss, so the polish now
+       starts from the better of the two. Tests
+       ``test_seed_moves_its_parameters_alone_to_the_least_loss`` and
+       ``test_a_seeded_stage_polishes_from_its_start_when_no_sample_is_better``.
+       The review's 3 % bound on stage 1's worst Cgg error was not made a
+       stop, because the capacitance gate judges the result.
+   * - GR-2
+     - medium
+     - With the whole C-V group free in stage 1 the fit takes three
+       quarters of the Cgg loss through CKAPPAD (on its bound), MOIN and
+       CGDL without moving the flat band, and the stage table of the
+       architecture frees only the I-V groups in stage 1.
+     - Fixed. Stage 1 holds CGDL, CKAPPAD, NOFF, VOFFCV, ACDE and MOIN at
+       the earlier fit's values and frees only the overlap, fringe and
+       effective-size terms, which the default overlap would otherwise push
+       onto TOXE. ``doc/design.rst`` section 3 states the departure. Tests
+       ``test_restarted_stage_1_holds_the_kept_cv_terms_at_the_earlier_fit``
+       and ``test_a_later_stage_takes_a_held_value_only_where_no_stage_fitted_it``.
+   * - GR-3
+     - medium
+     - The stated cause was wrong in part. In ngspice's CAPMOD 2, halving
+       LPE0 moves the accumulation edge by -0.119 V and the inversion edge
+       by -0.112 V, while K1 +0.4 widens their separation from 1.110 V to
+       1.405 V against the kit's 1.484 V (simulated).
+     - Fixed in ``doc/design.rst`` section 3, which now says that K1 sets
+       the separation and K2 takes up the body effect.
+   * - GR-4
+     - high
+     - nfet_01v8_lvt was not in the pilot, and its first cards are as far
+       off as the pfet's (L 0.15 accumulation edge -0.437 V against -0.765
+       V, Cgg loss 8.0e-3; L 1.00 loss 1.4e-2 and +19 % in inversion with
+       TOXE 2.90 nm).
+     - The seed serves every flavour. On nfet_01v8_lvt L 0.15 it took the
+       stage 1 loss from 7.8e-3 to 2.5e-3. No pilot of nfet_01v8_lvt was
+       run.
+   * - GR-5
+     - medium
+     - No fitting stage sees Cgg away from 27 C. A card within 7.5 % at
+       27 C gave a cold-to-hot difference of -1.61 points at 1.05 V, and
+       KT1 +-0.05 moves it between -0.62 and -2.59 points (simulated).
+     - Confirmed by the first fits of the change: the worst error was
+       1.86 % but the cold-to-hot difference 2.43 points at 1.05 V. Stage 4
+       now sees Cgg(T)/Cgg(27 C) at the 26 points, which moved the
+       difference by 0.05 point only, and stage 3 sees Cgg at -40 C and
+       125 C, which the second review below took up.
+   * - GR-6
+     - low
+     - No Cgg point lay between 0.95 V and 1.45 V on either side, where the
+       kit's pfet Cgg still changes by 10 % and 16 %, and the accumulation
+       edge moves to -0.883 V at 125 C.
+     - Fixed. Points at -1.15 V and 1.15 V, 26 in all.
+
+The reviewer found sound: the gds group leaves Cgg unchanged at both drain
+voltages, the first cards' Cgg edges follow the kit's with temperature
+within 12 to 22 mV from -40 C to 125 C, every halfway point of the edges at
+L 0.15 um lies between -0.95 V and 0.95 V, every first TOXE (2.90 to 4.51
+nm) lies inside its bounds, and the pfet_01v8_hvt L 1.00 card already held
+Cgg within 0.6 % at every point. The reviewer did not check the subset
+bench, the held-out device gate of the moved cards, Cgd, the later stages,
+the bins from L 0.18 to 0.50, the 5 V pair or the cost.
+
+The changes made for GR-5 (Cgg over temperature in stages 3 and 4), and the
+keeping of the first extraction's fit where the new fit missed the device
+gate, went to a second reviewer with no part in them, given the
+specification and the plan. The reviewer simulated the first and the new
+pfet_01v8_hvt L 0.15 um cards and the kit, one process at a time, measured
+the pfet's Cgg averaged from Vgs 0 to the supply (about 1.6 times the
+inverter's figure), and read no code. The table gives each finding and
+what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - TR-1
+     - high
+     - NOFF ended on its bound of 4 in stage 3 over temperature. At 5 the
+       difference at 1.05 V went from -2.92 to -1.89 points and the 27 C
+       RMS error from 2.61 % to 2.07 %, at 6 to -0.80 points (simulated).
+     - Tried and put back. With NOFF bounded at 8, stage 3 of both L 0.15
+       um bins (run 'postcorner extract tt 2026-12-21T07:18Z at commit
+       55e048c') ended with NOFF at 4.53 for pfet_01v8_hvt, its stage 3
+       loss at 1.2e-2 against 1.2e-3 with the bound at 4, and the
+       inverter's difference at 1.13 points (1.28 V) against 1.31 (1.05
+       V), both before stages 3b to 4 ran again. The bound is 4 again, and
+       the published bins keep stage 3 of the run with it.
+   * - TR-2
+     - high
+     - The other C-V terms only trade the difference against the 27 C fit
+       (MOIN 5: -1.04 points at -6.35 %; CGDL 6e-11: +0.05 points at
+       +10.0 %), and no random C-V set within 3 % RMS at 27 C improved it.
+     - Judged by the gate, as the reviewer advised. The figures of the
+       published pair are in the device report and the closing run.
+   * - TR-3
+     - high
+     - In a fresh extraction stage 3 runs before stage 4, with KT1, KT1L and
+       KT2 at ngspice's defaults. The cold and hot term then rose to 13.5
+       times the 27 C term and the difference to +19.1 points.
+     - Not fixed in the method. In this release stage 3 over temperature
+       ran only on the two L 0.15 um bins, after their stage 4. The fix, a
+       step after stage 4 that frees NOFF, VOFFCV and MOIN on the cold and
+       hot Cgg, stands in ``signoff/pending`` as
+       ``plan:extract:cv_temperature_step``.
+   * - TR-4
+     - high
+     - The nfet_01v8 L 0.15 um miss is GIDL. The new card drew 9.6e-10 A at
+       Vgs 0, Vds 1.8 V at every temperature and matched the kit with AGIDL
+       0. The kit's current at 27 C is 1.4e-13 A, under the 1 pA floor, so
+       stage 1b could raise AGIDL from 1.06e-13 to 2.3e-4 at no cost.
+     - Not fixed. The bin keeps the first extraction's fit, and
+       ``plan:extract:gidl_floor`` stands in ``signoff/pending`` (a card
+       current above the floor where the kit's is below it should cost).
+   * - TR-5
+     - medium
+     - The gate figures sent for review came from a pair that does not
+       ship (the re-extracted nfet_01v8 L 0.15 um).
+     - Fixed. Every gate figure in the reports and the closing run is of
+       the published pair.
+   * - TR-6
+     - medium
+     - The kept pfet_01v8_hvt fits bring the DR-24 fault back: the L 0.25
+       um card's Cgg is up to 35 % high at Vgs +0.2 V to +0.3 V and the L
+       0.50 um card's up to 9.3 %, and no cell samples those bins.
+     - Stated in ``signoff/pending`` beside each kept bin.
+   * - TR-7
+     - medium
+     - Stage 3 run again after stages 3b and 4 leaves them stale: CGDL from
+       1.0e-11 to 3.2e-11 raises Cdd at Vds 0 by 5.1 %.
+     - Fixed. Stages 3b, 3c and 4 ran again after stage 3 on both L 0.15
+       um bins.

@@ -50,9 +50,8 @@ def test_committed_items_stand_on_the_pending_list_and_no_other_row():
     assert left_out.pending_differences(found, PENDING.read_text()) == ([], [])
 
 
-def test_the_committed_item_is_the_cold_fall_delay_of_inv_2():
-    assert [item.key for item in left_out.items()] == [
-        f"plan:left_out:{INVERTER}/A->Y/tt_n30C_1v62"]
+def test_no_item_is_left_out_in_this_release():
+    assert left_out.items() == []
 
 
 def test_report_names_every_left_out_item_and_says_when_there_is_none(tmp_path):
