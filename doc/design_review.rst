@@ -1194,7 +1194,8 @@ now covers it.
        three flavours.
      - No oxide stage. TOXE stays in stage 1, whose loss now holds Cgg at
        Vds 0.05 V, and the device report gives each bin's fitted TOXE and
-       whether it sits on a bound (run GATE_RUN_DEVICES).
+       whether it sits on a bound (run 'postcorner devices tt
+       2026-12-21T08:01Z at commit 73b3459'). None sits on a bound.
    * - DR-24
      - high
      - The first pfet_01v8_hvt card left accumulation at +0.33 V against the
@@ -1204,8 +1205,10 @@ now covers it.
      - Stage 1 fits Cgg at 26 gate voltages with the drain current (tests
        ``test_stage_1_sees_cgg_at_vds_005_and_27c_only`` and
        ``test_cgg_subset_bench_matches_the_cv_bench_point_for_point``), and
-       the capacitance gate's rows judge inv_2's pin at 1.05 V and -40 C
-       (run GATE_RUN_CAPACITANCE).
+       the capacitance gate's rows judge inv_2's pin at 1.05 V and -40 C.
+       In the run 'postcorner capacitance tt 2026-12-21T08:03Z at commit
+       0455741' the worst error was 0.80 % (limit 2 %), but the cold-to-hot
+       difference 1.30 points at 1.05 V (limit 1), which fails.
    * - DR-25
      - high
      - A 1 % bound on the capacitance error passed -1 % cold and +1 % hot,
