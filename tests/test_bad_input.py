@@ -146,11 +146,9 @@ def test_liberty_with_an_unreadable_table_keeps_the_earlier_library(build, capsy
 
 # ---- A cell that cannot be characterised ------------------------------------------
 
-# With "1" the cell has no arc, so liberty refuses the left-out item of its
-# A->Y arc before it reaches the error file.
 @pytest.mark.parametrize("function, vector, reason", [
     ("(A)", "Y is 1.800 V (reads 1) at A=0, the function gives 0", "fails its function check"),
-    ("1", "Y is 0.000 V (reads 0) at A=1, the function gives 1", "has no arc 'A->Y'")])
+    ("1", "Y is 0.000 V (reads 0) at A=1, the function gives 1", "fails its function check")])
 def test_wrong_function_stops_characterise_and_liberty_and_keeps_tables_and_libraries(
         build, capsys, monkeypatch, function, vector, reason):
     cells = build / "cells.toml"
@@ -236,15 +234,22 @@ def test_cards_of_a_fit_cut_in_half_name_its_line_and_keep_the_old_set(build, ca
     assert snapshot(build / "cards") == before
 
 
+def fitted_vth0(text):
+    """The text of stage 1's fitted VTH0 of bin 0.15, which the card writer
+    reads; a seed or start record of the same bin holds other values."""
+    value = json.loads(text)["bins"]["0.15"]["stages"]["1"]["values"]["vth0"]
+    found = f'"vth0": {json.dumps(value)}'
+    assert found in text, "the pfet_01v8_hvt fit holds no stage 1 vth0"
+    return found
+
+
 @pytest.mark.parametrize("written", ['"nan"', "NaN", "Infinity", '"0.5"', "null"])
 def test_cards_of_a_value_that_is_no_finite_number_name_flavour_bin_and_parameter(
         build, capsys, monkeypatch, written):
     folder = fits_copy(build, monkeypatch)
     path = folder / "tt" / "pfet_01v8_hvt.json"
     text = path.read_text()
-    found = re.search(r'"vth0": (-?[0-9.eE+-]+)', text)
-    assert found, "the pfet_01v8_hvt fit holds no vth0"
-    path.write_text(text.replace(found.group(0), f'"vth0": {written}', 1))
+    path.write_text(text.replace(fitted_vth0(text), f'"vth0": {written}'))
     before = snapshot(build / "cards")
 
     assert main(["cards"]) == 1
@@ -477,8 +482,7 @@ def test_cards_of_a_value_too_large_for_a_float_stop_on_one_line(build, capsys, 
     folder = fits_copy(build, monkeypatch)
     path = folder / "tt" / "pfet_01v8_hvt.json"
     text = path.read_text()
-    found = re.search(r'"vth0": (-?[0-9.eE+-]+)', text)
-    path.write_text(text.replace(found.group(0), f'"vth0": {written}', 1))
+    path.write_text(text.replace(fitted_vth0(text), f'"vth0": {written}'))
 
     assert main(["cards"]) == 1
     line = one_line(capsys.readouterr().err)
