@@ -38,6 +38,7 @@ NODE_VOLTS  = (0.45, 0.9, 1.8)
 NODE_OFF    = 0.3
 NODE_SIDES  = ("drain", "source")
 NODE_POINTS = [(g, n) for g in NODE_GATE for n in NODE_VOLTS]
+NODE_JUDGED = np.array([g - n <= NODE_OFF + 1e-9 for g, n in NODE_POINTS])
 
 
 # ---- Comparison --------------------------------------------------------------
@@ -320,7 +321,7 @@ def gate_to_node(models, dev, folder, cache=True):
 def node_figures(card, kit):
     """Worst error of the card's gate-to-node capacitance against the kit's on
     each side, over the points whose gate-to-node voltage is at most NODE_OFF."""
-    judged = np.array([g - n <= NODE_OFF + 1e-9 for g, n in NODE_POINTS])
+    judged = NODE_JUDGED
     found = {}
     for side in NODE_SIDES:
         if not (np.all(np.isfinite(kit[side])) and np.all(kit[side] > 0)

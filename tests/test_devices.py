@@ -799,7 +799,7 @@ def node_sides(values):
 
 
 def node_points_judged():
-    return [k for k, (g, n) in enumerate(devices.NODE_POINTS) if g - n <= devices.NODE_OFF]
+    return [int(k) for k in np.flatnonzero(devices.NODE_JUDGED)]
 
 
 @pytest.mark.parametrize("first, second", [(1.03, 0.95), (0.95, 1.03)])

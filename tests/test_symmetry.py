@@ -12,7 +12,7 @@ KIT_PCT     = 5.0               # card against kit, either side
 FLAVOURS    = ("nfet_01v8", "pfet_01v8_hvt")
 NODES       = devices.NODE_SIDES
 POINTS      = devices.NODE_POINTS
-JUDGED      = np.array([g - n <= devices.NODE_OFF for g, n in POINTS])
+JUDGED      = devices.NODE_JUDGED
 both_sides  = devices.node_copies
 
 
