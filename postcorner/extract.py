@@ -34,7 +34,13 @@ CONFIG = ROOT / "config" / "extract.toml"
 # 1's points at -40 C and 125 C beside the whole C-V sweep at 27 C, because
 # the C-V edge terms (NOFF through the thermal voltage) set how the inversion
 # edge of the gate charge moves with temperature, which the capacitance gate
-# judges between those two temperatures. Stage 4 sees the ratio
+# judges between those two temperatures. Stage 3 also sees the gate charge
+# over a cell's input swing at those two temperatures (the integral of Cgg
+# from [stage3_charge] start to each end, at stage 1's points), because a
+# pin's capacitance is charge over swing: at Cgg points alone the depletion
+# error (-4 % on pfet_01v8_hvt L 0.15) and the inversion error (+2 %) weigh
+# alike, while the share of the swing spent in depletion grows as the cold
+# inversion edge moves out. Stage 4 sees the ratio
 # Cgg(T)/Cgg(27 C) at stage 1's Cgg points, because KT1 moves the gate
 # charge's inversion edge with temperature, and an error that differs between
 # -40 C and 125 C moves the crossover.
@@ -82,15 +88,36 @@ def cgg_subset(config, flavour=None):
     return tuple(float(v) for v in vgs), float(weight)
 
 
+def charge_swing(config):
+    """Start, ends (1.8 V scale, the nfet's sign) and weight of stage 3's
+    gate charge term: the [stage3_charge] table."""
+    table = config.get("stage3_charge")
+    if not isinstance(table, dict):
+        raise SpiceError(f"{CONFIG}: no [stage3_charge] table")
+    start, ends, weight = table.get("start"), table.get("ends"), table.get("weight")
+    if isinstance(start, bool) or not isinstance(start, (int, float)):
+        raise SpiceError(f"{CONFIG}: [stage3_charge] gives start no number")
+    if not isinstance(ends, list) or not ends or any(
+            isinstance(e, bool) or not isinstance(e, (int, float)) or not e > start for e in ends):
+        raise SpiceError(f"{CONFIG}: [stage3_charge] gives no list of ends above its start")
+    if len(set(ends)) != len(ends):
+        raise SpiceError(f"{CONFIG}: [stage3_charge] gives an end twice")
+    if isinstance(weight, bool) or not isinstance(weight, (int, float)) or not weight > 0:
+        raise SpiceError(f"{CONFIG}: [stage3_charge] gives weight no positive value")
+    return float(start), tuple(float(e) for e in ends), float(weight)
+
+
 class Target:
     """The kit's curves of one stage and the stage's loss over candidates."""
 
-    def __init__(self, table, dev, stage, cgg=None):
+    def __init__(self, table, dev, stage, cgg=None, charge=None):
         spec = STAGES[stage]
         self.dev, self.stage = dev, stage
         if cgg is None:
             cgg = cgg_subset(load_config(), dev.flavour) if "cgg" in spec["curves"] else ((), 1.0)
         self.cgg_vgs, self.cgg_weight = cgg
+        if charge is None and stage == "3":
+            charge = charge_swing(load_config())
         vth = figures.thresholds(table, dev)
         keys = sweep.plan_keys(dev, spec["temps"], spec["curves"], held=False,
                                cgg_vgs=self.cgg_vgs, cgg_temps=spec.get("cgg_temps"))
@@ -100,6 +127,7 @@ class Target:
         self.above = figures.above_threshold(rows, dev, vth)
         self.points = len(sweep.grid(0.0, sweep.SPAN, sweep.STEP_IV))
         self.step = sweep.STEP_IV * dev.scale
+        self.charge = self._charge_rows(charge) if stage == "3" else None
         self.size = self.residuals(self.kit[:, None]).shape[0]
 
     def loss(self, values):
@@ -131,7 +159,10 @@ class Target:
         elif self.stage == "3":
             # the whole C-V sweep at 27 C, and Cgg at stage 1's points cold and hot
             nominal = self.rows["temp"].to_numpy() == sweep.NOMINAL
-            terms = [self._relative(values, kit, nominal), self._relative(values, kit, ~nominal)]
+            weights, weight = self.charge
+            card_charge, kit_charge = weights @ values, weights @ self.kit
+            terms = [self._relative(values, kit, nominal), self._relative(values, kit, ~nominal),
+                     (card_charge / kit_charge[:, None] - 1.0) * math.sqrt(weight)]
         elif self.stage == "3b":
             terms = [self._relative(values, kit, np.ones(len(kit), dtype=bool))]
         elif self.stage == "3c":
@@ -140,6 +171,34 @@ class Target:
             terms = self._ratio(values)
         return np.concatenate([_mean_rows(t, f"{self.dev.key} stage {self.stage} term {k + 1}")
                                for k, t in enumerate(terms)])
+
+    def _charge_rows(self, charge):
+        """Trapezoid weights that give, from the Cgg rows, the gate charge
+        from the swing's start to each end at each temperature of those rows
+        other than 27 C, one row a temperature and end, and the term's weight."""
+        start, ends, weight = charge
+        rows = self.rows
+        cgg = (rows["curve"] == "cgg").to_numpy()
+        temps = rows["temp"].to_numpy()
+        vgs = rows["vgs"].to_numpy()
+        weights = []
+        for temp in sorted(set(temps[cgg & (temps != sweep.NOMINAL)])):
+            here = np.flatnonzero(cgg & (temps == temp))
+            here = here[np.argsort(vgs[here])]
+            for end in ends:
+                inside = here[(vgs[here] >= start - 1e-9) & (vgs[here] <= end + 1e-9)]
+                if len(inside) < 2 or not math.isclose(vgs[inside[0]], start, abs_tol=1e-9) \
+                        or not math.isclose(vgs[inside[-1]], end, abs_tol=1e-9):
+                    raise SpiceError(f"{self.dev.key} stage 3: the swing from {start:g} V to "
+                                     f"{end:g} V does not start and end on Cgg points at {temp} C")
+                row = np.zeros(len(rows))
+                step = np.diff(vgs[inside])
+                row[inside[:-1]] += step / 2.0
+                row[inside[1:]] += step / 2.0
+                weights.append(row)
+        if not weights:
+            raise SpiceError(f"{self.dev.key} stage 3: no Cgg rows away from 27 C for the charge term")
+        return np.array(weights), weight
 
     @staticmethod
     def _relative(values, kit, mask):

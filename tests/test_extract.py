@@ -240,17 +240,102 @@ def test_stage_3_weighs_the_27c_sweep_and_the_cold_and_hot_cgg_alike(kit_table):
     nominal = (rows["temp"] == 27).to_numpy()
     assert set(rows[~nominal]["temp"]) == {-40, 125} and set(rows[~nominal]["curve"]) == {"cgg"}
     assert {"cgg", "cgd"} <= set(rows[nominal]["curve"])
-    for chosen in (nominal, ~nominal):
-        values = target.kit[:, None].copy()
-        values[chosen] *= SCALE
-        assert target.loss(values)[0] == pytest.approx(0.01, rel=1e-9)
+    values = target.kit[:, None].copy()
+    values[nominal] *= SCALE
+    assert target.loss(values)[0] == pytest.approx(0.01, rel=1e-9)
+    # cold and hot Cgg 10 % high: its own term, and the charge term as much
+    values = target.kit[:, None].copy()
+    values[~nominal] *= SCALE
+    assert target.loss(values)[0] == pytest.approx(0.01 + 0.01, rel=1e-9)
+
+
+CHARGE = (-0.05, (0.95, 1.15, 1.45, 1.95), 1.0)
+
+
+def charge_errors(target, values):
+    """The charge term's rows, unscaled, from the end of the residual vector."""
+    count = 2 * len(CHARGE[1])
+    return target.residuals(values)[-count:, 0] * math.sqrt(count)
+
+
+def hand_charge(rows, kit, values, temp, end):
+    """Trapezoid integral of Cgg from -0.05 V to end at temp, kit and card."""
+    use = ((rows["curve"] == "cgg") & (rows["temp"] == temp)).to_numpy()
+    vgs = rows["vgs"].to_numpy()[use]
+    order = np.argsort(vgs)
+    vgs, k, c = vgs[order], kit[use][order], values[use, 0][order]
+    inside = (vgs >= -0.05 - 1e-9) & (vgs <= end + 1e-9)
+    area = lambda y: sum((vgs[inside][i + 1] - vgs[inside][i]) * (y[inside][i] + y[inside][i + 1]) / 2
+                         for i in range(int(inside.sum()) - 1))
+    return area(k), area(c)
+
+
+def test_stage_3_charge_term_is_the_error_of_the_charge_over_each_swing(kit_table):
+    target = extract.Target(kit_table, nfet(), "3", charge=CHARGE)
+    rows = target.rows
+    vgs, temps = rows["vgs"].to_numpy(), rows["temp"].to_numpy()
+    cgg = (rows["curve"] == "cgg").to_numpy()
+    values = target.kit[:, None].copy()
+    # one point inside every swing cold, one inside only the longer swings hot
+    values[cgg & (temps == -40) & np.isclose(vgs, 0.45)] *= 1.3
+    values[cgg & (temps == 125) & np.isclose(vgs, 1.45)] *= 0.8
+    errors = charge_errors(target, values)
+    expected = []
+    for temp in (-40, 125):
+        for end in CHARGE[1]:
+            kit_q, card_q = hand_charge(rows, target.kit, values, temp, end)
+            expected.append(card_q / kit_q - 1.0)
+    assert errors == pytest.approx(expected, rel=1e-9, abs=1e-15)
+    assert errors[0] > 0 and errors[4] == pytest.approx(0.0, abs=1e-15)
+    assert errors[6] < 0 and errors[5] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_stage_3_charge_term_ignores_points_outside_the_swing(kit_table):
+    target = extract.Target(kit_table, nfet(), "3", charge=CHARGE)
+    rows = target.rows
+    vgs = rows["vgs"].to_numpy()
+    values = target.kit[:, None].copy()
+    values[(rows["curve"] == "cgg").to_numpy() & ((vgs < -0.06) | (vgs > 1.96))] *= 2.0
+    assert charge_errors(target, values) == pytest.approx(np.zeros(8), abs=1e-15)
+    values = target.kit[:, None].copy()
+    values[(rows["curve"] == "cgg").to_numpy() & np.isclose(vgs, -0.05)] *= 2.0
+    assert np.all(charge_errors(target, values) > 0)
+
+
+@pytest.mark.parametrize("charge, match", [
+    ((-0.05, (1.0,), 1.0), "does not start and end on Cgg points"),
+    ((-0.1, (0.95,), 1.0), "does not start and end on Cgg points"),
+])
+def test_stage_3_charge_swing_off_the_cgg_points_fails(kit_table, charge, match):
+    with pytest.raises(SpiceError, match=match):
+        extract.Target(kit_table, nfet(), "3", charge=charge)
+
+
+@pytest.mark.parametrize("table, match", [
+    (None, "no \\[stage3_charge\\] table"),
+    ({"ends": [0.95], "weight": 1.0}, "start no number"),
+    ({"start": "-0.05", "ends": [0.95], "weight": 1.0}, "start no number"),
+    ({"start": -0.05, "ends": [], "weight": 1.0}, "no list of ends"),
+    ({"start": -0.05, "ends": [-0.05], "weight": 1.0}, "no list of ends"),
+    ({"start": -0.05, "ends": [0.95, 0.95], "weight": 1.0}, "an end twice"),
+    ({"start": -0.05, "ends": [0.95], "weight": 0}, "weight no positive value"),
+    ({"start": -0.05, "ends": [0.95], "weight": True}, "weight no positive value"),
+])
+def test_stage_3_charge_table_missing_or_garbled_fails(table, match):
+    config = {} if table is None else {"stage3_charge": table}
+    with pytest.raises(SpiceError, match=match):
+        extract.charge_swing(config)
+
+
+def test_stage_3_charge_table_of_the_configuration():
+    assert extract.charge_swing(extract.load_config()) == CHARGE
 
 
 #   stage  loss of every value 10 % high
 SCALED_LOSSES = [
     ("1",   0.01 + 0.01 + math.log10(SCALE) ** 2 + 0.01),
     ("1b",  math.log10(SCALE) ** 2),
-    ("3",   0.01 + 0.01),
+    ("3",   0.01 + 0.01 + 0.01),
     ("3b",  0.01),
     ("3c",  math.log10(SCALE) ** 2),
     ("4",   0.0),
