@@ -1390,3 +1390,91 @@ what was done.
        1.0e-11 to 3.2e-11 raises Cdd at Vds 0 by 5.1 %.
      - Fixed. Stages 3b, 3c and 4 ran again after stage 3 on both L 0.15
        um bins.
+
+Stage 3's gate charge term went to a third reviewer with no part in it,
+given the specification and the plan. The reviewer simulated the published
+pair and the kit with ngspice 45, one process at a time, on benches of its
+own (device AC from -1.95 V to 1.95 V in 0.01 V steps, device gate charge
+by transient between a cell's end states, and inv_2's A pin, whose figures
+matched the gate's within 0.02 point), set every card variant by hand in
+bin 1, and read no code. It did not run the extraction or the tests. The
+table gives each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Disposition
+   * - CR-1
+     - high
+     - The term ranks card sets against the gate. With the published nfet,
+       pfet_01v8_hvt CGDO = CGSO 1.7e-11 lowers the pfet term from 1.46e-4
+       to 1.20e-4 and fails the gate (1.25 points), while MOIN 12 with that
+       CGDO raises it to 2.40e-4 and passes (0.85 points). Charge at
+       Vds 0.05 V leaves out the overlap charge of the drain's swing (0.18
+       of 0.895 fC on the nfet at 1.05 V, -40 C), and summed over inv_2 it
+       gives 1.65 points where the gate gives 1.31. The charge between a
+       cell's end states ranks those sets in the gate's order.
+     - Not fixed. A term on the end-state charge, Q(Vgs V, Vds 0) -
+       Q(Vgs 0, Vds V), judged as a cold-to-hot difference at each supply,
+       stands in ``signoff/pending`` as ``plan:extract:end_state_charge``.
+       The gate judges the published pair itself (section 7).
+   * - CR-2
+     - high
+     - CGBO and DWC sit on their upper bounds on both cards, and every
+       gate-passing set the reviewer built by hand scored worse on the
+       stage 3 loss than the published cards (MOIN 12: 1.94e-3 against
+       1.34e-3). The cheapest passing set lay out of bounds (CGBO 2.5e-10).
+     - No bound was moved. Stage 3 with the term (run 'postcorner extract
+       tt 2026-12-21T10:00Z at commit bdde260') ended on a loss of 1.32e-3
+       for pfet_01v8_hvt L 0.15 um with CGBO, DWC and NOFF on a bound, and
+       the gate's difference at 0.98 points, a margin of 0.02 point.
+   * - CR-3
+     - high
+     - Stage 4's KT1 moves the difference by about 0.37 point per 0.019
+       (pfet KT1 -0.519 to -0.50 gave 0.95 points, with Id at -40 C and
+       Vgs 0.45 V from +2.9 % to +18.2 %), so a refit of stage 4 after
+       stage 3 can take the probe's margin away.
+     - Judged after the final stage 4. Stages 3b and 4 ran again after
+       stage 3 (run 'postcorner extract tt 2026-12-21T10:22Z at commit
+       bdde260'), and the gate was measured on those cards: 0.98 points at
+       1.05 V, worst error 0.75 %.
+   * - CR-4
+     - high
+     - With the temperature group at ngspice's defaults, as stage 3 sees it
+       in a fresh extraction, the pfet term is 6.28e-3, 43 times the
+       published figure, and no C-V term moves it below 6.19e-3.
+     - Not fixed. It joins TR-3 in ``plan:extract:cv_temperature_step``. In
+       this release stage 3 ran after stage 4, with that record present.
+   * - CR-5
+     - medium
+     - The term's swings (-0.05 V to 0.95, 1.15, 1.45, 1.95 V) are offset
+       from the gate's (0 V to 1.05, 1.28, 1.55, 1.80 V). At -40 C the row
+       to 0.95 V gives -2.60 % where a fine sweep to 1.05 V gives -2.10 %
+       and the end states -1.56 %.
+     - Not fixed. Cold and hot Cgg points at the gate's supplies belong to
+       the end-state term of CR-1.
+   * - CR-6
+     - low
+     - The coarse trapezoid misjudges the kit's charge by up to -0.49 %
+       (pfet, -40 C, end 1.45 V), which cancels between kit and card to
+       within 0.03 point on the published pair and to 0.25 point where the
+       inversion edge moves by VOFFCV -0.25 V.
+     - Accepted, and noted in ``config/extract.toml``.
+   * - CR-7
+     - medium
+     - The charge rows are sums of the cold and hot Cgg points, so an error
+       common to them counts twice, yet the test was named for weighing
+       them alike.
+     - Fixed. The configuration states the doubling, and the test is
+       ``test_stage_3_counts_the_cold_and_hot_cgg_in_two_terms``.
+   * - CR-8
+     - low
+     - The plan sent for review said the output is loaded by 2 fF, the
+       gate loads it with 0.5 fF.
+     - The specification gives no load. The gate uses 0.5 fF, as section 7
+       of the design and the gate's report say. The reviewer's figures at
+       2 fF lay within 0.01 point of those at 0.5 fF.

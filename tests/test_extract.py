@@ -234,7 +234,7 @@ def test_stage_4_judges_cgg_against_its_own_27c_value(kit_table):
     assert target.loss(values)[0] == pytest.approx(0.0, abs=1e-20)
 
 
-def test_stage_3_weighs_the_27c_sweep_and_the_cold_and_hot_cgg_alike(kit_table):
+def test_stage_3_counts_the_cold_and_hot_cgg_in_two_terms(kit_table):
     target = extract.Target(kit_table, nfet(), "3")
     rows = target.rows
     nominal = (rows["temp"] == 27).to_numpy()
@@ -243,7 +243,8 @@ def test_stage_3_weighs_the_27c_sweep_and_the_cold_and_hot_cgg_alike(kit_table):
     values = target.kit[:, None].copy()
     values[nominal] *= SCALE
     assert target.loss(values)[0] == pytest.approx(0.01, rel=1e-9)
-    # cold and hot Cgg 10 % high: its own term, and the charge term as much
+    # cold and hot Cgg 10 % high: its own term, and the charge term as much,
+    # so a common cold and hot error weighs twice a 27 C one
     values = target.kit[:, None].copy()
     values[~nominal] *= SCALE
     assert target.loss(values)[0] == pytest.approx(0.01 + 0.01, rel=1e-9)
