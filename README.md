@@ -41,12 +41,12 @@ This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_
 
 | Flavour | L (um) | Above threshold | Below threshold | Bulk current at 100 C | Published |
 |---|---|---|---|---|---|
-| nfet_01v8 | 0.15 | 1.30 % | 0.0076 decade | 0.0094 decade | yes |
+| nfet_01v8 | 0.15 | 1.28 % | 0.0076 decade | 0.0094 decade | yes |
 | nfet_01v8 | 0.18 | 3.14 % | 0.0090 decade | 0.0145 decade | yes |
 | nfet_01v8 | 0.25 | 2.44 % | 0.0085 decade | 0.0091 decade | yes |
 | nfet_01v8 | 0.50 | 1.54 % | 0.0053 decade | 0.0073 decade | yes |
 | nfet_01v8 | 1.00 | 2.97 % | 0.0097 decade | 0.0070 decade | yes |
-| pfet_01v8_hvt | 0.15 | 4.04 % | 0.0253 decade | 0.0093 decade | yes |
+| pfet_01v8_hvt | 0.15 | 4.04 % | 0.0250 decade | 0.0093 decade | yes |
 | pfet_01v8_hvt | 0.18 | 4.14 % | 0.0352 decade | 0.0096 decade | yes |
 | pfet_01v8_hvt | 0.25 | 0.65 % | 0.0068 decade | 0.0099 decade | yes |
 | pfet_01v8_hvt | 0.50 | 0.25 % | 0.0105 decade | 0.0104 decade | yes |
@@ -59,9 +59,9 @@ This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_
 
 Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model at any other drawn length or finger width, because the gate judged no other. nfet_01v8_lvt L 0.18 um misses the gate with both its fits, so its card has no model near that length.
 
-The capacitance gate plays inv_2's A pin with the cards and with the kit's models at 1.05, 1.28, 1.55 and 1.80 V, each at -40 C and 125 C. With these cards its worst error is 0.80 % (limit 2 %), against 5.57 % with the first cards, but the cold-to-hot difference of that error is 1.30 points at 1.05 V and 1.07 points at 1.28 V against a limit of 1 point, so sign-off fails that row. The fo4 crossover of inv_2 (falling edge, -40 C against 125 C) is 1.0379 V with the cards and 1.0441 V with the kit's models, 6.2 mV apart, against 21.1 mV with the first cards.
+The capacitance gate plays inv_2's A pin with the cards and with the kit's models at 1.05, 1.28, 1.55 and 1.80 V, each at -40 C and 125 C. Stage 3 of the two L 0.15 um bins that inv_2 uses also fits the gate charge over a cell's input swing at -40 C and 125 C (runs 'postcorner extract tt 2026-12-21T10:00Z at commit bdde260' and, for stages 3b and 4 after it, '...10:22Z at commit bdde260'). With these cards the gate's worst error is 0.75 % (limit 2 %), against 5.57 % with the first cards, and the worst cold-to-hot difference is 0.98 points at 1.05 V (limit 1 point), against 1.30 points before the charge term (run 'postcorner capacitance tt 2026-12-21T10:47Z at commit 46848c5'). The margin is 0.02 point, and the change review found that the term can rank card sets against the gate, so a term on the charge between a cell's end states stands in `signoff/pending`. The fo4 crossover of inv_2 (falling edge, -40 C against 125 C) is 1.0387 V with the cards and 1.0441 V with the kit's models, 5.4 mV apart, against 21.1 mV with the first cards.
 
-The validation set spans 1.05 V to 1.93 V and -30 C to 115 C in 30 points, and CI plays a sample of 11 of them beside tt_100C_1v80 (`doc/design.rst` section 9). With these cards the sample's worst ratio of error to allowance is 0.685 (at 1.76 V and 100 C), and `make validate` gives 0.790 over the whole set (at 1.76 V and 115 C), whose report is `reports/validation.md`. The point at 1.62 V and -30 C, where the first cards missed by a ratio of 1.129 and inv_2's A->Y was left out, now plays at 0.785, so nothing is left out.
+The validation set spans 1.05 V to 1.93 V and -30 C to 115 C in 30 points, and CI plays a sample of 11 of them beside tt_100C_1v80 (`doc/design.rst` section 9). With these cards the sample's worst ratio of error to allowance is 0.694 (at 1.76 V and 100 C), and `make validate` gives 0.881 over the whole set (inv_2's A->Y fall delay at 1.62 V and -30 C, 1500 ps, 0.5 fF, 1.76 ps slow), whose report is `reports/validation.md` (run 'postcorner validate tt 2026-12-21T10:47Z at commit 46848c5'). That point, where the first cards missed by a ratio of 1.129 and inv_2's A->Y was left out, played at 0.785 before stage 3 fitted the gate charge, and nothing is left out.
 
 `.ci/run` on a clean clone of commit 8ae9a2a with an empty HOME on two cores (`taskset -c 0,1`, beside a sign-off run on the other cores) took 1595 s to its end: the tests (939 passed) about 570 s, the build (fo4 61 s, devices 144 s, characterisation 36 s) about 260 s, and sign-off about 850 s, of which the 16 planted faults took 614 s and all were caught. It ended SIGNOFF FAIL on the one row `capacitance_cold_hot` (1.302 points against 1), so the script stopped before printing its step times. Every other check passed.
 
