@@ -1304,8 +1304,10 @@ No fit was changed then, and inv_2's A->Y was left out at tt_n30C_1v62 by
 2026-12-20T21:12Z at commit 64780da'. With the cards of the gate charge
 work the whole set played that point at a ratio of 0.785 (run of
 ``make validate`` at commit 095a189 with that item taken out), so the item
-and its pending row are gone, and the worst ratio of the whole set is
-0.790 (tt_115C_1v76).
+and its pending row are gone, and the worst ratio of the whole set was
+0.790 (tt_115C_1v76). After stage 3 of the L 0.15 um pair fitted the gate
+charge, the same point plays at 0.881 (1.76 ps slow, run 'postcorner
+validate tt 2026-12-21T10:47Z at commit 46848c5'), the worst of the set.
 
 10 Bad input
 ------------

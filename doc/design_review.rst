@@ -1208,7 +1208,10 @@ now covers it.
        the capacitance gate's rows judge inv_2's pin at 1.05 V and -40 C.
        In the run 'postcorner capacitance tt 2026-12-21T08:03Z at commit
        0455741' the worst error was 0.80 % (limit 2 %), but the cold-to-hot
-       difference 1.30 points at 1.05 V (limit 1), which fails.
+       difference 1.30 points at 1.05 V (limit 1), which failed. After
+       stage 3 fitted the gate charge (CR-1 to CR-8 below), the run
+       'postcorner capacitance tt 2026-12-21T10:47Z at commit 46848c5' gave
+       0.75 % and 0.98 points, which pass.
    * - DR-25
      - high
      - A 1 % bound on the capacitance error passed -1 % cold and +1 % hot,

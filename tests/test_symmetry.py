@@ -56,9 +56,9 @@ def test_kit_gate_overlap_is_the_same_from_source_and_drain(capacitances, flavou
 
 
 # Both published L 0.15 um cards miss where the channel is near threshold at
-# the node (Vg 0.6 V, node 0.45 V): nfet_01v8 by 10.0 % and pfet_01v8_hvt by
-# 6.7 %, after stage 3 fitted Cgg at -40 C and 125 C as well, so their cases
-# are listed misses.
+# the node (Vg 0.6 V, node 0.45 V): nfet_01v8 by 10.4 % and pfet_01v8_hvt by
+# 7.7 %, after stage 3 fitted Cgg and the gate charge at -40 C and 125 C as
+# well, so their cases are listed misses.
 KIT_CASES = [pytest.param(f, marks=pytest.mark.miss) for f in FLAVOURS]
 
 
