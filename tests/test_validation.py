@@ -616,9 +616,9 @@ def test_a_built_corner_plays_the_library_index_of_its_held_arcs():
     assert len(copies["tt_100C_1v80"]) == 4 * 2 * (len(validation.REFERENCE_SLEWS) + 2)
 
 
-# With the cards of the gate charge work a delay moves by 0.159 ps between the
-# two decks against 0.153 ps, a twentieth of its allowance, so this case is a
-# listed miss.
+# With the cards of the gate charge work an output slew moves by 0.160 ps
+# between the two decks against 0.153 ps, a twentieth of its allowance, so
+# this case is a listed miss.
 @pytest.mark.miss
 def test_mixed_deck_gives_the_figures_of_one_deck_a_cell(tmp_path, cache):
     # Both cells in one card deck against a deck of each cell alone; the

@@ -63,7 +63,7 @@ The capacitance gate plays inv_2's A pin with the cards and with the kit's model
 
 The validation set spans 1.05 V to 1.93 V and -30 C to 115 C in 30 points, and CI plays a sample of 11 of them beside tt_100C_1v80 (`doc/design.rst` section 9). With these cards the sample's worst ratio of error to allowance is 0.694 (at 1.76 V and 100 C), and `make validate` gives 0.881 over the whole set (inv_2's A->Y fall delay at 1.62 V and -30 C, 1500 ps, 0.5 fF, 1.76 ps slow), whose report is `reports/validation.md` (run 'postcorner validate tt 2026-12-21T10:47Z at commit 46848c5'). That point, where the first cards missed by a ratio of 1.129 and inv_2's A->Y was left out, played at 0.785 before stage 3 fitted the gate charge, and nothing is left out.
 
-`.ci/run` on a clean clone of commit 8ae9a2a with an empty HOME on two cores (`taskset -c 0,1`, beside a sign-off run on the other cores) took 1595 s to its end: the tests (939 passed) about 570 s, the build (fo4 61 s, devices 144 s, characterisation 36 s) about 260 s, and sign-off about 850 s, of which the 16 planted faults took 614 s and all were caught. It ended SIGNOFF FAIL on the one row `capacitance_cold_hot` (1.302 points against 1), so the script stopped before printing its step times. Every other check passed.
+`.ci/run` on a clean clone of commit 95438b5 with an empty HOME on two cores (`taskset -c 0,1`) took 1173 s to its end: the tests (952 passed, and the five listed misses printed) 453 s, the build 219 s, and sign-off 497 s, of which the 16 planted faults took 413 s and all were caught. It ended SIGNOFF PASS, with the capacitance gate at 0.75 % and 0.98 points, and then printed `signoff/pending`, whose rows keep a release from being cut.
 
 The table gives the time of each step of `.ci/run` on clean clones of commit d0543a7 with an empty HOME on two cores each, once with the machine's Python 3.11 alone on the machine (`taskset -c 0,1`) and once with Debian's Python 3.13 first on the PATH (`taskset -c 6,7`) while two other CI runs shared the machine. In both the tests also ran two listed misses. The budget is 60 minutes on two cores.
 
