@@ -157,7 +157,8 @@ class Target:
             terms = [self._relative(values, kit, judged & self.above), self._gm(values),
                      self._log(values, kit, below), self._gds(values)]
         elif self.stage == "3":
-            # the whole C-V sweep at 27 C, and Cgg at stage 1's points cold and hot
+            # the whole C-V sweep at 27 C, Cgg at stage 1's points cold and hot,
+            # and the charge over each swing cold and hot
             nominal = self.rows["temp"].to_numpy() == sweep.NOMINAL
             weights, weight = self.charge
             card_charge, kit_charge = weights @ values, weights @ self.kit

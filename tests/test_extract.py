@@ -312,6 +312,12 @@ def test_stage_3_charge_swing_off_the_cgg_points_fails(kit_table, charge, match)
         extract.Target(kit_table, nfet(), "3", charge=charge)
 
 
+def test_stage_3_charge_term_without_cold_or_hot_cgg_fails(kit_table, monkeypatch):
+    monkeypatch.setitem(extract.STAGES, "3", {**extract.STAGES["3"], "curves": ("cv",)})
+    with pytest.raises(SpiceError, match="no Cgg rows away from 27 C"):
+        extract.Target(kit_table, nfet(), "3", charge=CHARGE)
+
+
 @pytest.mark.parametrize("table, match", [
     (None, "no \\[stage3_charge\\] table"),
     ({"ends": [0.95], "weight": 1.0}, "start no number"),
