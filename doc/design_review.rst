@@ -1399,9 +1399,9 @@ given the specification and the plan. The reviewer simulated the published
 pair and the kit with ngspice 45, one process at a time, on benches of its
 own (device AC from -1.95 V to 1.95 V in 0.01 V steps, device gate charge
 by transient between a cell's end states, and inv_2's A pin, whose figures
-matched the gate's within 0.02 point), set every card variant by hand in
-bin 1, and read no code. It did not run the extraction or the tests. The
-table gives each finding and what was done.
+matched the gate's within 0.02 point), wrote every card variant into bin
+1 of a copy without an optimiser, and read no code. It did not run the
+extraction or the tests. The table gives each finding and what was done.
 
 .. list-table::
    :header-rows: 1
@@ -1428,9 +1428,9 @@ table gives each finding and what was done.
    * - CR-2
      - high
      - CGBO and DWC sit on their upper bounds on both cards, and every
-       gate-passing set the reviewer built by hand scored worse on the
-       stage 3 loss than the published cards (MOIN 12: 1.94e-3 against
-       1.34e-3). The cheapest passing set lay out of bounds (CGBO 2.5e-10).
+       gate-passing set the reviewer wrote without an optimiser scored
+       worse on the stage 3 loss than the published cards (MOIN 12: 1.94e-3
+       against 1.34e-3). The cheapest passing set lay out of bounds (CGBO 2.5e-10).
      - No bound was moved. Stage 3 with the term (run 'postcorner extract
        tt 2026-12-21T10:00Z at commit bdde260') ended on a loss of 1.32e-3
        for pfet_01v8_hvt L 0.15 um with CGBO, DWC and NOFF on a bound, and
