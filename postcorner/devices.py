@@ -321,14 +321,13 @@ def gate_to_node(models, dev, folder, cache=True):
 def node_figures(card, kit):
     """Worst error of the card's gate-to-node capacitance against the kit's on
     each side, over the points whose gate-to-node voltage is at most NODE_OFF."""
-    judged = NODE_JUDGED
     found = {}
     for side in NODE_SIDES:
         if not (np.all(np.isfinite(kit[side])) and np.all(kit[side] > 0)
                 and np.all(np.isfinite(card[side]))):
             raise SpiceError(f"gate-to-node capacitance of the {side} side is not positive "
                              "and finite")
-        errors = np.where(judged, card[side] / kit[side] - 1, np.nan)
+        errors = np.where(NODE_JUDGED, card[side] / kit[side] - 1, np.nan)
         at = int(np.nanargmax(np.abs(errors)))
         found[side] = {"worst_pct": 100.0 * float(errors[at]),
                        "gate": NODE_POINTS[at][0], "node": NODE_POINTS[at][1],

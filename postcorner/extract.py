@@ -35,12 +35,10 @@ CONFIG = ROOT / "config" / "extract.toml"
 # the C-V edge terms (NOFF through the thermal voltage) set how the inversion
 # edge of the gate charge moves with temperature, which the capacitance gate
 # judges between those two temperatures. Stage 3 also sees the gate charge
-# over a cell's input swing at those two temperatures (the integral of Cgg
-# from [stage3_charge] start to each end, at stage 1's points), because a
-# pin's capacitance is charge over swing: at Cgg points alone the depletion
-# error (-4 % on pfet_01v8_hvt L 0.15) and the inversion error (+2 %) weigh
-# alike, while the share of the swing spent in depletion grows as the cold
-# inversion edge moves out. Stage 4 sees the ratio
+# over a cell's input swing at those two temperatures, because a pin's
+# capacitance is charge over swing, and at Cgg points alone a depletion error
+# and an inversion error of opposite sign weigh alike while the share of the
+# swing spent in depletion changes with temperature. Stage 4 sees the ratio
 # Cgg(T)/Cgg(27 C) at stage 1's Cgg points, because KT1 moves the gate
 # charge's inversion edge with temperature, and an error that differs between
 # -40 C and 125 C moves the crossover.
@@ -113,11 +111,12 @@ class Target:
     def __init__(self, table, dev, stage, cgg=None, charge=None):
         spec = STAGES[stage]
         self.dev, self.stage = dev, stage
+        config = load_config() if cgg is None or (charge is None and stage == "3") else None
         if cgg is None:
-            cgg = cgg_subset(load_config(), dev.flavour) if "cgg" in spec["curves"] else ((), 1.0)
+            cgg = cgg_subset(config, dev.flavour) if "cgg" in spec["curves"] else ((), 1.0)
         self.cgg_vgs, self.cgg_weight = cgg
         if charge is None and stage == "3":
-            charge = charge_swing(load_config())
+            charge = charge_swing(config)
         vth = figures.thresholds(table, dev)
         keys = sweep.plan_keys(dev, spec["temps"], spec["curves"], held=False,
                                cgg_vgs=self.cgg_vgs, cgg_temps=spec.get("cgg_temps"))

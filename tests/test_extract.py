@@ -266,8 +266,12 @@ def hand_charge(rows, kit, values, temp, end):
     order = np.argsort(vgs)
     vgs, k, c = vgs[order], kit[use][order], values[use, 0][order]
     inside = (vgs >= -0.05 - 1e-9) & (vgs <= end + 1e-9)
-    area = lambda y: sum((vgs[inside][i + 1] - vgs[inside][i]) * (y[inside][i] + y[inside][i + 1]) / 2
-                         for i in range(int(inside.sum()) - 1))
+    x = vgs[inside]
+
+    def area(y):
+        y = y[inside]
+        return sum((x[i + 1] - x[i]) * (y[i] + y[i + 1]) / 2 for i in range(len(x) - 1))
+
     return area(k), area(c)
 
 
