@@ -608,12 +608,15 @@ about 0.12 decade (nfet_01v8 L 0.15 um, -40 C, 0.6 V).
 ``cards.py`` writes each published flavour as a subcircuit with the kit's
 name, pins (``d g s b``) and instance parameters (``l w nf ad as pd ps nrd
 nrs sa sb sd mult``) around the binned models ``pc_FLAVOUR.N``, where N is
-the number of the bin's length in the flavour whatever else is published. A
-card serves only the geometry that the device gate judged. Each bin covers
-its swept length within 1 % (LMIN 0.99 L, LMAX 1.01 L) and every bin covers
-the fitted width within 1 % (WMIN, WMAX), so ngspice finds no model at any
-other geometry and stops. The header of the card says which lengths and
-width are served and names every run that made a stage of a written bin.
+the number of the bin's length in the flavour whatever else is published. Each
+bin covers its swept length within 1 % (LMIN 0.99 L, LMAX 1.01 L) and every
+bin covers the fitted width within 1 % (WMIN, WMAX), so ngspice finds no
+model outside these windows and stops. The device gate judged only the swept
+length at the fitted width. Inside the windows ngspice also runs other
+sizes, drawable ones on the kit's 5 nm grid among them, which are not gated,
+and at some of them the cards miss the gate's bounds. The header of the card
+says which lengths and width are served and names every run that made a
+stage of a written bin.
 
 ngspice compares a device's size with the bin edges after scaling and
 rounding, so rounding decides a device drawn exactly on an edge. With the

@@ -783,9 +783,9 @@ figure of nfet_01v8_lvt existed before the stall pilot ran.
 
 The review of the card windows (Design review of the postcorner
 architecture, section 3) found that a width window would turn the
-exchanged-device fault into a crash. The table gives that finding and one
-found while the windows were built, each with the test that now stands for
-it.
+exchanged-device fault into a crash. The table gives that finding, one
+found while the windows were built and one found after publication, each
+with the test or statement that now stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -820,6 +820,13 @@ it.
        ``test_published_cards_run_at_every_swept_length_and_window_edge`` and
        ``test_published_cards_refuse_every_geometry_outside_their_windows``
        (a tenth of a nanometre outside each edge, L 0.30 um and W 0.42 um).
+   * - CW-2
+     - medium
+     - Ungated sizes inside the windows run: nfet_01v8 L 0.2475 um misses by
+       20.8 % above threshold, pfet_01v8_hvt L 0.15 um W 0.99 um by 5.46 %,
+       each bin being fitted at one size (second simulation).
+     - Not fixed. Stated in the README, the design's section 4 and the card
+       header.
 
 The built change then went to a reviewer with no part in it, given the
 specification, the issue and the changed design. The reviewer simulated

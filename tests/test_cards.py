@@ -122,7 +122,7 @@ def test_written_card_names_its_bins_and_windows(fit_tree):
     assert "lmin=1.484999852e-07" in text and "lmax=1.515000151e-07" in text
     assert "lmin=1.781999822e-07" in text and "lmax=1.818000182e-07" in text
     assert text.count("wmin=6.434999357e-07") == 2 and text.count("wmax=6.565000657e-07") == 2
-    assert "* within 1 % (W 0.6435 to 0.6565 um), and ngspice finds no model for any other" in text
+    assert "* 1 % (W 0.6435 to 0.6565 um), and ngspice finds no model outside these windows," in text
     assert "*   bin 0.15 um: L 0.1485 to 0.1515 um" in text
     assert "*   bin 0.18 um: L 0.1782 to 0.1818 um" in text
     assert cards.models("tt") == f".include {fit_tree / 'cards' / 'tt' / 'nfet_01v8.spice'}"

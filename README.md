@@ -57,9 +57,9 @@ This release extracts nfet_01v8 (W 0.65 um), pfet_01v8_hvt (W 1.00 um) and nfet_
 | nfet_01v8_lvt | 0.50 | 2.39 % | 0.0080 decade | 0.0088 decade | yes |
 | nfet_01v8_lvt | 1.00 | 3.79 % | 0.0207 decade | 0.0074 decade | yes |
 
-Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model at any other drawn length or finger width, because the gate judged no other. nfet_01v8_lvt L 0.18 um misses the gate with both its fits, so its card has no model near that length.
+Fourteen bins are published. Each serves its swept length and the fitted width within 1 %, and ngspice finds no model outside these windows. The gate judged only the swept length at the fitted width. Other sizes inside a window run without a warning, drawable ones on the kit's 5 nm grid among them (L 0.495, 0.505 and 0.99 to 1.01 um, W 0.645 and 0.655 um for the nfets, W 0.99 to 1.01 um for the pfet), and at some of them the cards miss the gate's bounds. nfet_01v8_lvt L 0.18 um misses the gate with both its fits, so its card has no model near that length.
 
-The capacitance gate plays inv_2's A pin with the cards and with the kit's models at 1.05, 1.28, 1.55 and 1.80 V, each at -40 C and 125 C. Stage 3 of the two L 0.15 um bins that inv_2 uses also fits the gate charge over a cell's input swing at -40 C and 125 C (runs 'postcorner extract tt 2026-12-21T10:00Z at commit bdde260' and, for stages 3b and 4 after it, '...10:22Z at commit bdde260'). With these cards the gate's worst error is 0.75 % (limit 2 %), against 5.57 % with the first cards, and the worst cold-to-hot difference is 0.98 points at 1.05 V (limit 1 point), against 1.30 points before the charge term (run 'postcorner capacitance tt 2026-12-21T10:47Z at commit 46848c5'). The margin is 0.02 point, and the change review found that the term can rank card sets against the gate, so a term on the charge between a cell's end states stands in `signoff/pending`. The fo4 crossover of inv_2 (falling edge, -40 C against 125 C) is 1.0387 V with the cards and 1.0441 V with the kit's models, 5.4 mV apart, against 21.1 mV with the first cards.
+The capacitance gate plays inv_2's A pin with the cards and with the kit's models at 1.05, 1.28, 1.55 and 1.80 V, each at -40 C and 125 C. Stage 3 of the two L 0.15 um bins that inv_2 uses also fits the gate charge over a cell's input swing at -40 C and 125 C (runs 'postcorner extract tt 2026-12-21T10:00Z at commit bdde260' and, for stages 3b and 4 after it, '...10:22Z at commit bdde260'). With these cards the gate's worst error is 0.75 % (limit 2 %), against 5.57 % with the first cards, and the worst cold-to-hot difference is 0.98 points at 1.05 V (limit 1 point), against 1.30 points before the charge term (run 'postcorner capacitance tt 2026-12-21T10:47Z at commit 46848c5'). The margin is 0.02 point, and the change review found that the term can rank card sets against the gate, so a term on the charge between a cell's end states stands in `signoff/pending`. The fo4 crossover of inv_2 (falling edge driven by an ideal 100 ps ramp, -40 C against 125 C) is 1.0387 V with the cards and 1.0441 V with the kit's models, 5.4 mV apart, against 21.1 mV with the first cards.
 
 The validation set spans 1.05 V to 1.93 V and -30 C to 115 C in 30 points, and CI plays a sample of 11 of them beside tt_100C_1v80 (`doc/design.rst` section 9). With these cards the sample's worst ratio of error to allowance is 0.694 (at 1.76 V and 100 C), and `make validate` gives 0.881 over the whole set (inv_2's A->Y fall delay at 1.62 V and -30 C, 1500 ps, 0.5 fF, 1.76 ps slow), whose report is `reports/validation.md` (run 'postcorner validate tt 2026-12-21T10:47Z at commit 46848c5'). That point, where the first cards missed by a ratio of 1.129 and inv_2's A->Y was left out, played at 0.785 before stage 3 fitted the gate charge, and nothing is left out.
 
